@@ -1,0 +1,42 @@
+# binbal: benches, script tests and sign-off
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := sparam ac noise tran startup powerdown iip3 op
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all sim test pytest signoff crossings clean $(addprefix sim-,$(BENCHES))
+
+all: test
+
+# Benches at one corner
+sim: $(addprefix sim-,$(BENCHES))
+	@echo "| bench | corner | figures |"
+	@echo "|---|---|---|"
+	@for bench in $(BENCHES); do \
+	  sed -n 's/^\([a-z0-9_]*\) $(CORNER): \(.*\)$$/| \1 | $(CORNER) | \2 |/p' build/sim/$$bench.$(CORNER).log; \
+	done
+
+$(addprefix sim-,$(BENCHES)): sim-%:
+	@mkdir -p build/sim
+	signoff sim signoff/binbal.toml $* --corner $(CORNER) > build/sim/$*.$(CORNER).log 2>&1 \
+	  || { cat build/sim/$*.$(CORNER).log; exit 1; }
+
+# Script tests, then every configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo "pending:"; sed 's/^/  /' signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+* binbal ac: gain, amplitude and phase imbalance, 50 ohm source, mixer loads
+.include cells/binbal.spice
+
+xdut rfin outp outn pd iref vdd 0 binbal
+vdd vdd 0 {vdd}
+
+* bench reference, its own supply
+vref vref 0 {vdd}
+iref vref iref 100u
+rref vref iref 1meg
+
+* source and mixer quad
+vsrc src 0 dc 0 ac 1
+rsrc src rfin 50
+cloadp outp 0 100f
+cloadn outn 0 100f
+vpd pdsrc 0 0
+rpd pdsrc pd 500
+
+.control
+ac lin 115 0.3G 6G
+let vdiff = v(outp) - v(outn)
+let gain = vdiff / 0.5
+meas ac gain_min_db min vdb(gain)
+meas ac gain_max_db max vdb(gain)
+meas ac gain_2g4_db find vdb(gain) at=2.4G
+let split = vdb(outp) - vdb(outn)
+let turn = 180 / pi * (cph(v(outp)) - cph(v(outn)))
+meas ac split_6g find split at=6G
+meas ac turn_6g find turn at=6G
+let imbalance = abs(split_6g)
+* wrap the phase difference into one turn before taking its distance from 180
+let wrapped = turn_6g - 360 * floor(turn_6g / 360)
+let phase_error = abs(wrapped - 180)
+echo "imbalance_6g_db = $&imbalance"
+echo "phase_error_6g_deg = $&phase_error"
+.endc
+.end

@@ -1,0 +1,33 @@
+* binbal startup: supply ramp with PD low, then a 2.4 GHz tone
+.include cells/binbal.spice
+
+xdut rfin outp outn pd iref vdd 0 binbal
+
+* supply and bench reference ramp together in 100 ns
+vdd vdd 0 pwl(0 0 100n {vdd})
+vref vref 0 pwl(0 0 100n {vdd})
+iref vref iref 100u
+rref vref iref 1meg
+
+* tone from 150 ns, -40 dBm available
+vsrc src 0 dc 0 sin(0 6.3246m 2.4G 150n)
+rsrc src rfin 50
+cloadp outp 0 100f
+cloadn outn 0 100f
+vpd pdsrc 0 0
+rpd pdsrc pd 500
+
+.control
+save v(outp) v(outn) i(vdd) v(xdut.lfb)
+tran 5p 400n 0 10p
+let vdiff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt vdiff
+
+meas tran x_final_v find v(xdut.lfb) at=400n
+meas tran idd avg i(vdd) from=350n to=400n
+let supply_ma = -idd * 1e3
+echo "supply_ma = $&supply_ma"
+.endc
+.end

@@ -1,0 +1,42 @@
+* binbal tran: wake-up from PD release, 2.4 GHz tone at -40 dBm, active power
+.include cells/binbal.spice
+
+xdut rfin outp outn pd iref vdd 0 binbal
+vdd vdd 0 {vdd}
+
+* bench reference, its own supply
+vref vref 0 {vdd}
+iref vref iref 100u
+rref vref iref 1meg
+
+* -40 dBm available from 50 ohm is 6.3246 mV of EMF
+vsrc src 0 dc 0 sin(0 6.3246m 2.4G)
+rsrc src rfin 50
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+* PD released at 50 ns
+vpd pdsrc 0 pulse({vdd} 0 50n 200p 200p 1 2)
+rpd pdsrc pd 500
+
+.control
+save v(outp) v(outn) v(pd) v(vdd) i(vdd) v(xdut.xcore.gp) v(xdut.xcore.g) v(xdut.vbp) v(xdut.vbg) v(iref)
+tran 5p 400n 0 10p
+let vdiff = v(outp) - v(outn)
+let pdv = v(pd)
+set wr_singlescale
+set wr_vecnames
+wrdata tran.txt vdiff pdv
+
+let supply_power = -i(vdd) * v(vdd)
+meas tran power_w avg supply_power from=300n to=400n
+let power_mw = power_w * 1e3
+echo "power_mw = $&power_mw"
+
+* MP1 gate and the shared balun gate, at release and at the end
+meas tran gp_release_v find v(xdut.xcore.gp) at=50n
+meas tran gp_final_v find v(xdut.xcore.gp) at=400n
+meas tran g_release_v find v(xdut.xcore.g) at=50n
+meas tran g_final_v find v(xdut.xcore.g) at=400n
+.endc
+.end

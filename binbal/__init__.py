@@ -1,0 +1,1 @@
+"""Measurement scripts and behavioural model for the binbal balun-LNA."""

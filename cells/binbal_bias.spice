@@ -1,0 +1,31 @@
+* binbal bias bank
+
+.subckt binbal_bias IREF VBP VBG VDD VSS
+
+* reference diode, IREF is the VBN line
+* The balun sinks run at vds near 0.22 V. RDROP drops 100 uA x 0.8 kohm between gate and drain
+* so the diode sees nearly the same vds, otherwise the sinks mirror 12% short.
+XMBN DROP IREF VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10
+XRDROP IREF DROP VSS rppd w=1u l=2.8u
+
+* VBP line, 500 uA
+* Five units, because the line has to slew the MP1 gate and its coupling cap in 10 ns on release.
+XMNP VBP IREF VSS VSS sg13_lv_nmos w=100u l=0.5u ng=50
+* one tenth of MP1
+XMPD VBP VBP VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
+
+* VBG leg gate, 100 uA
+* The leg has its own wide diode instead of hanging on VBP. At the VBP overdrive its vdss is near
+* 0.2 V, and ss_cold leaves it only about 0.17 V.
+XMNL LEG IREF VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10
+* 1 uA/um keeps vdss near its 0.11 V floor, and l=0.25u holds the current at low vds
+XMPL LEG LEG VDD VDD sg13_lv_pmos w=100u l=0.25u ng=50
+
+* MSF replica, 100 uA
+XMPG VBG LEG VDD VDD sg13_lv_pmos w=100u l=0.25u ng=50
+* MSF divided by 40
+XMSR VBG VBG SOURCE VSS sg13_lv_nmos w=6u l=0.13u ng=3
+* 1.9 kohm puts SOURCE near the 0.2 V of the balun sources
+XRSR SOURCE VSS VSS rppd w=1u l=7.1u
+
+.ends binbal_bias

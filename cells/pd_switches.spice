@@ -1,0 +1,30 @@
+* binbal power-down buffer and clamps
+
+.subckt pd_switches PD VBN VBP VBG GP G GSN GCN VDD VSS
+
+* PD buffer
+* minimum inverter, the 500 ohm drive sees only its gate
+XMBP1 PDB PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMBN1 PDB PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* twice the first stage, drives about 10 um of clamp gate in 0.2 ns
+XMBP2 PDBUF PDB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XMBN2 PDBUF PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* bias line clamps
+* The VBN clamp sinks the whole 100 uA reference. About 150 ohm at ff_hot holds VBN near 15 mV, so no mirror conducts.
+XMCBN VBN PDBUF VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* no DC load once VBN is clamped
+XMCBP VBP PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* no DC load once the leg is off
+XMCBG VBG PDBUF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* gate clamps
+* charges about 6 pF on GP to VDD in tens of ns on entry
+XMCGP GP PDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* 0.5 pF on G
+XMCG G PDBUF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* about 3 pF of sink gate each
+XMCSN GSN PDBUF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMCCN GCN PDBUF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+.ends
