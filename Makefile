@@ -6,7 +6,7 @@ BENCHES := sparam ac noise tran startup powerdown iip3 op
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff crossings clean $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test pytest signoff plots clean $(addprefix sim-,$(BENCHES))
 
 all: test
 
@@ -22,6 +22,12 @@ $(addprefix sim-,$(BENCHES)): sim-%:
 	@mkdir -p build/sim
 	signoff sim signoff/binbal.toml $* --corner $(CORNER) > build/sim/$*.$(CORNER).log 2>&1 \
 	  || { cat build/sim/$*.$(CORNER).log; exit 1; }
+
+# Datasheet plots (needs matplotlib)
+plots:
+	$(MAKE) sim-ac sim-noise sim-sparam CORNER=tt
+	$(MAKE) sim-tran CORNER=ss_cold
+	$(PYTHON) scripts/plots.py
 
 # Script tests, then every configuration
 test: pytest signoff

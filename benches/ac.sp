@@ -25,6 +25,10 @@ meas ac gain_min_db min vdb(gain)
 meas ac gain_max_db max vdb(gain)
 meas ac gain_2g4_db find vdb(gain) at=2.4G
 let split = vdb(outp) - vdb(outn)
+let gain_db = vdb(gain)
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt gain_db split
 let turn = 180 / pi * (cph(v(outp)) - cph(v(outn)))
 meas ac split_6g find split at=6G
 meas ac turn_6g find turn at=6G

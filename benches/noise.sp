@@ -23,6 +23,9 @@ noise v(outp, outn) vsrc lin 58 0.3G 6G
 setplot noise1
 let factor = 1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50)
 let nf = 10 * log10(factor)
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt nf
 * meas does not work on noise vectors, so the worst point is found by hand
 let nf_max_db = vecmax(nf)
 let index = 0

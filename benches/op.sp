@@ -48,6 +48,7 @@ foreach device xcore.xswitch.xmbp1 xcore.xswitch.xmbp2 xcore.xswitch.xmcbp xcore
 end
 
 * balun sources and bias lines
+let outp_v = v(outp)
 let outn_v = v(outn)
 let sc_v = v(xdut.xcore.xbalun.sc)
 let x_v = v(xdut.lfb)
@@ -55,6 +56,7 @@ let vbn_v = v(iref)
 let vbp_v = v(xdut.vbp)
 let vbg_v = v(xdut.vbg)
 let vbg_headroom_v = v(vdd) - v(xdut.vbg)
+echo "outp_v = $&outp_v"
 echo "outn_v = $&outn_v"
 echo "sc_v = $&sc_v"
 echo "x_v = $&x_v"
@@ -62,5 +64,15 @@ echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
 echo "vbg_v = $&vbg_v"
 echo "vbg_headroom_v = $&vbg_headroom_v"
+
+* supply current by block
+let input_ma = @n.xdut.xcore.xinput.xmp1.nsg13_lv_pmos[ids] * 1e3
+let follower_ma = @n.xdut.xcore.xbalun.xmsf.nsg13_lv_nmos[ids] * 1e3
+let common_source_ma = @n.xdut.xcore.xbalun.xmcs.nsg13_lv_nmos[ids] * 1e3
+let supply_ma = -i(vdd) * 1e3
+echo "input_ma = $&input_ma"
+echo "follower_ma = $&follower_ma"
+echo "common_source_ma = $&common_source_ma"
+echo "supply_ma = $&supply_ma"
 .endc
 .end

@@ -28,6 +28,9 @@ ac lin 115 0.3G 6G
 let zin = v(rfin) / (-i(vport1))
 let s11 = (zin - 50) / (zin + 50)
 let s11db = db(s11)
+set wr_singlescale
+set wr_vecnames
+wrdata s11.txt s11db
 meas ac s11_max_db max s11db
 let worst = vecmax(s11db)
 let index = 0
@@ -53,6 +56,7 @@ let sdd = (s_2_2 - s_2_3 - s_3_2 + s_3_3) / 2
 let delta = s11m * sdd - s1d * sd1
 let mu = (1 - mag(s11m)^2) / (mag(sdd - delta * conj(s11m)) + mag(s1d * sd1))
 let mu_min = vecmin(mu)
+wrdata mu.txt mu
 echo "mu_min = $&mu_min"
 .endc
 .end

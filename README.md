@@ -1,0 +1,61 @@
+# binbal
+
+binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard receiver. It takes a 50 ohm single-ended antenna input from 0.3 to 6 GHz and drives a passive mixer quad differentially. A current-reuse shunt-feedback stage makes the input match and most of the gain, and an active balun after it, a source follower and a common-source stage on one shared gate, makes the differential output. Because both balun devices are driven at their gates, the first stage sees a high impedance instead of the 1/gm of a common-gate input. A power-down pin cuts the bias and clamps every gate, and the macro wakes up within a defined time for duty-cycled listening.
+
+```
+                   +------ RF ------ LF (off core) ------+
+                   |                                     |
+ RFIN -- CIN -- LG +-- MN1 gate                          |
+      (LG off core)|        MN1/MP1 inverter ------------+-- X -- CB -- G --+-- MCS -- OUTP  (RD to VDD)
+                   +-- CP -- MP1 gate                                       |   source: RS + CSB to VSS, sink MCN
+                             ^ RP from VBP                                  +-- MSF -- OUTN  (sink MSN)
+                                                                            ^ RB from VBG
+ IREF -> binbal_bias -> VBN, VBP, VBG -> rppd feeds -> gates
+ PD   -> PD buffer -> clamps on the bias lines and the gates
+```
+
+## Results at the typical corner
+
+Every figure below is from the schematic (SG13G2 transistors, rsil, rppd and cap_cmim from the kit, with estimated wire loads and cap_cmim bottom plates, inductors as Q = 8 models), made by `make sim` at tt (27 C, 1.2 V). The layout is not drawn yet, so no figure comes from an extracted netlist. The figures at every corner are in the [datasheet](doc/datasheet.rst).
+
+| Figure | Value at tt | Limit | Bench |
+|---|---|---|---|
+| Gain, Vdiff over half the source EMF, least from 0.3 to 6 GHz | 12.1 dB (16.2 dB at 2.4 GHz) | at least 10 dB | `ac` |
+| Noise figure, greatest from 0.3 to 6 GHz | 4.52 dB (at 0.3 GHz) | at most 5.5 dB | `noise` |
+| S11, greatest from 0.3 to 6 GHz | -9.4 dB (at 4.45 GHz) | at most -7 dB | `sparam` |
+| Amplitude imbalance at 6 GHz | 0.29 dB | at most 2 dB | `ac` |
+| Phase error at 6 GHz (stretch) | 6.6 degrees | at most 6 degrees | `ac` |
+| mu, least from 0.1 to 30 GHz | 1.24 | at least 1 | `sparam` |
+| Wake-up from PD release | 46 ns | at most 100 ns | `tran` |
+| Transient gain of a 2.4 GHz tone at -40 dBm | 16.2 dB | at least 10 dB | `tran` |
+| Gain after a supply ramp with PD low | 16.2 dB | at least 10 dB | `startup` |
+| Active power | 16.1 mW | at most 23 mW | `tran` |
+| Supply current in power-down | 0.09 uA | at most 10 uA (at ff_hot) | `powerdown` |
+| IIP3 at 2.4 GHz (stretch) | -4.4 dBm | at least -10 dBm | `iip3` |
+| Least vds - vdsat of the saturated devices | 101 mV | at least 50 mV (project row) | `op` |
+
+## Sign-off
+
+`signoff` is a tool this project needs and does not contain. It is installed on the project's machines, and `signoff help` describes it. `signoff run signoff/binbal.toml` runs every bench at the four corners of the locked limits (tt, ss_cold, ss_hot, ff_hot), the 30-sample mismatch run of the imbalance and the planted faults, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints, with its reason.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit for each block, with the reason for each size beside the device |
+| `benches/` | plain ngspice decks, one for each bench |
+| `binbal/` | Python measurement scripts (envelope and wake-up, two-tone intercept) |
+| `tests/` | pytest tests of the scripts, and planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/plots.py` | the datasheet plots in `doc/img/`, from the bench runs |
+| `doc/` | datasheet, design review table and design notes |
+
+## Running
+
+| Command | What it does |
+|---|---|
+| `make sim` | every bench at tt (`CORNER=ss_cold` for another), then a table of the figures |
+| `make test` | the script tests, then `signoff run` on every configuration, with the wall time of each |
+| `make plots` | the runs behind the plots, then the PNG files in `doc/img/` (needs matplotlib) |
+
+The test command of the project is `make test`, which is what `.ci/run` calls after installing the Python packages in `requirements.txt`. ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` come with the machine.
