@@ -16,9 +16,11 @@ XMSN OUTN GSN VSS VSS sg13_lv_nmos w=800u l=0.5u ng=400
 XRSN VBN GSN VSS rppd w=1u l=10u
 
 * common-source half
+* equal to MSF, so the halves track
 XMCS OUTP G SC VSS sg13_lv_nmos w=240u l=0.13u ng=120
 * 32 ohm sets the CS gain equal to the follower gain at 6 GHz
 XRD VDD OUTP VSS rsil w=8u l=35.5u
+* same sink and feed as the follower half
 XMCN SC GCN VSS VSS sg13_lv_nmos w=800u l=0.5u ng=400
 XRCN VBN GCN VSS rppd w=1u l=10u
 

@@ -19,9 +19,9 @@ XMCBP VBP PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMCBG VBG PDBUF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * gate clamps
-* charges about 6 pF on GP to VDD in tens of ns on entry
+* holds GP, about 4 pF with CP, at VDD
 XMCGP GP PDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* 0.5 pF on G
+* holds G, 7.6 pF with CB, at VSS
 XMCG G PDBUF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * about 3 pF of sink gate each
 XMCSN GSN PDBUF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
