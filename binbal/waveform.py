@@ -16,8 +16,8 @@ def locate(path):
     return path
 
 
-def read(path, columns):
-    """Return the named columns of a wrdata file as float arrays, with 'time' first."""
+def read(path, columns, scale="time"):
+    """Return the scale and the named columns of a wrdata file as float arrays."""
     path = locate(path)
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: no such waveform file")
@@ -43,16 +43,15 @@ def read(path, columns):
 
     data = np.array(rows)
     names = [name.lower() for name in header]
-    wanted = ["time"] + [column.lower() for column in columns]
+    wanted = [scale] + [column.lower() for column in columns]
     result = {}
     for name in wanted:
         if name not in names:
             raise WaveformError(f"{path}: no column {name!r} (has {', '.join(names)})")
         result[name] = data[:, names.index(name)]
 
-    time = result["time"]
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+    if np.any(np.diff(result[scale]) <= 0):
+        raise WaveformError(f"{path}: {scale} does not increase")
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: non-finite sample")
     return result

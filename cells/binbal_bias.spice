@@ -18,13 +18,13 @@ XMPD VBP VBP VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
 * VBG leg gate, 100 uA
 * The leg has its own wide diode instead of hanging on VBP. At the VBP overdrive its vdss is near
 * 0.2 V, and ss_cold leaves it only about 0.17 V.
-* one unit, 100 uA
+* one unit
 XMNL LEG IREF VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10
 * 1 uA/um keeps vdss near its 0.11 V floor, and l=0.25u holds the current at low vds
 XMPL LEG LEG VDD VDD sg13_lv_pmos w=100u l=0.25u ng=50
 
 * MSF replica, 100 uA
-* copy of XMPL, so the replica gets 100 uA
+* copy of XMPL
 XMPG VBG LEG VDD VDD sg13_lv_pmos w=100u l=0.25u ng=50
 * MSF divided by 40
 XMSR VBG VBG SOURCE VSS sg13_lv_nmos w=6u l=0.13u ng=3

@@ -26,8 +26,8 @@ def rf_curves(corner):
             ("ac", "ac.txt", "gain_db", "gain (dB)", 10),
             ("noise", "noise.txt", "nf", "NF (dB)", 5.5),
             ("sparam", "s11.txt", "s11db", "S11 (dB)", -7))):
-        frequency, values = read_frequency(run_file(bench, corner, name), column)
-        axis.plot([point / 1e9 for point in frequency], values, color="tab:blue")
+        data = waveform.read(run_file(bench, corner, name), [column], scale="frequency")
+        axis.plot(data["frequency"] / 1e9, data[column], color="tab:blue")
         axis.axhline(limit, color="tab:red", linestyle="--", linewidth=1)
         axis.set_ylabel(label)
         axis.grid(True, alpha=0.3)
@@ -35,14 +35,6 @@ def rf_curves(corner):
     axes[0].set_title(f"binbal schematic at {corner}, dashed: limit")
     figure.tight_layout()
     figure.savefig(os.path.join(OUTPUT, f"rf_{corner}.png"), dpi=80)
-
-
-def read_frequency(path, column):
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = [[float(field) for field in line.split()] for line in handle if line.strip()]
-    index = names.index(column)
-    return [row[0] for row in rows], [row[index] for row in rows]
 
 
 def wakeup(corner):
