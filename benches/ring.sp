@@ -1,0 +1,31 @@
+* binbal ring: current kick into X, ring-down of the whole LNA with its terminations
+.include cells/binbal.spice
+
+xdut rfin outp outn pd iref vdd 0 binbal
+vdd vdd 0 {vdd}
+
+* bench reference, its own supply
+vref vref 0 {vdd}
+iref vref iref 100u
+rref vref iref 1meg
+
+* passive terminations: 50 ohm source, mixer quad
+vsrc src 0 dc 0
+rsrc src rfin 50
+cloadp outp 0 100f
+cloadn outn 0 100f
+vpd pdsrc 0 0
+rpd pdsrc pd 500
+
+* 30 fC into X at 5 ns, a few tens of mV, so the stage stays linear
+ikick 0 xdut.lfb pulse(0 0.5m 5n 20p 20p 40p 1)
+
+.control
+save v(xdut.lfb)
+tran 1p 35n 0 1p
+let vx = v(xdut.lfb)
+set wr_singlescale
+set wr_vecnames
+wrdata ring.txt vx
+.endc
+.end
