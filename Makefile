@@ -6,7 +6,7 @@ BENCHES := sparam ac noise tran startup powerdown iip3 op
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff plots clean $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test pytest signoff plots crossings clean $(addprefix sim-,$(BENCHES))
 
 all: test
 
@@ -28,6 +28,27 @@ plots:
 	$(MAKE) sim-ac sim-noise sim-sparam CORNER=tt
 	$(MAKE) sim-tran CORNER=ss_cold
 	$(PYTHON) scripts/plots.py
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS_CONFIG := crossings/binbal_crossings.toml
+CROSSINGS_BENCHES := sparam ac op powerdown
+CROSSINGS_CASES := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSINGS_CONFIG))
+
+# A missed row makes signoff sim exit 1, so its status is printed and the loop goes on.
+crossings:
+	rm -rf build/crossings
+	@start=$$(date +%s); \
+	for bench in $(CROSSINGS_BENCHES); do \
+	  for case in $(CROSSINGS_CASES); do \
+	    mkdir -p build/crossings/$$bench; \
+	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$case --out build/crossings/$$bench/$$case -j 2 \
+	      > build/crossings/$$bench/$$case.log 2>&1; \
+	    echo "$$bench $$case: signoff sim exit $$?"; \
+	  done; \
+	done; \
+	echo "wall time of the crossings runs: $$(( $$(date +%s) - start )) s"
+	$(PYTHON) scripts/crossings.py --config $(CROSSINGS_CONFIG) --runs build/crossings \
+	  --benches $(CROSSINGS_BENCHES) --cases $(CROSSINGS_CASES) --output doc/crossings_table.rst
 
 # Script tests, then every configuration
 test: pytest signoff

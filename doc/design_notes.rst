@@ -66,6 +66,23 @@ series peaking inductor between X and CB raised the least gain by 1.1 dB at
 so it was not taken in this cut. The margin has to grow before the core is
 extracted.
 
+S11 at slow transistors with bcs resistors
+------------------------------------------
+
+The crossings run (``make crossings``, bench ``sparam``) gave S11 of -6.94 dB at
+ss_bcs_cold, at 4.55 GHz, on the schematic. RF is rsil, so at bcs and -40 C it is
+at least 14% below its 242 ohm and the input resistance drops. The case stays
+open until the input stage holds -7 dB there.
+
+Balun sinks at ss_bcs_hot
+-------------------------
+
+The same run gave 26 mV of vds - vdsat on MCN at ss_bcs_hot (bench ``op``,
+schematic). The balun sources follow the replica source, which is a fixed 100 uA
+in the rppd XRSR, so they sit 30 mV lower with rppd at bcs, where the sinks' vdss
+is highest. The source level needs a reference that does not follow the rppd
+sheet. The case is listed as open.
+
 Bench fixes
 -----------
 
@@ -76,3 +93,6 @@ Bench fixes
 - PSP reports vds and vdss of a PMOS as positive magnitudes, so the first ``op``
   bench gave negative margins for every PMOS. The bench now takes the difference
   of the magnitudes for both device types.
+- At ss_bcs_cold the power-down current is 0.25 pA, which signoff took for a
+  figure printed without its unit prefix and left unmeasured. The ``powerdown``
+  bench now lists ``idd_pd_ua`` under ``as_printed``.

@@ -47,7 +47,9 @@ Every figure below is from the schematic (SG13G2 transistors, rsil, rppd and cap
 | `binbal/` | Python measurement scripts (envelope and wake-up, two-tone intercept) |
 | `tests/` | pytest tests of the scripts, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, which `make test` leaves out |
 | `scripts/plots.py` | the datasheet plots in `doc/img/`, from the bench runs |
+| `scripts/crossings.py` | the tables of the crossings record, from the `make crossings` runs |
 | `doc/` | datasheet, design review table and design notes |
 
 ## Running
@@ -57,5 +59,6 @@ Every figure below is from the schematic (SG13G2 transistors, rsil, rppd and cap
 | `make sim` | every bench at tt (`CORNER=ss_cold` for another), then a table of the figures |
 | `make test` | the script tests, then `signoff run` on every configuration, with the wall time of each |
 | `make plots` | the runs behind the plots, then the PNG files in `doc/img/` (needs matplotlib) |
+| `make crossings` | each block's shortest bench at the crossings of process, passives, supply and temperature, recorded in [doc/crossings.rst](doc/crossings.rst); not part of `make test` |
 
 The test command of the project is `make test`, which is what `.ci/run` calls after installing the Python packages in `requirements.txt`. ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` come with the machine.
