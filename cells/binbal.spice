@@ -8,6 +8,6 @@ xcore RFIN LGA LGB LFA LFB OUTP OUTN PD IREF VBP VBG VDD VSS binbal_core
 xbias IREF VBP VBG VDD VSS binbal_bias
 
 * gate inductor and feedback inductor, off core
-xlg LGA LGB inductor_q8 l=1.1n
-xlf LFA LFB inductor_q8 l=5.7n
+xlg LGA LGB inductor_q8 l=1.0n
+xlf LFA LFB inductor_q8 l=8.4n
 .ends binbal

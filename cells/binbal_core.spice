@@ -16,7 +16,7 @@ xwire_x LFB VSS cparasitic c=100f
 xwire_g G VSS cparasitic c=30f
 xwire_gp GP VSS cparasitic c=30f
 * bottom plates at 7.1 aF/um2 of Metal5: CIN on LGA, CB on G, CP on GP
-xplate_cin LGA VSS cparasitic c=164f
+xplate_cin LGA VSS cparasitic c=109f
 xplate_cb G VSS cparasitic c=35f
 xplate_cp GP VSS cparasitic c=17f
 xwire_outp OUTP VSS cparasitic c=30f

@@ -3,25 +3,24 @@
 .subckt lna_input RFIN LGA IN LFA X GP VBP VDD VSS
 
 * input coupling
-* Six equal plates give 34.7 pF nominal, so at least 30 pF remains at the bcs corner.
+* Four equal plates, 23 pF nominal and 20.8 pF at bcs. S11 at 0.3 GHz is -9.7 dB at ff_hot,
+* and three plates leave only -8.8 dB there.
 XCIN1 RFIN LGA cap_cmim w=62u l=62u
 XCIN2 RFIN LGA cap_cmim w=62u l=62u
 XCIN3 RFIN LGA cap_cmim w=62u l=62u
 XCIN4 RFIN LGA cap_cmim w=62u l=62u
-XCIN5 RFIN LGA cap_cmim w=62u l=62u
-XCIN6 RFIN LGA cap_cmim w=62u l=62u
 
 * NMOS transconductor
-* 4.6 mA at Vgs 0.655 V, 38 mS, 2 um fingers to keep gate resistance low
-XMN1 X IN VSS VSS sg13_lv_nmos w=128u l=0.13u ng=64
+* 6.8 mA at 40 uA/um, 2 um fingers to keep gate resistance low
+XMN1 X IN VSS VSS sg13_lv_nmos w=168u l=0.13u ng=84
 
 * PMOS current source and second transconductor
-* 94 mV of |vds| - |vdss| at ss_cold, 25 mS at tt. The VBP diode is this finger at ng=6.
-XMP1 X GP VDD VDD sg13_lv_pmos w=120u l=0.13u ng=60
+* 101 mV of |vds| - |vdss| at ss_cold, 74 mV at ss_hot. The VBP diode is this finger at ng=8.
+XMP1 X GP VDD VDD sg13_lv_pmos w=160u l=0.13u ng=80
 
 * shunt feedback
-* 242 ohm at tt, sets the 50 ohm input with the loop gain
-XRF IN LFA VSS rsil w=1u l=34u
+* 213 ohm at tt, sets the 50 ohm input with the loop gain
+XRF IN LFA VSS rsil w=1u l=30u
 
 * MP1 gate coupling and feed
 * 3.5 pF, 150 ohm at 0.3 GHz against RP

@@ -76,3 +76,168 @@ Bench fixes
 - PSP reports vds and vdss of a PMOS as positive magnitudes, so the first ``op``
   bench gave negative margins for every PMOS. The bench now takes the difference
   of the magnitudes for both device types.
+
+Balun load limits the gain at 6 GHz
+-----------------------------------
+
+With the first cut the least gain was 10.34 dB (bench ``ac``, ss_hot, 6 GHz,
+schematic). An AC current driven into X with the source at rest shows 0.71 pF on
+X at 6 GHz at tt, and 0.47 pF of it comes through CB from the two balun gates at
+4 mA and 240 um each. Widening MN1, MP1 and their replicas by 1.4 times raised the
+least gain by only 0.23 dB, because the first stage then loads its own input and
+output as much as it gains.
+
+The balun now runs at 3 mA a side with MSF and MCS at 180 um, so the current
+density and the source levels stay where they were. The sinks are 30 VBN units
+and the VBG replica is MSF divided by 30. The freed current goes to the first
+stage (MN1 168 um, MP1 160 um, 6.8 mA at tt), and RF, LF, LG and RD were
+retuned with it. The least gain is now 11.77 dB at ss_hot and supply current at tt
+is 13.6 mA.
+
+Noise contributors
+------------------
+
+Shares of F - 1 by device, from ``.noise`` on the schematic with the final sizes.
+The deck is the ``noise`` bench with its analysis replaced by
+``noise v(outp, outn) vsrc lin 2 0.3G 6G 1``, then ``setplot noise1`` and the
+per-device ``onoise_*`` vectors. Each share is the device's output noise power
+over the squared gain from the source EMF, divided by 4kT0 times 50 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ff_hot 0.3 GHz
+     - ff_hot 6 GHz
+     - ss_hot 0.3 GHz
+     - ss_hot 6 GHz
+   * - MP1
+     - 0.370
+     - 0.266
+     - 0.458
+     - 0.423
+   * - MN1
+     - 0.254
+     - 0.216
+     - 0.332
+     - 0.334
+   * - RF
+     - 0.425
+     - 0.162
+     - 0.376
+     - 0.189
+   * - RP
+     - 0.184
+     - 0.051
+     - 0.103
+     - 0.025
+   * - RSN
+     - 0.149
+     - 0.022
+     - 0.080
+     - 0.020
+   * - LG
+     - 0.118
+     - 0.122
+     - 0.118
+     - 0.124
+   * - RD
+     - 0.076
+     - 0.107
+     - 0.073
+     - 0.199
+   * - MSF, MCS, MSN
+     - 0.043
+     - 0.169
+     - 0.047
+     - 0.306
+   * - F - 1, all devices
+     - 2.008
+     - 1.186
+     - 1.831
+     - 1.750
+   * - NF
+     - 4.78 dB
+     - 3.40 dB
+     - 4.52 dB
+     - 4.39 dB
+
+The first stage (MP1, MN1 and RF) is 52 to 60 % of F - 1 everywhere. With the
+first cut it was the same share of a larger total (F - 1 of 2.16 at ff_hot and
+0.3 GHz), so its current went up by 40 %, and RF could then be shortened for
+gain at 6 GHz while NF at ff_hot fell from 5.00 to 4.78 dB. The gate feeds RP and
+RSN are the next largest at 0.3 GHz. The 1.5 kohm of RP is held by its time
+constant, and RSN at 13 um gained only 0.04 dB, so both were kept.
+
+Small CSB moves the phase error to the low band
+-----------------------------------------------
+
+A smaller CSB leaves part of RS undecoupled at 6 GHz, so the CS half gains phase
+lead there. With 45 um plates the phase error at 6 GHz fell to 4.9 degrees at
+ss_hot (bench ``ac``, schematic), but the CS gain at 0.3 GHz fell with it, to 9.6
+to 10.2 dB of amplitude imbalance and 37 degrees of phase error at the low band
+edge. We hold the whole band to the imbalance of the first cut, so CSB is sized
+by the low band. With the final balun (schematic, worst of the four corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CSB plate
+     - Total MIM
+     - Imbalance at 0.3 GHz
+     - Phase error at 6 GHz
+     - Phase error, worst in band
+     - NF, worst
+   * - 80 um (9.6 pF)
+     - 29,000 um2
+     - 4.4 dB
+     - 9.3 deg
+     - 32.9 deg
+     - 4.95 dB
+   * - 100 um (15 pF)
+     - 32,600 um2
+     - 2.9 dB
+     - 9.9 deg
+     - 26.3 deg
+     - 4.86 dB
+   * - 120 um (21.6 pF)
+     - 37,000 um2
+     - 2.1 dB
+     - 10.2 deg
+     - 20.3 deg
+     - 4.82 dB
+   * - 160 um (38.4 pF)
+     - 48,200 um2
+     - 1.4 dB
+     - 10.5 deg
+     - 12.5 deg
+     - 4.78 dB
+
+Narrower MCS for phase
+----------------------
+
+A narrower MCS puts less capacitance on OUTP, and at 160 um against a 180 um
+follower the phase error at ss_hot fell from 10.5 to 8.5 degrees. Its higher
+gate-source voltage lowers SC by the same amount, so MCN kept only 51 mV of
+margin at ss_hot (bench ``op``). MCS stays equal to MSF.
+
+Four CIN plates are enough
+--------------------------
+
+The first cut asked for at least 30 pF of CIN at bcs. With the retuned input
+stage, four 62 um plates (20.8 pF at bcs) give S11 of -9.70 dB at 0.3 GHz at
+ff_hot and NF of 4.78 dB there (benches ``sparam`` and ``noise``). Three plates
+of 66 um gave -8.75 dB and 4.87 dB, so four are kept.
+
+Gate feed time constants with the line resistance
+-------------------------------------------------
+
+We measure each feed's time constant by driving an AC current into the gate,
+with the resistance taken at 1 kHz and the pole at 1 MHz, so the line's own
+source resistance is included. The VBG line looks like the replica diode plus
+RSR, about 2.6 kohm, which is twice RB. With it, G settles with 23 to 33 ns
+(first cut 23 to 33 ns, final design the same within 0.4 ns), over the 20 ns of
+the plan. RB alone against the 8.2 pF on G gives 10.6 ns at ss_cold. Wake-up is
+not affected, because the sinks set the balun currents, so a G offset only moves
+the source levels. The other feeds are below 12.1 ns at every corner (MP1 gate
+11.9 ns at ss_cold, sink gates 8.6 ns).

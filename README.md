@@ -20,19 +20,19 @@ Every figure below is from the schematic (SG13G2 transistors, rsil, rppd and cap
 
 | Figure | Value at tt | Limit | Bench |
 |---|---|---|---|
-| Gain, Vdiff over half the source EMF, least from 0.3 to 6 GHz | 12.1 dB (16.2 dB at 2.4 GHz) | at least 10 dB | `ac` |
-| Noise figure, greatest from 0.3 to 6 GHz | 4.52 dB (at 0.3 GHz) | at most 5.5 dB | `noise` |
-| S11, greatest from 0.3 to 6 GHz | -9.4 dB (at 4.45 GHz) | at most -7 dB | `sparam` |
-| Amplitude imbalance at 6 GHz | 0.29 dB | at most 2 dB | `ac` |
-| Phase error at 6 GHz (stretch) | 6.6 degrees | at most 6 degrees | `ac` |
-| mu, least from 0.1 to 30 GHz | 1.24 | at least 1 | `sparam` |
-| Wake-up from PD release | 46 ns | at most 100 ns | `tran` |
-| Transient gain of a 2.4 GHz tone at -40 dBm | 16.2 dB | at least 10 dB | `tran` |
-| Gain after a supply ramp with PD low | 16.2 dB | at least 10 dB | `startup` |
-| Active power | 16.1 mW | at most 23 mW | `tran` |
-| Supply current in power-down | 0.09 uA | at most 10 uA (at ff_hot) | `powerdown` |
-| IIP3 at 2.4 GHz (stretch) | -4.4 dBm | at least -10 dBm | `iip3` |
-| Least vds - vdsat of the saturated devices | 101 mV | at least 50 mV (project row) | `op` |
+| Gain, Vdiff over half the source EMF, least from 0.3 to 6 GHz | 13.3 dB (17.7 dB at 2.4 GHz) | at least 10 dB | `ac` |
+| Noise figure, greatest from 0.3 to 6 GHz | 4.25 dB (at 0.3 GHz) | at most 5.5 dB | `noise` |
+| S11, greatest from 0.3 to 6 GHz | -10.6 dB (at 0.3 GHz) | at most -7 dB | `sparam` |
+| Amplitude imbalance at 6 GHz | 0.35 dB | at most 2 dB | `ac` |
+| Phase error at 6 GHz (stretch) | 7.2 degrees | at most 6 degrees | `ac` |
+| mu, least from 0.1 to 30 GHz | 1.26 | at least 1 | `sparam` |
+| Wake-up from PD release | 36 ns | at most 100 ns | `tran` |
+| Transient gain of a 2.4 GHz tone at -40 dBm | 17.7 dB | at least 10 dB | `tran` |
+| Gain after a supply ramp with PD low | 17.7 dB | at least 10 dB | `startup` |
+| Active power | 16.4 mW | at most 23 mW | `tran` |
+| Supply current in power-down | 0.10 uA | at most 10 uA (at ff_hot) | `powerdown` |
+| IIP3 at 2.4 GHz (stretch) | -6.7 dBm | at least -10 dBm | `iip3` |
+| Least vds - vdsat of the saturated devices | 107 mV | at least 50 mV (project row) | `op` |
 
 ## Sign-off
 
