@@ -23,7 +23,7 @@ XMCBG VBG PDBUF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMCGP GP PDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * holds G, 7.6 pF with CB, at VSS
 XMCG G PDBUF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* about 2.5 pF of sink gate each
+* about 3.4 pF of sink gate each
 XMCSN GSN PDBUF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMCCN GCN PDBUF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 

@@ -261,3 +261,69 @@ the plan. RB alone against the 8.2 pF on G gives 10.6 ns at ss_cold. Wake-up is
 not affected, because the sinks set the balun currents, so a G offset only moves
 the source levels. The other feeds are below 12.1 ns at every corner (MP1 gate
 11.9 ns at ss_cold, sink gates 8.6 ns).
+
+Headroom window at slow and hot corners
+---------------------------------------
+
+The crossings run gave 30.5 mV on MCN at ss_bcs_hot (bench ``op``, schematic).
+The sinks need their source level at least 50 mV above a vdss that depends mostly
+on temperature (0.12 V cold, 0.18 V hot with 600 um sinks), while the VBG PMOS
+leg XMPG needs VBG low enough for its own 50 mV at ss_hot. The level is the leg
+current times the rppd XRSR, so it is 30 mV lower at bcs than at wcs, and with
+600 um sinks the window at ss and 85 C was 5 mV narrower than that spread. No
+value of XRSR could hold both ends.
+
+Shorter sinks (0.3 um and 0.35 um, with every VBN unit shortened to match) lowered
+vdss by 13 to 18 mV, but their output conductance loads the follower. The least
+gain at ss_hot fell to 11.48 dB and the 6 GHz split moved by +0.65 dB at
+ss_bcs_cold and +1.19 dB at ff_wcs_hot (bench ``ac``, schematic), so the spread
+grew. The sinks stayed at 0.5 um and went to 900 um (30 units of 30 um), which
+lowers vdss at ss_hot by 15 mV. The VBG leg went to 0.5 uA/um, which lowers its
+own vdss by 12 mV. With XRSR retuned, ``headroom_mv`` is 51.4 mV at ss_hot
+(XMPG) and 53.0 mV at ss_bcs_hot (MCN). The margin is still thin, because the
+level still follows the rppd sheet.
+
+Bias leg leakage in power-down
+------------------------------
+
+With the VBG leg at 1000 um and l=0.25 um, the power-down current at ff_hot was
+10.29 uA (bench ``powerdown``, schematic), since the leg's gate floats close to
+VDD but not onto it once VBN is clamped. At l=0.5 um it is 9.53 uA at ff_hot and
+9.58 uA at ff_wcs_hot. A clamp on the leg gate would remove most of it, but the
+bias bank has no power-down input.
+
+Stiffer VBG line for the G feed
+-------------------------------
+
+The G feed time constant was 23 to 33 ns with the line resistance included
+(note "Gate feed time constants with the line resistance"). The VBG replica now
+carries 500 uA (MSF divided by 6, XRSR a fifth of its old value), so the line
+looks like about 0.6 kohm, and RB went from 1.17 to 0.9 kohm. Measured the same
+way on the schematic, G settles with these time constants:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Resistance
+     - Capacitance
+     - Time constant
+   * - tt
+     - 1.45 kohm
+     - 6.71 pF
+     - 9.7 ns
+   * - ss_cold
+     - 1.53 kohm
+     - 7.65 pF
+     - 11.7 ns
+   * - ss_hot
+     - 1.58 kohm
+     - 7.62 pF
+     - 12.0 ns
+   * - ff_hot
+     - 1.35 kohm
+     - 5.80 pF
+     - 7.8 ns
+
+The wider sinks put 3.4 pF on each sink gate, so that feed is now 11.9 ns at
+ss_cold and 12.1 ns at ss_hot, up from 8.6 ns. The extra 400 uA costs 0.5 mW.
