@@ -11,8 +11,9 @@ XMBP2 PDBUF PDB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMBN2 PDBUF PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * bias line clamps
-* The VBN clamp sinks the whole 100 uA reference. About 150 ohm at ff_hot holds VBN near 15 mV, so no mirror conducts.
-XMCBN VBN PDBUF VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* The VBN clamp sinks the whole 100 uA reference. About 40 ohm at ff_hot holds VBN near 4 mV,
+* because at 15 mV the seven VBP units and the VBG leg leaked 9.5 uA there.
+XMCBN VBN PDBUF VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
 * no DC load once VBN is clamped
 XMCBP VBP PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * no DC load once the leg is off
