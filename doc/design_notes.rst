@@ -327,3 +327,14 @@ way on the schematic, G settles with these time constants:
 
 The wider sinks put 3.4 pF on each sink gate, so that feed is now 11.9 ns at
 ss_cold and 12.1 ns at ss_hot, up from 8.6 ns. The extra 400 uA costs 0.5 mW.
+
+Mirror leakage in power-down at ff_hot
+--------------------------------------
+
+With the stiffer VBG leg the power-down current at ff_hot rose to 9.53 uA (bench
+``powerdown``, schematic), close to the 10 uA limit. An operating point of the
+power-down state showed 4.3 uA in the seven VBP units (XMNP) and 3.3 uA in the
+VBG leg (XMPG mirroring the leakage of XMNL five times), because the 4 um VBN
+clamp left VBN at 15 mV while it sank the 100 uA reference. The clamp is now
+16 um, VBN sits at 4 mV, and the current at ff_hot is 7.53 uA. Wake-up did not
+move (49.5 ns at ss_cold, bench ``tran``).
