@@ -6,7 +6,10 @@ BENCHES := sparam ac noise tran startup powerdown iip3 op
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff plots clean $(addprefix sim-,$(BENCHES))
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
+
+.PHONY: all sim test pytest signoff layout layout-image plots clean $(addprefix sim-,$(BENCHES))
 
 all: test
 
@@ -18,10 +21,19 @@ sim: $(addprefix sim-,$(BENCHES))
 	  sed -n 's/^\([a-z0-9_]*\) $(CORNER): \(.*\)$$/| \1 | $(CORNER) | \2 |/p' build/sim/$$bench.$(CORNER).log; \
 	done
 
-$(addprefix sim-,$(BENCHES)): sim-%:
+$(addprefix sim-,$(BENCHES)): sim-%: layout
 	@mkdir -p build/sim
 	signoff sim signoff/binbal.toml $* --corner $(CORNER) > build/sim/$*.$(CORNER).log 2>&1 \
 	  || { cat build/sim/$*.$(CORNER).log; exit 1; }
+
+# Core layout from the KLayout script (never committed)
+layout:
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/binbal_core.py -rd gds=build/gds/binbal_core.gds
+
+layout-image:
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/binbal_core.py -rd gds=build/gds/binbal_core.gds -rd png=doc/img/binbal_core_layout.png
 
 # Datasheet plots (needs matplotlib)
 plots:
@@ -35,7 +47,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \

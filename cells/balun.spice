@@ -27,6 +27,12 @@ XRCN VBN GCN VSS rppd w=1u l=10u
 * degeneration
 * 23 ohm, gm*RS about 1, so the CS gain follows the RD/RS ratio
 XRS SC SB VSS rsil w=4u l=12u
-* 44 pF, 12 ohm at 0.3 GHz against RS + 1/gm of 47 ohm
-XCSB SB VSS cap_cmim w=172u l=172u
+* 44.5 pF, 12 ohm at 0.3 GHz against RS + 1/gm of 47 ohm
+* Six plates, because the kit allows at most 5625 um2 of MIM in one device (MIM.g).
+XCSB1 SB VSS cap_cmim w=70.3u l=70.3u
+XCSB2 SB VSS cap_cmim w=70.3u l=70.3u
+XCSB3 SB VSS cap_cmim w=70.3u l=70.3u
+XCSB4 SB VSS cap_cmim w=70.3u l=70.3u
+XCSB5 SB VSS cap_cmim w=70.3u l=70.3u
+XCSB6 SB VSS cap_cmim w=70.3u l=70.3u
 .ends balun
