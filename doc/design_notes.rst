@@ -66,6 +66,33 @@ series peaking inductor between X and CB raised the least gain by 1.1 dB at
 so it was not taken in this cut. The margin has to grow before the core is
 extracted.
 
+CSB larger than one MIM device allows
+-------------------------------------
+
+The first layout drew CSB as one 172 um plate, as the schematic had it. The DRC
+of binbal_core (``signoff run signoff/binbal_core.toml --only drc``) flagged
+MIM.g, which allows at most 5625 um2 of MIM in one device. CSB is now six plates
+of 70.3 um (44.5 pF in all) in both the schematic and the layout, placed in two
+columns at the right edge of the core.
+
+Substrate and well ties too far apart
+-------------------------------------
+
+The first rows had a single substrate tie at their left end. DRC then found 21
+LU.b errors (N+ active more than 20 um from a pSD tie) on the sinks and the balun
+pair, and one LU.a error on MP1, whose far end was more than 20 um from its well
+tie. Every NMOS piece now has a tie on each side, the balun row has its own VSS
+track for its ties, the sinks are drawn as 20 pieces of 20 fingers each (about
+18 um wide) instead of 10 pieces of 40, and MP1 has an ntap at both ends.
+
+Via stack pads below the minimum area
+-------------------------------------
+
+The kit's via_stack PCell draws the metals between its bottom and top layer at
+the size of the cuts. A stack from Metal1 to Metal3 therefore leaves a Metal2 pad
+of 0.06 um2, and DRC found 105 M2.d and 5 M3.d errors (minimum area 0.144 um2).
+The script adds a 0.6 by 0.4 um pad on every intermediate Metal2 to Metal4 layer.
+
 Bench fixes
 -----------
 

@@ -93,6 +93,7 @@ def fmt(value):
 # Rows of transistor pieces
 # Each row has its active area at y = 0. The source bus and its tracks lie below,
 # drain plates (Metal2) cover the active area, and gate bars with their tracks lie above.
+# A drain reaches a track over its own row or, stubbed up or down, one above or below.
 GAP = 1.6
 POWER = ("VDD", "VSS")
 
@@ -205,7 +206,7 @@ def draw_row(row, x, y):
             columns = max(1, int((drains[-1] - drains[0]) / 0.6))
             via((drains[0] + drains[-1]) / 2, row.track_y(drain), "Metal2", "Metal3", columns, 1)
         else:
-            rect("Metal2", drains[-1] - 0.15, y + row.wmax - 0.1, drains[-1] + 0.15, row.track_y(drain))
+            rect("Metal2", drains[-1] - 0.15, y + row.wmax / 2, drains[-1] + 0.15, row.track_y(drain))
             via(drains[-1], row.track_y(drain), "Metal2", "Metal3")
         row.gates[(device, index)] = (x - 0.6, bar)
         x += width + GAP
@@ -257,7 +258,7 @@ ROWS = [
 for rank in range(5):
     order = "ABBAABBA" if rank % 2 == 0 else "BAABBAAB"
     pieces = interleaved(("MSN", "MCN"), order, ("GSN", "GCN"), ("OUTN", "SC"), ("VSS", "VSS"))
-    ROWS.append(Row("sink%d" % rank, tapped(pieces), ["GSN", "GCN"], ["OUTN", "SC"], ["VSS"]))
+    ROWS.append(Row("sink%d" % rank, tapped(pieces), ["GSN", "GCN", "OUTN"], [], ["SC", "VSS"]))
 ROWS += [
     Row("clamp_n",
         [("ptap", "VSS"), ("MBN1", 0, "PD", "PDB", "VSS"), ("MBN2", 0, "PDB", "PDBUF", "VSS"),
