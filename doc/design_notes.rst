@@ -93,6 +93,29 @@ the size of the cuts. A stack from Metal1 to Metal3 therefore leaves a Metal2 pa
 of 0.06 um2, and DRC found 105 M2.d and 5 M3.d errors (minimum area 0.144 um2).
 The script adds a 0.6 by 0.4 um pad on every intermediate Metal2 to Metal4 layer.
 
+OUTN coupled to SC over the sinks
+---------------------------------
+
+The first routing ran both sink drain tracks, OUTN and SC, over every sink piece,
+so each track lay over the other half's drain plates. The extracted core then had
+160 fF between OUTN and SC, and the least gain at tt was 10.43 dB (bench ``ac``,
+extracted). OUTN now runs above the sink rows and SC below them, which leaves no
+coupling between the two worth listing, and the least gain at tt is 10.57 dB with
+0.80 dB of imbalance at 6 GHz (bench ``ac``, extracted). OUTN and SC still carry
+about 320 fF of wiring each, most of it to VSS and the sink gates.
+
+Least gain on the extracted core
+--------------------------------
+
+With the extracted core in place, the least gain (bench ``ac``, at 6 GHz) is
+10.57 dB at tt, 11.08 dB at ff_hot, 9.84 dB at ss_cold and 9.21 dB at ss_hot, so
+the row misses at both slow corners. S11 stays within its limit (-7.44 dB at
+ss_cold is the worst, bench ``sparam``). Against the wire-load estimates, the
+extraction gives less capacitance on the input node (42 fF instead of 150 fF) and
+on X (69 fF instead of 100 fF), and more on OUTN, SC and G (about 320, 330 and
+140 fF instead of 30 fF each). The input stage and balun sizes have to be tuned
+again against the extracted netlist, and the row is listed as pending until then.
+
 Bench fixes
 -----------
 

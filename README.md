@@ -16,7 +16,7 @@ binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard rec
 
 ## Results at the typical corner
 
-Every figure below is from the schematic (SG13G2 transistors, rsil, rppd and cap_cmim from the kit, with estimated wire loads and cap_cmim bottom plates, inductors as Q = 8 models), made by `make sim` at tt (27 C, 1.2 V). The layout is not drawn yet, so no figure comes from an extracted netlist. The figures at every corner are in the [datasheet](doc/datasheet.rst).
+Every figure below is from the schematic (SG13G2 transistors, rsil, rppd and cap_cmim from the kit, with estimated wire loads and cap_cmim bottom plates, inductors as Q = 8 models), made by `make sim` at tt (27 C, 1.2 V) before the core was drawn. The figures at every corner are in the [datasheet](doc/datasheet.rst). Since the core is drawn, `make sim` simulates its extracted netlist instead, and the figures from it are in the section on the layout below.
 
 | Figure | Value at tt | Limit | Bench |
 |---|---|---|---|
@@ -34,6 +34,35 @@ Every figure below is from the schematic (SG13G2 transistors, rsil, rppd and cap
 | IIP3 at 2.4 GHz (stretch) | -4.4 dBm | at least -10 dBm | `iip3` |
 | Least vds - vdsat of the saturated devices | 101 mV | at least 50 mV (project row) | `op` |
 
+## Layout
+
+The core (binbal_core: input stage, balun, power-down switches and gate feeds) is drawn by `layout/binbal_core.py`, a KLayout script that places the kit's PCells and draws every wire. The inductors and the bias bank stay off the core. Every device size is in the table at the top of the script, and LVS checks it against the schematic.
+
+![binbal_core layout](doc/img/binbal_core_layout.png)
+
+The transistors sit in rows between the coupling capacitors. Each row has its gate tracks above, its drain tracks over or beside the devices and its source tracks below, all on Metal3, and Metal4 spines join the rows. MSF and MCS are interleaved on the shared gate G, and MSN and MCN are interleaved in five rows, with a substrate tie on each side of every NMOS piece. MN1 and MP1 sit directly over CB and CP, so the X node and the input node stay short. RD (two 4 um strips) and RS (one 4 um strip) are placed side by side at the right end of the balun row, and the gate feeds lie in the channel on the left, each at the track of the gate it feeds. CIN (six plates) and CSB (six plates, because MIM.g allows 5625 um2 in one device) are at the edges.
+
+| Port | Layer | Net |
+|---|---|---|
+| RFIN | TopMetal1 | CIN top plates |
+| LGA | Metal5 | CIN bottom plates, to LG |
+| LGB | Metal3 | input node: MN1 gate, RF, CP top plate |
+| LFA | Metal3 | RF, to LF |
+| LFB | Metal3 | X node: MN1 and MP1 drains, CB top plate |
+| OUTP, OUTN | Metal3, Metal4 | balun outputs |
+| PD, VBN, VBP, VBG | Metal4 | power-down input and bias lines |
+| VDD, VSS | Metal4 | supplies; VSS is the one substrate tap |
+
+The drawn core is 112,070 um2, with DRC clean and LVS matched. Magic extracts the wiring as capacitance only. The figures below are from the extracted core at tt, with the schematic bias bank.
+
+| Figure | Extracted at tt | Limit | Bench |
+|---|---|---|---|
+| Gain, least from 0.3 to 6 GHz | 10.57 dB (15.49 dB at 2.4 GHz) | at least 10 dB | `ac` |
+| Amplitude imbalance at 6 GHz | 0.80 dB | at most 2 dB | `ac` |
+| Phase error at 6 GHz (stretch) | 2.6 degrees | at most 6 degrees | `ac` |
+| S11, greatest from 0.3 to 6 GHz | -8.60 dB (at 4.65 GHz) | at most -7 dB | `sparam` |
+| mu, least from 0.1 to 30 GHz | 1.16 | at least 1 | `sparam` |
+
 ## Sign-off
 
 `signoff` is a tool this project needs and does not contain. It is installed on the project's machines, and `signoff help` describes it. `signoff run signoff/binbal.toml` runs every bench at the four corners of the locked limits (tt, ss_cold, ss_hot, ff_hot), the 30-sample mismatch run of the imbalance and the planted faults, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints, with its reason.
@@ -47,6 +76,7 @@ Every figure below is from the schematic (SG13G2 transistors, rsil, rppd and cap
 | `binbal/` | Python measurement scripts (envelope and wake-up, two-tone intercept) |
 | `tests/` | pytest tests of the scripts, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/binbal_core.py` | the core layout, written to build/gds/binbal_core.gds (never committed) |
 | `scripts/plots.py` | the datasheet plots in `doc/img/`, from the bench runs |
 | `doc/` | datasheet, design review table and design notes |
 
@@ -56,6 +86,9 @@ Every figure below is from the schematic (SG13G2 transistors, rsil, rppd and cap
 |---|---|
 | `make sim` | every bench at tt (`CORNER=ss_cold` for another), then a table of the figures |
 | `make test` | the script tests, then `signoff run` on every configuration, with the wall time of each |
+| `make layout` | the core GDS from the layout script, in a few seconds (`make layout-image` also writes `doc/img/binbal_core_layout.png`) |
 | `make plots` | the runs behind the plots, then the PNG files in `doc/img/` (needs matplotlib) |
 
-The test command of the project is `make test`, which is what `.ci/run` calls after installing the Python packages in `requirements.txt`. ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` come with the machine.
+`signoff run signoff/binbal_core.toml` judges the drawn core alone: DRC, LVS, extraction and the transient gain of the whole circuit with the extracted core at the four corners.
+
+The test command of the project is `make test`, which is what `.ci/run` calls after installing the Python packages in `requirements.txt`. ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` come with the machine.
