@@ -255,10 +255,11 @@ ROWS = [
         tapped(interleaved(("MSF", "MCS"), "ABBAABBA", ("G", "G"), ("VDD", "OUTP"), ("OUTN", "SC"))),
         ["G"], ["VDD", "OUTP"], ["OUTN", "SC", "VSS"]),
 ]
-for rank in range(5):
+SINKS = ["sink%d" % rank for rank in range(SIZES["MSN"]["pieces"] // 4)]
+for rank, name in enumerate(SINKS):
     order = "ABBAABBA" if rank % 2 == 0 else "BAABBAAB"
     pieces = interleaved(("MSN", "MCN"), order, ("GSN", "GCN"), ("OUTN", "SC"), ("VSS", "VSS"))
-    ROWS.append(Row("sink%d" % rank, tapped(pieces), ["GSN", "GCN", "OUTN"], [], ["SC", "VSS"]))
+    ROWS.append(Row(name, tapped(pieces), ["GSN", "GCN", "OUTN"], [], ["SC", "VSS"]))
 ROWS += [
     Row("clamp_n",
         [("ptap", "VSS"), ("MBN1", 0, "PD", "PDB", "VSS"), ("MBN2", 0, "PDB", "PDBUF", "VSS"),
@@ -424,7 +425,7 @@ bottom_plate_tap(X_GP, SIZES["CP"]["l"] + 0.6, SIZES["CP"]["l"] + 2.5, "Metal4")
 # Gate feeds beside the gates they feed
 X_VBN, X_VBG, X_VBP = X0 + 1.5, X0 + 3.5, X0 + 5.5
 feeds = [("RP", "input", "GP", X_VBP), ("RB", "balun", "G", X_VBG),
-         ("RSN", "sink0", "GSN", X_VBN), ("RCN", "sink1", "GCN", X_VBN)]
+         ("RSN", SINKS[0], "GSN", X_VBN), ("RCN", SINKS[1], "GCN", X_VBN)]
 feed_y = {}
 for name, row, net, x_line in feeds:
     y_gate = BY_NAME[row].track_y(net)
@@ -440,8 +441,8 @@ spine("VBN", X_VBN, ["clamp_n"], [feed_y["RSN"], feed_y["RCN"]])
 spine("VBG", X_VBG, ["clamp_n"], [feed_y["RB"]])
 spine("VBP", X_VBP, ["clamp_p"], [feed_y["RP"]])
 spine("G", X_G, ["balun", "clamp_n"], [y_jumper])
-spine("GSN", X0 + 16, ["sink%d" % k for k in range(5)] + ["clamp_n"])
-spine("GCN", X0 + 18, ["sink%d" % k for k in range(5)] + ["clamp_n"])
+spine("GSN", X0 + 16, SINKS + ["clamp_n"])
+spine("GCN", X0 + 18, SINKS + ["clamp_n"])
 spine("GP", X_GP, ["input", "clamp_p"], [SIZES["CP"]["l"] + 2.5])
 spine("PD", X0 + 22, ["clamp_n", "clamp_p"])
 spine("PDB", X0 + 24, ["clamp_n", "clamp_p"])
@@ -471,9 +472,9 @@ via(CSB_X - 3, 5, "Metal4", "Metal5", 2, 2)
 rect("Metal4", XE + 1.5, 4.5, CSB_X - 3, 5.5)
 
 # Right spines: supplies and balun outputs
-spine("VSS", XE + 1.5, ["input", "balun", "clamp_n"] + ["sink%d" % k for k in range(5)], [5], width=2)
-spine("OUTN", XE + 4.5, ["balun"] + ["sink%d" % k for k in range(5)])
-spine("SC", XE + 6.5, ["balun"] + ["sink%d" % k for k in range(5)])
+spine("VSS", XE + 1.5, ["input", "balun", "clamp_n"] + SINKS, [5], width=2)
+spine("OUTN", XE + 4.5, ["balun"] + SINKS)
+spine("SC", XE + 6.5, ["balun"] + SINKS)
 spine("VDD", XE + 9.5, ["input", "balun", "clamp_p"], [rd_top[1]], width=2)
 
 for row in ROWS:
