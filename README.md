@@ -53,7 +53,7 @@ The transistors sit in rows between the coupling capacitors. Each row has its ga
 | PD, VBN, VBP, VBG | Metal4 | power-down input and bias lines |
 | VDD, VSS | Metal4 | supplies; VSS is the one substrate tap |
 
-The drawn core is 112,070 um2, with DRC clean and LVS matched. Magic extracts the wiring as capacitance only. The figures below are from the extracted core at tt, with the schematic bias bank.
+The drawn core is 112,070 um2, with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor, so the extracted core has about 1,180 of them and a 400 ns transient of the whole circuit takes about 8 minutes at each corner (`signoff run signoff/binbal_core.toml` took 21.5 minutes with `-j 2`). The figures below are from the extracted core at tt, with the schematic bias bank.
 
 | Figure | Extracted at tt | Limit | Bench |
 |---|---|---|---|
