@@ -11,10 +11,11 @@ XRB VBG G VSS rppd w=1u l=3.4u
 * 3 mA at 17 uA/um, ng a multiple of 15 for the VBG replica
 * At 4 mA and 240 um the two balun gates put 0.47 pF on X, the largest load there.
 XMSF VDD G OUTN VSS sg13_lv_nmos w=180u l=0.13u ng=90
-* 30 VBN units at 3.3 uA/um. At 600 um the vdss of 0.18 V at ss_hot left no room between the
-* sinks and the VBG leg once rppd sits at bcs. A shorter sink lowers vdss too, but its output
+* 30 VBN units at 3.3 uA/um, in 10 um fingers because Magic extracts every finger as a
+* transistor. At 600 um the vdss of 0.18 V at ss_hot left no room between the sinks and
+* the VBG leg once rppd sits at bcs. A shorter sink lowers vdss too, but its output
 * conductance on OUTN costs follower gain and moves the 6 GHz balance by 1 dB over the corners.
-XMSN OUTN GSN VSS VSS sg13_lv_nmos w=900u l=0.5u ng=450
+XMSN OUTN GSN VSS VSS sg13_lv_nmos w=900u l=0.5u ng=90
 * 2.6 kohm against 3.4 pF of sink gate
 XRSN VBN GSN VSS rppd w=1u l=10u
 
@@ -24,13 +25,16 @@ XMCS OUTP G SC VSS sg13_lv_nmos w=180u l=0.13u ng=90
 * 37 ohm centres the 6 GHz balance between ss_bcs_cold and ss_hot
 XRD VDD OUTP VSS rsil w=8u l=42.4u
 * same sink and feed as the follower half
-XMCN SC GCN VSS VSS sg13_lv_nmos w=900u l=0.5u ng=450
+XMCN SC GCN VSS VSS sg13_lv_nmos w=900u l=0.5u ng=90
 XRCN VBN GCN VSS rppd w=1u l=10u
 
 * degeneration
 * 22 ohm, so the CS gain follows the RD/RS ratio
 XRS SC SB VSS rsil w=4u l=12.5u
-* 38 pF, 14 ohm at 0.3 GHz against RS + 1/gm of 55 ohm. A smaller plate tilts the CS gain
-* down at the low band edge, to 2.9 dB of imbalance at 0.3 GHz with 15 pF.
-XCSB SB VSS cap_cmim w=160u l=160u
+* 23 pF in four plates, because one MIM device may hold at most 5625 um2 (MIM.g). The plate
+* sets the CS gain at the low band edge, and four keep the 0.3 GHz imbalance at 1.6 dB or less.
+XCSB1 SB VSS cap_cmim w=62u l=62u
+XCSB2 SB VSS cap_cmim w=62u l=62u
+XCSB3 SB VSS cap_cmim w=62u l=62u
+XCSB4 SB VSS cap_cmim w=62u l=62u
 .ends balun

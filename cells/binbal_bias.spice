@@ -6,14 +6,14 @@
 * The balun sinks run at vds near 0.22 V. RDROP drops 100 uA x 0.7 kohm between gate and drain
 * so the diode sees nearly the same vds, otherwise the sinks mirror 12% short. At 0.8 kohm the
 * 30 um diode kept only 53 mV at ff_hot.
-* one 30 um x 0.5 um sink unit
-XMBN DROP IREF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=15
+* one 30 um x 0.5 um sink unit, three 10 um fingers as in the sinks
+XMBN DROP IREF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XRDROP IREF DROP VSS rppd w=1u l=2.4u
 
 * VBP line, 700 uA
 * Seven units, because the line has to slew the MP1 gate and its coupling cap in 10 ns on release.
 * It sits at a higher vds than XMBN, so it pulls about 760 uA and MP1 gets 6.8 mA.
-XMNP VBP IREF VSS VSS sg13_lv_nmos w=210u l=0.5u ng=105
+XMNP VBP IREF VSS VSS sg13_lv_nmos w=210u l=0.5u ng=21
 * one tenth of MP1
 XMPD VBP VBP VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
@@ -21,7 +21,7 @@ XMPD VBP VBP VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
 * The leg has its own wide diode instead of hanging on VBP. At the VBP overdrive its vdss is near
 * 0.2 V, and ss_cold leaves it only about 0.17 V.
 * one unit
-XMNL LEG IREF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=15
+XMNL LEG IREF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=3
 * 0.5 uA/um keeps vdss 12 mV under the 1 uA/um figure at ss_hot. At l=0.25u the pair
 * leaked 10.3 uA in power-down at ff_hot.
 XMPL LEG LEG VDD VDD sg13_lv_pmos w=200u l=0.5u ng=100

@@ -83,6 +83,56 @@ in the rppd XRSR, so they sit 30 mV lower with rppd at bcs, where the sinks' vds
 is highest. The source level needs a reference that does not follow the rppd
 sheet. The case is listed as open.
 
+CSB larger than one MIM device allows
+-------------------------------------
+
+The first layout drew CSB as one 172 um plate, as the schematic had it. The DRC
+of binbal_core (``signoff run signoff/binbal_core.toml --only drc``) flagged
+MIM.g, which allows at most 5625 um2 of MIM in one device. CSB is now six plates
+of 70.3 um (44.5 pF in all) in both the schematic and the layout, placed in two
+columns at the right edge of the core.
+
+Substrate and well ties too far apart
+-------------------------------------
+
+The first rows had a single substrate tie at their left end. DRC then found 21
+LU.b errors (N+ active more than 20 um from a pSD tie) on the sinks and the balun
+pair, and one LU.a error on MP1, whose far end was more than 20 um from its well
+tie. Every NMOS piece now has a tie on each side, the balun row has its own VSS
+track for its ties, the sinks are drawn as 20 pieces of 20 fingers each (about
+18 um wide) instead of 10 pieces of 40, and MP1 has an ntap at both ends.
+
+Via stack pads below the minimum area
+-------------------------------------
+
+The kit's via_stack PCell draws the metals between its bottom and top layer at
+the size of the cuts. A stack from Metal1 to Metal3 therefore leaves a Metal2 pad
+of 0.06 um2, and DRC found 105 M2.d and 5 M3.d errors (minimum area 0.144 um2).
+The script adds a 0.6 by 0.4 um pad on every intermediate Metal2 to Metal4 layer.
+
+OUTN coupled to SC over the sinks
+---------------------------------
+
+The first routing ran both sink drain tracks, OUTN and SC, over every sink piece,
+so each track lay over the other half's drain plates. The extracted core then had
+160 fF between OUTN and SC, and the least gain at tt was 10.43 dB (bench ``ac``,
+extracted). OUTN now runs above the sink rows and SC below them, which leaves no
+coupling between the two worth listing, and the least gain at tt is 10.57 dB with
+0.80 dB of imbalance at 6 GHz (bench ``ac``, extracted). OUTN and SC still carry
+about 320 fF of wiring each, most of it to VSS and the sink gates.
+
+Least gain on the extracted core
+--------------------------------
+
+With the extracted core in place, the least gain (bench ``ac``, at 6 GHz) is
+10.57 dB at tt, 11.08 dB at ff_hot, 9.84 dB at ss_cold and 9.21 dB at ss_hot, so
+the row misses at both slow corners. S11 stays within its limit (-7.44 dB at
+ss_cold is the worst, bench ``sparam``). Against the wire-load estimates, the
+extraction gives less capacitance on the input node (42 fF instead of 150 fF) and
+on X (69 fF instead of 100 fF), and more on OUTN, SC and G (about 320, 330 and
+140 fF instead of 30 fF each). The input stage and balun sizes have to be tuned
+again against the extracted netlist, and the row is listed as pending until then.
+
 Bench fixes
 -----------
 
