@@ -3,12 +3,12 @@
 .subckt binbal_bias IREF VBP VBG VDD VSS
 
 * reference diode, IREF is the VBN line
-* The balun sinks run at vds near 0.22 V. RDROP drops 100 uA x 0.7 kohm between gate and drain
-* so the diode sees nearly the same vds, otherwise the sinks mirror 12% short. At 0.8 kohm the
-* 30 um diode kept only 53 mV at ff_hot.
+* The balun sinks run at vds near 0.27 V. RDROP drops 100 uA x 0.3 kohm between gate and drain
+* so the diode sees nearly the same vds, otherwise the sinks mirror short. With 10 um fingers VBN
+* sits 30 mV lower than with 2 um ones, and 0.6 kohm left the diode 35 mV of margin at ff_hot.
 * one 30 um x 0.5 um sink unit, three 10 um fingers as in the sinks
 XMBN DROP IREF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=3
-XRDROP IREF DROP VSS rppd w=1u l=2.4u
+XRDROP IREF DROP VSS rppd w=1u l=1.2u
 
 * VBP line, 700 uA
 * Seven units, because the line has to slew the MP1 gate and its coupling cap in 10 ns on release.
@@ -33,8 +33,8 @@ XMPL LEG LEG VDD VDD sg13_lv_pmos w=200u l=0.5u ng=100
 XMPG VBG LEG VDD VDD sg13_lv_pmos w=1000u l=0.5u ng=500
 * MSF divided by 6
 XMSR VBG VBG SOURCE VSS sg13_lv_nmos w=30u l=0.13u ng=15
-* 0.36 kohm puts SOURCE at 0.22 V at ss_bcs_hot and 0.25 V at ss_hot. That 30 mV spread
-* with the rppd sheet is most of the room between the sinks and XMPG.
-XRSR SOURCE VSS VSS rppd w=5u l=6.75u
+* 0.35 kohm puts SOURCE where the sinks keep 50 mV at ss_bcs_hot and XMPG 55 mV at ss_hot.
+* The 30 mV that the level moves with the rppd sheet is most of the room between the two.
+XRSR SOURCE VSS VSS rppd w=5u l=6.65u
 
 .ends binbal_bias
