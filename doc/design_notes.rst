@@ -71,8 +71,10 @@ S11 at slow transistors with bcs resistors
 
 The crossings run (``make crossings``, bench ``sparam``) gave S11 of -6.94 dB at
 ss_bcs_cold, at 4.55 GHz, on the schematic. RF is rsil, so at bcs and -40 C it is
-at least 14% below its 242 ohm and the input resistance drops. The case stays
-open until the input stage holds -7 dB there.
+at least 14% below its 242 ohm and the input resistance drops. The input stage was
+then re-sized for gain margin (RF 210 ohm, LF 8.4 nH, LG 1.0 nH, more current in
+MN1 and MP1), and the same crossing now gives -9.72 dB (``make crossings``,
+schematic with wire-load estimates).
 
 Balun sinks at ss_bcs_hot
 -------------------------
@@ -80,8 +82,13 @@ Balun sinks at ss_bcs_hot
 The same run gave 26 mV of vds - vdsat on MCN at ss_bcs_hot (bench ``op``,
 schematic). The balun sources follow the replica source, which is a fixed 100 uA
 in the rppd XRSR, so they sit 30 mV lower with rppd at bcs, where the sinks' vdss
-is highest. The source level needs a reference that does not follow the rppd
-sheet. The case is listed as open.
+is highest. Wider sinks (900 um, 3.3 uA/um) with a stiffer replica leg mended it,
+as the notes below describe. With the 10 um sink fingers and RDROP and RSR retuned
+for them, the sinks keep 50.5 mV at ss_bcs_hot, and the least margin at the locked
+corners is 55.6 mV, on XMPG at ss_hot (bench ``op``, schematic). The room between
+the sinks and XMPG is about 110 mV in all, and the 30 mV that rppd moves the
+source level takes most of what is left, so a level that does not follow the
+rppd sheet is the mend to take if either side has to move again.
 
 CSB larger than one MIM device allows
 -------------------------------------
