@@ -5,34 +5,34 @@ import pya
 # w is the total width and ng the total finger count, as in the schematic. A device
 # is drawn as equal parallel pieces, and a resistor as equal parallel strips.
 SIZES = {
-    "MN1": dict(kind="nmos", w=128, l=0.13, ng=64, pieces=2),
-    "MP1": dict(kind="pmos", w=120, l=0.13, ng=60, pieces=2),
-    "MSF": dict(kind="nmos", w=240, l=0.13, ng=120, pieces=4),
-    "MCS": dict(kind="nmos", w=240, l=0.13, ng=120, pieces=4),
-    "MSN": dict(kind="nmos", w=800, l=0.5, ng=400, pieces=20),
-    "MCN": dict(kind="nmos", w=800, l=0.5, ng=400, pieces=20),
+    "MN1": dict(kind="nmos", w=168, l=0.13, ng=84, pieces=2),
+    "MP1": dict(kind="pmos", w=160, l=0.13, ng=80, pieces=2),
+    "MSF": dict(kind="nmos", w=180, l=0.13, ng=90, pieces=2),
+    "MCS": dict(kind="nmos", w=180, l=0.13, ng=90, pieces=2),
+    "MSN": dict(kind="nmos", w=900, l=0.5, ng=90, pieces=6),
+    "MCN": dict(kind="nmos", w=900, l=0.5, ng=90, pieces=6),
     "MBP1": dict(kind="pmos", w=2, l=0.13, ng=1, pieces=1),
     "MBN1": dict(kind="nmos", w=1, l=0.13, ng=1, pieces=1),
     "MBP2": dict(kind="pmos", w=4, l=0.13, ng=2, pieces=1),
     "MBN2": dict(kind="nmos", w=2, l=0.13, ng=1, pieces=1),
-    "MCBN": dict(kind="nmos", w=4, l=0.13, ng=2, pieces=1),
+    "MCBN": dict(kind="nmos", w=16, l=0.13, ng=8, pieces=1),
     "MCBP": dict(kind="pmos", w=1, l=0.13, ng=1, pieces=1),
     "MCBG": dict(kind="nmos", w=0.5, l=0.13, ng=1, pieces=1),
     "MCGP": dict(kind="pmos", w=2, l=0.13, ng=1, pieces=1),
     "MCG": dict(kind="nmos", w=0.5, l=0.13, ng=1, pieces=1),
     "MCSN": dict(kind="nmos", w=1, l=0.13, ng=1, pieces=1),
     "MCCN": dict(kind="nmos", w=1, l=0.13, ng=1, pieces=1),
-    "RF": dict(kind="rsil", w=1, l=34, strips=1),
-    "RD": dict(kind="rsil", w=8, l=35.5, strips=2),
-    "RS": dict(kind="rsil", w=4, l=12, strips=1),
+    "RF": dict(kind="rsil", w=1, l=30, strips=1),
+    "RD": dict(kind="rsil", w=8, l=42.4, strips=2),
+    "RS": dict(kind="rsil", w=4, l=12.5, strips=1),
     "RP": dict(kind="rppd", w=1, l=5.6, strips=1),
-    "RB": dict(kind="rppd", w=1, l=4.5, strips=1),
+    "RB": dict(kind="rppd", w=1, l=3.4, strips=1),
     "RSN": dict(kind="rppd", w=1, l=10, strips=1),
     "RCN": dict(kind="rppd", w=1, l=10, strips=1),
-    "CIN": dict(w=62, l=62, count=6),
+    "CIN": dict(w=62, l=62, count=4),
     "CP": dict(w=48.5, l=48.5, count=1),
     "CB": dict(w=70, l=70, count=1),
-    "CSB": dict(w=70.3, l=70.3, count=6),
+    "CSB": dict(w=62, l=62, count=4),
 }
 
 GDS = globals().get("gds", "build/gds/binbal_core.gds")
@@ -110,6 +110,7 @@ class Row:
         self.over_nets = over_nets
         self.bottom_nets = bottom_nets
         self.tracks = {}
+        self.points = {}
         self.gates = {}
         self.wmax = max(self.finger(entry) for entry in pieces if entry[0] in SIZES)
 
@@ -143,6 +144,9 @@ class Row:
         low, high = self.tracks[net]
         return (low + high) / 2
 
+    def attach(self, net, x):
+        self.points.setdefault(net, []).append(x)
+
 
 def draw_row(row, x, y):
     row.layout_tracks(y)
@@ -157,6 +161,7 @@ def draw_row(row, x, y):
             place(cell, {"w": "1u", "l": fmt(row.wmax)}, x, y)
             rect("Metal1", x + 0.35, y + 0.3, x + 0.65, row.track_y(entry[1]))
             via(x + 0.5, row.track_y(entry[1]), "Metal1", "Metal3")
+            row.attach(entry[1], x + 0.5)
             if entry[0] == "ntap":
                 well.append(x)
                 well.append(x + 1)
@@ -186,6 +191,7 @@ def draw_row(row, x, y):
         if gate:
             rect("Metal1", x - 0.75, bar, x - 0.45, row.track_y(gate))
             via(x - 0.6, row.track_y(gate), "Metal1", "Metal3")
+            row.attach(gate, x - 0.6)
 
         # source bus
         stripes = [x + 0.15 + k * pitch for k in range(fingers + 1)]
@@ -195,19 +201,25 @@ def draw_row(row, x, y):
         middle = x + width / 2
         rect("Metal1", middle - 0.15, y - 0.7, middle + 0.15, row.track_y(source))
         via(middle, row.track_y(source), "Metal1", "Metal3")
+        row.attach(source, middle)
 
-        # drain plate
+        # drain stripes
+        # Each drain finger takes its own via and a narrow Metal2 stub to the track, because a
+        # Metal2 plate over the whole device doubled the capacitance of OUTN and SC.
         drains = stripes[1::2]
-        rows = max(1, int((finger + 0.12) / 0.41))
+        track = row.track_y(drain)
         for stripe in drains:
-            via(stripe, y + finger / 2, "Metal1", "Metal2", 1, rows)
-        rect("Metal2", drains[0] - 0.25, y, drains[-1] + 0.25, y + row.wmax)
-        if drain in row.over_nets:
-            columns = max(1, int((drains[-1] - drains[0]) / 0.6))
-            via((drains[0] + drains[-1]) / 2, row.track_y(drain), "Metal2", "Metal3", columns, 1)
-        else:
-            rect("Metal2", drains[-1] - 0.15, y + row.wmax / 2, drains[-1] + 0.15, row.track_y(drain))
-            via(drains[-1], row.track_y(drain), "Metal2", "Metal3")
+            if drain in row.over_nets:
+                via(stripe, track, "Metal1", "Metal3")
+            else:
+                if track > y:
+                    end = y + max(finger / 2, finger - 0.3)
+                else:
+                    end = y + min(finger / 2, 0.3)
+                via(stripe, end, "Metal1", "Metal2")
+                rect("Metal2", stripe - 0.14, end, stripe + 0.14, track)
+                via(stripe, track, "Metal2", "Metal3")
+            row.attach(drain, stripe)
         row.gates[(device, index)] = (x - 0.6, bar)
         x += width + GAP
 
@@ -218,10 +230,9 @@ def draw_row(row, x, y):
 
 def draw_tracks(row, extents):
     for net, (low, high) in row.tracks.items():
-        left, right = row.x0 - 1, row.x1 + 1
-        for xs in extents.get((row.name, net), []):
-            left, right = min(left, xs - 0.6), max(right, xs + 0.6)
-        rect("Metal3", left, low, right, high)
+        xs = row.points.get(net, []) + extents.get((row.name, net), [])
+        if xs:
+            rect("Metal3", min(xs) - 0.6, low, max(xs) + 0.6, high)
 
 
 POOLS = {name: list(range(size["pieces"])) for name, size in SIZES.items() if "pieces" in size}
@@ -248,18 +259,20 @@ def tapped(pieces, tap=("ptap", "VSS")):
 ROWS = [
     Row("input",
         [("ptap", "VSS"), ("MN1", 0, "IN", "X", "VSS"), ("ptap", "VSS"), ("MN1", 1, None, "X", "VSS"),
-         ("gap", 2), ("ntap", "VDD"), ("MP1", 0, "GP", "X", "VDD"), ("MP1", 1, "GP", "X", "VDD"),
+         ("gap", 2), ("ntap", "VDD"), ("MP1", 0, "GP", "X", "VDD"), ("ntap", "VDD"), ("MP1", 1, "GP", "X", "VDD"),
          ("ntap", "VDD")],
         ["IN", "GP"], ["X"], ["VSS", "VDD"]),
     Row("balun",
-        tapped(interleaved(("MSF", "MCS"), "ABBAABBA", ("G", "G"), ("VDD", "OUTP"), ("OUTN", "SC"))),
-        ["G"], ["VDD", "OUTP"], ["OUTN", "SC", "VSS"]),
+        tapped(interleaved(("MSF", "MCS"), "ABBA", ("G", "G"), ("VDD", "OUTP"), ("OUTN", "SC"))),
+        ["G"], ["VDD", "OUTP"], ["OUTN", "VSS", "SC"]),
 ]
-SINKS = ["sink%d" % rank for rank in range(SIZES["MSN"]["pieces"] // 4)]
+# Sinks in rows of ABBAAB and BAABBA, common-centroid over each pair of rows
+SINK_ORDER = "ABBAAB"
+SINKS = ["sink%d" % rank for rank in range(2 * SIZES["MSN"]["pieces"] // len(SINK_ORDER))]
 for rank, name in enumerate(SINKS):
-    order = "ABBAABBA" if rank % 2 == 0 else "BAABBAAB"
+    order = SINK_ORDER if rank % 2 == 0 else SINK_ORDER[::-1]
     pieces = interleaved(("MSN", "MCN"), order, ("GSN", "GCN"), ("OUTN", "SC"), ("VSS", "VSS"))
-    ROWS.append(Row(name, tapped(pieces), ["GSN", "GCN", "OUTN"], [], ["SC", "VSS"]))
+    ROWS.append(Row(name, tapped(pieces), ["OUTN", "GSN", "GCN"], [], ["SC", "VSS"]))
 ROWS += [
     Row("clamp_n",
         [("ptap", "VSS"), ("MBN1", 0, "PD", "PDB", "VSS"), ("MBN2", 0, "PDB", "PDBUF", "VSS"),
@@ -388,6 +401,7 @@ TOP = y + ROWS[-1].height()
 x_gate, bar = BY_NAME["input"].gates[("MN1", 1)]
 rect("Metal1", x_gate - 0.15, bar, x_gate + 0.15, BY_NAME["input"].track_y("IN"))
 via(x_gate, BY_NAME["input"].track_y("IN"), "Metal1", "Metal3")
+extend("input", "IN", x_gate)
 
 # Input node: RF, CP top plate
 y_in = BY_NAME["input"].track_y("IN")
@@ -402,6 +416,7 @@ x_in = X0 + 35
 top_plate_tap(x_in, SIZES["CP"]["l"], SIZES["CP"]["l"] + 4.5)
 rect("Metal4", x_in - 0.5, SIZES["CP"]["l"] + 4.5, x_in + 0.5, y_in)
 via(x_in, y_in, "Metal3", "Metal4", 2, 1)
+extend("input", "IN", x_in)
 
 # X node: MN1 and MP1 drains, CB top plate
 y_x = BY_NAME["input"].track_y("X")
@@ -409,6 +424,7 @@ x_x = CB_X + 40
 top_plate_tap(x_x, SIZES["CB"]["l"], SIZES["CB"]["l"] + 4.5)
 rect("Metal4", x_x - 0.5, SIZES["CB"]["l"] + 4.5, x_x + 0.5, y_x)
 via(x_x, y_x, "Metal3", "Metal4", 2, 2)
+extend("input", "X", x_x)
 label("Metal3", "LFB", x_x, y_x)
 
 # G: CB bottom plate to the G spine
