@@ -98,8 +98,29 @@ GAP = 1.6
 POWER = ("VDD", "VSS")
 
 
+QUIET = ("IN", "X", "G", "OUTN", "SC", "OUTP")
+
+
 def track_width(net):
-    return 1.2 if net in POWER else 0.6
+    if net in POWER:
+        return 1.2
+    return 0.42 if net in QUIET else 0.6
+
+
+def track_space(net, other):
+    """Signal tracks keep 1.5 um from their neighbours to cut the coupling along the row."""
+    return 1.5 if net in QUIET or other in QUIET else 0.6
+
+
+def stack(nets):
+    """Offsets of the tracks in a stack, from the first edge outwards, and its total depth."""
+    offsets, edge = [], 0
+    for index, net in enumerate(nets):
+        if index:
+            edge += track_space(nets[index - 1], net)
+        offsets.append((edge, edge + track_width(net)))
+        edge += track_width(net)
+    return offsets, edge + 0.6
 
 
 class Row:
@@ -119,26 +140,24 @@ class Row:
         return size["w"] / size["ng"]
 
     def depth(self):
-        return 1.3 + sum(track_width(net) + 0.6 for net in self.bottom_nets)
+        return 1.3 + stack(self.bottom_nets)[1]
 
     def height(self):
-        return self.wmax + 1.2 + sum(track_width(net) + 0.6 for net in self.top_nets)
+        return self.wmax + 1.2 + stack(self.top_nets)[1]
 
     def layout_tracks(self, y):
         edge = y + self.wmax + 1.2
-        for net in self.top_nets:
-            self.tracks[net] = (edge, edge + track_width(net))
-            edge += track_width(net) + 0.6
+        for net, (low, high) in zip(self.top_nets, stack(self.top_nets)[0]):
+            self.tracks[net] = (edge + low, edge + high)
         edge = y - 1.3
-        for net in self.bottom_nets:
-            self.tracks[net] = (edge - track_width(net), edge)
-            edge -= track_width(net) + 0.6
+        for net, (low, high) in zip(self.bottom_nets, stack(self.bottom_nets)[0]):
+            self.tracks[net] = (edge - high, edge - low)
         if len(self.over_nets) == 1:
             self.tracks[self.over_nets[0]] = (y + 0.2, y + self.wmax - 0.2)
         elif self.over_nets:
             middle = y + self.wmax / 2
             self.tracks[self.over_nets[0]] = (y + 0.1, middle - 0.2)
-            self.tracks[self.over_nets[1]] = (middle + 0.2, y + self.wmax - 0.1)
+            self.tracks[self.over_nets[1]] = (y + self.wmax - 0.1 - track_width(self.over_nets[1]), y + self.wmax - 0.1)
 
     def track_y(self, net):
         low, high = self.tracks[net]
@@ -456,7 +475,7 @@ for name, row, net, x_line in feeds:
 spine("VBN", X_VBN, ["clamp_n"], [feed_y["RSN"], feed_y["RCN"]])
 spine("VBG", X_VBG, ["clamp_n"], [feed_y["RB"]])
 spine("VBP", X_VBP, ["clamp_p"], [feed_y["RP"]])
-spine("G", X_G, ["balun", "clamp_n"], [y_jumper])
+spine("G", X_G, ["balun", "clamp_n"], [y_jumper], width=0.6)
 spine("GSN", X0 + 16, SINKS + ["clamp_n"])
 spine("GCN", X0 + 18, SINKS + ["clamp_n"])
 spine("GP", X_GP, ["input", "clamp_p"], [SIZES["CP"]["l"] + 2.5])
@@ -468,12 +487,13 @@ spine("PDBUF", X0 + 26, ["clamp_n", "clamp_p"])
 y_outp = BY_NAME["balun"].track_y("OUTP")
 y_sc = BY_NAME["balun"].track_y("SC")
 strip = SIZES["RD"]["w"] / SIZES["RD"]["strips"]
-rd_bottom, rd_top = resistor("RD", XE + 12 + strip / 2, y_outp)
+X_VSS, X_OUTN, X_SC, X_VDD = XE + 1.5, XE + 4.5, XE + 7.5, XE + 10.5
+rd_bottom, rd_top = resistor("RD", XE + 13 + strip / 2, y_outp)
 via(rd_bottom[0], y_outp, "Metal1", "Metal3", pad_columns("RD"), 1)
 extend("balun", "OUTP", rd_bottom[0])
 via(rd_top[0], rd_top[1], "Metal1", "Metal4", pad_columns("RD"), 1)
-rect("Metal4", XE + 9.5, rd_top[1] - 0.5, rd_top[0], rd_top[1] + 0.5)
-x_rs = XE + 12 + SIZES["RD"]["strips"] * (strip + 1) + SIZES["RS"]["w"] / 2
+rect("Metal4", X_VDD, rd_top[1] - 0.5, rd_top[0], rd_top[1] + 0.5)
+x_rs = XE + 13 + SIZES["RD"]["strips"] * (strip + 1) + SIZES["RS"]["w"] / 2
 rs_bottom, rs_top = resistor("RS", x_rs, y_sc - SIZES["RS"]["l"] - 0.4)
 via(x_rs, y_sc, "Metal1", "Metal3", pad_columns("RS"), 1)
 extend("balun", "SC", x_rs)
@@ -485,22 +505,22 @@ via(x_rs, rs_bottom[1], "Metal1", "TopMetal1", pad_columns("RS"), 1)
 rect("TopMetal1", x_rs - 1.05, rs_bottom[1] - 1.05, CSB_X + 10, rs_bottom[1] + 1.05)
 rect("Metal5", CSB_X - 4, 3, CSB_X, 7)
 via(CSB_X - 3, 5, "Metal4", "Metal5", 2, 2)
-rect("Metal4", XE + 1.5, 4.5, CSB_X - 3, 5.5)
+rect("Metal4", X_VSS, 4.5, CSB_X - 3, 5.5)
 
 # Right spines: supplies and balun outputs
-spine("VSS", XE + 1.5, ["input", "balun", "clamp_n"] + SINKS, [5], width=2)
-spine("OUTN", XE + 4.5, ["balun"] + SINKS)
-spine("SC", XE + 6.5, ["balun"] + SINKS)
-spine("VDD", XE + 9.5, ["input", "balun", "clamp_p"], [rd_top[1]], width=2)
+spine("VSS", X_VSS, ["input", "balun", "clamp_n"] + SINKS, [5], width=2)
+spine("OUTN", X_OUTN, ["balun"] + SINKS, width=0.6)
+spine("SC", X_SC, ["balun"] + SINKS, width=0.6)
+spine("VDD", X_VDD, ["input", "balun", "clamp_p"], [rd_top[1]], width=2)
 
 for row in ROWS:
     draw_tracks(row, EXTENTS)
 
 # Ports
 label("Metal3", "OUTP", rd_bottom[0], y_outp)
-label("Metal4", "OUTN", XE + 4.5, BY_NAME["balun"].track_y("OUTN"))
+label("Metal4", "OUTN", X_OUTN, BY_NAME["balun"].track_y("OUTN"))
 for net, x, row in [("PD", X0 + 22, "clamp_n"), ("VBN", X_VBN, "clamp_n"), ("VBG", X_VBG, "clamp_n"),
-                    ("VBP", X_VBP, "clamp_p"), ("VSS", XE + 1.5, "input"), ("VDD", XE + 9.5, "input")]:
+                    ("VBP", X_VBP, "clamp_p"), ("VSS", X_VSS, "input"), ("VDD", X_VDD, "input")]:
     label("Metal4", net, x, BY_NAME[row].track_y(net))
 
 layout.write(GDS)
