@@ -88,9 +88,9 @@ CSB larger than one MIM device allows
 
 The first layout drew CSB as one 172 um plate, as the schematic had it. The DRC
 of binbal_core (``signoff run signoff/binbal_core.toml --only drc``) flagged
-MIM.g, which allows at most 5625 um2 of MIM in one device. CSB is now six plates
-of 70.3 um (44.5 pF in all) in both the schematic and the layout, placed in two
-columns at the right edge of the core.
+MIM.g, which allows at most 5625 um2 of MIM in one device. CSB was then split
+into six plates of 70.3 um in both the schematic and the layout. The final design
+has four plates of 62 um, in two columns at the right edge of the core.
 
 Substrate and well ties too far apart
 -------------------------------------
@@ -99,8 +99,9 @@ The first rows had a single substrate tie at their left end. DRC then found 21
 LU.b errors (N+ active more than 20 um from a pSD tie) on the sinks and the balun
 pair, and one LU.a error on MP1, whose far end was more than 20 um from its well
 tie. Every NMOS piece now has a tie on each side, the balun row has its own VSS
-track for its ties, the sinks are drawn as 20 pieces of 20 fingers each (about
-18 um wide) instead of 10 pieces of 40, and MP1 has an ntap at both ends.
+track for its ties, and MP1 has an ntap at both ends. The sinks were then drawn as
+20 pieces of 20 fingers (about 18 um wide). With 10 um fingers they are now 12
+pieces of 15 fingers, 13.5 um wide.
 
 Via stack pads below the minimum area
 -------------------------------------
@@ -132,6 +133,67 @@ extraction gives less capacitance on the input node (42 fF instead of 150 fF) an
 on X (69 fF instead of 100 fF), and more on OUTN, SC and G (about 320, 330 and
 140 fF instead of 30 fF each). The input stage and balun sizes have to be tuned
 again against the extracted netlist, and the row is listed as pending until then.
+
+Drain plates and long tracks on the balun nets
+----------------------------------------------
+
+The first drawing covered every device with a Metal2 plate on its drains and ran
+every row track over the full row. The redraw for the final sizes takes each drain
+finger to its track on its own, through a via and a narrow Metal2 stub, and ends
+every track at its last connection. The signal tracks (IN, X, G, OUTN, SC, OUTP)
+are 0.42 um wide with 1.5 um to their neighbours, and the OUTN and SC spines are
+3 um apart. Wiring capacitance per net, from ``signoff extract
+signoff/binbal_core.toml`` (sum of the extracted capacitors on the net):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First drawing
+     - Final drawing
+     - Largest part, final drawing
+   * - Input node (LGB)
+     - 42 fF
+     - 37 fF
+     - 26 fF to VSS
+   * - X (LFB)
+     - 69 fF
+     - 72 fF
+     - 37 fF to VSS, 21 fF to VDD
+   * - OUTN
+     - 323 fF
+     - 125 fF
+     - 68 fF to VSS, 26 fF to GSN
+   * - SC
+     - 326 fF
+     - 128 fF
+     - 78 fF to VSS, 21 fF to OUTP
+   * - G
+     - 138 fF
+     - 109 fF
+     - 79 fF to VSS
+
+Most of what is left on OUTN and SC is the sinks' own first metal. Their drain
+fingers run beside the source fingers and gates over the whole 900 um, whatever
+the finger length. The CB bottom plate puts about 40 fF of G on the substrate.
+
+MP1 halves too far from their well ties
+---------------------------------------
+
+With 40 fingers in each half of MP1 (20.7 um) and an ntap only at the two ends of
+the pair, DRC gave two LU.a errors in the middle of the pair (``signoff run
+signoff/binbal_core.toml --only drc``). A third ntap now sits between the halves.
+
+Balance at 6 GHz on the extracted core
+--------------------------------------
+
+With the final drawing, the amplitude imbalance at 6 GHz is 1.15 dB at tt and
+2.33 dB at ss_hot (bench ``ac``, extracted core), against 0.41 and 1.53 dB on the
+schematic. The split is positive, so OUTN falls behind OUTP. OUTN carries 125 fF
+of wiring against 39 fF on OUTP, and most of it comes with the sinks. The least
+gain is 12.29 dB at tt and 11.17 dB at ss_hot (14.83 and 13.84 dB on the
+schematic). The balun has to be centred again against the extracted netlist, and
+the imbalance row stays open until then.
 
 Bench fixes
 -----------

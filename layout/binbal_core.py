@@ -92,8 +92,8 @@ def fmt(value):
 
 # Rows of transistor pieces
 # Each row has its active area at y = 0. The source bus and its tracks lie below,
-# drain plates (Metal2) cover the active area, and gate bars with their tracks lie above.
-# A drain reaches a track over its own row or, stubbed up or down, one above or below.
+# gate bars with their tracks lie above. Every drain finger reaches its track on its own,
+# through a via where the track runs over the row or a Metal2 stub to one above or below.
 GAP = 1.6
 POWER = ("VDD", "VSS")
 

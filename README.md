@@ -40,7 +40,7 @@ The core (binbal_core: input stage, balun, power-down switches and gate feeds) i
 
 ![binbal_core layout](doc/img/binbal_core_layout.png)
 
-The transistors sit in rows between the coupling capacitors. Each row has its gate tracks above, its drain tracks over or beside the devices and its source tracks below, all on Metal3, and Metal4 spines join the rows. MSF and MCS are interleaved on the shared gate G, and MSN and MCN are interleaved in five rows, with a substrate tie on each side of every NMOS piece. MN1 and MP1 sit directly over CB and CP, so the X node and the input node stay short. RD (two 4 um strips) and RS (one 4 um strip) are placed side by side at the right end of the balun row, and the gate feeds lie in the channel on the left, each at the track of the gate it feeds. CIN (six plates) and CSB (six plates, because MIM.g allows 5625 um2 in one device) are at the edges.
+The transistors sit in rows between the coupling capacitors. Each row has its gate tracks above, its drain tracks over or beside the devices and its source tracks below, all on Metal3, and Metal4 spines join the rows. Every drain finger reaches its track through its own via and a narrow Metal2 stub, and every track ends at its last connection, which keeps OUTN, SC and G light. MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 fingers. MSN and MCN (10 um fingers) are interleaved in two rows of six 15-finger pieces, ABBAAB over BAABBA, so each pair of rows is common-centroid. Every NMOS piece has a substrate tie on each side. MN1 and MP1 sit directly over CB and CP, so the X node and the input node stay short. RD (two 4 um strips) and RS (one 4 um strip) are placed side by side at the right end of the balun row, and the gate feeds lie in the channel on the left, each at the track of the gate it feeds. CIN and CSB, four 62 um plates each (MIM.g allows 5625 um2 in one device), are at the edges.
 
 | Port | Layer | Net |
 |---|---|---|
@@ -53,15 +53,17 @@ The transistors sit in rows between the coupling capacitors. Each row has its ga
 | PD, VBN, VBP, VBG | Metal4 | power-down input and bias lines |
 | VDD, VSS | Metal4 | supplies; VSS is the one substrate tap |
 
-The drawn core is 112,070 um2, with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor, so the extracted core has about 1,180 of them and a 400 ns transient of the whole circuit takes about 8 minutes at each corner (`signoff run signoff/binbal_core.toml` took 21.5 minutes with `-j 2`). The figures below are from the extracted core at tt, with the schematic bias bank.
+The drawn core is 77,163 um2 (`binbal_core.area_um2`), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor, so the extracted core has 543 of them. The 400 ns transient of the whole circuit (`signoff sim signoff/binbal.toml tran --corner tt -j 1`) took 347 s at tt, with 17.2 mW and 37.8 ns of wake-up. The figures below are from `signoff sim signoff/binbal.toml ac sparam --corner tt,ss_hot`, on the extracted core with the schematic bias bank.
 
-| Figure | Extracted at tt | Limit | Bench |
-|---|---|---|---|
-| Gain, least from 0.3 to 6 GHz | 10.57 dB (15.49 dB at 2.4 GHz) | at least 10 dB | `ac` |
-| Amplitude imbalance at 6 GHz | 0.80 dB | at most 2 dB | `ac` |
-| Phase error at 6 GHz (stretch) | 2.6 degrees | at most 6 degrees | `ac` |
-| S11, greatest from 0.3 to 6 GHz | -8.60 dB (at 4.65 GHz) | at most -7 dB | `sparam` |
-| mu, least from 0.1 to 30 GHz | 1.16 | at least 1 | `sparam` |
+| Figure | Extracted at tt | Extracted at ss_hot | Limit | Bench |
+|---|---|---|---|---|
+| Gain, least from 0.3 to 6 GHz | 12.29 dB | 11.17 dB | at least 10 dB | `ac` |
+| Amplitude imbalance at 6 GHz | 1.15 dB | 2.33 dB | at most 2 dB | `ac` |
+| Phase error at 6 GHz (stretch) | 1.7 degrees | 0.6 degrees | at most 6 degrees | `ac` |
+| S11, greatest from 0.3 to 6 GHz | -10.88 dB (at 0.3 GHz) | -14.06 dB (at 4 GHz) | at most -7 dB | `sparam` |
+| mu, least from 0.1 to 30 GHz | 1.21 | 1.19 | at least 1 | `sparam` |
+
+The imbalance at ss_hot misses its limit, because OUTN carries 125 fF of wiring against 39 fF on OUTP (see the design note on the balance at 6 GHz).
 
 ## Sign-off
 
