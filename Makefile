@@ -2,7 +2,7 @@
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sparam ac noise tran startup powerdown iip3 op
+BENCHES := sparam ac noise tran startup powerdown iip3 op headroom ring
 CORNER ?= tt
 PYTHON ?= python3
 
@@ -43,7 +43,7 @@ plots:
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS_CONFIG := crossings/binbal_crossings.toml
-CROSSINGS_BENCHES := sparam ac op powerdown
+CROSSINGS_BENCHES := sparam ac op headroom powerdown
 CROSSINGS_CASES := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSINGS_CONFIG))
 
 # A missed row makes signoff sim exit 1, so its status is printed and the loop goes on.

@@ -22,8 +22,9 @@ XRSN VBN GSN VSS rppd w=1u l=10u
 * common-source half
 * equal to MSF, so the halves track
 XMCS OUTP G SC VSS sg13_lv_nmos w=180u l=0.13u ng=90
-* 37 ohm centres the 6 GHz balance between ss_bcs_cold and ss_hot
-XRD VDD OUTP VSS rsil w=8u l=42.4u
+* 33 ohm centres the 6 GHz balance of the extracted core between ss_bcs_cold and ss_hot,
+* where the sink drains load OUTN and SC
+XRD VDD OUTP VSS rsil w=8u l=38u
 * same sink and feed as the follower half
 XMCN SC GCN VSS VSS sg13_lv_nmos w=900u l=0.5u ng=90
 XRCN VBN GCN VSS rppd w=1u l=10u

@@ -4,8 +4,8 @@
 .include binbal_bias.spice
 
 .subckt binbal RFIN OUTP OUTN PD IREF VDD VSS
-xcore RFIN LGA LGB LFA LFB OUTP OUTN PD IREF VBP VBG VDD VSS binbal_core
-xbias IREF VBP VBG VDD VSS binbal_bias
+xcore RFIN LGA LGB LFA LFB OUTP OUTN PD PDB IREF VBP VBG VDD VSS binbal_core
+xbias IREF PDB VBP VBG VDD VSS binbal_bias
 
 * gate inductor and feedback inductor, off core
 xlg LGA LGB inductor_q8 l=1.0n

@@ -1,6 +1,6 @@
 * binbal bias bank
 
-.subckt binbal_bias IREF VBP VBG VDD VSS
+.subckt binbal_bias IREF PDB VBP VBG VDD VSS
 
 * reference diode, IREF is the VBN line
 * The balun sinks run at vds near 0.27 V. RDROP drops 100 uA x 0.3 kohm between gate and drain
@@ -10,12 +10,12 @@
 XMBN DROP IREF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=3
 XRDROP IREF DROP VSS rppd w=1u l=1.2u
 
-* VBP line, 700 uA
-* Seven units, because the line has to slew the MP1 gate and its coupling cap in 10 ns on release.
-* It sits at a higher vds than XMBN, so it pulls about 760 uA and MP1 gets 6.8 mA.
-XMNP VBP IREF VSS VSS sg13_lv_nmos w=210u l=0.5u ng=21
-* one tenth of MP1
-XMPD VBP VBP VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
+* VBP line, 400 uA
+* Four units slew the MP1 gate and its coupling cap in under 10 ns on release. Each unit leaks
+* about 0.9 uA in power-down at ff_hot, so the line has no more of them than the slew needs.
+XMNP VBP IREF VSS VSS sg13_lv_nmos w=120u l=0.5u ng=12
+* MP1 divided by 17.8, in 1.8 um fingers, so that four units give MP1 its 7 mA
+XMPD VBP VBP VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5
 
 * VBG leg gate, 100 uA
 * The leg has its own wide diode instead of hanging on VBP. At the VBP overdrive its vdss is near
@@ -25,6 +25,9 @@ XMNL LEG IREF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=3
 * 0.5 uA/um keeps vdss 12 mV under the 1 uA/um figure at ss_hot. At l=0.25u the pair
 * leaked 10.3 uA in power-down at ff_hot.
 XMPL LEG LEG VDD VDD sg13_lv_pmos w=200u l=0.5u ng=100
+* Holds LEG at VDD in power-down. Left floating, LEG let XMPG mirror the leakage of XMNL five
+* times, 4.5 uA at ff_hot.
+XMCLG LEG PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * MSF replica, 500 uA
 * The replica runs at five times the leg, so the VBG line looks like about 0.6 kohm

@@ -3,9 +3,9 @@
 .include balun.spice
 .include pd_switches.spice
 
-.subckt binbal_core RFIN LGA LGB LFA LFB OUTP OUTN PD VBN VBP VBG VDD VSS
+.subckt binbal_core RFIN LGA LGB LFA LFB OUTP OUTN PD PDB VBN VBP VBG VDD VSS
 xinput RFIN LGA LGB LFA LFB GP VBP VDD VSS lna_input
 xbalun LFB OUTP OUTN G GSN GCN VBG VBN VDD VSS balun
-xswitch PD VBN VBP VBG GP G GSN GCN VDD VSS pd_switches
+xswitch PD PDB VBN VBP VBG GP G GSN GCN VDD VSS pd_switches
 
 .ends binbal_core

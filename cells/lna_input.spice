@@ -15,7 +15,7 @@ XCIN4 RFIN LGA cap_cmim w=62u l=62u
 XMN1 X IN VSS VSS sg13_lv_nmos w=168u l=0.13u ng=84
 
 * PMOS current source and second transconductor
-* 101 mV of |vds| - |vdss| at ss_cold, 74 mV at ss_hot. The VBP diode is this finger at ng=8.
+* 101 mV of |vds| - |vdss| at ss_cold, 74 mV at ss_hot. The VBP diode is MP1 divided by 17.8.
 XMP1 X GP VDD VDD sg13_lv_pmos w=160u l=0.13u ng=80
 
 * shunt feedback

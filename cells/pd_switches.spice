@@ -1,6 +1,6 @@
 * binbal power-down buffer and clamps
 
-.subckt pd_switches PD VBN VBP VBG GP G GSN GCN VDD VSS
+.subckt pd_switches PD PDB VBN VBP VBG GP G GSN GCN VDD VSS
 
 * PD buffer
 * minimum inverter, the 500 ohm drive sees only its gate

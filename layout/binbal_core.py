@@ -23,7 +23,7 @@ SIZES = {
     "MCSN": dict(kind="nmos", w=1, l=0.13, ng=1, pieces=1),
     "MCCN": dict(kind="nmos", w=1, l=0.13, ng=1, pieces=1),
     "RF": dict(kind="rsil", w=1, l=30, strips=1),
-    "RD": dict(kind="rsil", w=8, l=42.4, strips=2),
+    "RD": dict(kind="rsil", w=8, l=38, strips=2),
     "RS": dict(kind="rsil", w=4, l=12.5, strips=1),
     "RP": dict(kind="rppd", w=1, l=5.6, strips=1),
     "RB": dict(kind="rppd", w=1, l=3.4, strips=1),
@@ -519,7 +519,7 @@ for row in ROWS:
 # Ports
 label("Metal3", "OUTP", rd_bottom[0], y_outp)
 label("Metal4", "OUTN", X_OUTN, BY_NAME["balun"].track_y("OUTN"))
-for net, x, row in [("PD", X0 + 22, "clamp_n"), ("VBN", X_VBN, "clamp_n"), ("VBG", X_VBG, "clamp_n"),
+for net, x, row in [("PD", X0 + 22, "clamp_n"), ("PDB", X0 + 24, "clamp_n"), ("VBN", X_VBN, "clamp_n"), ("VBG", X_VBG, "clamp_n"),
                     ("VBP", X_VBP, "clamp_p"), ("VSS", X_VSS, "input"), ("VDD", X_VDD, "input")]:
     label("Metal4", net, x, BY_NAME[row].track_y(net))
 
