@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note is a failure met while building the first cut, with its cause and fix.
-Figures are from the schematic, from ``signoff sim`` runs of the named bench.
+Each note is a failure met while building binbal, with its cause and fix. Figures
+are from ``signoff sim`` runs of the named bench, on the schematic unless the note
+says they are from the extracted core.
 
 Sink unit too dense for the headroom
 ------------------------------------
@@ -129,17 +130,16 @@ coupling between the two worth listing, and the least gain at tt is 10.57 dB wit
 0.80 dB of imbalance at 6 GHz (bench ``ac``, extracted). OUTN and SC still carry
 about 320 fF of wiring each, most of it to VSS and the sink gates.
 
-Least gain on the extracted core
---------------------------------
+Least gain on the first drawing
+-------------------------------
 
-With the extracted core in place, the least gain (bench ``ac``, at 6 GHz) is
-10.57 dB at tt, 11.08 dB at ff_hot, 9.84 dB at ss_cold and 9.21 dB at ss_hot, so
-the row misses at both slow corners. S11 stays within its limit (-7.44 dB at
-ss_cold is the worst, bench ``sparam``). Against the wire-load estimates, the
-extraction gives less capacitance on the input node (42 fF instead of 150 fF) and
-on X (69 fF instead of 100 fF), and more on OUTN, SC and G (about 320, 330 and
-140 fF instead of 30 fF each). The input stage and balun sizes have to be tuned
-again against the extracted netlist, and the row is listed as pending until then.
+With the first drawing in place, the least gain (bench ``ac``, at 6 GHz, extracted
+core) was 10.57 dB at tt, 11.08 dB at ff_hot, 9.84 dB at ss_cold and 9.21 dB at
+ss_hot, so the row missed at both slow corners. Against the wire-load estimates,
+the extraction gave less capacitance on the input node (42 fF instead of 150 fF)
+and on X (69 fF instead of 100 fF), and more on OUTN, SC and G (about 320, 330 and
+140 fF instead of 30 fF each). The redraw below and the re-sized input stage
+brought the least gain to 10.8 dB at ss_hot.
 
 Drain plates and long tracks on the balun nets
 ----------------------------------------------
@@ -199,8 +199,11 @@ With the final drawing, the amplitude imbalance at 6 GHz is 1.15 dB at tt and
 schematic. The split is positive, so OUTN falls behind OUTP. OUTN carries 125 fF
 of wiring against 39 fF on OUTP, and most of it comes with the sinks. The least
 gain is 12.29 dB at tt and 11.17 dB at ss_hot (14.83 and 13.84 dB on the
-schematic). The balun has to be centred again against the extracted netlist, and
-the imbalance row stays open until then.
+schematic). RD was then shortened from 42.4 um to 38 um (37 to 33 ohm), which
+moves the split down by about 0.7 dB at every corner. A sweep of the ``ac`` bench
+over the locked corners and the crossings (extracted core, no mismatch) put the
+split at +1.62 dB at ss_hot and -1.5 dB at ss_bcs_cold with RD at 38 um, the two
+ends of the spread, at the cost of 0.35 dB of least gain.
 
 Bench fixes
 -----------
@@ -457,3 +460,30 @@ VBG leg (XMPG mirroring the leakage of XMNL five times), because the 4 um VBN
 clamp left VBN at 15 mV while it sank the 100 uA reference. The clamp is now
 16 um, VBN sits at 4 mV, and the current at ff_hot is 7.53 uA. Wake-up did not
 move (49.5 ns at ss_cold, bench ``tran``).
+
+Leakage of the mirror legs with 10 um fingers
+---------------------------------------------
+
+With the sink unit in 10 um fingers, the power-down current at ff_hot was
+12.7 uA on the extracted core (bench ``powerdown``), against 7.5 uA on the
+schematic with 2 um fingers. An operating point of the power-down state put 6.0 uA
+in the seven VBP units (XMNP) and 4.5 uA in XMPG. The wider fingers have a lower
+threshold, and each mirror leg leaks about 0.8% of its active current at ff_hot
+with its gate at the 4 mV of the clamped VBN. XMPG had no clamp of its own, so it
+mirrored the leakage of XMNL five times. The bias bank now takes PDB from the core
+and a small PMOS (XMCLG) holds LEG at VDD in power-down, and the VBP line has four
+units instead of seven, with the VBP diode at MP1 divided by 17.8 so that MP1
+still gets 7 mA. The current at ff_hot is 5.9 uA (schematic) and the least
+margin stays at 55.6 mV (XMPG at ss_hot).
+
+Margins on the extracted core
+-----------------------------
+
+The ``op`` bench printed vds - vdss of each device by its schematic name, and the
+extracted core has none of those names (Magic numbers every finger), so the
+headroom row was not measured on the first run with the layout. The margins now
+come from a command bench (``headroom``), which reads the netlist that signoff
+simulates, finds every transistor whose gate is not a power-down net and probes
+each finger by its own name. On the extracted core that is 531 fingers, and the
+least margin at ss_hot is 55.6 mV, the same as on the schematic, because a
+capacitance-only extraction leaves the operating point alone.
