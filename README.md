@@ -14,25 +14,29 @@ binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard rec
  PD   -> PD buffer -> clamps on the bias lines and the gates
 ```
 
-## Results at the typical corner
+## Results
 
-Every figure below is from the schematic (SG13G2 transistors, rsil, rppd and cap_cmim from the kit, with estimated wire loads and cap_cmim bottom plates, inductors as Q = 8 models), made by `make sim` at tt (27 C, 1.2 V) before the core was drawn. The figures at every corner are in the [datasheet](doc/datasheet.rst). Since the core is drawn, `make sim` simulates its extracted netlist instead, and the figures from it are in the section on the layout below.
+Every figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml` (by `make test`) at the four locked corners. signoff labels these figures "schematic", because the bias bank is not drawn. The worst column gives the corner where the row is tightest. Every corner is in the [datasheet](doc/datasheet.rst).
 
-| Figure | Value at tt | Limit | Bench |
-|---|---|---|---|
-| Gain, Vdiff over half the source EMF, least from 0.3 to 6 GHz | 13.3 dB (17.7 dB at 2.4 GHz) | at least 10 dB | `ac` |
-| Noise figure, greatest from 0.3 to 6 GHz | 4.25 dB (at 0.3 GHz) | at most 5.5 dB | `noise` |
-| S11, greatest from 0.3 to 6 GHz | -10.6 dB (at 0.3 GHz) | at most -7 dB | `sparam` |
-| Amplitude imbalance at 6 GHz | 0.35 dB | at most 2 dB | `ac` |
-| Phase error at 6 GHz (stretch) | 7.2 degrees | at most 6 degrees | `ac` |
-| mu, least from 0.1 to 30 GHz | 1.26 | at least 1 | `sparam` |
-| Wake-up from PD release | 36 ns | at most 100 ns | `tran` |
-| Transient gain of a 2.4 GHz tone at -40 dBm | 17.7 dB | at least 10 dB | `tran` |
-| Gain after a supply ramp with PD low | 17.7 dB | at least 10 dB | `startup` |
-| Active power | 16.4 mW | at most 23 mW | `tran` |
-| Supply current in power-down | 0.10 uA | at most 10 uA (at ff_hot) | `powerdown` |
-| IIP3 at 2.4 GHz (stretch) | -6.7 dBm | at least -10 dBm | `iip3` |
-| Least vds - vdsat of the saturated devices | 107 mV | at least 50 mV (project row) | `op` |
+| Figure | Extracted at tt | Worst, extracted | Limit | Bench |
+|---|---|---|---|---|
+| Gain, Vdiff over half the source EMF, least from 0.3 to 6 GHz | 11.95 dB | 10.84 dB (ss_hot) | at least 10 dB | `ac` |
+| Noise figure, greatest from 0.3 to 6 GHz | 4.18 dB | 4.71 dB (ff_hot) | at most 5.5 dB | `noise` |
+| S11, greatest from 0.3 to 6 GHz | -10.9 dB | -9.98 dB (ff_hot) | at most -7 dB | `sparam` |
+| Amplitude imbalance at 6 GHz | 0.37 dB | 1.62 dB (ss_hot) | at most 2 dB | `ac` |
+| Amplitude imbalance at 6 GHz, 30 mismatch samples | 0.42 dB | 0.42 dB (tt) | at most 2 dB | `ac` |
+| Phase error at 6 GHz (stretch) | 3.7 degrees | 4.4 degrees (ss_cold) | at most 6 degrees | `ac` |
+| mu, least from 0.1 to 30 GHz | 1.22 | 1.19 (ss_hot) | at least 1 | `sparam` |
+| Wake-up from PD release | 39.5 ns | 52.4 ns (ss_cold) | at most 100 ns | `tran` |
+| Transient gain of a 2.4 GHz tone at -40 dBm | 16.5 dB | 15.8 dB (ss_cold) | at least 10 dB | `tran` |
+| Gain after a supply ramp with PD low | 16.5 dB | 15.8 dB (ss_cold) | at least 10 dB | `startup` |
+| Active power | 17.0 mW | | at most 23 mW (tt) | `tran` |
+| Supply current in power-down | 0.14 uA | 5.93 uA (ff_hot) | at most 10 uA | `powerdown` |
+| IIP3 at 2.4 GHz (stretch) | -6.4 dBm | | at least -10 dBm (tt) | `iip3` |
+| Least vds - vdsat of the saturated devices | 123 mV | 55.6 mV (ss_hot) | at least 50 mV (project row) | `headroom` |
+| Ring-down of a kick into X, to 1% of its peak | 1.70 ns | 2.01 ns (ss_hot) | at most 5 ns (project row) | `ring` |
+
+The drawn core alone is judged by `signoff run signoff/binbal_core.toml`: zero DRC errors, an LVS match, 77,163 um2 (`binbal_core.area_um2`), and a transient gain of 15.8 dB at its worst corner (ss_cold) with the extracted core in the whole circuit. OUTP sits near 1.10 V and OUTN near 0.27 V at tt, so the mixer quad must be AC-coupled.
 
 ## Layout
 
@@ -51,19 +55,10 @@ The transistors sit in rows between the coupling capacitors. Each row has its ga
 | LFB | Metal3 | X node: MN1 and MP1 drains, CB top plate |
 | OUTP, OUTN | Metal3, Metal4 | balun outputs |
 | PD, VBN, VBP, VBG | Metal4 | power-down input and bias lines |
+| PDB | Metal4 | inverted PD, to the clamp on the bias bank's VBG leg |
 | VDD, VSS | Metal4 | supplies; VSS is the one substrate tap |
 
-The drawn core is 77,163 um2 (`binbal_core.area_um2`), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor, so the extracted core has 543 of them. The 400 ns transient of the whole circuit (`signoff sim signoff/binbal.toml tran --corner tt -j 1`) took 347 s at tt, with 17.2 mW and 37.8 ns of wake-up. The figures below are from `signoff sim signoff/binbal.toml ac sparam --corner tt,ss_hot`, on the extracted core with the schematic bias bank.
-
-| Figure | Extracted at tt | Extracted at ss_hot | Limit | Bench |
-|---|---|---|---|---|
-| Gain, least from 0.3 to 6 GHz | 12.29 dB | 11.17 dB | at least 10 dB | `ac` |
-| Amplitude imbalance at 6 GHz | 1.15 dB | 2.33 dB | at most 2 dB | `ac` |
-| Phase error at 6 GHz (stretch) | 1.7 degrees | 0.6 degrees | at most 6 degrees | `ac` |
-| S11, greatest from 0.3 to 6 GHz | -10.88 dB (at 0.3 GHz) | -14.06 dB (at 4 GHz) | at most -7 dB | `sparam` |
-| mu, least from 0.1 to 30 GHz | 1.21 | 1.19 | at least 1 | `sparam` |
-
-The imbalance at ss_hot misses its limit, because OUTN carries 125 fF of wiring against 39 fF on OUTP (see the design note on the balance at 6 GHz).
+The drawn core is 77,163 um2 (`binbal_core.area_um2`), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor, so the extracted core has 543 of them. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core, and a whole `make test` took 15.5 minutes on 8 cores.
 
 ## Sign-off
 
@@ -75,13 +70,14 @@ The imbalance at ss_hot misses its limit, because OUTN carries 125 fF of wiring 
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, with the reason for each size beside the device |
 | `benches/` | plain ngspice decks, one for each bench |
-| `binbal/` | Python measurement scripts (envelope and wake-up, two-tone intercept) |
+| `binbal/` | Python measurement scripts (envelope and wake-up, two-tone intercept, ring-down, saturation margins) |
 | `tests/` | pytest tests of the scripts, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which `make test` leaves out |
 | `layout/binbal_core.py` | the core layout, written to build/gds/binbal_core.gds (never committed) |
 | `scripts/plots.py` | the datasheet plots in `doc/img/`, from the bench runs |
 | `scripts/crossings.py` | the tables of the crossings record, from the `make crossings` runs |
+| `scripts/datasheet.py` | the corner table of the datasheet, from a signoff run's `spec/values.csv` |
 | `doc/` | datasheet, design review table and design notes |
 
 ## Running
