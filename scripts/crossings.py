@@ -176,7 +176,12 @@ def build(config_path, runs, root, benches, cases):
         figures = {}
         for case in cases:
             folder = os.path.join(runs, bench, case)
-            deck = read_deck(os.path.join(folder, "spec", bench, case, "run.sp"))
+            run_folder = os.path.join(folder, "spec", bench, case)
+            deck_path = os.path.join(run_folder, "run.sp")
+            if not os.path.exists(deck_path):
+                # a command bench gets the corner in header.spice instead of a deck
+                deck_path = os.path.join(run_folder, "header.spice")
+            deck = read_deck(deck_path)
             if deck != expected_setting(corner_by_name[case]):
                 raise RecordError(f"{bench} at {case} ran with {deck}, "
                                   f"not {expected_setting(corner_by_name[case])}")

@@ -32,7 +32,7 @@ def rf_curves(corner):
         axis.set_ylabel(label)
         axis.grid(True, alpha=0.3)
     axes[-1].set_xlabel("frequency (GHz)")
-    axes[0].set_title(f"binbal schematic at {corner}, dashed: limit")
+    axes[0].set_title(f"binbal, extracted core at {corner}, dashed: limit")
     figure.tight_layout()
     figure.savefig(os.path.join(OUTPUT, f"rf_{corner}.png"), dpi=80)
 
@@ -50,7 +50,7 @@ def wakeup(corner):
         axes[1].axhline(bound * 1e3, color="tab:red", linestyle="--", linewidth=1)
     axes[1].set_ylabel("Vdiff envelope (mV)")
     axes[1].set_xlabel("time (ns)")
-    axes[0].set_title(f"binbal wake-up, 2.4 GHz at -40 dBm, schematic at {corner}")
+    axes[0].set_title(f"binbal wake-up, 2.4 GHz at -40 dBm, extracted core at {corner}")
     for axis in axes:
         axis.grid(True, alpha=0.3)
     figure.tight_layout()

@@ -113,3 +113,17 @@ def test_deck_without_temperature_fails(project, tmp_path):
 def test_garbled_temperature_fails(project, tmp_path):
     replace(project / "runs/op/cold/spec/op/cold/run.sp", ".temp -40", ".temp cold")
     assert run(project, tmp_path / "table.rst") == 2
+
+
+def test_command_bench_corner_read_from_its_header(project, tmp_path):
+    folder = project / "runs" / "op" / "cold" / "spec" / "op" / "cold"
+    (folder / "run.sp").rename(folder / "header.spice")
+    output = tmp_path / "table.rst"
+    assert run(project, output) == 1
+    assert "   * - cold\n     - ss\n     - bcs\n     - bcs\n     - bcs\n     - 1.08\n     - -40" in output.read_text()
+
+
+def test_run_with_neither_deck_nor_header_fails(project, tmp_path, capsys):
+    (project / "runs" / "op" / "cold" / "spec" / "op" / "cold" / "run.sp").unlink()
+    assert run(project, tmp_path / "table.rst") == 2
+    assert "header.spice" in capsys.readouterr().err
