@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from binbal import envelope, waveform
+from conftest import printed_figures
 
 FREQUENCY = 2.4e9
 RELEASE = 50e-9
@@ -38,11 +39,7 @@ def run(tmp_path, capsys, time, columns, *extra):
     status = envelope.main([str(path), "--frequency", str(FREQUENCY), "--emf", "6.3246e-3",
                             *extra])
     captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return status, figures, captured.err
+    return status, printed_figures(captured.out), captured.err
 
 
 def test_exponential_settling_gives_known_wakeup(tmp_path, capsys):

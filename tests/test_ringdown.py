@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from binbal import ringdown, waveform
+from conftest import printed_figures
 
 KICK = 5e-9
 STEP = 1e-12
@@ -24,11 +25,7 @@ def run(tmp_path, capsys, time, values, *extra, name="vx"):
             handle.write(f"{moment:.12e} {value:.12e}\n")
     status = ringdown.main([str(path), "--kick", str(KICK), *extra])
     captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        key, value = line.split(" = ")
-        figures[key] = float(value)
-    return status, figures, captured.err
+    return status, printed_figures(captured.out), captured.err
 
 
 def test_exponential_decay_gives_known_settling(tmp_path, capsys):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from binbal import twotone
+from conftest import printed_figures
 
 LOW, HIGH = 2.40e9, 2.42e9
 WINDOW = 100e-9
@@ -46,9 +47,7 @@ def run(tmp_path, capsys, time, output):
     status = twotone.main([str(path), "--low", str(LOW), "--high", str(HIGH), "--emf", "20e-3",
                            "--start", "20e-9", "--window", str(WINDOW)])
     captured = capsys.readouterr()
-    figures = dict((name, float(value)) for name, value in
-                   (line.split(" = ") for line in captured.out.splitlines()))
-    return status, figures, captured.err
+    return status, printed_figures(captured.out), captured.err
 
 
 def test_cubic_gives_known_intercept(tmp_path, capsys):
