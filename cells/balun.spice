@@ -33,7 +33,8 @@ XRCN VBN GCN VSS rppd w=1u l=10u
 * 22 ohm, so the CS gain follows the RD/RS ratio
 XRS SC SB VSS rsil w=4u l=12.5u
 * 23 pF in four plates, because one MIM device may hold at most 5625 um2 (MIM.g). The plate
-* sets the CS gain at the low band edge, and four keep the 0.3 GHz imbalance at 1.6 dB or less.
+* sets the CS gain at the low band edge: four leave 2.3 dB of imbalance at 0.3 GHz at ff_hot
+* on the extracted core, and each further plate takes about 0.2 dB off.
 XCSB1 SB VSS cap_cmim w=62u l=62u
 XCSB2 SB VSS cap_cmim w=62u l=62u
 XCSB3 SB VSS cap_cmim w=62u l=62u

@@ -487,3 +487,33 @@ simulates, finds every transistor whose gate is not a power-down net and probes
 each finger by its own name. On the extracted core that is 531 fingers, and the
 least margin at ss_hot is 55.6 mV, the same as on the schematic, because a
 capacitance-only extraction leaves the operating point alone.
+
+CSB plates and the low-band balance
+-----------------------------------
+
+CSB sets how much of RS stays undecoupled at the low band edge, so it sets the
+split dB(OUTP) - dB(OUTN) at 0.3 GHz. A sweep of 62 um plates (bench ``ac``,
+``--schematic --samples 0``, with RD at 42.4 um and no wire-load estimates) gave
+the worst split over the locked corners below, with NF within 0.03 dB of each
+other:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CSB plates
+     - MIM of all plates
+     - Worst split at 0.3 GHz
+   * - 4
+     - 38,000 um2
+     - -1.58 dB (ff_hot)
+   * - 5
+     - 41,800 um2
+     - -1.29 dB (ff_hot)
+   * - 6
+     - 45,700 um2
+     - -1.13 dB (ff_hot)
+
+Four plates were taken. Shortening RD to 38 um for the 6 GHz balance of the
+extracted core then lowered the CS gain at every frequency, and the split at
+0.3 GHz is -2.26 dB at ff_hot on the extracted core (``signoff run
+signoff/binbal.toml``, bench ``ac``).
