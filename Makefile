@@ -7,7 +7,10 @@ CORNER ?= tt
 PYTHON ?= python3
 
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
+# The kit's PCell library writes preprocessed modules into the temporary folder and
+# deletes them after loading, so two KLayout runs that share one folder break each
+# other (the fault builds run side by side). Each run gets a folder of its own.
+KLAYOUT := TMPDIR=$$(mktemp -d -p $(CURDIR)/build) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
 .PHONY: all sim test pytest signoff layout layout-image plots crossings clean $(addprefix sim-,$(BENCHES))
 

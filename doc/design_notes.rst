@@ -517,3 +517,15 @@ Four plates were taken. Shortening RD to 38 um for the 6 GHz balance of the
 extracted core then lowered the CS gain at every frequency, and the split at
 0.3 GHz is -2.26 dB at ff_hot on the extracted core (``signoff run
 signoff/binbal.toml``, bench ``ac``).
+
+Fault builds side by side
+-------------------------
+
+The first clean CI run of ``signoff run signoff/binbal.toml`` failed its faults
+check: the build of rf_length stopped in the kit's PCell library with a missing
+``bondpad_code.py``, so the fault counted as no catch. The library writes each
+preprocessed PCell module into the temporary folder, loads it and deletes it, and
+signoff builds the two layout faults at the same time, so one KLayout run deleted
+the files that the other was loading. ``make layout`` now gives every KLayout run
+a temporary folder of its own under ``build/``. Three pairs of ``make layout``
+run side by side then all passed.
