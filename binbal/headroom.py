@@ -15,7 +15,6 @@ PLACES = {"binbal_core": "xdut.xcore", "binbal_bias": "xdut.xbias"}
 
 # the power-down buffer and clamps switch, so they are left out
 SWITCH_NETS = {"pd", "pdb", "pdbuf"}
-SUPPLIES = {"vdd", "vss", "0"}
 
 
 class HeadroomError(Exception):
