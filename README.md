@@ -1,6 +1,6 @@
 # binbal
 
-binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard receiver. It takes a 50 ohm single-ended antenna input from 0.3 to 6 GHz and drives a passive mixer quad differentially. A current-reuse shunt-feedback stage makes the input match and most of the gain, and an active balun after it, a source follower and a common-source stage on one shared gate, makes the differential output. Because both balun devices are driven at their gates, the first stage sees a high impedance instead of the 1/gm of a common-gate input. A power-down pin cuts the bias and clamps every gate, and the macro wakes up within a defined time for duty-cycled listening.
+binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard receiver. It takes a 50 ohm single-ended antenna input from 0.3 to 6 GHz and drives a passive mixer quad differentially. A current-reuse shunt-feedback stage makes the input match and most of the gain, and an active balun after it, a source follower and a common-source stage on one shared gate, makes the differential output. Because both balun devices are driven at their gates, the first stage sees a high impedance instead of the 1/gm of a common-gate input. A power-down pin cuts the bias and clamps every gate, and the macro wakes up within a defined time for duty-cycled listening. A small synchronous controller, binbal_ctrl, drives PD from a listen request and raises ready a set number of clock periods after it releases PD.
 
 ```
                    +------ RF ------ LF (off core) ------+
@@ -12,6 +12,8 @@ binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard rec
                                                                             ^ RB from VBG
  IREF -> binbal_bias -> VBN, VBP, VBG -> rppd feeds -> gates
  PD   -> PD buffer -> clamps on the bias lines and the gates
+
+ clk, rst_n, listen, wake_cycles -> binbal_ctrl -> pd (to PD through the chip's wiring), ready
 ```
 
 ## Results
