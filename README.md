@@ -13,7 +13,7 @@ binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard rec
  IREF -> binbal_bias -> VBN, VBP, VBG -> rppd feeds -> gates
  PD   -> PD buffer -> clamps on the bias lines and the gates
 
- clk, rst_n, listen, wake_cycles -> binbal_ctrl -> pd (to PD through the chip's wiring), ready
+ clk, rst_n, listen, wake_cycles -> binbal_ctrl -> pd -> PD, and ready
 ```
 
 ## Results
