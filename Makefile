@@ -13,6 +13,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := TMPDIR=$$(mktemp -d -p $(CURDIR)/build) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
 .PHONY: all sim test pytest signoff layout layout-image plots crossings clean $(addprefix sim-,$(BENCHES))
+.PHONY: ctrl-sim ctrl-flow
 
 all: test
 
@@ -64,6 +65,13 @@ crossings:
 	echo "wall time of the crossings runs: $$(( $$(date +%s) - start )) s"
 	$(PYTHON) scripts/crossings.py --config $(CROSSINGS_CONFIG) --runs build/crossings \
 	  --benches $(CROSSINGS_BENCHES) --cases $(CROSSINGS_CASES) --output doc/crossings_table.rst
+
+# Controller: Icarus benches, and the kit's OpenROAD flow with timing at slow and fast
+ctrl-sim:
+	$(PYTHON) -m binbal.ctrl_sim
+
+ctrl-flow:
+	$(PYTHON) -m binbal.ctrl_flow
 
 # Script tests, then every configuration
 test: pytest signoff
