@@ -529,3 +529,30 @@ signoff builds the two layout faults at the same time, so one KLayout run delete
 the files that the other was loading. ``make layout`` now gives every KLayout run
 a temporary folder of its own under ``build/``. Three pairs of ``make layout``
 run side by side then all passed.
+
+Stock power grid on the controller
+----------------------------------
+
+The first flow run of binbal_ctrl (``make ctrl-flow``) stopped in the power grid
+step with PDN-0185. At 20% utilisation the core was about 53 um wide, and the
+stock grid of ihp-sg13g2 needs room for TopMetal2 straps 13.6 um inside the core
+at a 75.6 um pitch. The die is now fixed at 100 um by 100 um with a core of about
+64 um by 60 um, and the flow runs through.
+
+$isunknown in Icarus 13
+-----------------------
+
+The first reset test counted every sample as unknown, with pd at 1 and ready at
+0. Icarus 13 returns 1 from ``$isunknown({pd, ready})`` for those values, though
+it returns 0 for each bit alone and for the bits in the other order. The reset
+test now compares each output with 1'b0 and 1'b1, and gives 0 on the clean
+controller and a count on one whose ready register has no reset value.
+
+Synthesis target of the controller
+----------------------------------
+
+The first synthesis of binbal_ctrl logged "Setting clock period to 0", so ABC
+mapped the logic with no delay target. The ihp-sg13g2 platform takes the target
+from a line ``set clk_period`` in the SDC, and ours named the variable ``period``.
+The SDC now uses ``clk_period``, and synthesis runs with 10000 ps. The controller
+came out the same (50 cells, same slacks), because its paths are short.

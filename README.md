@@ -93,3 +93,7 @@ The drawn core is 77,163 um2 (`binbal_core.area_um2`), with DRC clean and LVS ma
 `signoff run signoff/binbal_core.toml` judges the drawn core alone: DRC, LVS, extraction and the transient gain of the whole circuit with the extracted core at the four corners.
 
 The test command of the project is `make test`, which is what `.ci/run` calls after installing the Python packages in `requirements.txt`. ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` come with the machine.
+
+## Controller
+
+binbal_ctrl (`rtl/binbal_ctrl.sv`) drives PD for duty-cycled listening, and is described with its results in [doc/controller.rst](doc/controller.rst). `make ctrl-sim` runs its self-checking testbench and its reset test in Icarus Verilog (`tb/`) and prints `failures` and `unknown_outputs`, in about a second. `make ctrl-flow` runs it through the kit's stock OpenROAD flow scripts (`flow/binbal_ctrl/`, work and results in `build/ctrl_flow/`), times the routed block at the slow and fast corners with a 5% derate, and prints the worst slacks and the router's remaining violations, in under a minute on two cores. Both are also the `ctrl_sim` and `ctrl_flow` benches of `signoff/binbal.toml`. Icarus Verilog, Yosys, OpenROAD and the flow scripts come with the machine. The flow is taken from `$FLOW_HOME`, or `/opt/orfs/flow` when that is unset.
