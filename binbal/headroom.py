@@ -45,25 +45,35 @@ def read_subckts(text):
     return subckts
 
 
-def transistors(subckts, name, path, nets):
-    """(device path, model, drain, gate, source) of every MOS under a subcircuit."""
+def instances(subckts, name, path, nets):
+    """(instance path, model, nets, parameters) of every leaf instance under a subcircuit."""
     if name not in subckts:
         raise HeadroomError(f"no subcircuit {name} in the netlist")
     ports, body = subckts[name]
     found = []
     for tokens in body:
         positional = [token for token in tokens[1:] if "=" not in token]
+        parameters = [token for token in tokens[1:] if "=" in token]
         model, nodes = positional[-1], positional[:-1]
         mapped = [nets.get(node, f"{path}.{node}") for node in nodes]
-        if model in MOS:
-            if len(mapped) != 4:
-                raise HeadroomError(f"{path}.{tokens[0]}: {len(mapped)} nodes on a transistor")
-            found.append((f"{path}.{tokens[0]}", model) + tuple(mapped[:3]))
-        elif model in subckts:
+        if model in subckts and model not in MOS:
             inner_ports = subckts[model][0]
             if len(inner_ports) != len(mapped):
                 raise HeadroomError(f"{path}.{tokens[0]}: {len(mapped)} nodes for {model}")
-            found += transistors(subckts, model, f"{path}.{tokens[0]}", dict(zip(inner_ports, mapped)))
+            found += instances(subckts, model, f"{path}.{tokens[0]}", dict(zip(inner_ports, mapped)))
+        else:
+            found.append((f"{path}.{tokens[0]}", model, mapped, parameters))
+    return found
+
+
+def transistors(subckts, name, path, nets):
+    """(device path, model, drain, gate, source) of every MOS under a subcircuit."""
+    found = []
+    for device, model, mapped, _ in instances(subckts, name, path, nets):
+        if model in MOS:
+            if len(mapped) != 4:
+                raise HeadroomError(f"{device}: {len(mapped)} nodes on a transistor")
+            found.append((device, model) + tuple(mapped[:3]))
     return found
 
 
@@ -85,14 +95,16 @@ def control(devices):
     return lines
 
 
-def deck(template, header, netlist, wrapper, devices):
+def deck(template, header, netlist, wrapper, devices, control_lines=None):
     """The op testbench with the simulated netlist in place of the deck's own include."""
     text = re.sub(r"(?ims)^\.control.*?^\.endc\s*$", "", template)
     text = re.sub(r"(?im)^\.end\s*$", "", text)
     text = re.sub(r"(?im)^\.include\s+cells/binbal\.spice\s*$", "", text)
     title, _, rest = text.partition("\n")
+    if control_lines is None:
+        control_lines = control(devices)
     return "\n".join([title, f".include {header}", f".include {netlist}", *wrapper, rest.strip(),
-                      *control(devices)]) + "\n"
+                      *control_lines]) + "\n"
 
 
 def wrapper_lines(path, listed):
