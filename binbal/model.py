@@ -410,20 +410,18 @@ def balun_noise(s, model, frequency, thermal, y_x_out):
     return at_outn + at_outp + at_g
 
 
-def noise_factor(frequency, model):
-    """F referred to the source EMF, the source at 290 K and the circuit at its own temperature."""
-    s = laplace(frequency)
-    thermal = 4 * BOLTZMANN * model.temperature
-    stage = model.stage
+def stage_noise(s, model, frequency):
+    """Noise density at X from the input stage's own sources, with the source and the balun in place.
 
-    # input stage between the source and the balun
+    Also returns the gain from the source EMF to X and the stage's output admittance at X."""
+    stage = model.stage
+    thermal = 4 * BOLTZMANN * model.temperature
     ratio, z_th = thevenin_source(s, model.source)
     y_load = through_cb(s, model, gate_admittance(s, model))
     y = stage_admittances(s, stage, y_load)
     y11 = y["y11"] + 1 / z_th
     det = y11 * y["y22"] - y["y12"] * y["y21"]
     z_x_in, z_x_x = -y["y21"] / det, y11 / det
-    to_x = z_x_in * ratio / z_th
 
     at_x = thermal * model.source.r_lg * abs(z_x_in / z_th) ** 2
     at_x += thermal * (stage.r_f + stage.r_lf) * abs((z_x_in - z_x_x) / y["z_f"]) ** 2
@@ -432,14 +430,29 @@ def noise_factor(frequency, model):
         through_gp = (z_x_in * s * stage.c_p + z_x_x * (s * stage.c_gdp - stage.gm_p)) / y["sigma"]
         at_x += feed_noise(s, stage.feed, frequency, thermal) * abs(through_gp) ** 2
 
-    # balun
     y_x_out = y["y22"] - y_load - y["y12"] * y["y21"] / y11
+    return at_x, z_x_in * ratio / z_th, y_x_out
+
+
+def source_noise(model):
+    return 4 * BOLTZMANN * T_REFERENCE * model.source.r_source
+
+
+def stage_noise_factor(frequency, model):
+    """F of the input stage alone, referred to the source EMF with the source at 290 K."""
+    at_x, to_x, _ = stage_noise(laplace(frequency), model, frequency)
+    return 1 + at_x / abs(to_x) ** 2 / source_noise(model)
+
+
+def noise_factor(frequency, model):
+    """F of the whole LNA: the input stage's noise and the balun's, both referred to the source EMF."""
+    s = laplace(frequency)
+    thermal = 4 * BOLTZMANN * model.temperature
+    at_x, to_x, y_x_out = stage_noise(s, model, frequency)
     split = common_source_gain(s, model.common_source) - follower_gain(s, model.follower)
     to_output = to_x * gate_divider(s, model) * split
     at_output = balun_noise(s, model, frequency, thermal, y_x_out)
-
-    excess = at_x / abs(to_x) ** 2 + at_output / abs(to_output) ** 2
-    return 1 + excess / (4 * BOLTZMANN * T_REFERENCE * model.source.r_source)
+    return 1 + (at_x / abs(to_x) ** 2 + at_output / abs(to_output) ** 2) / source_noise(model)
 
 
 def nf_db(frequency, model):
