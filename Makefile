@@ -82,3 +82,20 @@ signoff: layout
 
 clean:
 	rm -rf build
+
+# Python model over temperature and supply at each process, outside CI
+SWEEP_CORNERS := tt,ss_cold,ff_hot
+SWEEP_PROCESSES := tt,ss,ff
+SWEEP_TEMPS := -40,-10,27,55,85
+SWEEP_VDDS := 1.08,1.2,1.32
+
+# A missed row makes signoff sim exit 1, so its status is printed and the record is still written.
+.PHONY: sweep
+sweep: layout
+	rm -rf build/model_sweep
+	signoff sim signoff/binbal.toml model --corner $(SWEEP_CORNERS) --at temp=$(SWEEP_TEMPS) \
+	  --at vdd=$(SWEEP_VDDS) -j 2 --out build/model_sweep > build/model_sweep.log 2>&1; \
+	  echo "model sweep: signoff sim exit $$?"
+	$(PYTHON) scripts/model_sweep.py --runs build/model_sweep/spec/model --corners $(SWEEP_CORNERS) \
+	  --processes $(SWEEP_PROCESSES) --temps=$(SWEEP_TEMPS) --vdds $(SWEEP_VDDS) \
+	  --table doc/model_sweep.rst --plot doc/img/model_sweep.png
