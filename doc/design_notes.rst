@@ -529,3 +529,46 @@ signoff builds the two layout faults at the same time, so one KLayout run delete
 the files that the other was loading. ``make layout`` now gives every KLayout run
 a temporary folder of its own under ``build/``. Three pairs of ``make layout``
 run side by side then all passed.
+
+Python model
+------------
+
+The sinks' transcapacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model put the 6 GHz imbalance at 0.83 dB at tt, against 0.37 dB on
+transistors, with the follower's gain 4% low at 6 GHz (bench ``model``, extracted
+core). The sinks' drain lifts their gate through Cdg by about 0.15, and the
+model took the sink's answer as gm alone. In these 0.5 um sinks the drain charge
+also follows the gate, by cdg - cgd, about 40% of Cgs, which at 6 GHz takes back
+a good part of the gm term. The sink admittance now carries (gm - sCm) k, and the
+model's imbalance is within 0.01 dB of the transistors' at every corner.
+
+The bias lines at RF
+~~~~~~~~~~~~~~~~~~~~
+
+The model's gain was then 0.155 dB above the transistors' at tt, because G had
+0.26 mS less conductance in the model. RB was taken in series with the VBG
+line's 504 ohm at 100 kHz, but at 2.4 GHz the line is 55 - j102 ohm, so RB sees
+AC ground almost directly. Each line is now its low-frequency resistance in
+parallel with its own capacitance from the operating point, and the gain error
+dropped to 0.036 dB.
+
+Noise at the bottom of the band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's noise figure matched the noise bench within 0.05 dB at 2.4 GHz but
+read 0.5 dB low at 0.3 GHz (3.68 against 4.18 dB at tt). Flicker noise of the
+devices and the noise of the bias lines, which reach MP1 and the sinks through
+their feeds at low frequency, were missing. The drain noise now adds the
+operating point's flicker density, and the block run measures each line's noise
+voltage from 0.3 to 6 GHz. The model now reads 4.06 dB at tt.
+
+Noise plots in ngspice
+~~~~~~~~~~~~~~~~~~~~~~
+
+``setplot noise1`` failed in the block deck, because ngspice numbered the first
+noise run's spectra noise3 after three AC runs. The deck now uses ``setplot
+previous`` after each noise run, whose integrated plot is made last. A noise run
+at one frequency makes no integrated plot, so the whole-circuit noise deck reads
+its spectra without setplot.

@@ -1,0 +1,256 @@
+binbal model
+============
+
+The Python model (``binbal/model.py``) describes binbal with a few small-signal
+equations for each block. Its parameters are not typed in: the bench ``model``
+simulates the blocks at the corner, reads the operating point of every
+transistor finger and the values of the passives, and puts them into the
+equations. The same bench then runs the whole circuit in AC, with the source,
+loads and definition of gain of the ``ac`` bench, and prints the model's figures beside the transistors'. The
+specification asks the model to agree with the transistors on gain at 2.4 GHz
+within 0.5 dB at every corner, and it does so to within 0.05 dB.
+
+Running it
+----------
+
+The bench simulates the extracted core, so the layout must be built first::
+
+    make layout
+    signoff sim signoff/binbal.toml model --corner tt
+
+``--corner tt,ss_cold -j 2`` runs two corners side by side, and ``--schematic``
+runs the schematic core instead. One corner takes about 9 seconds on one core.
+The bench writes its decks and logs (``model_blocks``, ``model_passives``,
+``model_circuit`` and ``model_noise``) in the run folder and prints these
+figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - gain_2g4_db
+     - model gain at 2.4 GHz, Vdiff over half the source EMF
+   * - nf_db, nf_max_db
+     - model noise figure at 2.4 GHz, and its greatest value from 0.3 to 6 GHz
+   * - imbalance_6g_db
+     - model amplitude imbalance of the balun halves at 6 GHz, absolute
+   * - wakeup_ns
+     - model wake-up from PD release
+   * - sim_gain_2g4_db, sim_nf_2g4_db, sim_imbalance_6g_db
+     - the same figures of the whole circuit on transistors
+   * - gain_error_db
+     - difference between gain_2g4_db and sim_gain_2g4_db, absolute
+
+Two rows judge it. model_gain_error_db (the specification's) holds
+gain_error_db to 0.5 dB, and the project row model_imbalance_6g_db holds the
+model's imbalance to 2 dB, so that a slip in RD shows in the model as well as in
+the transistors. The bench exits non-zero, and the rows fail, when a run fails
+or a figure is missing or cannot be read.
+
+Input stage
+-----------
+
+The source is a Thevenin source seen from IN: 50 ohm, the RFIN wiring, CIN with
+the CIN bottom plates on LGA, then LG with its loss R = 2*pi*6 GHz*L/8. MP1's
+gate follows IN through CP, divided by its own gate capacitance and the RP feed,
+so it adds ``a*gm_p`` to the transconductance, where
+
+    a = sCP / (s(CP + Cgp + Cgdp) + Yrp)
+
+With Yf the feedback admittance (RF, LF and its loss, Cgd of MN1 and the wiring
+between IN and X) and Yx everything at X (gds of both devices, the capacitance
+of X and the balun seen through CB), the stage reads as the textbook
+shunt-feedback amplifier:
+
+    Av = vx / vin = -(gm_n + a*gm_p - Yf) / (Yf + Yx)
+
+    Zin = 1 / (Yin + Yf (1 - Av))
+
+The stage's noise factor takes the source, LG's loss, RF and LF's loss, the drain
+noise of MN1 and MP1 (white and flicker, from the operating point) and the RP
+feed with the noise of the VBP line, each carried to X by the two-port with the
+source and the balun in place.
+
+Balun
+-----
+
+The follower and the common-source half share the gate G, so each is a gain from
+G. The sinks are long devices whose gate hangs on a 2.6 kohm feed, so at RF
+their drain lifts their own gate through Cdg by ``k = sCdg / (s(Cdg + Cgate) +
+Yfeed)``, about 0.15 at tt. A sink's output admittance is then
+
+    Ysink = gds + (gm - sCm) k + sCdg (1 - k)
+
+where Cm (cdg - cgd from the operating point) is the drain charge's own response
+to the gate. In these sinks Cm is about 40% of Cgs, and leaving it out put the
+model's 6 GHz balance 0.46 dB away from the transistors' at tt. The follower gain is
+
+    Asf = (gm + sCgs) / (gm + gmb + gds + Ysink + s(Cgs + Cout))
+
+The common-source half is solved on its two nodes, SC and OUTP, with RD, the
+degeneration RS + 1/sCSB, the sink at SC, and Cgs, Cgd and the OUTP-SC wiring.
+Without capacitances it is the familiar
+
+    Acs = -gm RD / (1 + (gm + gmb) (RS + 1/sCSB))
+
+The gate admittance Yg adds RB from the VBG line, the capacitance of G, and each
+half's gate capacitance with its own gain across it (the follower's Cgs is
+bootstrapped, MCS's Cgd is multiplied). CB and Yg divide X onto G as ``sCB / (sCB
++ Yg)``, and the same Yg loads X through CB. The gain is
+
+    gain = 2 |vin/EMF * Av * vg/vx * (Acs - Asf)|
+
+and the imbalance at 6 GHz is ``|20 log10(|Acs| / |Asf|)|``. The balun's noise
+(its four devices, RD, RS, and RB with the VBG line) is added with G held by CB
+and the stage's output.
+
+The bias lines enter as feeds: each line is its resistance at 100 kHz in
+parallel with its own capacitance. At 2.4 GHz the VBG line is no longer 0.5 kohm,
+and taking it as resistive left G 0.26 mS short of the transistors' conductance
+and the model's gain 0.12 dB high at tt.
+
+Wake-up
+-------
+
+The wake-up is a budget of three parts, taken along the slowest gate:
+
+* the PD buffer, half the 200 ps edge and 0.69 RC for the 500 ohm bench drive and
+  each inverter, with the driving device's on-resistance (1/gds of MBP1 and MBN2,
+  both on with PD low),
+* the slew of each line that the gate waits for, the charge of the line's own
+  nets between the power-down and the active operating points over the line's
+  current (VBN by MBN, VBP by MNP, and VBG through the LEG node by MNL and MPG),
+* 3.3 time constants of the gate's feed, (feed resistor + line resistance) times
+  everything on the gate (CP on GP, CB on G).
+
+Where the parameters come from
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Run
+     - How
+   * - gm, gmb, gds, drain noise and Cm of MN1, MP1, MSF, MCS, MSN, MCN
+     - ``model_blocks``, op of the whole circuit
+     - summed over the fingers of each device, found in the simulated netlist by
+       gate and channel nets
+   * - capacitance of every net
+     - ``model_blocks``, op
+     - cgs + cgsol, cgd + cgdol, cgb, cjd and cjs of every finger, oriented as it
+       is biased, plus the extraction's wiring capacitors from the netlist
+   * - RF, RD, RS, RP, RB, RSN, RCN
+     - ``model_passives``
+     - each resistor alone with the sizes of the simulated netlist (strips in
+       parallel), R at 1 kHz and its body capacitance at 2.4 GHz
+   * - CIN, CP, CB, CSB, LG, LF
+     - ``model_passives``
+     - the kit's cap_cmim and the inductor model of ``cells/binbal.spice`` at
+       2.4 GHz
+   * - line resistance and noise of VBN, VBP, VBG
+     - ``model_blocks``, AC and noise
+     - a test current into the line at 100 kHz, and the line's noise voltage from
+       0.3 to 6 GHz
+   * - line currents and levels in both states
+     - ``model_blocks``, op with PD low and high
+     - drain currents of MBN, MNP, MNL, MPG, and node levels
+   * - source, loads, PD drive
+     - the benches
+     - 50 ohm, 100 fF on each output, 500 ohm and 200 ps edges
+
+Because every resistor is read from the simulated netlist, a slip in the layout
+moves the model. With the planted fault rd_swapped applied to a copy of the
+project (``patch -p1 < tests/faults/rd_swapped.patch``, ``make layout``), ``signoff
+sim signoff/binbal.toml model --corner tt`` printed a model imbalance of 24.96 dB
+against 24.95 dB on transistors, and a gain of 11.62 dB against 11.58 dB.
+
+Agreement with the transistors
+------------------------------
+
+These figures come from ``signoff sim signoff/binbal.toml model --corner
+tt,ss_cold -j 2`` and ``--corner ss_hot,ff_hot -j 2``. The model column is the
+Python model with parameters from the block runs of the extracted core, and the
+transistor column is the whole circuit with the extracted core and the
+schematic bias bank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Gain at 2.4 GHz, model (dB)
+     - 16.62
+     - 15.83
+     - 16.42
+     - 16.89
+   * - Gain at 2.4 GHz, transistors (dB)
+     - 16.58
+     - 15.81
+     - 16.38
+     - 16.86
+   * - Difference, gain_error_db (dB)
+     - 0.036
+     - 0.028
+     - 0.041
+     - 0.037
+   * - NF at 2.4 GHz, model (dB)
+     - 3.08
+     - 2.78
+     - 3.79
+     - 3.33
+   * - NF at 2.4 GHz, transistors (dB)
+     - 3.08
+     - 2.79
+     - 3.78
+     - 3.34
+   * - Imbalance at 6 GHz, model (dB)
+     - 0.36
+     - 0.08
+     - 1.63
+     - 0.21
+   * - Imbalance at 6 GHz, transistors (dB)
+     - 0.37
+     - 0.09
+     - 1.62
+     - 0.21
+   * - NF, greatest from 0.3 to 6 GHz, model (dB)
+     - 4.06
+     - 3.68
+     - 4.38
+     - 4.54
+   * - Wake-up, model (ns)
+     - 54.5
+     - 65.8
+     - 62.5
+     - 44.3
+
+The noise bench of ``signoff run signoff/binbal.toml`` gives a greatest NF of
+4.18, 3.76, 4.47 and 4.71 dB, so the model's greatest value reads 0.08 to
+0.17 dB low. At tt both are greatest at 0.3 GHz, and above 1 GHz the two curves
+agree within 0.1 dB. The tran bench of the same run gives a
+wake-up of 39.5, 52.4, 47.8 and 29.5 ns. The model's budget is 13 to 15 ns
+longer, because its slowest gate is G, and 3.3 time constants of the RB feed
+are more than the output envelope needs: G's level only moves the follower's
+source, while the sinks set the balun's current.
+
+Sweep over temperature and supply
+---------------------------------
+
+``make sweep`` (outside CI) runs the model bench at -40, -10, 27, 55 and 85 C and
+1.08, 1.2 and 1.32 V for each process, with the passives of the locked corner of
+that process (tt with typical, ss with wcs as in ss_cold, ff with bcs as in
+ff_hot). Every point has its own block runs. The table below and the plot are
+model figures written by ``scripts/model_sweep.py``.
+
+.. include:: model_sweep.rst
+
+.. image:: img/model_sweep.png
+
+The gain rises with temperature at every process, because RF, RD and RS are rsil,
+whose resistance rises by about 0.3% per kelvin, and the stage's gain follows RF.
+The noise figure rises with temperature as the circuit's own noise does.

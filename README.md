@@ -93,3 +93,13 @@ The drawn core is 77,163 um2 (`binbal_core.area_um2`), with DRC clean and LVS ma
 `signoff run signoff/binbal_core.toml` judges the drawn core alone: DRC, LVS, extraction and the transient gain of the whole circuit with the extracted core at the four corners.
 
 The test command of the project is `make test`, which is what `.ci/run` calls after installing the Python packages in `requirements.txt`. ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` come with the machine.
+
+## Model
+
+`binbal/model.py` is a small-signal model of the whole LNA: the shunt-feedback stage, the two balun halves on their shared gate, the noise of both, and a wake-up budget. Its bench `model` simulates the blocks at the corner for every parameter (device operating points, passives, bias lines), then runs the whole circuit in AC and prints both gains at 2.4 GHz, so `make layout` must come first:
+
+```
+signoff sim signoff/binbal.toml model --corner tt
+```
+
+The specification's row model_gain_error_db holds the two within 0.5 dB, and the project row model_imbalance_6g_db holds the model's 6 GHz imbalance to 2 dB, which the planted fault rd_swapped_model breaks. `make sweep` (outside CI, about 3 minutes on two cores) runs the model from -40 to 85 C and 1.08 to 1.32 V at tt, ss and ff, and writes `doc/model_sweep.rst` and `doc/img/model_sweep.png`. The equations, the source of each parameter and the agreement at each corner are in [doc/model.rst](doc/model.rst).
