@@ -54,14 +54,14 @@ Input stage
 The source is a Thevenin source seen from IN: 50 ohm, the RFIN wiring, CIN with
 the CIN bottom plates on LGA, then LG with its loss R = 2*pi*6 GHz*L/8. MP1's
 gate follows IN through CP, divided by its own gate capacitance and the RP feed,
-so it adds ``a*gm_p`` to the transconductance, where
+so it adds ``a*gm_p`` to the transconductance, where::
 
     a = sCP / (s(CP + Cgp + Cgdp) + Yrp)
 
 With Yf the feedback admittance (RF, LF and its loss, Cgd of MN1 and the wiring
 between IN and X) and Yx everything at X (gds of both devices, the capacitance
 of X and the balun seen through CB), the stage reads as the textbook
-shunt-feedback amplifier:
+shunt-feedback amplifier::
 
     Av = vx / vin = -(gm_n + a*gm_p - Yf) / (Yf + Yx)
 
@@ -78,26 +78,26 @@ Balun
 The follower and the common-source half share the gate G, so each is a gain from
 G. The sinks are long devices whose gate hangs on a 2.6 kohm feed, so at RF
 their drain lifts their own gate through Cdg by ``k = sCdg / (s(Cdg + Cgate) +
-Yfeed)``, about 0.15 at tt. A sink's output admittance is then
+Yfeed)``, about 0.15 at tt. A sink's output admittance is then::
 
     Ysink = gds + (gm - sCm) k + sCdg (1 - k)
 
 where Cm (cdg - cgd from the operating point) is the drain charge's own response
 to the gate. In these sinks Cm is about 40% of Cgs, and leaving it out put the
-model's 6 GHz balance 0.46 dB away from the transistors' at tt. The follower gain is
+model's 6 GHz balance 0.46 dB away from the transistors' at tt. The follower gain is::
 
     Asf = (gm + sCgs) / (gm + gmb + gds + Ysink + s(Cgs + Cout))
 
 The common-source half is solved on its two nodes, SC and OUTP, with RD, the
 degeneration RS + 1/sCSB, the sink at SC, and Cgs, Cgd and the OUTP-SC wiring.
-Without capacitances it is the familiar
+Without gds and the device capacitances it is the familiar::
 
     Acs = -gm RD / (1 + (gm + gmb) (RS + 1/sCSB))
 
 The gate admittance Yg adds RB from the VBG line, the capacitance of G, and each
 half's gate capacitance with its own gain across it (the follower's Cgs is
 bootstrapped, MCS's Cgd is multiplied). CB and Yg divide X onto G as ``sCB / (sCB
-+ Yg)``, and the same Yg loads X through CB. The gain is
++ Yg)``, and the same Yg loads X through CB. The gain is::
 
     gain = 2 |vin/EMF * Av * vg/vx * (Acs - Asf)|
 
