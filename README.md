@@ -99,3 +99,13 @@ The test command of the project is `make test`, which is what `.ci/run` calls af
 ## Controller
 
 binbal_ctrl (`rtl/binbal_ctrl.sv`) drives PD for duty-cycled listening, and is described with its results in [doc/controller.rst](doc/controller.rst). `make ctrl-sim` runs its self-checking testbench and its reset test in Icarus Verilog (`tb/`) and prints `failures` and `unknown_outputs`, in about a second. `make ctrl-flow` runs it through the kit's stock OpenROAD flow scripts (`flow/binbal_ctrl/`, work and results in `build/ctrl_flow/`), times the routed block at the slow and fast corners with a 5% derate, and prints the worst slacks and the router's remaining violations, in under a minute on two cores. Both are also the `ctrl_sim` and `ctrl_flow` benches of `signoff/binbal.toml`. Icarus Verilog, Yosys, OpenROAD and the flow scripts come with the machine. The flow is taken from `$FLOW_HOME`, or `/opt/orfs/flow` when that is unset.
+
+## Model
+
+`binbal/model.py` is a small-signal model of the whole LNA: the shunt-feedback stage, the two balun halves on their shared gate, the noise of both, and a wake-up budget. Its bench `model` simulates the blocks at the corner for every parameter (device operating points, passives, bias lines), then runs the whole circuit in AC and prints both gains at 2.4 GHz, so `make layout` must come first:
+
+```
+signoff sim signoff/binbal.toml model --corner tt
+```
+
+The specification's row model_gain_error_db holds the two within 0.5 dB, and the project row model_imbalance_6g_db holds the model's 6 GHz imbalance to 2 dB, which the planted fault rd_swapped_model breaks. `make sweep` (outside CI, about 3 minutes on two cores) runs the model from -40 to 85 C and 1.08 to 1.32 V at tt, ss and ff, and writes `doc/model_sweep.rst` and `doc/img/model_sweep.png`. The equations, the source of each parameter and the agreement at each corner are in [doc/model.rst](doc/model.rst).
