@@ -2,7 +2,7 @@
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sparam ac noise tran startup powerdown iip3 op headroom ring
+BENCHES := sparam ac noise tran startup powerdown iip3 op headroom ring listen
 CORNER ?= tt
 PYTHON ?= python3
 
@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 # other (the fault builds run side by side). Each run gets a folder of its own.
 KLAYOUT := TMPDIR=$$(mktemp -d -p $(CURDIR)/build) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
-.PHONY: all sim test pytest signoff layout layout-image plots crossings clean $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test pytest signoff layout layout-image plots crossings cosim clean $(addprefix sim-,$(BENCHES))
 
 all: test
 
@@ -24,7 +24,7 @@ sim: $(addprefix sim-,$(BENCHES))
 	  sed -n 's/^\([a-z0-9_]*\) $(CORNER): \(.*\)$$/| \1 | $(CORNER) | \2 |/p' build/sim/$$bench.$(CORNER).log; \
 	done
 
-$(addprefix sim-,$(BENCHES)): sim-%: layout
+$(addprefix sim-,$(BENCHES)): sim-%: layout cosim
 	@mkdir -p build/sim
 	signoff sim signoff/binbal.toml $* --corner $(CORNER) > build/sim/$*.$(CORNER).log 2>&1 \
 	  || { cat build/sim/$*.$(CORNER).log; exit 1; }
@@ -37,6 +37,19 @@ layout:
 layout-image:
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/binbal_core.py -rd gds=build/gds/binbal_core.gds -rd png=doc/img/binbal_core_layout.png
+
+# binbal_ctrl compiled for d_cosim in the listen bench
+cosim: build/ctrl/listen_ctrl.vvp build/ctrl/listen_ctrl.model
+
+build/ctrl/listen_ctrl.vvp: benches/listen_ctrl.sv rtl/binbal_ctrl.sv
+	@mkdir -p build/ctrl
+	iverilog -g2012 -s listen_ctrl -o $@ $^
+
+# d_cosim waits forever for a missing module, so the deck takes its model card from this
+# file, which exists only beside a compiled module. The 250 ps output delay is about the
+# clock-to-output delay of the kit's sg13g2_dfrbp_1 at typical.
+build/ctrl/listen_ctrl.model: build/ctrl/listen_ctrl.vvp
+	printf '.model listen_ctrl d_cosim simulation="ivlng" delay=250p sim_args=["%s"]\n' $(CURDIR)/$< > $@
 
 # Datasheet plots (needs matplotlib)
 plots:
@@ -71,7 +84,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout cosim
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \

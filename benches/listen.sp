@@ -1,0 +1,72 @@
+* binbal listen: binbal_ctrl in Icarus drives PD, 2.4 GHz tone at -40 dBm, ready against the envelope
+.include cells/binbal.spice
+
+xdut rfin outp outn pd iref vdd 0 binbal
+vdd vdd 0 {vdd}
+
+* bench reference, its own supply
+vref vref 0 {vdd}
+iref vref iref 100u
+rref vref iref 1meg
+
+* -40 dBm available from 50 ohm is 6.3246 mV of EMF
+vsrc src 0 dc 0 sin(0 6.3246m 2.4G)
+rsrc src rfin 50
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+* controller inputs, each through 100 ohm onto 5 fF of pin
+vclk clksrc 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+rclk clksrc clk 100
+cclk clk 0 5f
+vrst rstsrc 0 pulse(0 {vdd} 12n 100p 100p 1 2)
+rrst rstsrc rst_n 100
+crst rst_n 0 5f
+vlisten listensrc 0 pulse(0 {vdd} 42n 100p 100p 1 2)
+rlisten listensrc listen 100
+clisten listen 0 5f
+
+* wake_cycles = 10 (1010), set during reset
+vwake3 wake3src 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+rwake3 wake3src wake3 100
+cwake3 wake3 0 5f
+vwake2 wake2src 0 0
+rwake2 wake2src wake2 100
+cwake2 wake2 0 5f
+vwake1 wake1src 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+rwake1 wake1src wake1 100
+cwake1 wake1 0 5f
+vwake0 wake0src 0 0
+rwake0 wake0src wake0 100
+cwake0 wake0 0 5f
+
+* One threshold at half supply, because a window between in_low and in_high gives X, and a
+* clock passing 0-x-1 makes two posedges in the RTL.
+.model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
+* the wrapper sends pd inverted, and this bridge turns it back
+.model ctrl_pd dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=200p t_fall=200p
+
+* Model card that make cosim writes beside the compiled controller. Without it ngspice stops
+* here, where d_cosim would wait forever for a missing module.
+.include $ROOT/build/ctrl/listen_ctrl.model
+
+* bits go MSB first onto inputs[6:0] = {clk, rst_n, listen, wake_cycles[3:0]}
+actrl_in [clk rst_n listen wake3 wake2 wake1 wake0] [dclk drst dlisten dwake3 dwake2 dwake1 dwake0] ctrl_in
+actrl [dclk drst dlisten dwake3 dwake2 dwake1 dwake0] [dpd_n dready] listen_ctrl
+actrl_pd [dpd_n] [pdctrl] ctrl_pd
+actrl_ready [dready] [ready] ctrl_out
+rpd pdctrl pd 500
+cready ready 0 5f
+
+.control
+save v(outp) v(outn) v(pd) v(ready)
+tran 5p 400n 0 10p
+let vdiff = v(outp) - v(outn)
+let pdv = v(pd)
+let readyv = v(ready)
+set wr_singlescale
+set wr_vecnames
+wrdata listen.txt vdiff pdv readyv
+.endc
+.end
