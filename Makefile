@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 # other (the fault builds run side by side). Each run gets a folder of its own.
 KLAYOUT := TMPDIR=$$(mktemp -d -p $(CURDIR)/build) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
-.PHONY: all sim test pytest signoff layout layout-image plots crossings cosim clean $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test pytest signoff layout layout-image plots datasheet crossings cosim clean $(addprefix sim-,$(BENCHES))
 
 all: test
 
@@ -39,23 +39,28 @@ layout-image:
 	$(KLAYOUT) -r layout/binbal_core.py -rd gds=build/gds/binbal_core.gds -rd png=doc/img/binbal_core_layout.png
 
 # binbal_ctrl compiled for d_cosim in the listen bench
-cosim: build/ctrl/listen_ctrl.vvp build/ctrl/listen_ctrl.model
+cosim: build/ctrl/listen_ctrl.vvp
 
 build/ctrl/listen_ctrl.vvp: benches/listen_ctrl.sv rtl/binbal_ctrl.sv
 	@mkdir -p build/ctrl
 	iverilog -g2012 -s listen_ctrl -o $@ $^
 
-# d_cosim waits forever for a missing module, so the deck takes its model card from this
-# file, which exists only beside a compiled module. The 250 ps output delay is about the
-# clock-to-output delay of the kit's sg13g2_dfrbp_1 at typical.
-build/ctrl/listen_ctrl.model: build/ctrl/listen_ctrl.vvp
-	printf '.model listen_ctrl d_cosim simulation="ivlng" delay=250p sim_args=["%s"]\n' $(CURDIR)/$< > $@
+# Datasheet tables and plots from the runs of the last signoff run of binbal.toml
+# (plots need matplotlib)
+SIGNOFF_RUNS := build/signoff/binbal/spec
+ALL_CORNERS := tt,ss_cold,ss_hot,ff_hot
 
-# Datasheet plots (needs matplotlib)
+datasheet: layout
+	@mkdir -p build/sim
+	signoff sim signoff/binbal.toml op --corner $(ALL_CORNERS) -j 2 --out build/signoff/binbal.sim.op \
+	  > build/sim/op.log 2>&1 || { cat build/sim/op.log; exit 1; }
+	$(PYTHON) scripts/datasheet.py --config signoff/binbal.toml --values $(SIGNOFF_RUNS)/values.csv \
+	  --run "signoff run signoff/binbal.toml" --output doc/datasheet_corners.rst \
+	  --op-log build/sim/op.log --op-run "signoff sim signoff/binbal.toml op --corner $(ALL_CORNERS)" \
+	  --levels-output doc/datasheet_levels.rst
+
 plots:
-	$(MAKE) sim-ac sim-noise sim-sparam CORNER=tt
-	$(MAKE) sim-tran CORNER=ss_cold
-	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/plots.py --runs $(SIGNOFF_RUNS)
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS_CONFIG := crossings/binbal_crossings.toml

@@ -44,12 +44,13 @@ cwake0 wake0 0 5f
 * clock passing 0-x-1 makes two posedges in the RTL.
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
-* the wrapper sends pd inverted, and this bridge turns it back
+* The wrapper sends pd inverted and this bridge turns it back, so PD is high at the operating
+* point, where d_cosim outputs are 0.
 .model ctrl_pd dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=200p t_fall=200p
 
-* Model card that make cosim writes beside the compiled controller. Without it ngspice stops
-* here, where d_cosim would wait forever for a missing module.
-.include $ROOT/build/ctrl/listen_ctrl.model
+* binbal_ctrl as compiled by make cosim. The 250 ps output delay is about the clock-to-output
+* delay of the kit's sg13g2_dfrbp_1 at typical.
+.model listen_ctrl d_cosim simulation="ivlng" delay=250p sim_args=["$ROOT/build/ctrl/listen_ctrl.vvp"]
 
 * bits go MSB first onto inputs[6:0] = {clk, rst_n, listen, wake_cycles[3:0]}
 actrl_in [clk rst_n listen wake3 wake2 wake1 wake0] [dclk drst dlisten dwake3 dwake2 dwake1 dwake0] ctrl_in

@@ -1,20 +1,21 @@
 binbal datasheet
 ================
 
-binbal amplifies a 50 ohm single-ended input from 0.3 to 6 GHz and delivers it
-differentially to a passive mixer quad. The input stage is an NMOS/PMOS inverter
-with rsil feedback (RF) and a feedback inductor (LF), and a gate inductor (LG)
-completes the match. An active balun, a source follower (MSF) and a degenerated
-common-source stage (MCS) on one AC-coupled gate, splits the signal into OUTN and
-OUTP. A mirror bank from a 100 uA bench reference biases both stages through rppd
-gate feeds, and PD clamps the bias lines and gates.
+binbal is a wideband balun-LNA hard macro in IHP SG13G2. It amplifies a 50 ohm
+single-ended input from 0.3 to 6 GHz and delivers it differentially to a passive
+mixer quad. The input stage is an NMOS/PMOS inverter with rsil feedback (RF) and a
+feedback inductor (LF), and a gate inductor (LG) completes the match. An active
+balun, a source follower (MSF) and a degenerated common-source stage (MCS) on one
+AC-coupled gate, splits the signal into OUTN and OUTP. A mirror bank from a 100 uA
+bench reference biases both stages through rppd gate feeds, and PD clamps the bias
+lines and gates. A small synchronous controller, binbal_ctrl, drives PD for
+duty-cycled listening and tells the receiver when the LNA is ready.
 
-The figures here come from the whole circuit with the extracted core
-(binbal_core, drawn by ``layout/binbal_core.py`` and extracted by signoff with
+Unless a figure says otherwise, it comes from the whole circuit with the extracted
+core (binbal_core, drawn by ``layout/binbal_core.py`` and extracted by signoff with
 capacitance only) and the schematic bias bank, which is not drawn. signoff marks
-such runs "schematic" in its tables, because one of the two cells is a schematic.
-The corner figures are from ``signoff run signoff/binbal.toml``, as run by
-``make test``. No figure comes from the Python model yet.
+such runs "schematic" in its own tables, because one of the two cells is a
+schematic. Each table below names the run that made it.
 
 Pins
 ----
@@ -37,7 +38,7 @@ Pins
      - power-down, active high, 1.2 V CMOS
    * - IREF
      - input
-     - bias reference, 100 uA sunk into the pin; it is also the VBN line
+     - bias reference, 100 uA sunk into the pin (it is also the VBN line)
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V
@@ -46,54 +47,163 @@ The inductors LG (1.0 nH) and LF (8.4 nH) are off the core. Each has two core pi
 and is modelled as an ideal inductor in series with 2*pi*6 GHz*L/8, a Q of 8 at
 6 GHz.
 
-The outputs sit at different DC levels, because OUTP hangs from RD at VDD and
-OUTN is the follower's source (bench ``op``, ``signoff sim signoff/binbal.toml op
---corner tt,ss_cold,ss_hot,ff_hot``, extracted core):
+binbal_ctrl is synthesised from ``rtl/binbal_ctrl.sv`` into the kit's standard
+cells.
 
 .. list-table::
    :header-rows: 1
 
-   * - Level (V)
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - OUTP
-     - 1.10
-     - 1.00
-     - 0.95
-     - 1.21
-   * - OUTN
-     - 0.27
-     - 0.23
-     - 0.26
-     - 0.30
-   * - X (input stage output)
-     - 0.67
-     - 0.72
-     - 0.68
-     - 0.62
-   * - Supply current (mA)
-     - 14.1
-     - 11.4
-     - 12.5
-     - 16.6
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - control clock, 100 MHz
+   * - rst_n
+     - input
+     - reset, active low, asserted asynchronously and released through a two-flop
+       synchroniser
+   * - listen
+     - input
+     - receive request, synchronous to clk
+   * - wake_cycles[3:0]
+     - input
+     - static, clock periods from the fall of pd until ready
+   * - pd
+     - output
+     - registered, to the PD pin of binbal, high during reset
+   * - ready
+     - output
+     - high once wake_cycles periods have passed since pd fell, low whenever pd is
+       high
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Signal band
+     - 0.3 to 6 GHz
+   * - Source
+     - 50 ohm, single-ended
+   * - Load
+     - double-balanced mixer quad, 100 fF on each of OUTP and OUTN
+   * - Bias reference
+     - 100 uA sunk into IREF
+   * - Control clock
+     - 100 MHz
+
+The figures are judged at the four corners of the locked limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Passives (rsil, rppd, cap_cmim)
+     - VDD (V)
+     - Temperature (C)
+   * - tt
+     - typical
+     - typical
+     - 1.20
+     - 27
+   * - ss_cold
+     - slow
+     - wcs
+     - 1.08
+     - -40
+   * - ss_hot
+     - slow
+     - wcs
+     - 1.08
+     - 85
+   * - ff_hot
+     - fast
+     - bcs
+     - 1.32
+     - 85
+
+DC levels
+---------
+
+The outputs sit at different DC levels, because OUTP hangs from RD at VDD and
+OUTN is the follower's source. The mixer quad must therefore be AC-coupled. The
+levels come from the operating point of bench ``op``:
+
+.. include:: datasheet_levels.rst
 
 Performance at the corners
 --------------------------
 
-The corners are those of the locked limits: tt (27 C, 1.2 V), ss_cold (-40 C,
-1.08 V, wcs passives), ss_hot (85 C, 1.08 V, wcs passives) and ff_hot (85 C,
-1.32 V, bcs passives). The table is generated from the run's figures.
+The table holds every row of ``signoff/binbal.toml``, the specification's rows and
+the project's own (marked "project" after the limit), with the figure at each
+corner that the row covers. A row that holds at the typical corner alone leaves
+the other columns empty. The source column says what the figure was simulated on:
+the extracted core with the schematic bias bank, the Python model, the logic
+simulation of binbal_ctrl in Icarus, or its routed layout from the OpenROAD flow.
+A figure that the run did not make is printed as missing.
 
 .. include:: datasheet_corners.rst
 
-The mismatch run holds 30 fixed-seed samples at tt. IIP3 at 2.4 GHz comes from
-two tones of -30 dBm at 2.40 and 2.42 GHz. The crossings of process, passives,
-supply and temperature that the locked corners leave out are in
-:doc:`crossings`.
+The mismatch row holds 30 fixed-seed samples at tt, and the table gives the worst
+of them. IIP3 at 2.4 GHz comes from two tones of -30 dBm at 2.40 and 2.42 GHz. The
+crossings of process, passives, supply and temperature that the locked corners
+leave out are in :doc:`crossings`.
 
-.. image:: img/rf_tt.png
+Gain, noise figure and S11 from the ac, noise and sparam benches of the same run
+are plotted below at the four corners. The dashed lines are the specification's
+limits.
+
+.. image:: img/rf_corners.png
+
+Power-down and wake-up
+----------------------
+
+With PD high, the VBN clamp takes the 100 uA reference to VSS, so no mirror
+conducts. VBP, LEG and the MP1 gate are clamped to VDD, and VBG, G and the sink
+gates to VSS. When PD falls, the VBP line slews the MP1 gate and CP, and each gate
+then settles through its rppd feed. The wake-up is the time from the fall of PD
+until the output envelope of a 2.4 GHz tone at -40 dBm stays within 1 dB of its
+final value. The plot shows the slowest corner, ss_cold, from bench ``tran`` of
+the same run.
+
+.. image:: img/wakeup_ss_cold.png
+
+Duty-cycled listening
+---------------------
+
+binbal_ctrl registers the inverse of listen into pd on each rising clk edge, so
+binbal is powered down whenever the receiver does not listen, and always during
+reset. Once pd has fallen, a saturating counter counts clock periods, and ready
+rises when wake_cycles of them have passed. ready falls on the same edge that
+raises pd. With wake_cycles = 10 at 100 MHz, for example, ready comes 100 ns after
+pd falls, which covers the specification's wake-up limit of 100 ns at every
+corner.
+
+Bench ``listen`` shows this on the whole circuit. binbal_ctrl runs in Icarus
+through ngspice's d_cosim, with the clock, reset, listen and wake_cycles (10) fed
+from pulse sources through 100 ohm, and pd driving the PD pin through 500 ohm
+with 200 ps edges. Row ``ready_margin_ns`` is the time from the settling of the
+output envelope until ready rises, and must not be negative. The plot shows the
+slowest corner.
+
+.. image:: img/listen_ss_cold.png
+
+Model
+-----
+
+The Python model of gain, noise figure, imbalance and wake-up takes its
+parameters from block runs at the same corners. Its agreement with the
+transistors on gain at 2.4 GHz is row ``model_gain_error_db`` above, and its sweeps
+are in :doc:`model_sweep`.
 
 Layout
 ------
@@ -105,27 +215,3 @@ MIM plates take 38,000 um2 (CIN and CSB four 62 um plates each, CB 70 um, CP
 OUTN and SC.
 
 .. image:: img/binbal_core_layout.png
-
-Operation
----------
-
-At tt the input stage takes 7.0 mA and each balun half 3 mA. MN1 biases itself
-through RF and LF, so X sits at its gate-source voltage (0.67 V at tt), while MP1
-mirrors VBP at 17.8 times the 400 uA of the VBP line. The balun sources sit at
-the level of a replica of MSF (MSF divided by 6, at 500 uA) on an rppd, so the
-900 um sinks keep at least 50 mV above their saturation voltage at every corner
-and crossing.
-
-With PD high, the VBN clamp takes the 100 uA reference to VSS, so no mirror
-conducts. VBP, LEG and the MP1 gate are clamped to VDD, and VBG, G and the sink
-gates to VSS. When PD falls, the VBP line slews the MP1 gate and CP, and each gate
-settles through its rppd feed. The output envelope of a 2.4 GHz tone is within
-1 dB of its final value 52 ns after release at ss_cold, the slowest corner.
-
-.. image:: img/wakeup_ss_cold.png
-
-Not yet characterised
----------------------
-
-The Python model and the power-down controller come with later work and are
-listed in ``signoff/pending``.

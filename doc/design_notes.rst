@@ -534,17 +534,16 @@ Listen bench
 ------------
 
 A first cut of the listen bench's controller part, run in plain ngspice with the
-clock, reset and listen sources alone, raised ready 50 ns after pd fell, where wake_cycles = 10 asks for 100 ns. The
-adc bridges had in_low at 0.4 V and in_high at 0.8 V, and a bridge gives X between
-the two, so every clock edge went 0, x, 1 in Icarus and counted as two posedges.
-The bridges now have one threshold at half the supply, and ready rises ten periods
-after pd falls.
+clock, reset and listen sources alone, raised ready 50 ns after pd fell, where
+wake_cycles = 10 asks for 100 ns. The adc bridges had in_low at 0.4 V and in_high
+at 0.8 V, and a bridge gives X between the two, so every clock edge went 0, x, 1
+in Icarus and counted as two posedges. The bridges now have one threshold at half
+the supply, and ready rises ten periods after pd falls.
 
 d_cosim does not fail when its compiled module is missing. ngspice warns of 7/0
-inputs and then waits forever, so a clone without the module would only fail at
-signoff's time-out. The deck now takes the model card of the controller from
-``build/ctrl/listen_ctrl.model``, which ``make cosim`` writes after compiling the
-module, and ngspice stops at once on the missing include.
+inputs and then waits forever. signoff checks the file named in sim_args before
+it starts ngspice, so ``make signoff`` compiles the module first (``make cosim``),
+and a clone without it fails at once with "sim_args: there is no file".
 
 d_cosim outputs start at 0, so the first run took its operating point with PD low
 and powered the LNA down only 50 ns before the release. That wake-up started from

@@ -34,7 +34,7 @@ def rf_curves(runs):
         axis.axhline(limit, color="black", linestyle="--", linewidth=1)
         axis.set_ylabel(label)
         axis.grid(True, alpha=0.3)
-    axes[0].legend(fontsize="small", ncol=4)
+    axes[1].legend(fontsize="small", ncol=4, loc="upper center")
     axes[-1].set_xlabel("frequency (GHz)")
     axes[0].set_title("binbal, extracted core, dashed: limit")
     figure.tight_layout()
