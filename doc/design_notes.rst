@@ -543,7 +543,9 @@ the supply, and ready rises ten periods after pd falls.
 d_cosim does not fail when its compiled module is missing. ngspice warns of 7/0
 inputs and then waits forever. signoff checks the file named in sim_args before
 it starts ngspice, so ``make signoff`` compiles the module first (``make cosim``),
-and a clone without it fails at once with "sim_args: there is no file".
+and a clone without it fails at once with "sim_args: there is no file". A module
+that Icarus cannot read gives the 7/0 warning too, and signoff fails the run on
+it.
 
 d_cosim outputs start at 0, so the first run took its operating point with PD low
 and powered the LNA down only 50 ns before the release. That wake-up started from
