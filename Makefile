@@ -2,7 +2,7 @@
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sparam ac noise tran startup powerdown iip3 op headroom ring
+BENCHES := sparam ac noise tran startup powerdown iip3 op headroom ring listen
 CORNER ?= tt
 PYTHON ?= python3
 
@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 # other (the fault builds run side by side). Each run gets a folder of its own.
 KLAYOUT := TMPDIR=$$(mktemp -d -p $(CURDIR)/build) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
-.PHONY: all sim test pytest signoff layout layout-image plots crossings clean $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test pytest signoff layout layout-image plots datasheet crossings cosim clean $(addprefix sim-,$(BENCHES))
 .PHONY: ctrl-sim ctrl-flow
 
 all: test
@@ -25,7 +25,7 @@ sim: $(addprefix sim-,$(BENCHES))
 	  sed -n 's/^\([a-z0-9_]*\) $(CORNER): \(.*\)$$/| \1 | $(CORNER) | \2 |/p' build/sim/$$bench.$(CORNER).log; \
 	done
 
-$(addprefix sim-,$(BENCHES)): sim-%: layout
+$(addprefix sim-,$(BENCHES)): sim-%: layout cosim
 	@mkdir -p build/sim
 	signoff sim signoff/binbal.toml $* --corner $(CORNER) > build/sim/$*.$(CORNER).log 2>&1 \
 	  || { cat build/sim/$*.$(CORNER).log; exit 1; }
@@ -39,11 +39,29 @@ layout-image:
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/binbal_core.py -rd gds=build/gds/binbal_core.gds -rd png=doc/img/binbal_core_layout.png
 
-# Datasheet plots (needs matplotlib)
+# binbal_ctrl compiled for d_cosim in the listen bench
+cosim: build/ctrl/listen_ctrl.vvp
+
+build/ctrl/listen_ctrl.vvp: benches/listen_ctrl.sv rtl/binbal_ctrl.sv
+	@mkdir -p build/ctrl
+	iverilog -g2012 -s listen_ctrl -o $@ $^
+
+# Datasheet tables and plots from the runs of the last signoff run of binbal.toml
+# (plots need matplotlib)
+SIGNOFF_RUNS := build/signoff/binbal/spec
+ALL_CORNERS := tt,ss_cold,ss_hot,ff_hot
+
+datasheet: layout
+	@mkdir -p build/sim
+	signoff sim signoff/binbal.toml op --corner $(ALL_CORNERS) -j 2 --out build/signoff/binbal.sim.op \
+	  > build/sim/op.log 2>&1 || { cat build/sim/op.log; exit 1; }
+	$(PYTHON) scripts/datasheet.py --config signoff/binbal.toml --values $(SIGNOFF_RUNS)/values.csv \
+	  --run "signoff run signoff/binbal.toml" --output doc/datasheet_corners.rst \
+	  --op-log build/sim/op.log --op-run "signoff sim signoff/binbal.toml op --corner $(ALL_CORNERS)" \
+	  --levels-output doc/datasheet_levels.rst
+
 plots:
-	$(MAKE) sim-ac sim-noise sim-sparam CORNER=tt
-	$(MAKE) sim-tran CORNER=ss_cold
-	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/plots.py --runs $(SIGNOFF_RUNS)
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS_CONFIG := crossings/binbal_crossings.toml
@@ -79,7 +97,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout cosim
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \

@@ -599,3 +599,26 @@ noise run's spectra noise3 after three AC runs. The deck now uses ``setplot
 previous`` after each noise run, whose integrated plot is made last. A noise run
 at one frequency makes no integrated plot, so the whole-circuit noise deck reads
 its spectra without setplot.
+
+Listen bench
+------------
+
+A first cut of the listen bench's controller part, run in plain ngspice with the
+clock, reset and listen sources alone, raised ready 50 ns after pd fell, where
+wake_cycles = 10 asks for 100 ns. The adc bridges had in_low at 0.4 V and in_high
+at 0.8 V, and a bridge gives X between the two, so every clock edge went 0, x, 1
+in Icarus and counted as two posedges. The bridges now have one threshold at half
+the supply, and ready rises ten periods after pd falls.
+
+d_cosim does not fail when its compiled module is missing. ngspice warns of 7/0
+inputs and then waits forever. signoff checks the file named in sim_args before
+it starts ngspice, so ``make signoff`` compiles the module first (``make cosim``),
+and a clone without it fails at once with "sim_args: there is no file". A module
+that Icarus cannot read gives the 7/0 warning too, and signoff fails the run on
+it.
+
+d_cosim outputs start at 0, so the first run took its operating point with PD low
+and powered the LNA down only 50 ns before the release. That wake-up started from
+an off state that had not settled, and could read short. The wrapper now sends
+pd inverted and an inverting bridge turns it back, so the operating point is taken
+in power-down, as in the tran bench.
