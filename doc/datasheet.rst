@@ -204,8 +204,12 @@ Model
 
 The Python model of gain, noise figure, imbalance and wake-up takes its
 parameters from block runs at the same corners. Its agreement with the
-transistors on gain at 2.4 GHz is row ``model_gain_error_db`` above, and its sweeps
-are in :doc:`model_sweep`.
+transistors on gain at 2.4 GHz is row ``model_gain_error_db`` above. ``make sweep``
+runs it from -40 to 85 C and 1.08 to 1.32 V at each process, with block runs of the
+extracted core at every point. The curves below are model figures, and the table
+behind them is in :doc:`model_sweep`.
+
+.. image:: img/model_sweep.png
 
 Layout
 ------
