@@ -193,8 +193,7 @@ through ngspice's d_cosim, with the clock, reset, listen and wake_cycles (10) fe
 from pulse sources through 100 ohm, and pd driving the PD pin through 500 ohm
 with 200 ps edges. Row ``ready_margin_ns`` is the time from the settling of the
 output envelope until ready rises, and must not be negative. The plot shows the
-slowest corner, ss_cold, from ``signoff sim signoff/binbal.toml listen --corner
-ss_cold`` on the extracted core. The dotted lines mark the settling of the
+slowest corner, ss_cold, from bench ``listen`` of the same run. The dotted lines mark the settling of the
 envelope and the rise of ready.
 
 .. image:: img/listen_ss_cold.png

@@ -18,7 +18,7 @@ binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard rec
 
 ## Results
 
-Every figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml` (by `make test`) at the four locked corners. signoff labels these figures "schematic", because the bias bank is not drawn. The worst column gives the corner where the row is tightest. Every corner is in the [datasheet](doc/datasheet.rst).
+Every transistor figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml` (by `make test`) at the four locked corners. signoff labels these figures "schematic", because the bias bank is not drawn. The model's figures come from the Python model with parameters from block runs of the same netlist, and the controller's from its Icarus testbenches and its routed layout. The worst column gives the corner where the row is tightest. Every corner is in the [datasheet](doc/datasheet.rst).
 
 | Figure | Extracted at tt | Worst, extracted | Limit | Bench |
 |---|---|---|---|---|
@@ -37,6 +37,12 @@ Every figure below is from the whole circuit with the extracted core (binbal_cor
 | IIP3 at 2.4 GHz (stretch) | -6.4 dBm | | at least -10 dBm (tt) | `iip3` |
 | Least vds - vdsat of the saturated devices | 123 mV | 55.6 mV (ss_hot) | at least 50 mV (project row) | `headroom` |
 | Ring-down of a kick into X, to 1% of its peak | 1.70 ns | 2.01 ns (ss_hot) | at most 5 ns (project row) | `ring` |
+| Ready margin: binbal_ctrl (wake_cycles = 10) driving PD, ready after the envelope settles | 60.4 ns | 47.9 ns (ss_cold) | at least 0 ns (project row) | `listen` |
+| Model gain at 2.4 GHz against the transistors (model) | 0.036 dB | 0.041 dB (ss_hot) | at most 0.5 dB | `model` |
+| Model imbalance at 6 GHz (model) | 0.36 dB | 1.63 dB (ss_hot) | at most 2 dB (project row) | `model` |
+| binbal_ctrl failed checks, and unknown outputs after reset (Icarus) | 0 and 0 | | 0 | `ctrl_sim` |
+| binbal_ctrl setup and hold slack, slow and fast corners with a 5% derate (routed) | | 5.87 ns and 0.158 ns | at least 0 | `ctrl_flow` |
+| binbal_ctrl violations left by the router | 0 | | 0 | `ctrl_flow` |
 
 The drawn core alone is judged by `signoff run signoff/binbal_core.toml`: zero DRC errors, an LVS match, 77,163 um2 (`binbal_core.area_um2`), and a transient gain of 15.8 dB at its worst corner (ss_cold) with the extracted core in the whole circuit. OUTP sits near 1.10 V and OUTN near 0.27 V at tt, so the mixer quad must be AC-coupled.
 
@@ -72,14 +78,18 @@ The drawn core is 77,163 um2 (`binbal_core.area_um2`), with DRC clean and LVS ma
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, with the reason for each size beside the device |
 | `benches/` | plain ngspice decks, one for each bench |
-| `binbal/` | Python measurement scripts (envelope and wake-up, two-tone intercept, ring-down, saturation margins) |
+| `binbal/` | the Python model (`model.py`), the measurement scripts (envelope and wake-up, two-tone intercept, ring-down, saturation margins, ready margin) and the controller's bench and flow commands |
+| `rtl/binbal_ctrl.sv` | the power-down controller |
+| `tb/` | the controller's self-checking testbench and reset test |
+| `flow/binbal_ctrl/` | the controller's configuration, constraints and timing script for the kit's OpenROAD flow |
 | `tests/` | pytest tests of the scripts, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which `make test` leaves out |
 | `layout/binbal_core.py` | the core layout, written to build/gds/binbal_core.gds (never committed) |
 | `scripts/plots.py` | the datasheet plots in `doc/img/`, from the bench runs |
 | `scripts/crossings.py` | the tables of the crossings record, from the `make crossings` runs |
-| `scripts/datasheet.py` | the corner table of the datasheet, from a signoff run's `spec/values.csv` |
+| `scripts/datasheet.py` | the datasheet tables, from a signoff run's `spec/values.csv` and the op bench |
+| `scripts/model_sweep.py` | the model sweep table and plot, from the `make sweep` runs |
 | `doc/` | datasheet, design review table and design notes |
 
 ## Running
@@ -89,12 +99,16 @@ The drawn core is 77,163 um2 (`binbal_core.area_um2`), with DRC clean and LVS ma
 | `make sim` | every bench at tt (`CORNER=ss_cold` for another), then a table of the figures |
 | `make test` | the script tests, then `signoff run` on every configuration, with the wall time of each |
 | `make layout` | the core GDS from the layout script, in a few seconds (`make layout-image` also writes `doc/img/binbal_core_layout.png`) |
-| `make plots` | the runs behind the plots, then the PNG files in `doc/img/` (needs matplotlib) |
+| `make datasheet` | the datasheet tables from the last `signoff run signoff/binbal.toml`, with an op run for the DC levels |
+| `make plots` | the PNG files in `doc/img/` from the runs of the last `signoff run signoff/binbal.toml` (needs matplotlib) |
+| `make cosim` | binbal_ctrl compiled by Icarus for the d_cosim of the listen bench (`make signoff` does it first) |
+| `make ctrl-sim`, `make ctrl-flow` | the controller's testbenches, and its OpenROAD flow with timing (below) |
+| `make sweep` | the model over temperature and supply at each process (below); not part of `make test` |
 | `make crossings` | each block's shortest bench at the crossings of process, passives, supply and temperature, recorded in [doc/crossings.rst](doc/crossings.rst); not part of `make test` |
 
 `signoff run signoff/binbal_core.toml` judges the drawn core alone: DRC, LVS, extraction and the transient gain of the whole circuit with the extracted core at the four corners.
 
-The test command of the project is `make test`, which is what `.ci/run` calls after installing the Python packages in `requirements.txt`. ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` come with the machine.
+The test command of the project is `make test`, which is what `.ci/run` calls after installing the Python packages in `requirements.txt`. ngspice (with its Icarus bridge for d_cosim), KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` come with the machine, and `.ci/run` stops if one is missing.
 
 ## Controller
 
