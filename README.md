@@ -66,7 +66,7 @@ The transistors sit in rows between the coupling capacitors. Each row has its ga
 | PDB | Metal4 | inverted PD, to the clamp on the bias bank's VBG leg |
 | VDD, VSS | Metal4 | supplies; VSS is the one substrate tap |
 
-The drawn core is 77,163 um2 (`binbal_core.area_um2`), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor, so the extracted core has 543 of them. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core, and a whole `make test` took 15.5 minutes on 8 cores.
+The drawn core is 77,163 um2 (`binbal_core.area_um2`), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor, so the extracted core has 543 of them. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core, and 8.5 minutes with binbal_ctrl in d_cosim (bench `listen`). On 8 cores, `signoff run --release` took 15.6 minutes for `signoff/binbal.toml` and 4.6 minutes for `signoff/binbal_core.toml`, and both ended SIGNOFF PASS.
 
 ## Sign-off
 
