@@ -42,13 +42,10 @@ def falling_edge(time, level):
     threshold = 0.5 * np.max(level)
     if threshold <= 0:
         raise waveform.WaveformError("control waveform never goes high")
-    above = level > threshold
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
-    if falls.size == 0:
+    fall = waveform.crossing(time, level, threshold, rising=False)
+    if fall is None:
         raise waveform.WaveformError("control waveform has no falling edge")
-    index = falls[0]
-    fraction = (level[index] - threshold) / (level[index] - level[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return fall
 
 
 def final_amplitude(ends, amplitudes, span, tolerance_db):

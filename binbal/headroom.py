@@ -121,6 +121,20 @@ def wrapper_lines(path, listed):
     return lines
 
 
+def run_ngspice(folder, name, text):
+    """Write the deck as NAME.sp in the folder, run it in batch and keep NAME.log; returns stdout."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
+        raise HeadroomError(f"ngspice failed on {name}.sp, see {folder}/{name}.log")
+    return result.stdout
+
+
 def margins(log, devices):
     """vds - vdss in mV for each device, from the echo lines of the run."""
     figures = {}
@@ -169,15 +183,7 @@ def main(argv=None):
 
         text = deck(open(args.template).read(), header, netlist,
                     wrapper_lines(args.wrapper, set(PLACES)), devices)
-        path = os.path.join(folder, "headroom.sp")
-        with open(path, "w") as handle:
-            handle.write(text)
-        run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-        with open(os.path.join(folder, "headroom.log"), "w") as handle:
-            handle.write(run.stdout + run.stderr)
-        if run.returncode != 0 or re.search(r"(?im)^error", run.stdout + run.stderr):
-            raise HeadroomError(f"ngspice failed, see {folder}/headroom.log")
-        figures = margins(run.stdout, devices)
+        figures = margins(run_ngspice(folder, "headroom", text), devices)
     except (OSError, HeadroomError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1

@@ -11,15 +11,12 @@ from binbal import envelope, waveform
 
 def rising_edge(time, level, threshold):
     """First time the level rises through threshold, interpolated."""
-    above = level > threshold
-    if above[0]:
+    if level[0] > threshold:
         raise waveform.WaveformError("ready is high from the start")
-    rises = np.nonzero(~above[:-1] & above[1:])[0]
-    if rises.size == 0:
+    rise = waveform.crossing(time, level, threshold, rising=True)
+    if rise is None:
         raise waveform.WaveformError("ready never rises")
-    index = rises[0]
-    fraction = (threshold - level[index]) / (level[index + 1] - level[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return rise
 
 
 def settled_time(ends, amplitudes, final, release, tolerance_db):

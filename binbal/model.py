@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 
@@ -657,19 +656,6 @@ def noise_control():
             "let nf = 10 * log10(factor)", 'echo "circuit nf_2g4_db $&nf"', ".endc", ".end"]
 
 
-def run(folder, name, text):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
-        raise ModelError(f"ngspice failed on {name}.sp, see {folder}/{name}.log")
-    return result.stdout
-
-
 # Reading the runs
 
 def numbers(line, fields):
@@ -872,12 +858,13 @@ def simulate(args, header, netlist, folder, temperature, vdd):
     table = wiring(text, set(headroom.PLACES))
 
     template = open(args.template).read()
-    blocks = run(folder, "model_blocks", headroom.deck(
+    blocks = headroom.run_ngspice(folder, "model_blocks", headroom.deck(
         template, header, netlist, wrapper + probe_lines(), [], block_control(transistors, vdd)))
-    values = read_passives(run(folder, "model_passives", passive_deck(header, netlist, wrapper, pieces)), pieces)
-    circuit = read_circuit(run(folder, "model_circuit", headroom.deck(
+    values = read_passives(headroom.run_ngspice(
+        folder, "model_passives", passive_deck(header, netlist, wrapper, pieces)), pieces)
+    circuit = read_circuit(headroom.run_ngspice(folder, "model_circuit", headroom.deck(
         template, header, netlist, wrapper, [], circuit_control())), ["gain_2g4_db", "split_6g_db"])
-    circuit.update(read_circuit(run(folder, "model_noise", headroom.deck(
+    circuit.update(read_circuit(headroom.run_ngspice(folder, "model_noise", headroom.deck(
         open(args.noise_template).read(), header, netlist, wrapper, [], noise_control())), ["nf_2g4_db"]))
 
     active, powered_down = read_lines(blocks, "node", 1), read_lines(blocks, "pdnode", 1)

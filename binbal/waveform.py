@@ -64,3 +64,14 @@ def uniform(time, values, start, stop, count):
                             f"({time[0]:g} to {time[-1]:g} s)")
     grid = start + (stop - start) * np.arange(count) / count
     return grid, np.interp(grid, time, values)
+
+
+def crossing(time, level, threshold, rising):
+    """First time the level crosses threshold in the given direction, interpolated, or None."""
+    above = level > threshold
+    edges = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    if edges.size == 0:
+        return None
+    index = edges[0]
+    fraction = (threshold - level[index]) / (level[index + 1] - level[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
