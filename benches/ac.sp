@@ -1,19 +1,22 @@
 * binbal ac: gain, amplitude and phase imbalance, 50 ohm source, mixer loads
 .include cells/binbal.spice
+.include benches/reference.spice
 
-xdut rfin outp outn pd iref vdd 0 binbal
+xdut rfin outp outn vcm pd iref vdd 0 binbal
 vdd vdd 0 {vdd}
 
-* bench reference, its own supply
+* bench reference on its own supply
 vref vref 0 {vdd}
-iref vref iref 100u
-rref vref iref 1meg
+xref iref vref bench_reference
 
 * source and mixer quad
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
 cloadp outp 0 100f
 cloadn outn 0 100f
+* mixer common mode, 0.6 V through its own 1 kohm
+vvcm vcmsrc 0 0.6
+rvcm vcmsrc vcm 1k
 vpd pdsrc 0 0
 rpd pdsrc pd 500
 

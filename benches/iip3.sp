@@ -1,13 +1,13 @@
 * binbal iip3: two tones at 2.40 and 2.42 GHz, -30 dBm each
 .include cells/binbal.spice
+.include benches/reference.spice
 
-xdut rfin outp outn pd iref vdd 0 binbal
+xdut rfin outp outn vcm pd iref vdd 0 binbal
 vdd vdd 0 {vdd}
 
-* bench reference, its own supply
+* bench reference on its own supply
 vref vref 0 {vdd}
-iref vref iref 100u
-rref vref iref 1meg
+xref iref vref bench_reference
 
 * two tones of 20 mV EMF, -30 dBm available each
 vtone1 src mid dc 0 sin(0 20m 2.40G)
@@ -15,6 +15,9 @@ vtone2 mid 0 dc 0 sin(0 20m 2.42G)
 rsrc src rfin 50
 cloadp outp 0 100f
 cloadn outn 0 100f
+* mixer common mode, 0.6 V through its own 1 kohm
+vvcm vcmsrc 0 0.6
+rvcm vcmsrc vcm 1k
 vpd pdsrc 0 0
 rpd pdsrc pd 500
 

@@ -1,13 +1,13 @@
 * binbal noise: noise figure from .noise, source noise referred to 290 K
 .include cells/binbal.spice
+.include benches/reference.spice
 
-xdut rfin outp outn pd iref vdd 0 binbal
+xdut rfin outp outn vcm pd iref vdd 0 binbal
 vdd vdd 0 {vdd}
 
-* bench reference, its own supply
+* bench reference on its own supply
 vref vref 0 {vdd}
-iref vref iref 100u
-rref vref iref 1meg
+xref iref vref bench_reference
 
 * source and mixer quad
 * noisy=0 keeps the source out of inoise, so the 290 K source is added below whatever .temp is
@@ -15,6 +15,9 @@ vsrc src 0 dc 0 ac 1
 rsrc src rfin 50 noisy=0
 cloadp outp 0 100f
 cloadn outn 0 100f
+* mixer common mode, 0.6 V through its own 1 kohm
+vvcm vcmsrc 0 0.6
+rvcm vcmsrc vcm 1k
 vpd pdsrc 0 0
 rpd pdsrc pd 500
 

@@ -1,25 +1,30 @@
 * binbal op: node levels, balun source levels and supply current
 .include cells/binbal.spice
+.include benches/reference.spice
 
-xdut rfin outp outn pd iref vdd 0 binbal
+xdut rfin outp outn vcm pd iref vdd 0 binbal
 vdd vdd 0 {vdd}
 
-* bench reference, its own supply
+* bench reference on its own supply
 vref vref 0 {vdd}
-iref vref iref 100u
-rref vref iref 1meg
+xref iref vref bench_reference
 
 vsrc src 0 dc 0
 rsrc src rfin 50
 cloadp outp 0 100f
 cloadn outn 0 100f
+* mixer common mode, 0.6 V through its own 1 kohm
+vvcm vcmsrc 0 0.6
+rvcm vcmsrc vcm 1k
 vpd pdsrc 0 0
 rpd pdsrc pd 500
 
 .control
 op
 
-* balun sources and bias lines
+* balun outputs, coupled pins and bias lines
+let bp_v = v(xdut.xcore.bp)
+let bn_v = v(xdut.xcore.bn)
 let outp_v = v(outp)
 let outn_v = v(outn)
 let x_v = v(xdut.lfb)
@@ -27,6 +32,8 @@ let vbn_v = v(iref)
 let vbp_v = v(xdut.vbp)
 let vbg_v = v(xdut.vbg)
 let vbg_headroom_v = v(vdd) - v(xdut.vbg)
+echo "bp_v = $&bp_v"
+echo "bn_v = $&bn_v"
 echo "outp_v = $&outp_v"
 echo "outn_v = $&outn_v"
 echo "x_v = $&x_v"

@@ -1,18 +1,21 @@
 * binbal sparam: S11 with the mixer loads, mu of RFIN to the differential output
 .include cells/binbal.spice
+.include benches/reference.spice
 
-xdut rfin outp outn pd iref vdd 0 binbal
+xdut rfin outp outn vcm pd iref vdd 0 binbal
 vdd vdd 0 {vdd}
 
-* bench reference, its own supply
+* bench reference on its own supply
 vref vref 0 {vdd}
-iref vref iref 100u
-rref vref iref 1meg
+xref iref vref bench_reference
 
 * ports, outputs blocked at DC, mixer quad in place
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 cloadp outp 0 100f
 cloadn outn 0 100f
+* mixer common mode, 0.6 V through its own 1 kohm
+vvcm vcmsrc 0 0.6
+rvcm vcmsrc vcm 1k
 cblockp outp portp 1u
 cblockn outn portn 1u
 vport2 portp 0 dc 0 ac 0 portnum 2 z0 50

@@ -1,19 +1,22 @@
 * binbal startup: supply ramp with PD low, then a 2.4 GHz tone
 .include cells/binbal.spice
+.include benches/reference.spice
 
-xdut rfin outp outn pd iref vdd 0 binbal
+xdut rfin outp outn vcm pd iref vdd 0 binbal
 
 * supply and bench reference ramp together in 100 ns
 vdd vdd 0 pwl(0 0 100n {vdd})
 vref vref 0 pwl(0 0 100n {vdd})
-iref vref iref 100u
-rref vref iref 1meg
+xref iref vref bench_reference
 
 * tone from 150 ns, -40 dBm available
 vsrc src 0 dc 0 sin(0 6.3246m 2.4G 150n)
 rsrc src rfin 50
 cloadp outp 0 100f
 cloadn outn 0 100f
+* mixer common mode, 0.6 V through its own 1 kohm
+vvcm vcmsrc 0 0.6
+rvcm vcmsrc vcm 1k
 vpd pdsrc 0 0
 rpd pdsrc pd 500
 

@@ -1,19 +1,22 @@
 * binbal tran: wake-up from PD release, 2.4 GHz tone at -40 dBm, active power
 .include cells/binbal.spice
+.include benches/reference.spice
 
-xdut rfin outp outn pd iref vdd 0 binbal
+xdut rfin outp outn vcm pd iref vdd 0 binbal
 vdd vdd 0 {vdd}
 
-* bench reference, its own supply
+* bench reference on its own supply
 vref vref 0 {vdd}
-iref vref iref 100u
-rref vref iref 1meg
+xref iref vref bench_reference
 
 * -40 dBm available from 50 ohm is 6.3246 mV of EMF
 vsrc src 0 dc 0 sin(0 6.3246m 2.4G)
 rsrc src rfin 50
 cloadp outp 0 100f
 cloadn outn 0 100f
+* mixer common mode, 0.6 V through its own 1 kohm
+vvcm vcmsrc 0 0.6
+rvcm vcmsrc vcm 1k
 
 * PD released at 50 ns
 vpd pdsrc 0 pulse({vdd} 0 50n 200p 200p 1 2)

@@ -1,19 +1,23 @@
 * binbal bias bank
 
-.subckt binbal_bias IREF PDB VBP VBG VDD VSS
+.subckt binbal_bias IREF VBN PDB VBP VBG VDD VSS
 
-* reference diode, IREF is the VBN line
+* reference switch
+* Opens the IREF path in power-down, so a chip-level reference stops flowing.
+XMSW IREF PDB VBN VSS sg13_lv_nmos w=10u l=0.13u ng=5
+
+* reference diode on the VBN line
 * The balun sinks run at vds near 0.27 V. RDROP drops 100 uA x 0.3 kohm between gate and drain
 * so the diode sees nearly the same vds, otherwise the sinks mirror short. With 10 um fingers VBN
 * sits 30 mV lower than with 2 um ones, and 0.6 kohm left the diode 35 mV of margin at ff_hot.
 * one 30 um x 0.5 um sink unit, three 10 um fingers as in the sinks
-XMBN DROP IREF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=3
-XRDROP IREF DROP VSS rppd w=1u l=1.2u
+XMBN DROP VBN VSS VSS sg13_lv_nmos w=30u l=0.5u ng=3
+XRDROP VBN DROP VSS rppd w=1u l=1.2u
 
 * VBP line, 400 uA
 * Four units slew the MP1 gate and its coupling cap in under 10 ns on release. Each unit leaks
 * about 0.9 uA in power-down at ff_hot, so the line has no more of them than the slew needs.
-XMNP VBP IREF VSS VSS sg13_lv_nmos w=120u l=0.5u ng=12
+XMNP VBP VBN VSS VSS sg13_lv_nmos w=120u l=0.5u ng=12
 * MP1 divided by 17.8, in 1.8 um fingers, so that four units give MP1 its 7 mA
 XMPD VBP VBP VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5
 
@@ -21,7 +25,7 @@ XMPD VBP VBP VDD VDD sg13_lv_pmos w=9u l=0.13u ng=5
 * The leg has its own wide diode instead of hanging on VBP. At the VBP overdrive its vdss is near
 * 0.2 V, and ss_cold leaves it only about 0.17 V.
 * one unit
-XMNL LEG IREF VSS VSS sg13_lv_nmos w=30u l=0.5u ng=3
+XMNL LEG VBN VSS VSS sg13_lv_nmos w=30u l=0.5u ng=3
 * 0.5 uA/um keeps vdss 12 mV under the 1 uA/um figure at ss_hot. At l=0.25u the pair
 * leaked 10.3 uA in power-down at ff_hot.
 XMPL LEG LEG VDD VDD sg13_lv_pmos w=200u l=0.5u ng=100
