@@ -28,9 +28,9 @@ PD_EDGE_S = 200e-12
 DEVICES = {
     "mn1": ("nmos", "lgb", "lfb", "vss"),
     "mp1": ("pmos", "gp", "lfb", "vdd"),
-    "msf": ("nmos", "g", "vdd", "outn"),
-    "mcs": ("nmos", "g", "outp", "sc"),
-    "msn": ("nmos", "gsn", "outn", "vss"),
+    "msf": ("nmos", "g", "vdd", "bn"),
+    "mcs": ("nmos", "g", "bp", "sc"),
+    "msn": ("nmos", "gsn", "bn", "vss"),
     "mcn": ("nmos", "gcn", "sc", "vss"),
     "mbp1": ("pmos", "pd", "pdb", "vdd"),
     "mbn2": ("nmos", "pdb", "pdbuf", "vss"),
@@ -43,18 +43,23 @@ DEVICES = {
 # passives by model and the nets at their ends
 PASSIVES = {
     "rf": ("rsil", "lgb", "lfa"),
-    "rd": ("rsil", "vdd", "outp"),
+    "rd": ("rsil", "vdd", "bp"),
     "rs": ("rsil", "sc", "sb"),
     "rp": ("rppd", "vbp", "gp"),
     "rb": ("rppd", "vbg", "g"),
     "rsn": ("rppd", "vbn", "gsn"),
     "rcn": ("rppd", "vbn", "gcn"),
+    "rvp": ("rppd", "outp", "vcm"),
+    "rvn": ("rppd", "outn", "vcm"),
     "cin": ("cap_cmim", "rfin", "lga"),
     "cp": ("cap_cmim", "lgb", "gp"),
-    "cb": ("cap_cmim", "lfb", "g"),
+    "cb": ("cap_cmim", "lpb", "g"),
     "csb": ("cap_cmim", "sb", "vss"),
+    "cop": ("cap_cmim", "outp", "bp"),
+    "con": ("cap_cmim", "outn", "bn"),
     "lg": ("inductor_q8", "lga", "lgb"),
     "lf": ("inductor_q8", "lfa", "lfb"),
+    "lp": ("inductor_q8", "lfb", "lpb"),
 }
 RESISTORS = ("rsil", "rppd")
 
@@ -62,8 +67,9 @@ RESISTORS = ("rsil", "rppd")
 # capacitance of a net counts as capacitance to ground.
 COUPLINGS = {
     frozenset(pair) for pair in [
-        ("rfin", "lga"), ("lgb", "lfb"), ("lgb", "gp"), ("gp", "lfb"), ("lfb", "g"),
-        ("g", "outn"), ("g", "sc"), ("g", "outp"), ("outp", "sc"), ("outn", "gsn"), ("sc", "gcn")]
+        ("rfin", "lga"), ("lgb", "lfb"), ("lgb", "gp"), ("gp", "lfb"), ("lpb", "g"),
+        ("g", "bn"), ("g", "sc"), ("g", "bp"), ("bp", "sc"), ("bn", "gsn"), ("sc", "gcn"),
+        ("bp", "outp"), ("bn", "outn")]
 }
 
 # op figures of each finger, in the order echoed
@@ -85,9 +91,8 @@ FEEDS = {
 }
 
 # core and bias ports as the decks reach them through cells/binbal.spice
-TOP_NODES = {"rfin": "rfin", "outp": "outp", "outn": "outn", "pd": "pd", "iref": "iref",
-             "vbn": "iref", "vdd": "vdd", "vss": "0"}
-ALIASES = {"iref": "vbn"}
+TOP_NODES = {"rfin": "rfin", "outp": "outp", "outn": "outn", "vcm": "vcm", "pd": "pd", "iref": "iref",
+             "vdd": "vdd", "vss": "0"}
 
 
 class ModelError(Exception):
@@ -157,6 +162,16 @@ class Sink:
 
 
 @dataclass
+class Output:
+    """CO from a balun output to its pin, which carries the mixer, the wiring and RV to VCM.
+
+    Without CO the pin is the balun output itself."""
+    c_o: float = math.inf
+    r_v: float = math.inf
+    c_pin: float = 0.0
+
+
+@dataclass
 class Follower:
     gm: float
     gmb: float
@@ -165,6 +180,7 @@ class Follower:
     c_out: float = 0.0
     noise: DrainNoise = field(default_factory=DrainNoise)
     sink: Sink = field(default_factory=Sink)
+    output: Output = field(default_factory=Output)
 
 
 @dataclass
@@ -182,13 +198,18 @@ class CommonSource:
     c_out: float = 0.0
     noise: DrainNoise = field(default_factory=DrainNoise)
     sink: Sink = field(default_factory=Sink)
+    output: Output = field(default_factory=Output)
 
 
 @dataclass
 class GateCoupling:
+    """LP from X to LPB, then CB to G."""
     c_b: float = math.inf
     c_g: float = 0.0
     feed: Feed = field(default_factory=Feed)
+    l_p: float = 0.0
+    r_lp: float = 0.0
+    c_lpb: float = 0.0
 
 
 @dataclass
@@ -304,13 +325,26 @@ def sink_noise(s, sink, frequency, thermal):
     return sink.noise.at(frequency) + from_gate
 
 
+def pin_admittance(s, output):
+    return s * output.c_pin + (0.0 if math.isinf(output.r_v) else 1 / output.r_v)
+
+
+def output_load(s, output):
+    """Admittance that CO and the pin put on a balun output, and the pin's share of that output's voltage."""
+    y_pin = pin_admittance(s, output)
+    if math.isinf(output.c_o):
+        return y_pin, 1.0
+    y_o = s * output.c_o
+    return y_o * y_pin / (y_o + y_pin), y_o / (y_o + y_pin)
+
+
 def follower_output_admittance(s, follower):
     return (follower.gm + follower.gmb + follower.gds + sink_admittance(s, follower.sink)
-            + s * (follower.c_gs + follower.c_out))
+            + s * (follower.c_gs + follower.c_out) + output_load(s, follower.output)[0])
 
 
 def follower_gain(s, follower):
-    """Asf = (gm + sCgs) / (gm + gmb + gds + Ysink + s(Cgs + Cout))."""
+    """Asf = (gm + sCgs) / (gm + gmb + gds + Ysink + s(Cgs + Cout) + Yo), at BN."""
     return (follower.gm + s * follower.c_gs) / follower_output_admittance(s, follower)
 
 
@@ -319,11 +353,11 @@ def degeneration_admittance(s, cs):
 
 
 def common_source_nodes(s, cs, v_gate=1.0, i_source=0.0, i_drain=0.0):
-    """SC and OUTP voltages of the degenerated half for a gate voltage and currents injected there.
+    """SC and BP voltages of the degenerated half for a gate voltage and currents injected there.
 
     Without capacitances and gds this is Acs = -gm RD / (1 + (gm + gmb) Zs)."""
     y_s = sink_admittance(s, cs.sink) + s * cs.c_source + degeneration_admittance(s, cs)
-    y_d = 1 / cs.r_d + s * cs.c_out
+    y_d = 1 / cs.r_d + s * cs.c_out + output_load(s, cs.output)[0]
     m11 = y_s + cs.gm + cs.gmb + cs.gds + s * (cs.c_gs + cs.c_ds)
     m12 = -(cs.gds + s * cs.c_ds)
     m21 = -(cs.gm + cs.gmb + cs.gds + s * cs.c_ds)
@@ -355,8 +389,29 @@ def through_cb(s, model, admittance):
     return y_b * admittance / (y_b + admittance)
 
 
+def lpb_admittance(s, model):
+    """LPB to ground: its own capacitance and the balun gate through CB."""
+    return s * model.coupling.c_lpb + through_cb(s, model, gate_admittance(s, model))
+
+
+def peaking_impedance(s, model):
+    return model.coupling.r_lp + s * model.coupling.l_p
+
+
+def peaking_load(s, model):
+    """What the balun puts on X through LP, and how far LPB follows X: 1 / (1 + Zlp Ylpb)."""
+    y_lpb = lpb_admittance(s, model)
+    follow = 1 / (1 + peaking_impedance(s, model) * y_lpb)
+    return y_lpb * follow, follow
+
+
+def lpb_driving_admittance(s, model, y_x_out):
+    """LPB to ground looking back through LP into the stage's output at X."""
+    return s * model.coupling.c_lpb + 1 / (peaking_impedance(s, model) + 1 / y_x_out)
+
+
 def gate_divider(s, model):
-    """vg/vx = sCB / (sCB + Yg)."""
+    """vg/vlpb = sCB / (sCB + Yg)."""
     if math.isinf(model.coupling.c_b):
         return 1.0
     y_b = s * model.coupling.c_b
@@ -367,13 +422,16 @@ def response(frequency, model):
     """Node voltages per volt of source EMF."""
     s = laplace(frequency)
     ratio, z_th = thevenin_source(s, model.source)
-    y_load = through_cb(s, model, gate_admittance(s, model))
+    y_load, follow = peaking_load(s, model)
     z_in = input_impedance(s, model.stage, y_load)
     v_in = ratio * z_in / (z_th + z_in)
     v_x = v_in * stage_gain(s, model.stage, y_load)
-    v_g = v_x * gate_divider(s, model)
-    return {"z_in": z_in, "in": v_in, "x": v_x, "g": v_g,
-            "outn": v_g * follower_gain(s, model.follower), "outp": v_g * common_source_gain(s, model.common_source)}
+    v_g = v_x * follow * gate_divider(s, model)
+    v_bn = v_g * follower_gain(s, model.follower)
+    v_bp = v_g * common_source_gain(s, model.common_source)
+    return {"z_in": z_in, "in": v_in, "x": v_x, "g": v_g, "bn": v_bn, "bp": v_bp,
+            "outn": v_bn * output_load(s, model.follower.output)[1],
+            "outp": v_bp * output_load(s, model.common_source.output)[1]}
 
 
 def gain_db(frequency, model):
@@ -382,31 +440,52 @@ def gain_db(frequency, model):
     return 20 * math.log10(abs(nodes["outp"] - nodes["outn"]) / 0.5)
 
 
+def pin_gains(s, model):
+    """Gains from G to OUTN and OUTP."""
+    return (follower_gain(s, model.follower) * output_load(s, model.follower.output)[1],
+            common_source_gain(s, model.common_source) * output_load(s, model.common_source.output)[1])
+
+
 def imbalance_db(frequency, model):
-    s = laplace(frequency)
-    a_sf = follower_gain(s, model.follower)
-    a_cs = common_source_gain(s, model.common_source)
+    a_sf, a_cs = pin_gains(laplace(frequency), model)
     return abs(20 * math.log10(abs(a_cs) / abs(a_sf)))
 
 
+def bias_resistor_noise(s, output, thermal):
+    """Noise of RV at its pin, with the balun output taken as AC ground behind CO."""
+    if math.isinf(output.r_v):
+        return 0.0
+    y_o = 0.0 if math.isinf(output.c_o) else s * output.c_o
+    return thermal / output.r_v / abs(pin_admittance(s, output) + y_o) ** 2
+
+
 def balun_noise(s, model, frequency, thermal, y_x_out):
-    """Noise density of Vdiff from the balun's devices, RD, RS and RB, with G held by CB and X."""
+    """Noise density of Vdiff at the pins from the balun's devices, RD, RS, RB, LP's loss and RV.
+
+    G is held by CB, LPB and the stage's output at X."""
     follower, cs = model.follower, model.common_source
+    to_outn = abs(output_load(s, follower.output)[1]) ** 2
+    to_outp_pin = abs(output_load(s, cs.output)[1]) ** 2
     at_outn = ((follower.noise.at(frequency) + sink_noise(s, follower.sink, frequency, thermal))
-               / abs(follower_output_admittance(s, follower)) ** 2)
+               / abs(follower_output_admittance(s, follower)) ** 2 * to_outn)
 
     def to_outp(i_source, i_drain):
-        return abs(common_source_nodes(s, cs, 0.0, i_source, i_drain)[1]) ** 2
+        return abs(common_source_nodes(s, cs, 0.0, i_source, i_drain)[1]) ** 2 * to_outp_pin
 
     at_outp = (cs.noise.at(frequency) * to_outp(1.0, -1.0)
                + sink_noise(s, cs.sink, frequency, thermal) * to_outp(1.0, 0.0)
                + thermal / cs.r_d * to_outp(0.0, 1.0)
                + thermal * cs.r_s * abs(degeneration_admittance(s, cs)) ** 2 * to_outp(1.0, 0.0))
+    at_pins = bias_resistor_noise(s, follower.output, thermal) + bias_resistor_noise(s, cs.output, thermal)
 
-    z_g = 1 / (gate_admittance(s, model) + through_cb(s, model, y_x_out))
-    split = common_source_gain(s, cs) - follower_gain(s, follower)
-    at_g = feed_noise(s, model.coupling.feed, frequency, thermal) * abs(z_g * split) ** 2
-    return at_outn + at_outp + at_g
+    a_sf, a_cs = pin_gains(s, model)
+    z_g = 1 / (gate_admittance(s, model) + through_cb(s, model, lpb_driving_admittance(s, model, y_x_out)))
+    at_g = feed_noise(s, model.coupling.feed, frequency, thermal) * abs(z_g * (a_cs - a_sf)) ** 2
+
+    z_lpb = 1 / lpb_admittance(s, model)
+    to_lpb = z_lpb / (z_lpb + peaking_impedance(s, model) + 1 / y_x_out)
+    at_lp = thermal * model.coupling.r_lp * abs(to_lpb * gate_divider(s, model) * (a_cs - a_sf)) ** 2
+    return at_outn + at_outp + at_pins + at_g + at_lp
 
 
 def stage_noise(s, model, frequency):
@@ -416,7 +495,7 @@ def stage_noise(s, model, frequency):
     stage = model.stage
     thermal = 4 * BOLTZMANN * model.temperature
     ratio, z_th = thevenin_source(s, model.source)
-    y_load = through_cb(s, model, gate_admittance(s, model))
+    y_load = peaking_load(s, model)[0]
     y = stage_admittances(s, stage, y_load)
     y11 = y["y11"] + 1 / z_th
     det = y11 * y["y22"] - y["y12"] * y["y21"]
@@ -448,8 +527,8 @@ def noise_factor(frequency, model):
     s = laplace(frequency)
     thermal = 4 * BOLTZMANN * model.temperature
     at_x, to_x, y_x_out = stage_noise(s, model, frequency)
-    split = common_source_gain(s, model.common_source) - follower_gain(s, model.follower)
-    to_output = to_x * gate_divider(s, model) * split
+    a_sf, a_cs = pin_gains(s, model)
+    to_output = to_x * peaking_load(s, model)[1] * gate_divider(s, model) * (a_cs - a_sf)
     at_output = balun_noise(s, model, frequency, thermal, y_x_out)
     return 1 + (at_x / abs(to_x) ** 2 + at_output / abs(to_output) ** 2) / source_noise(model)
 
@@ -499,8 +578,7 @@ def spice_number(text):
 
 
 def net_name(net):
-    name = headroom.short_name(net)
-    return ALIASES.get(name, name)
+    return headroom.short_name(net)
 
 
 def spice_node(net):
@@ -790,19 +868,26 @@ def build_model(roles, values, lines, spectra, table, temperature):
         c_fb=between(table, "lgb", "lfb"), c_p=values[("cp", "c")] + between(table, "lgb", "gp"),
         c_gp=grounded(table, "gp") + values[("rp", "c")] / 2, c_gdp=between(table, "gp", "lfb"),
         feed=feed("rp", "vbp"), noise_n=noise("mn1"), noise_p=noise("mp1"))
-    coupling = GateCoupling(c_b=values[("cb", "c")] + between(table, "lfb", "g"),
-                            c_g=grounded(table, "g") + values[("rb", "c")] / 2, feed=feed("rb", "vbg"))
+    coupling = GateCoupling(c_b=values[("cb", "c")] + between(table, "lpb", "g"),
+                            c_g=grounded(table, "g") + values[("rb", "c")] / 2, feed=feed("rb", "vbg"),
+                            l_p=values[("lp", "l")], r_lp=values[("lp", "r")], c_lpb=grounded(table, "lpb"))
+
+    def output(capacitor, resistor, pin, balun_output):
+        return Output(c_o=values[(capacitor, "c")] + between(table, pin, balun_output), r_v=values[(resistor, "r")],
+                      c_pin=grounded(table, pin) + C_MIXER + values[(resistor, "c")] / 2)
+
     follower = Follower(gm=roles["msf"]["gm"], gmb=roles["msf"]["gmb"], gds=roles["msf"]["gds"],
-                        c_gs=between(table, "g", "outn"), c_out=grounded(table, "outn") + C_MIXER,
-                        noise=noise("msf"), sink=sink("msn", "outn", "gsn", "rsn"))
+                        c_gs=between(table, "g", "bn"), c_out=grounded(table, "bn"),
+                        noise=noise("msf"), sink=sink("msn", "bn", "gsn", "rsn"),
+                        output=output("con", "rvn", "outn", "bn"))
     common_source = CommonSource(
         gm=roles["mcs"]["gm"], gmb=roles["mcs"]["gmb"], gds=roles["mcs"]["gds"],
         r_d=values[("rd", "r")], r_s=values[("rs", "r")],
         c_sb=values[("csb", "c")] + grounded(table, "sb") + values[("rs", "c")] / 2,
-        c_gs=between(table, "g", "sc"), c_gd=between(table, "g", "outp"), c_ds=between(table, "outp", "sc"),
+        c_gs=between(table, "g", "sc"), c_gd=between(table, "g", "bp"), c_ds=between(table, "bp", "sc"),
         c_source=grounded(table, "sc") + values[("rs", "c")] / 2,
-        c_out=grounded(table, "outp") + C_MIXER + values[("rd", "c")] / 2,
-        noise=noise("mcs"), sink=sink("mcn", "sc", "gcn", "rcn"))
+        c_out=grounded(table, "bp") + values[("rd", "c")] / 2,
+        noise=noise("mcs"), sink=sink("mcn", "sc", "gcn", "rcn"), output=output("cop", "rvp", "outp", "bp"))
     return Model(source, stage, coupling, follower, common_source, temperature)
 
 

@@ -4,8 +4,8 @@ import os
 import pytest
 
 from binbal import headroom, model
-from binbal.model import (CommonSource, Follower, GateCoupling, InputStage, Model, Sink, Source, Wakeup,
-                          DrainNoise, ModelError)
+from binbal.model import (CommonSource, Feed, Follower, GateCoupling, InputStage, Model, Output, Sink, Source,
+                          Wakeup, DrainNoise, ModelError)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -132,6 +132,43 @@ def test_whole_gain_textbook():
     assert nodes["outp"].real > 0 > nodes["outn"].real
 
 
+# Output coupling and peaking
+
+def test_coupling_divides_onto_the_pin():
+    # CO equal to the pin's capacitance: half the output reaches the pin, and the pair loads it as 0.5 pF
+    s = model.laplace(1e9)
+    load, share = model.output_load(s, Output(c_o=1e-12, c_pin=1e-12))
+    assert share == pytest.approx(0.5, rel=1e-9)
+    assert (load / s).real * 1e12 == pytest.approx(0.5, rel=1e-9)
+
+
+def test_coupled_pins_halve_the_whole_gain():
+    stage = InputStage(gm_n=0.1, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=200.0)
+    direct = textbook(stage)
+    coupled = textbook(stage)
+    coupled.follower.output = Output(c_o=1e-12, c_pin=1e-12)
+    coupled.common_source.output = Output(c_o=1e-12, c_pin=1e-12)
+    # the pins also load the halves through CO, so the drop is more than 6.02 dB
+    assert model.gain_db(2.4e9, direct) - model.gain_db(2.4e9, coupled) > 6.02
+    assert model.imbalance_db(6e9, coupled) != pytest.approx(model.imbalance_db(6e9, direct), abs=1e-6)
+
+
+def test_bias_resistor_noise_at_low_frequency():
+    # below the CO corner the pin sees RV alone, so the density is 4kT RV
+    output = Output(c_o=1e-12, r_v=1e4, c_pin=1e-13)
+    density = model.bias_resistor_noise(model.laplace(1.0), output, THERMAL_290)
+    assert density / (THERMAL_290 * 1e4) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_peaking_resistance_divides_onto_lpb():
+    # 10 ohm of LP against a 90 ohm gate feed: LPB follows X by 0.9 and X sees 0.01 S
+    whole = textbook(InputStage(gm_n=0.1, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=200.0))
+    whole.coupling = GateCoupling(feed=Feed(r=90.0), r_lp=10.0)
+    load, follow = model.peaking_load(model.laplace(1e9), whole)
+    assert follow.real == pytest.approx(0.9, rel=1e-9)
+    assert load.real == pytest.approx(0.01, rel=1e-9)
+
+
 # Wake-up
 
 def test_wakeup_textbook():
@@ -177,7 +214,7 @@ def test_wiring_sums_by_net_pair():
     table = model.wiring(text, set(headroom.PLACES))
     assert model.between(table, "lgb", "lfb") == pytest.approx(6e-15)
     assert model.grounded(table, "lfb") == pytest.approx(30e-15)
-    assert model.grounded(table, "outn") == pytest.approx(40e-15)
+    assert model.grounded(table, "bn") == pytest.approx(40e-15)
 
 
 def test_garbled_capacitor_fails():
@@ -191,7 +228,7 @@ def printed_op(transistors, gm=0.01):
     return {device[0]: [figures[name] for name in model.FIGURES] for device in transistors}
 
 
-LEVELS = {"lfb": 0.5, "lgb": 0.5, "outn": 0.27, "outp": 1.1, "xdut.xcore.xbalun_sc": 0.27, "vdd": 1.2,
+LEVELS = {"lfb": 0.5, "lgb": 0.5, "xdut.xcore.bn": 0.27, "xdut.xcore.bp": 1.1, "iref": 0.6, "vbn": 0.5, "xdut.xcore.xbalun_sc": 0.27, "vdd": 1.2,
           "pdb": 1.2, "xdut.xcore.xswitch_pdbuf": 0.0, "vbp": 0.7, "vbg": 0.75, "xdut.xbias.drop": 0.5,
           "xdut.xbias.leg": 0.6, "xdut.xbias.source": 0.2}
 
