@@ -88,22 +88,33 @@ model's 6 GHz balance 0.46 dB away from the transistors' at tt. The follower gai
 
     Asf = (gm + sCgs) / (gm + gmb + gds + Ysink + s(Cgs + Cout))
 
-The common-source half is solved on its two nodes, SC and OUTP, with RD, the
-degeneration RS + 1/sCSB, the sink at SC, and Cgs, Cgd and the OUTP-SC wiring.
+The common-source half is solved on its two nodes, SC and BP, with RD, the
+degeneration RS + 1/sCSB, the sink at SC, and Cgs, Cgd and the BP-SC wiring.
 Without gds and the device capacitances it is the familiar::
 
     Acs = -gm RD / (1 + (gm + gmb) (RS + 1/sCSB))
 
+Each balun output (BP, BN) reaches its pin through CO, and the pin carries the
+mixer's 100 fF, its own wiring and RV to VCM. The pair loads the output with
+``Yo = sCO Ypin / (sCO + Ypin)`` and passes ``sCO / (sCO + Ypin)`` of it to the
+pin, where ``Ypin = sCpin + 1/RV``. Yo enters the follower's output admittance
+above and the drain node of the common-source half, so each half's gain to its
+pin is its gain to BN or BP times that share.
+
 The gate admittance Yg adds RB from the VBG line, the capacitance of G, and each
 half's gate capacitance with its own gain across it (the follower's Cgs is
-bootstrapped, MCS's Cgd is multiplied). CB and Yg divide X onto G as ``sCB / (sCB
-+ Yg)``, and the same Yg loads X through CB. The gain is::
+bootstrapped, MCS's Cgd is multiplied). CB and Yg divide LPB onto G as ``sCB /
+(sCB + Yg)``. LPB carries its own wiring and Yg through CB, Ylpb, and the peaking
+inductor LP (with its loss) joins it to X, so X sees ``Ylpb / (1 + Zlp Ylpb)`` and
+LPB follows X by ``1 / (1 + Zlp Ylpb)``. The gain is::
 
-    gain = 2 |vin/EMF * Av * vg/vx * (Acs - Asf)|
+    gain = 2 |vin/EMF * Av * vlpb/vx * vg/vlpb * (Acs' - Asf')|
 
-and the imbalance at 6 GHz is ``|20 log10(|Acs| / |Asf|)|``. The balun's noise
-(its four devices, RD, RS, and RB with the VBG line) is added with G held by CB
-and the stage's output.
+with Acs' and Asf' the gains from G to the pins, and the imbalance at 6 GHz is
+``|20 log10(|Acs'| / |Asf'|)|``. The balun's noise (its four devices, RD, RS, RB
+with the VBG line, and LP's loss) is added with G held by CB, LPB and the stage's
+output. Each RV adds ``4kT/RV`` at its pin, with the balun output behind CO taken
+as AC ground.
 
 The bias lines enter as feeds: each line is its resistance at 100 kHz in
 parallel with its own capacitance. At 2.4 GHz the VBG line is no longer 0.5 kohm,
@@ -141,11 +152,11 @@ Where the parameters come from
      - ``model_blocks``, op
      - cgs + cgsol, cgd + cgdol, cgb, cjd and cjs of every finger, oriented as it
        is biased, plus the extraction's wiring capacitors from the netlist
-   * - RF, RD, RS, RP, RB, RSN, RCN
+   * - RF, RD, RS, RP, RB, RSN, RCN, RV
      - ``model_passives``
      - each resistor alone with the sizes of the simulated netlist (strips in
        parallel), R at 1 kHz and its body capacitance at 2.4 GHz
-   * - CIN, CP, CB, CSB, LG, LF
+   * - CIN, CP, CB, CSB, CO, LG, LF, LP
      - ``model_passives``
      - the kit's cap_cmim and the inductor model of ``cells/binbal.spice`` at
        2.4 GHz
@@ -158,7 +169,7 @@ Where the parameters come from
      - drain currents of MBN, MNP, MNL, MPG, and node levels
    * - source, loads, PD drive
      - the benches
-     - 50 ohm, 100 fF on each output, 500 ohm and 200 ps edges
+     - 50 ohm, 100 fF on each pin, 500 ohm and 200 ps edges
 
 Because every resistor is read from the simulated netlist, a slip in the layout
 moves the model. With the planted fault rd_swapped applied to a copy of the

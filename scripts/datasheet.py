@@ -20,8 +20,10 @@ SOURCES = {
 }
 
 LEVELS = [
-    ("outp_v", "OUTP (V)"),
-    ("outn_v", "OUTN (V)"),
+    ("bp_v", "BP, common-source output (V)"),
+    ("bn_v", "BN, follower output (V)"),
+    ("outp_v", "OUTP pin, output common mode (V)"),
+    ("outn_v", "OUTN pin, output common mode (V)"),
     ("x_v", "X, input stage output (V)"),
     ("supply_ma", "Supply current (mA)"),
 ]
