@@ -607,6 +607,32 @@ def wiring(text, cells):
     return table
 
 
+def wire_loads(instances, table):
+    """Add the schematic's wire-load estimates to the table.
+
+    A cparasitic adds its capacitance. An Rparasitic is a route of a fraction of an ohm, so its
+    two ends count as one net, named by the shorter of the two (LGB for LGB and LGB_CORE)."""
+    joined = {}
+
+    def root(net):
+        while joined.get(net, net) != net:
+            net = joined[net]
+        return net
+
+    for _, model, nets, _ in instances:
+        if model == "rparasitic":
+            first, second = sorted((root(nets[0]), root(nets[1])), key=lambda net: (len(net), net))
+            if first != second:
+                joined[second] = first
+    for path, model, nets, parameters in instances:
+        if model != "cparasitic":
+            continue
+        values = [spice_number(parameter[2:]) for parameter in parameters if parameter.startswith("c=")]
+        if len(values) != 1:
+            raise ModelError(f"no capacitance given for {path}")
+        add(table, net_name(root(nets[0])), net_name(root(nets[1])), values[0])
+
+
 def add(table, first, second, value):
     if first != second:
         key = frozenset((first, second))
@@ -941,6 +967,7 @@ def simulate(args, header, netlist, folder, temperature, vdd):
     instances += headroom.instances(headroom.read_subckts("\n".join(wrapper)), "binbal", "xdut", {})
     pieces = find_passives(instances)
     table = wiring(text, set(headroom.PLACES))
+    wire_loads(instances, table)
 
     template = open(args.template).read()
     blocks = headroom.run_ngspice(folder, "model_blocks", headroom.deck(

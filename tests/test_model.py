@@ -217,6 +217,18 @@ def test_wiring_sums_by_net_pair():
     assert model.grounded(table, "bn") == pytest.approx(40e-15)
 
 
+def test_wire_loads_join_their_routes():
+    instances = [("xdut.xclgb", "cparasitic", ["xdut.lgb_core", "xdut.vss"], ["c=3.5f"]),
+                 ("xdut.xrlgb", "rparasitic", ["xdut.lgb_core", "xdut.lgb"], ["r=0.24"]),
+                 ("xdut.xbias.xcleg", "cparasitic", ["xdut.xbias.leg", "vss"], ["c=10f"])]
+    table = {}
+    model.wire_loads(instances, table)
+    assert model.between(table, "lgb", "vss") * 1e15 == pytest.approx(3.5, rel=1e-9)
+    assert model.total(table, "leg") * 1e15 == pytest.approx(10.0, rel=1e-9)
+    with pytest.raises(ModelError, match="no capacitance given for xdut.xclgb"):
+        model.wire_loads([("xdut.xclgb", "cparasitic", ["xdut.lgb", "xdut.vss"], ["w=1u"])], {})
+
+
 def test_garbled_capacitor_fails():
     with pytest.raises(ModelError, match="cannot read the number"):
         model.wiring(".subckt binbal_core A B\nC0 A B lots\n.ends\n", {"binbal_core"})
