@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 # other (the fault builds run side by side). Each run gets a folder of its own.
 KLAYOUT := TMPDIR=$$(mktemp -d -p $(CURDIR)/build) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
-.PHONY: all sim test pytest signoff layout layout-image plots datasheet crossings cosim clean $(addprefix sim-,$(BENCHES))
+.PHONY: all sim test pytest signoff layout layout-image plots datasheet crossings probes cosim clean $(addprefix sim-,$(BENCHES))
 .PHONY: ctrl-sim ctrl-flow
 
 all: test
@@ -83,6 +83,40 @@ crossings:
 	echo "wall time of the crossings runs: $$(( $$(date +%s) - start )) s"
 	$(PYTHON) scripts/crossings.py --config $(CROSSINGS_CONFIG) --runs build/crossings \
 	  --benches $(CROSSINGS_BENCHES) --cases $(CROSSINGS_CASES) --output doc/crossings_table.rst
+
+# High-gain rows with the second gain setting's switch loads as probe capacitors
+# (40 fF on LGB, 60 fF on LFB, 30 fF on LFA), at the locked corners and the crossings, outside CI.
+# PROBE_VIEW=--schematic runs them on the schematic of the core.
+PROBE_BENCHES := ac sparam noise
+PROBE_FIGURES := gain_min_db imbalance_6g_db imbalance_band_db s11_max_db nf_max_db mu_min
+LOCKED_CORNERS := tt ss_cold ss_hot ff_hot
+PROBE_VIEW ?=
+
+# A missed row makes signoff sim exit 1, so its status is printed and the loop goes on.
+probes: layout
+	rm -rf build/probes
+	@mkdir -p build/probes
+	@for case in $(LOCKED_CORNERS) $(CROSSINGS_CASES); do \
+	  config=signoff/binbal.toml; \
+	  case " $(CROSSINGS_CASES) " in *" $$case "*) config=$(CROSSINGS_CONFIG);; esac; \
+	  signoff sim $$config $(PROBE_BENCHES) --corner $$case --at probes=1 --samples 0 $(PROBE_VIEW) -j 2 \
+	    --out build/probes/$$case > build/probes/$$case.log 2>&1; \
+	  echo "$$case: signoff sim exit $$?"; \
+	done
+	@echo "| case | $(shell echo $(PROBE_FIGURES) | sed 's/ / | /g') |"
+	@echo "|---|$(shell for figure in $(PROBE_FIGURES); do printf -- '---|'; done)"
+	@for case in $(LOCKED_CORNERS) $(CROSSINGS_CASES); do \
+	  awk -v name=$$case -v figures="$(PROBE_FIGURES)" ' \
+	    $$2 == name && index($$0, ": ") { \
+	      count = split(substr($$0, index($$0, ": ") + 2), pairs, ", "); \
+	      for (i = 1; i <= count; i++) { split(pairs[i], pair, "="); value[pair[1]] = pair[2] } \
+	    } \
+	    END { \
+	      line = "| " name " |"; total = split(figures, names, " "); \
+	      for (i = 1; i <= total; i++) line = line " " (names[i] in value ? value[names[i]] : "missing") " |"; \
+	      print line \
+	    }' build/probes/$$case.log; \
+	done
 
 # Controller: Icarus benches, and the kit's OpenROAD flow with timing at slow and fast
 ctrl-sim:

@@ -20,6 +20,12 @@ rvcm vcmsrc vcm 1k
 vpd pdsrc 0 0
 rpd pdsrc pd 500
 
+* second gain setting's switch loads, off unless probes=1
+.param probes=0
+xprobe_lgb xdut.lgb 0 cparasitic c={40f*probes}
+xprobe_lfb xdut.lfb 0 cparasitic c={60f*probes}
+xprobe_lfa xdut.lfa 0 cparasitic c={30f*probes}
+
 .control
 ac lin 115 0.3G 6G
 let vdiff = v(outp) - v(outn)
@@ -40,6 +46,21 @@ let imbalance = abs(split_6g)
 let wrapped = turn_6g - 360 * floor(turn_6g / 360)
 let phase_error = abs(wrapped - 180)
 echo "imbalance_6g_db = $&imbalance"
+
+* greatest split over the band, with its frequency
+let split_size = abs(split)
+let imbalance_band_db = vecmax(split_size)
+let index = 0
+let where = 0
+dowhile index < length(split_size)
+  if split_size[index] = imbalance_band_db
+    let where = frequency[index]
+  end
+  let index = index + 1
+end
+let imbalance_band_ghz = real(where) / 1e9
+echo "imbalance_band_db = $&imbalance_band_db"
+echo "imbalance_band_ghz = $&imbalance_band_ghz"
 echo "phase_error_6g_deg = $&phase_error"
 .endc
 .end

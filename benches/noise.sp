@@ -21,6 +21,12 @@ rvcm vcmsrc vcm 1k
 vpd pdsrc 0 0
 rpd pdsrc pd 500
 
+* second gain setting's switch loads, off unless probes=1
+.param probes=0
+xprobe_lgb xdut.lgb 0 cparasitic c={40f*probes}
+xprobe_lfb xdut.lfb 0 cparasitic c={60f*probes}
+xprobe_lfa xdut.lfa 0 cparasitic c={30f*probes}
+
 .control
 noise v(outp, outn) vsrc lin 58 0.3G 6G
 setplot noise1

@@ -23,6 +23,12 @@ vport3 portn 0 dc 0 ac 0 portnum 3 z0 50
 vpd pdsrc 0 0
 rpd pdsrc pd 500
 
+* second gain setting's switch loads, off unless probes=1
+.param probes=0
+xprobe_lgb xdut.lgb 0 cparasitic c={40f*probes}
+xprobe_lfb xdut.lfb 0 cparasitic c={60f*probes}
+xprobe_lfa xdut.lfa 0 cparasitic c={30f*probes}
+
 .control
 * S11 with only the mixer loads: open the output ports first
 alter cblockp = 1e-30

@@ -23,9 +23,12 @@ XMP1 X GP VDD VDD sg13_lv_pmos w=160u l=0.13u ng=80
 XRF IN LFA VSS rsil w=1u l=30u
 
 * MP1 gate coupling and feed
-* 3.5 pF, 150 ohm at 0.3 GHz against RP
-XCP IN GP cap_cmim w=48.5u l=48.5u
-* 1.5 kohm, gate feed pole 10.8 ns at ss_cold with wcs passives
+* 4.7 pF, 113 ohm at 0.3 GHz against RP. The feed noise of RP and of the VBP line reaches
+* MP1 through this divider and set NF at 0.3 GHz, which fell from 4.91 to 4.70 dB at ff_hot
+* when CP grew from 3.5 pF.
+XCP IN GP cap_cmim w=56u l=56u
+* 1.5 kohm. The gate feed settles with 17 ns at ss_hot (line resistance included), under the
+* 20 ns limit. A shorter RP lets in more VBP line noise than CP took out.
 XRP VBP GP VSS rppd w=1u l=5.6u
 
 .ends lna_input
