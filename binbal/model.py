@@ -43,7 +43,8 @@ DEVICES = {
 # passives by model and the nets at their ends
 PASSIVES = {
     "rf": ("rsil", "lgb", "lfa"),
-    "rd": ("rsil", "vdd", "bp"),
+    "rd": ("rsil", "vdd", "bpd"),
+    "rdp": ("rppd", "bpd", "bp"),
     "rs": ("rsil", "sc", "sb"),
     "rp": ("rppd", "vbp", "gp"),
     "rb": ("rppd", "vbg", "g"),
@@ -53,7 +54,8 @@ PASSIVES = {
     "rvn": ("rppd", "outn", "vcm"),
     "cin": ("cap_cmim", "rfin", "lga"),
     "cp": ("cap_cmim", "lgb", "gp"),
-    "cb": ("cap_cmim", "lpb", "g"),
+    "rlp": ("rsil", "lpb", "cbt"),
+    "cb": ("cap_cmim", "cbt", "g"),
     "csb": ("cap_cmim", "sb", "vss"),
     "cop": ("cap_cmim", "outp", "bp"),
     "con": ("cap_cmim", "outn", "bn"),
@@ -67,7 +69,7 @@ RESISTORS = ("rsil", "rppd")
 # capacitance of a net counts as capacitance to ground.
 COUPLINGS = {
     frozenset(pair) for pair in [
-        ("rfin", "lga"), ("lgb", "lfb"), ("lgb", "gp"), ("gp", "lfb"), ("lpb", "g"),
+        ("rfin", "lga"), ("lgb", "lfb"), ("lgb", "gp"), ("gp", "lfb"), ("cbt", "g"),
         ("g", "bn"), ("g", "sc"), ("g", "bp"), ("bp", "sc"), ("bn", "gsn"), ("sc", "gcn"),
         ("bp", "outp"), ("bn", "outn")]
 }
@@ -894,9 +896,11 @@ def build_model(roles, values, lines, spectra, table, temperature):
         c_fb=between(table, "lgb", "lfb"), c_p=values[("cp", "c")] + between(table, "lgb", "gp"),
         c_gp=grounded(table, "gp") + values[("rp", "c")] / 2, c_gdp=between(table, "gp", "lfb"),
         feed=feed("rp", "vbp"), noise_n=noise("mn1"), noise_p=noise("mp1"))
-    coupling = GateCoupling(c_b=values[("cb", "c")] + between(table, "lpb", "g"),
+    # RLP joins LP in series, and the small node between them counts at LPB
+    coupling = GateCoupling(c_b=values[("cb", "c")] + between(table, "cbt", "g"),
                             c_g=grounded(table, "g") + values[("rb", "c")] / 2, feed=feed("rb", "vbg"),
-                            l_p=values[("lp", "l")], r_lp=values[("lp", "r")], c_lpb=grounded(table, "lpb"))
+                            l_p=values[("lp", "l")], r_lp=values[("lp", "r")] + values[("rlp", "r")],
+                            c_lpb=grounded(table, "lpb") + grounded(table, "cbt") + values[("rlp", "c")])
 
     def output(capacitor, resistor, pin, balun_output):
         return Output(c_o=values[(capacitor, "c")] + between(table, pin, balun_output), r_v=values[(resistor, "r")],
@@ -908,11 +912,12 @@ def build_model(roles, values, lines, spectra, table, temperature):
                         output=output("con", "rvn", "outn", "bn"))
     common_source = CommonSource(
         gm=roles["mcs"]["gm"], gmb=roles["mcs"]["gmb"], gds=roles["mcs"]["gds"],
-        r_d=values[("rd", "r")], r_s=values[("rs", "r")],
+        r_d=values[("rd", "r")] + values[("rdp", "r")], r_s=values[("rs", "r")],
         c_sb=values[("csb", "c")] + grounded(table, "sb") + values[("rs", "c")] / 2,
         c_gs=between(table, "g", "sc"), c_gd=between(table, "g", "bp"), c_ds=between(table, "bp", "sc"),
         c_source=grounded(table, "sc") + values[("rs", "c")] / 2,
-        c_out=grounded(table, "bp") + values[("rd", "c")] / 2,
+        c_out=(grounded(table, "bp") + grounded(table, "bpd") + values[("rdp", "c")]
+               + values[("rd", "c")] / 2),
         noise=noise("mcs"), sink=sink("mcn", "sc", "gcn", "rcn"), output=output("cop", "rvp", "outp", "bp"))
     return Model(source, stage, coupling, follower, common_source, temperature)
 

@@ -204,8 +204,8 @@ def test_missing_passive_fails():
 def test_strips_sit_in_parallel_in_the_passive_deck():
     _, _, instances = case_netlist()
     deck = model.passive_deck("/run/header.spice", "/run/cells.spice", [], model.find_passives(instances))
-    assert "xrd0 p_rd 0 0 rsil l=38u w=4u" in deck.splitlines()
-    assert "xrd1 p_rd 0 0 rsil l=38u w=4u" in deck.splitlines()
+    assert "xrd0 p_rd 0 0 rsil l=31u w=4u" in deck.splitlines()
+    assert "xrd1 p_rd 0 0 rsil l=31u w=4u" in deck.splitlines()
     assert "xcb0 p_cb 0 cap_cmim l=70u w=70u" in deck.splitlines()
 
 

@@ -9,8 +9,8 @@ X5 BN gsn VSS VSS sg13_lv_nmos w=10u l=0.5u
 X6 VSS gcn xbalun_sc VSS sg13_lv_nmos w=10u l=0.5u
 X7 PDB PD VDD VDD sg13_lv_pmos w=2u l=0.13u
 X8 xswitch_pdbuf PDB VSS VSS sg13_lv_nmos w=2u l=0.13u
-X9 VDD BP VSS rsil l=38u w=4u
-X10 VDD BP VSS rsil l=38u w=4u
+X9 VDD xbalun_bpd VSS rsil l=31u w=4u
+X10 VDD xbalun_bpd VSS rsil l=31u w=4u
 X11 xbalun_sc xbalun_sb VSS rsil l=12.5u w=4u
 X12 LGB LFA VSS rsil l=30u w=1u
 X13 VBP gp VSS rppd l=5.6u w=1u b=0
@@ -19,12 +19,14 @@ X15 VBN gsn VSS rppd l=10u w=1u b=0
 X16 VBN gcn VSS rppd l=10u w=1u b=0
 X17 RFIN LGA cap_cmim l=62u w=62u
 X18 LGB gp cap_cmim l=48.5u w=48.5u
-X19 LPB g cap_cmim l=70u w=70u
+X19 xbalun_cbt g cap_cmim l=70u w=70u
 X20 xbalun_sb VSS cap_cmim l=62u w=62u
 X21 OUTP BP cap_cmim l=51.6u w=51.6u
 X22 OUTN BN cap_cmim l=51.6u w=51.6u
 X23 OUTP VCM VSS rppd l=38u w=1u b=0
 X24 OUTN VCM VSS rppd l=38u w=1u b=0
+X25 xbalun_bpd BP VSS rppd l=2u w=26u b=0
+X26 LPB xbalun_cbt VSS rsil l=2u w=4u
 Cw0 LFB LGB 5f
 Cw1 LFB VSS 3.0e-14
 Cw2 LGB LFB 1e-15
