@@ -622,3 +622,43 @@ and powered the LNA down only 50 ns before the release. That wake-up started fro
 an off state that had not settled, and could read short. The wrapper now sends
 pd inverted and an inverting bridge turns it back, so the operating point is taken
 in power-down, as in the tran bench.
+
+Second release
+--------------
+
+Peaking inductor without damping
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut put 0.5 nH (Q = 8) straight between X and CB. mu fell below 0
+from 14 to 20 GHz at every corner (-0.98 at tt, bench ``sparam``, schematic),
+because the inductor resonates with the balun gates through CB and the
+inverter's Cgd then shows a negative resistance at the input. About 6 ohm of
+rsil in series (XRLP, between the LPB pin and CB) brings mu above 1 GHz back to
+at least 1.24. With the damping in place mu dips to 1.19 at 0.7 nH and fails at
+0.8 nH (0.80 at ss_bcs_cold), so we kept 0.5 nH and left the extracted
+capacitance on G and LPB room before that edge.
+
+An all-rsil RD cannot balance the band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With RD at 33 or 37 ohm of rsil, the split at 0.3 GHz ran from -0.6 dB at
+ff_wcs_hot to -4.8 dB at ss_bcs_cold (bench ``ac``, schematic). The
+common-source gain is RD / (RS + 1/gm). RD and RS both follow the rsil sheet
+and its temperature coefficient, but 1/gm of MCS (about 32 ohm) does not, while
+the follower's gain stays within 0.2 dB everywhere. Tripling RS narrowed the
+spread but cost 0.2 dB of NF, and a trim capacitor on BP that copied the
+follower's roll-off took the 6 GHz phase error to 11 to 27 degrees. RD is now an
+rsil part (about 28 ohm) that tracks RS, in series with an rppd part (about
+23 ohm), which hardly moves with temperature and stands in for 1/gm, and RS is
+doubled to 46 ohm. The worst split from 0.3 to 6 GHz is now 1.31 dB at the
+locked corners and 1.80 dB at the crossings on the schematic.
+
+NF at the bottom of the band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Doubling RS raised NF at 0.3 GHz to 4.91 dB at ff_hot and 5.47 dB at ss_bcs_hot
+(bench ``noise``, schematic). After RF, MN1 and MP1, the largest terms were RP
+and the noise of the VBP line (XMPD, XMNP, XMBN and the bench mirror's output
+device), which reach MP1 through the RP and CP divider. CP went from 3.5 to
+4.7 pF, which gave 4.70 dB at ff_hot. A 7 pF CP gave 4.52 dB but 84 ns of
+wake-up at ss_cold, and a shorter RP let in more line noise than it saved.
