@@ -44,4 +44,27 @@ XMSR VBG VBG SOURCE VSS sg13_lv_nmos w=30u l=0.13u ng=15
 * The 30 mV that the level moves with the rppd sheet is most of the room between the two.
 XRSR SOURCE VSS VSS rppd w=5u l=6.65u
 
+
+* wire loads
+* The bank is about 70 x 50 um, PMOS rows above NMOS rows, with its ports on its bottom
+* edge. Every route is Metal2 (87.8 aF/um at 1 um and 106.0 aF/um at 2 um, area and both
+* fringes in the kit's Magic extraction rules). signoff reads no Rparasitic in a listed cell,
+* so the resistance at 88 mohm/sq is given here only. It drops at most 1.3 mV (VBG).
+* IREF, 10 um 1 um, 0.9 ohm
+xciref IREF VSS cparasitic c=0.88f
+* VBN, 60 um 1 um over the switch, RDROP and the three mirror gates, 5.3 ohm
+xcvbn VBN VSS cparasitic c=5.27f
+* DROP, 15 um 1 um, 1.3 ohm
+xcdrop DROP VSS cparasitic c=1.32f
+* VBP, 30 um 1 um, 2.6 ohm
+xcvbp VBP VSS cparasitic c=2.63f
+* LEG, 120 um 1 um along the gates of XMPG, 10.6 ohm
+xcleg LEG VSS cparasitic c=10.53f
+* VBG, 60 um 2 um along the drains of XMPG, 2.6 ohm
+xcvbg VBG VSS cparasitic c=6.36f
+* SOURCE, 20 um 2 um, 0.9 ohm
+xcsource SOURCE VSS cparasitic c=2.12f
+* PDB, 10 um 1 um, 0.9 ohm
+xcpdb PDB VSS cparasitic c=0.88f
+
 .ends binbal_bias
