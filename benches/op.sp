@@ -5,9 +5,10 @@
 xdut rfin outp outn vcm pd iref vdd 0 binbal
 vdd vdd 0 {vdd}
 
-* bench reference on its own supply
+* bench reference on its own supply, IREF read on its output
 vref vref 0 {vdd}
-xref iref vref bench_reference
+xref irefsrc vref bench_reference
+viref irefsrc iref 0
 
 vsrc src 0 dc 0
 rsrc src rfin 50
@@ -22,13 +23,15 @@ rpd pdsrc pd 500
 .control
 op
 
-* balun outputs, coupled pins and bias lines
+* balun outputs, coupled pins, bias lines and the reference
 let bp_v = v(xdut.xcore.bp)
 let bn_v = v(xdut.xcore.bn)
 let outp_v = v(outp)
 let outn_v = v(outn)
 let x_v = v(xdut.lfb)
-let vbn_v = v(iref)
+let vbn_v = v(xdut.vbn)
+let iref_v = v(iref)
+let iref_ua = i(viref) * 1e6
 let vbp_v = v(xdut.vbp)
 let vbg_v = v(xdut.vbg)
 let vbg_headroom_v = v(vdd) - v(xdut.vbg)
@@ -38,6 +41,8 @@ echo "outp_v = $&outp_v"
 echo "outn_v = $&outn_v"
 echo "x_v = $&x_v"
 echo "vbn_v = $&vbn_v"
+echo "iref_v = $&iref_v"
+echo "iref_ua = $&iref_ua"
 echo "vbp_v = $&vbp_v"
 echo "vbg_v = $&vbg_v"
 echo "vbg_headroom_v = $&vbg_headroom_v"

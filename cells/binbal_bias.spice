@@ -3,8 +3,11 @@
 .subckt binbal_bias IREF VBN PDB VBP VBG VDD VSS
 
 * reference switch
-* Opens the IREF path in power-down, so a chip-level reference stops flowing.
-XMSW IREF PDB VBN VSS sg13_lv_nmos w=10u l=0.13u ng=5
+* Opens the IREF path in power-down, so a chip-level reference stops flowing. Its source sits
+* on VBN, 0.42 V at ss_cold, so the gate has little overdrive there. At 10 um it dropped 0.45 V
+* and pushed the bench mirror out of compliance (89.9 uA). 40 um drops 27 mV at ss_cold and
+* leaks 86 nA with the full supply across it at ff_hot.
+XMSW IREF PDB VBN VSS sg13_lv_nmos w=40u l=0.13u ng=20
 
 * reference diode on the VBN line
 * The balun sinks run at vds near 0.27 V. RDROP drops 100 uA x 0.3 kohm between gate and drain

@@ -6,14 +6,14 @@
 * minimum inverter, the 500 ohm drive sees only its gate
 XMBP1 PDB PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMBN1 PDB PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* twice the first stage, drives about 10 um of clamp gate in 0.2 ns
+* twice the first stage, drives about 4 um of clamp gate
 XMBP2 PDBUF PDB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMBN2 PDBUF PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * bias line clamps
-* The VBN clamp sinks the whole 100 uA reference. About 40 ohm at ff_hot holds VBN near 4 mV,
-* because at 15 mV the seven VBP units and the VBG leg leaked 9.5 uA there.
-XMCBN VBN PDBUF VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
+* The reference switch opens first, so the VBN clamp holds only that switch's leakage, 86 nA
+* at ff_hot, and leaves VBN at 35 uV there.
+XMCBN VBN PDBUF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * no DC load once VBN is clamped
 XMCBP VBP PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * no DC load once the leg is off
