@@ -43,9 +43,14 @@ XMCLG LEG PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMPG VBG LEG VDD VDD sg13_lv_pmos w=1000u l=0.5u ng=500
 * MSF divided by 6
 XMSR VBG VBG SOURCE VSS sg13_lv_nmos w=30u l=0.13u ng=15
-* 0.35 kohm puts SOURCE where the sinks keep 50 mV at ss_bcs_hot and XMPG 55 mV at ss_hot.
-* The 30 mV that the level moves with the rppd sheet is most of the room between the two.
-XRSR SOURCE VSS VSS rppd w=5u l=6.65u
+* SOURCE sits on XMSL, an NMOS in triode, in series with XRSR. With an rppd alone the level
+* moved 30 mV between the bcs and wcs sheets, so the sinks at ss_bcs_hot and XMPG at ss_hot
+* could not both keep 55 mV. XMSL does not follow the sheet, but its drop doubles from -40 to
+* 85 C (43 to 90 mV at ss), while the sinks want the level only 1.3 times higher hot. XRSR
+* therefore keeps about two thirds of the level, which leaves a 21 mV spread over the sheet.
+* XMSL also opens the replica in power-down.
+XMSL SOURCE PDB TAIL VSS sg13_lv_nmos w=40u l=1u ng=20
+XRSR TAIL VSS VSS rppd w=5u l=4u
 
 
 * wire loads
