@@ -17,13 +17,13 @@ xlp LFB LPB inductor_q8 l=0.5n
 * wire loads outside the core
 * The bias bank sits above the core's top edge at its left end, its ports facing the bias
 * spines, and the three inductors sit in a row 20 um under the core's bottom edge (LG, LF,
-* LP from the RF side), each pin above the terminal it joins. Each route is one kit
-* cparasitic to VSS at the core end and one Rparasitic in series. C per um is the area
-* plus both edges' fringe to substrate in the kit's Magic extraction rules, nominal style
-* (Metal4 1 um 67.1, Metal5 2 um 69.3, TopMetal1 3 um 91.7 aF/um), and the sheets are
-* those of the same rules and the process specification (Metal4 and Metal5 88, TopMetal1
-* 18 mohm/sq). The supplies get none, because the macro's rails are the chip's and the
-* bank's own 1 mA strap drops under 1 mV.
+* LP from the RF side), each pin above the terminal it joins. RFIN is the CIN plate at the
+* macro's left edge and has no route. Each route is one kit cparasitic to VSS at one end
+* and one Rparasitic in series. C per um is the area plus both edges' fringe to substrate
+* in the kit's Magic extraction rules, nominal style (Metal4 1 um 67.1, Metal5 2 um 69.3,
+* TopMetal1 3 um 91.7 aF/um), and the sheets are those of the same rules and the process
+* specification (Metal4 and Metal5 88, TopMetal1 18 mohm/sq). The supplies get none, because the macro's rails are the chip's, and the
+* bank draws 1.1 mA, so a 40 um strap of 5 um Metal5 (0.7 ohm) drops under 1 mV.
 
 * RF routes, TopMetal1 3 um
 * 30 um
