@@ -50,7 +50,7 @@ XMSR VBG VBG SOURCE VSS sg13_lv_nmos w=30u l=0.13u ng=15
 * therefore keeps about two thirds of the level, which leaves a 21 mV spread over the sheet.
 * XMSL also opens the replica in power-down.
 XMSL SOURCE PDB TAIL VSS sg13_lv_nmos w=40u l=1u ng=20
-XRSR TAIL VSS VSS rppd w=5u l=4u
+XRSR TAIL VSS VSS rppd w=5u l=4.05u
 
 
 * wire loads
