@@ -66,7 +66,8 @@ plots:
 # Shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS_CONFIG := crossings/binbal_crossings.toml
 CROSSINGS_BENCHES := sparam ac op headroom powerdown
-CROSSINGS_CASES := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSINGS_CONFIG))
+# corner names only, not the names of the benches in the same file
+CROSSINGS_CASES := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^name = / { gsub(/"/, "", $$3); print $$3 }' $(CROSSINGS_CONFIG))
 
 # A missed row makes signoff sim exit 1, so its status is printed and the loop goes on.
 crossings:
