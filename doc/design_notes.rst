@@ -662,3 +662,40 @@ and the noise of the VBP line (XMPD, XMNP, XMBN and the bench mirror's output
 device), which reach MP1 through the RP and CP divider. CP went from 3.5 to
 4.7 pF, which gave 4.70 dB at ff_hot. A 7 pF CP gave 4.52 dB but 84 ns of
 wake-up at ss_cold, and a shorter RP let in more line noise than it saved.
+
+Reference switch too small
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference path now opens in power-down through XMSW, an NMOS from IREF to
+VBN with PDB on its gate. Its source sits on VBN (0.42 V at ss_cold), so the gate
+has little overdrive there. The first cut at 10 um dropped 0.45 V and pushed the
+bench's PMOS mirror out of compliance, and the reference fell to 89.9 uA (bench
+``powerdown``, schematic). At 20 um the drop was 85 mV and at 40 um 27 mV, with
+86 nA of leakage at ff_hot, so 40 um was taken. Once the switch opens, the VBN
+clamp holds only that leakage, and XMCBN went from 16 um to 1 um.
+
+A balun source level that follows the sheet less
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The replica's source level was the leg current in the rppd XRSR, so it moved
+30 mV between the bcs and wcs sheets, and the sinks kept only 51 mV at
+ss_bcs_hot. An NMOS in triode alone (XMSL, gate on PDB) does not follow the
+sheet, but its drop doubles from -40 to 85 C (43 to 90 mV at ss), while the
+sinks want the level only 1.3 times higher when hot. Every width left either the
+sinks at cold below 30 mV or XMPG at ss_hot below 10 mV, and near saturation
+the level was very sensitive to the width. XMSL in series with a shorter XRSR,
+which keeps about two thirds of the level, moves 21 mV over the sheet and gives
+62.9 mV at ss_bcs_hot (bench ``headroom``, schematic). A wider XMSR added little
+negative temperature coefficient and sank the level, and a doubled PMOS leg
+gained about 10 mV but doubled the LEG gate charge at wake-up, so neither was
+kept. XMSL also opens the replica in power-down.
+
+Wire loads inside the bias bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff refuses an Rparasitic inside a listed cell ("the schematic of
+binbal_bias has no .subckt Rparasitic") but takes a cparasitic, so the bias bank
+carries its wire capacitance only, with each route's resistance in the comment
+beside it. The largest drop those resistances would give is 1.3 mV, on VBG. The
+routes between the bank, the core and the inductors in ``cells/binbal.spice``
+carry both.
