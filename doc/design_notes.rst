@@ -699,3 +699,59 @@ carries its wire capacitance only, with each route's resistance in the comment
 beside it. The largest drop those resistances would give is 1.3 mV, on VBG. The
 routes between the bank, the core and the inductors in ``cells/binbal.spice``
 carry both.
+
+Fill exclusion that removed the resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first redraw covered the RF region with the kit's fill-exclusion layers for
+every level, Activ and GatPoly included. Magic then extracted no rsil or rppd at
+all, and LVS failed on every resistor. Only the metal fill-exclusion layers are
+drawn now, which keeps chip fill off the RF nets without touching the device
+recognition. The kit also caps one exclusion area at 400 um (GFil.i), so the
+exclusion covers the region from CB to the bypass bank.
+
+Via arrays and crowded stacks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Arrays larger than 3 x 3 cuts need 0.29 um between cuts (V1.b1 to V4.b1), and
+the first per-finger stacks, drawn at the small-array space, failed DRC. Stacks
+that overlapped also put cuts of two arrays too close together (V3.a, V3.b). Every
+cut now sits on one common grid at the large-array space, with a 0.06 um inset at
+the corners.
+
+Shorts in shared track bands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three shorts of the first redraw came from bands that two rows shared. Metal2
+stubs from the balun row and the first sink row met at the same x (M2.b and an
+LVS short), so the first sink row now has its own band. The Metal4 risers of the
+two sink rows landed at the same x and shorted GSN to GCN, so they are offset by
+2 um either way. Narrowing the gap above the CO plates to 0.5 um let the G tab on
+Metal5 touch the bottom plate of CON, and the gap is back at 1.0 um. A VDD pad on
+TopMetal1 in the clamp row also overlapped the VSS tower above it, and track
+extensions drawn after their tracks left opens. The pad now sits below the track,
+and the extensions are added before the tracks are drawn.
+
+Balun spines over the current limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wiring bench's first run put the 2 um BN and SC spines at 0.74 of the kit's
+limit for the 2.9 mA they carry. They are now 5 um and 4 um, and the tracks in
+the balun bands are wider, which brought the worst item to 0.47 at ff_hot.
+
+The wiring bench's first readings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of the wiring bench summed each device's finger currents to zero.
+The operating point gives the drain current without a sign, and Magic draws drain
+and source either way round, so the bench now takes each finger's direction from
+its node voltages. A bounding-box lookup also put every finger on the diffusion of
+the substrate ring, and the bench now tests real polygon containment.
+
+An empty band above the input bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first floorplan of the redraw left 9.35% of the core more than 2 um from any
+shape, most of it a band above CIN. Flipping the clamp row, aligning CP to the top
+edge, staggering RVP and RVN in a 7.5 um gap and sharing ties among the clamps
+brought it to 4.31%.
