@@ -17,6 +17,7 @@ SOURCES = {
     "model": "model",
     "ctrl_sim": "logic simulation (Icarus)",
     "ctrl_flow": "routed layout (OpenROAD)",
+    "wiring": "drawn layout (GDS) with the op currents",
 }
 
 LEVELS = [
