@@ -6,9 +6,12 @@ single-ended input from 0.3 to 6 GHz and delivers it differentially to a passive
 mixer quad. The input stage is an NMOS/PMOS inverter with rsil feedback (RF) and a
 feedback inductor (LF), and a gate inductor (LG) completes the match. An active
 balun, a source follower (MSF) and a degenerated common-source stage (MCS) on one
-AC-coupled gate, splits the signal into OUTN and OUTP. A mirror bank from a 100 uA
-bench reference biases both stages through rppd gate feeds, and PD clamps the bias
-lines and gates. A small synchronous controller, binbal_ctrl, drives PD for
+AC-coupled gate, splits the signal into OUTN and OUTP. A series peaking inductor
+(LP) between the first stage and the balun's gate keeps the 6 GHz gain up, and
+each balun output reaches its pin through a 4 pF coupling capacitor (CO), with a
+10 kohm rppd that holds the pin at the mixer's common mode (VCM). A mirror bank
+from a 100 uA bench reference biases both stages through rppd gate feeds, and PD
+opens the reference path and clamps the bias lines and gates. A small synchronous controller, binbal_ctrl, drives PD for
 duty-cycled listening and tells the receiver when the LNA is ready.
 
 Unless a figure says otherwise, it comes from the whole circuit with the extracted
@@ -31,21 +34,25 @@ Pins
      - 50 ohm single-ended RF input, AC-coupled on chip through CIN (23 pF)
    * - OUTP, OUTN
      - output
-     - differential output for a mixer quad of 100 fF on each side, which must be
-       AC-coupled (DC levels below)
+     - differential output for a mixer quad of 100 fF on each side, AC-coupled on
+       chip through CO (4 pF) and held at VCM through 10 kohm
+   * - VCM
+     - input
+     - output common mode, set by the mixer (0.6 V in every bench, through 1 kohm)
    * - PD
      - input
      - power-down, active high, 1.2 V CMOS
    * - IREF
      - input
-     - bias reference, 100 uA sunk into the pin (it is also the VBN line)
+     - bias reference, 100 uA sunk into the pin, opened by a switch in power-down
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V
 
-The inductors LG (1.0 nH) and LF (8.4 nH) are off the core. Each has two core pins
-and is modelled as an ideal inductor in series with 2*pi*6 GHz*L/8, a Q of 8 at
-6 GHz.
+The inductors LG (1.0 nH), LF (8.4 nH) and LP (0.5 nH) are off the core. LG and
+LF have two core pins each, and LP runs from the X pin of LF (LFB) to its own pin
+(LPB). Each is modelled as an ideal inductor in series with 2*pi*6 GHz*L/8, a Q of
+8 at 6 GHz. The routes to them carry wire-load estimates in the schematic.
 
 binbal_ctrl is synthesised from ``rtl/binbal_ctrl.sv`` into the kit's standard
 cells.
@@ -96,7 +103,9 @@ Operating conditions
    * - Load
      - double-balanced mixer quad, 100 fF on each of OUTP and OUTN
    * - Bias reference
-     - 100 uA sunk into IREF
+     - 100 uA sunk into IREF from a PMOS mirror on its own supply
+   * - Output common mode
+     - 0.6 V on VCM through 1 kohm
    * - Control clock
      - 100 MHz
 
@@ -134,9 +143,9 @@ The figures are judged at the four corners of the locked limits:
 DC levels
 ---------
 
-The outputs sit at different DC levels, because OUTP hangs from RD at VDD and
-OUTN is the follower's source. The mixer quad must therefore be AC-coupled. The
-levels come from the operating point of bench ``op``:
+The balun's own outputs sit at different DC levels, because BP hangs from RD at
+VDD and BN is the follower's source. CO blocks both, so the pins OUTP and OUTN sit
+at VCM. The levels come from the operating point of bench ``op``:
 
 .. include:: datasheet_levels.rst
 
