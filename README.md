@@ -1,17 +1,20 @@
 # binbal
 
-binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard receiver. It takes a 50 ohm single-ended antenna input from 0.3 to 6 GHz and drives a passive mixer quad differentially. A current-reuse shunt-feedback stage makes the input match and most of the gain, and an active balun after it, a source follower and a common-source stage on one shared gate, makes the differential output. Because both balun devices are driven at their gates, the first stage sees a high impedance instead of the 1/gm of a common-gate input. A power-down pin cuts the bias and clamps every gate, and the macro wakes up within a defined time for duty-cycled listening. A small synchronous controller, binbal_ctrl, drives PD from a listen request and raises ready a set number of clock periods after it releases PD.
+binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard receiver. It takes a 50 ohm single-ended antenna input from 0.3 to 6 GHz and drives a passive mixer quad differentially. A current-reuse shunt-feedback stage makes the input match and most of the gain, and an active balun after it, a source follower and a common-source stage on one shared gate, makes the differential output. A series peaking inductor between the two keeps the 6 GHz gain up, and each balun output reaches its pin through an on-chip coupling capacitor, so the mixer sets the output common mode on VCM. Because both balun devices are driven at their gates, the first stage sees a high impedance instead of the 1/gm of a common-gate input. A power-down pin opens the reference path, cuts the bias and clamps every gate, and the macro wakes up within a defined time for duty-cycled listening. A small synchronous controller, binbal_ctrl, drives PD from a listen request and raises ready a set number of clock periods after it releases PD.
 
 ```
                    +------ RF ------ LF (off core) ------+
                    |                                     |
  RFIN -- CIN -- LG +-- MN1 gate                          |
-      (LG off core)|        MN1/MP1 inverter ------------+-- X -- CB -- G --+-- MCS -- OUTP  (RD to VDD)
-                   +-- CP -- MP1 gate                                       |   source: RS + CSB to VSS, sink MCN
-                             ^ RP from VBP                                  +-- MSF -- OUTN  (sink MSN)
-                                                                            ^ RB from VBG
- IREF -> binbal_bias -> VBN, VBP, VBG -> rppd feeds -> gates
- PD   -> PD buffer -> clamps on the bias lines and the gates
+      (LG off core)|        MN1/MP1 inverter ------------+-- X -- LP (off core) -- RLP -- CB -- G --+
+                   +-- CP -- MP1 gate                                                              |
+                             ^ RP from VBP                                                         |
+   G --+-- MCS -- BP (RD to VDD) -- CO -- OUTP     source: RS + CSB to VSS, sink MCN               |
+       +-- MSF -- BN (sink MSN)  -- CO -- OUTN     OUTP, OUTN held at VCM through RV               |
+       ^ RB from VBG <-----------------------------------------------------------------------------+
+
+ IREF -> switch -> binbal_bias -> VBN, VBP, VBG -> rppd feeds -> gates
+ PD   -> PD buffer -> opens IREF, clamps the bias lines and the gates
 
  clk, rst_n, listen, wake_cycles -> binbal_ctrl -> pd -> PD, and ready
 ```
