@@ -1,9 +1,12 @@
-# binbal_core layout: kit PCells placed in rows, joined by explicit M3 tracks and M4 spines
+# binbal_core layout: kit PCells in rows, every finger on its own via stack, supplies on TopMetal1
+import math
+
 import pya
 
 # Device sizes (um)
 # w is the total width and ng the total finger count, as in the schematic. A device
-# is drawn as equal parallel pieces, and a resistor as equal parallel strips.
+# is drawn as equal parallel pieces, a resistor as equal parallel strips and a capacitor
+# as count equal plates.
 SIZES = {
     "MN1": dict(kind="nmos", w=168, l=0.13, ng=84, pieces=2),
     "MP1": dict(kind="pmos", w=160, l=0.13, ng=80, pieces=2),
@@ -29,10 +32,13 @@ SIZES = {
     "RB": dict(kind="rppd", w=1, l=3.4, strips=1),
     "RSN": dict(kind="rppd", w=1, l=10, strips=1),
     "RCN": dict(kind="rppd", w=1, l=10, strips=1),
+    "RVP": dict(kind="rppd", w=1, l=38, strips=1),
+    "RVN": dict(kind="rppd", w=1, l=38, strips=1),
     "CIN": dict(w=62, l=62, count=4),
     "CP": dict(w=48.5, l=48.5, count=1),
     "CB": dict(w=70, l=70, count=1),
     "CSB": dict(w=62, l=62, count=4),
+    "CO": dict(w=51.6, l=51.6, count=1),
 }
 
 GDS = globals().get("gds", "build/gds/binbal_core.gds")
@@ -42,133 +48,203 @@ layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("binbal_core")
 LAYERS = {
-    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Metal3": 30,
-    "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "NWell": 31,
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
+# fill exclusion over the whole core, so no fill lands next to an RF net
+NOFILL = [(8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+# cut size, space and the metal enclosure kept on every side
+# Via1 to Via4 keep the 0.29 um space of large arrays (V1.b1) everywhere.
+CUTS = {"Cont": (0.16, 0.18, 0.07), "Via1": (0.19, 0.29, 0.04), "Via2": (0.19, 0.29, 0.04),
+        "Via3": (0.19, 0.29, 0.04), "Via4": (0.19, 0.29, 0.04), "TopVia1": (0.42, 0.42, 0.42)}
 pcells = {}
 
 
-def um(value):
-    return int(round(value * 1000))
+def grid(value):
+    """Nearest 5 nm grid point, in database units."""
+    return int(round(value / 0.005)) * 5
 
 
-def rect(layer, x0, y0, x1, y1):
-    index = layout.layer(LAYERS[layer], 0)
-    top.shapes(index).insert(pya.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+def rect(layer, x0, y0, x1, y1, datatype=None):
+    number, kind = LAYERS[layer]
+    index = layout.layer(number, kind if datatype is None else datatype)
+    top.shapes(index).insert(pya.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1))))
 
 
 def label(layer, name, x, y):
-    index = layout.layer(LAYERS[layer], 25)
-    top.shapes(index).insert(pya.Text(name, pya.Trans(um(x), um(y))))
+    index = layout.layer(LAYERS[layer][0], 25)
+    top.shapes(index).insert(pya.Text(name, pya.Trans(grid(x), grid(y))))
 
 
-def place(name, params, x, y, rotation=0):
+def cuts(via, x0, y0, x1, y1, lattice=False):
+    """An array of cuts in the box, its enclosure kept; returns the count.
+    Centred arrays suit a lone pad. Arrays on the lattice land on one common grid, so
+    stacks that overlap share their cuts instead of crowding them."""
+    size, space, inset = CUTS[via]
+    pitch = size + space
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    if lattice:
+        step = grid(pitch)
+        xs = range(math.ceil(grid(x0 + inset) / step), math.floor((grid(x1 - inset) - grid(size)) / step) + 1)
+        ys = range(math.ceil(grid(y0 + inset) / step), math.floor((grid(y1 - inset) - grid(size)) / step) + 1)
+        origins = [(i * step, j * step) for i in xs for j in ys]
+    if not lattice or not origins:
+        columns = int((x1 - x0 - 2 * inset + space) / pitch + 1e-6)
+        rows = int((y1 - y0 - 2 * inset + space) / pitch + 1e-6)
+        left = grid((x0 + x1) / 2 - (columns * pitch - space) / 2)
+        bottom = grid((y0 + y1) / 2 - (rows * pitch - space) / 2)
+        origins = [(left + i * grid(pitch), bottom + j * grid(pitch)) for i in range(columns) for j in range(rows)]
+    if not origins:
+        raise ValueError(f"no room for {via} in {x1 - x0:.3f} x {y1 - y0:.3f} um at ({x0:.2f}, {y0:.2f})")
+    index = layout.layer(*LAYERS[via])
+    width = grid(size)
+    for x, y in origins:
+        top.shapes(index).insert(pya.Box(x, y, x + width, y + width))
+    return len(origins)
+
+
+def stack(x0, y0, x1, y1, bottom, upper, cut_box=None):
+    """The same box on every metal from bottom to upper, joined by full via arrays."""
+    first, last = METALS.index(bottom), METALS.index(upper)
+    for layer in METALS[first:last + 1]:
+        rect(layer, x0, y0, x1, y1)
+    for via in VIAS[first:last]:
+        cuts(via, *(cut_box or (x0, y0, x1, y1)), lattice=via != "TopVia1")
+
+
+def place(name, params, x, y, mirror=False, rotation=0):
     key = (name, tuple(sorted(params.items())))
     if key not in pcells:
         pcells[key] = layout.create_cell(name, "SG13_dev", params)
-    trans = pya.Trans(rotation, False, um(x), um(y))
+    trans = pya.Trans(rotation, mirror, grid(x), grid(y))
     top.insert(pya.CellInstArray(pcells[key].cell_index(), trans))
     return pcells[key].bbox().transformed(trans)
-
-
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-
-
-def via(x, y, bottom, top_layer, columns=1, rows=1):
-    params = {"b_layer": bottom, "t_layer": top_layer, "vn_columns": columns, "vn_rows": rows}
-    if top_layer == "TopMetal1":
-        params.update(vt1_columns=2, vt1_rows=2)
-    place("via_stack", params, x, y)
-
-    # landing pads in a stack are below the minimum metal area (M2.d, M3.d)
-    for layer in METALS[METALS.index(bottom) + 1:METALS.index(top_layer)]:
-        if layer in ("Metal2", "Metal3", "Metal4"):
-            rect(layer, x - 0.3, y - 0.2, x + 0.3, y + 0.2)
 
 
 def fmt(value):
     return "%gu" % value
 
 
-# Rows of transistor pieces
-# Each row has its active area at y = 0. The source bus and its tracks lie below,
-# gate bars with their tracks lie above. Every drain finger reaches its track on its own,
-# through a via where the track runs over the row or a Metal2 stub to one above or below.
+# Tracks
+# A track is a horizontal Metal3 wire. A stacked track doubles it on Metal4, and a tower
+# carries it through Metal5 to TopMetal1, where the supplies run.
+TRACK_SPACE = 0.5
+TOWER_SPACE = 1.7
+
+
+class Track:
+    def __init__(self, net, width, kind="track"):
+        self.net, self.width, self.kind = net, width, kind
+        self.points = []
+        self.reach = []
+
+    def middle(self):
+        return (self.y0 + self.y1) / 2
+
+
+class Band:
+    """Tracks stacked upwards in the order given."""
+
+    def __init__(self, name, tracks):
+        self.name = name
+        self.tracks = tracks
+
+    def place(self, y):
+        for index, track in enumerate(self.tracks):
+            if index:
+                previous = self.tracks[index - 1]
+                if previous.kind == track.kind == "tower":
+                    y += TOWER_SPACE
+                else:
+                    y += TRACK_SPACE if max(previous.width, track.width) >= 0.9 else 0.4
+            track.y0, track.y1 = y, y + track.width
+            y += track.width
+        return y
+
+    def get(self, net):
+        for track in self.tracks:
+            if track.net == net:
+                return track
+        raise KeyError(f"no {net} track in band {self.name}")
+
+
+def draw_track(track, spines):
+    xs = track.points + track.reach
+    low, high = min(xs) - 0.6, max(xs) + 0.6
+    if track.kind == "track":
+        rect("Metal3", low, track.y0, high, track.y1)
+    elif track.kind == "stack":
+        stack(low, track.y0, high, track.y1, "Metal3", "Metal4")
+    else:
+        # the tower stands over the devices alone, and TopMetal1 goes on to its spine
+        devices = [min(track.points) - 0.6, max(track.points) + 0.6]
+        stack(devices[0], track.y0, devices[1], track.y1, "Metal3", "TopMetal1")
+        if track.reach:
+            rect("Metal3", low, track.y0, high, track.y1)
+        spine = spines[track.net]
+        rect("TopMetal1", min(devices[0], spine), track.y0, max(devices[1], spine), track.y1)
+
+
+# Transistor rows
+# The active area has its source/drain side towards the band that holds the row's
+# source and drain tracks, and its gate bar on the other side. A flipped row is mirrored
+# in y. Every source and drain finger takes two Via1 cuts and its own Metal2 stub to its
+# track, where two Via2 cuts land it. The gate bar is stacked to Metal3 along its whole
+# length, so a gate net is reached without a single cut.
 GAP = 1.6
-POWER = ("VDD", "VSS")
-
-
-QUIET = ("IN", "X", "G", "OUTN", "SC", "OUTP")
-
-
-def track_width(net):
-    if net in POWER:
-        return 1.2
-    return 0.42 if net in QUIET else 0.6
-
-
-def track_space(net, other):
-    """Signal tracks keep 1.5 um from their neighbours to cut the coupling along the row."""
-    return 1.5 if net in QUIET or other in QUIET else 0.6
-
-
-def stack(nets):
-    """Offsets of the tracks in a stack, from the first edge outwards, and its total depth."""
-    offsets, edge = [], 0
-    for index, net in enumerate(nets):
-        if index:
-            edge += track_space(nets[index - 1], net)
-        offsets.append((edge, edge + track_width(net)))
-        edge += track_width(net)
-    return offsets, edge + 0.6
+PAD = (0.1, 0.9)
+BAR = (0.2, 1.0)
 
 
 class Row:
-    def __init__(self, name, pieces, top_nets, over_nets, bottom_nets):
-        self.name = name
-        self.pieces = pieces
-        self.top_nets = top_nets
-        self.over_nets = over_nets
-        self.bottom_nets = bottom_nets
-        self.tracks = {}
-        self.points = {}
+    def __init__(self, name, pieces, flip=False, gate=None):
+        self.name, self.pieces, self.flip, self.gate = name, pieces, flip, gate
+        self.wmax = max(SIZES[entry[0]]["w"] / SIZES[entry[0]]["ng"] for entry in pieces
+                        if entry[0] in SIZES)
         self.gates = {}
-        self.wmax = max(self.finger(entry) for entry in pieces if entry[0] in SIZES)
-
-    def finger(self, entry):
-        size = SIZES[entry[0]]
-        return size["w"] / size["ng"]
-
-    def depth(self):
-        return 1.3 + stack(self.bottom_nets)[1]
+        self.segments = []
 
     def height(self):
-        return self.wmax + 1.2 + stack(self.top_nets)[1]
+        return self.wmax + BAR[1]
 
-    def layout_tracks(self, y):
-        edge = y + self.wmax + 1.2
-        for net, (low, high) in zip(self.top_nets, stack(self.top_nets)[0]):
-            self.tracks[net] = (edge + low, edge + high)
-        edge = y - 1.3
-        for net, (low, high) in zip(self.bottom_nets, stack(self.bottom_nets)[0]):
-            self.tracks[net] = (edge - high, edge - low)
-        if len(self.over_nets) == 1:
-            self.tracks[self.over_nets[0]] = (y + 0.2, y + self.wmax - 0.2)
-        elif self.over_nets:
-            middle = y + self.wmax / 2
-            self.tracks[self.over_nets[0]] = (y + 0.1, middle - 0.2)
-            self.tracks[self.over_nets[1]] = (y + self.wmax - 0.1 - track_width(self.over_nets[1]), y + self.wmax - 0.1)
+    def local(self, value):
+        return self.base - value if self.flip else self.base + value
 
-    def track_y(self, net):
-        low, high = self.tracks[net]
-        return (low + high) / 2
+    def span(self, low, high):
+        return sorted((self.local(low), self.local(high)))
 
-    def attach(self, net, x):
-        self.points.setdefault(net, []).append(x)
+    def gate_track(self):
+        low, high = self.span(self.wmax + BAR[0], self.wmax + BAR[1])
+        return low, high
 
 
-def draw_row(row, x, y):
-    row.layout_tracks(y)
+def stub(row, x, track, finger):
+    """Two Via1 cuts on a finger at x, and a Metal2 stub down to two Via2 cuts on the track."""
+    if finger >= 1.0:
+        pad = PAD
+    else:
+        pad = (finger / 2 - 0.15, finger / 2 + 0.15)
+    low, high = row.span(*pad)
+    rect("Metal1", x - 0.135, low, x + 0.135, high)
+    cuts("Via1", x - 0.135, low, x + 0.135, high)
+    if row.flip:
+        near, far = track.y0, min(track.y1, track.y0 + 0.9)
+    else:
+        near, far = track.y1, max(track.y0, track.y1 - 0.9)
+    if track.width < 0.9:
+        far = track.y0 if near == track.y1 else track.y1
+    end = far
+    rect("Metal2", x - 0.14, min(low, high, end), x + 0.14, max(low, high, end))
+    cuts("Via2", x - 0.14, near, x + 0.14, far)
+    track.points.append(x)
+
+
+def draw_row(row, x, band, gate_band=None):
     row.x0 = x
     well = []
     for entry in row.pieces:
@@ -177,87 +253,71 @@ def draw_row(row, x, y):
             continue
         if entry[0] in ("ptap", "ntap"):
             cell = "ptap1" if entry[0] == "ptap" else "ntap1"
-            place(cell, {"w": "1u", "l": fmt(row.wmax)}, x, y)
-            rect("Metal1", x + 0.35, y + 0.3, x + 0.65, row.track_y(entry[1]))
-            via(x + 0.5, row.track_y(entry[1]), "Metal1", "Metal3")
-            row.attach(entry[1], x + 0.5)
+            place(cell, {"w": "1u", "l": fmt(row.wmax)}, x, row.base, row.flip)
+            stub(row, x + 0.5, band.get(entry[1]), row.wmax)
             if entry[0] == "ntap":
-                well.append(x)
-                well.append(x + 1)
+                well += [x, x + 1]
             x += 1 + GAP
             continue
         device, index, gate, drain, source = entry
         size = SIZES[device]
         fingers = size["ng"] // size["pieces"]
         finger = size["w"] / size["ng"]
-        length = size["l"]
-        pitch = length + 0.38
+        pitch = size["l"] + 0.38
         width = fingers * pitch + 0.3
-        place(size["kind"], {"w": fmt(finger * fingers), "l": fmt(length), "ng": str(fingers)}, x, y)
+        place(size["kind"], {"w": fmt(finger * fingers), "l": fmt(size["l"]), "ng": str(fingers)},
+              x, row.base, row.flip)
         if size["kind"] == "pmos":
-            well.append(x)
-            well.append(x + width)
+            well += [x, x + width]
 
-        # gate bar and stub
-        bar = y + finger + 0.35
-        right = x + width - 0.34
-        rect("GatPoly", x - 0.9, bar - 0.23, right, bar + 0.23)
-        contact = x - 0.8
-        while contact + 0.23 <= right:
-            rect("Cont", contact, bar - 0.08, contact + 0.16, bar + 0.08)
+        # gate bar, stacked to its Metal3 segment
+        low, high = row.span(finger + 0.12, finger + 0.58)
+        rect("GatPoly", x, low, x + width, high)
+        contact_low, contact_high = row.span(finger + 0.27, finger + 0.43)
+        contact = x + 0.1
+        while contact + 0.26 <= x + width:
+            rect("Cont", contact, contact_low, contact + 0.16, contact_high)
             contact += 0.5
-        rect("Metal1", x - 0.85, bar - 0.13, contact - 0.5 + 0.21, bar + 0.13)
-        if gate:
-            rect("Metal1", x - 0.75, bar, x - 0.45, row.track_y(gate))
-            via(x - 0.6, row.track_y(gate), "Metal1", "Metal3")
-            row.attach(gate, x - 0.6)
+        low, high = row.span(finger + BAR[0], finger + BAR[1])
+        stack(x, low, x + width, high, "Metal1", "Metal3")
+        row.gates[(device, index)] = (x, x + width)
+        if row.gate is None:
+            row.segments.append((gate, x, x + width, low, high))
+        else:
+            # a shorter finger leaves a step between its bar and the row's gate track
+            track_low, track_high = row.gate_track()
+            rect("Metal3", x, min(low, track_low), x + width, max(high, track_high))
 
-        # source bus
-        stripes = [x + 0.15 + k * pitch for k in range(fingers + 1)]
-        for stripe in stripes[0::2]:
-            rect("Metal1", stripe - 0.08, y - 0.6, stripe + 0.08, y + 0.05)
-        rect("Metal1", x + 0.07, y - 0.9, x + width - 0.07, y - 0.5)
-        middle = x + width / 2
-        rect("Metal1", middle - 0.15, y - 0.7, middle + 0.15, row.track_y(source))
-        via(middle, row.track_y(source), "Metal1", "Metal3")
-        row.attach(source, middle)
-
-        # drain stripes
-        # Each drain finger takes its own via and a narrow Metal2 stub to the track, because a
-        # Metal2 plate over the whole device doubled the capacitance of OUTN and SC.
-        drains = stripes[1::2]
-        track = row.track_y(drain)
-        for stripe in drains:
-            if drain in row.over_nets:
-                via(stripe, track, "Metal1", "Metal3")
-            else:
-                if track > y:
-                    end = y + max(finger / 2, finger - 0.3)
-                else:
-                    end = y + min(finger / 2, 0.3)
-                via(stripe, end, "Metal1", "Metal2")
-                rect("Metal2", stripe - 0.14, end, stripe + 0.14, track)
-                via(stripe, track, "Metal2", "Metal3")
-            row.attach(drain, stripe)
-        row.gates[(device, index)] = (x - 0.6, bar)
+        # sources on even stripes, drains on odd ones
+        for k in range(fingers + 1):
+            stripe = x + 0.15 + k * pitch
+            stub(row, stripe, band.get(source if k % 2 == 0 else drain), finger)
         x += width + GAP
 
-    if well:
-        rect("NWell", min(well) - 0.5, y - 0.5, max(well) + 0.5, y + row.wmax + 0.5)
     row.x1 = x - GAP
+    if well:
+        low, high = row.span(-0.5, row.wmax + 0.5)
+        rect("NWell", min(well) - 0.5, low, max(well) + 0.5, high)
 
-
-def draw_tracks(row, extents):
-    for net, (low, high) in row.tracks.items():
-        xs = row.points.get(net, []) + extents.get((row.name, net), [])
-        if xs:
-            rect("Metal3", min(xs) - 0.6, low, max(xs) + 0.6, high)
+    # per-piece gates rise on Metal4 to their tracks in the gate band
+    for net, left, right, low, high in row.segments:
+        track = gate_band.get(net)
+        # the two sink rows share their gate band, so their risers are set apart
+        middle = (left + right) / 2
+        if right - left > 6:
+            middle += 2.0 if row.flip else -2.0
+        ends = [low, high, track.y0, track.y1]
+        rect("Metal4", middle - 0.4, min(ends), middle + 0.4, max(ends))
+        cuts("Via3", middle - 0.4, low, middle + 0.4, high)
+        cuts("Via3", middle - 0.4, track.y0, middle + 0.4, track.y1)
+        track.points.append(middle)
+    if row.gate is not None:
+        row.gate_x = (row.x0, row.x1)
 
 
 POOLS = {name: list(range(size["pieces"])) for name, size in SIZES.items() if "pieces" in size}
 
 
-# Row contents: (device, piece, gate, drain, source); A and B name the two devices of a pair
 def interleaved(pair, order, gates, drains, sources):
     pieces = []
     for letter in order:
@@ -275,254 +335,384 @@ def tapped(pieces, tap=("ptap", "VSS")):
     return entries
 
 
-ROWS = [
-    Row("input",
-        [("ptap", "VSS"), ("MN1", 0, "IN", "X", "VSS"), ("ptap", "VSS"), ("MN1", 1, None, "X", "VSS"),
-         ("gap", 2), ("ntap", "VDD"), ("MP1", 0, "GP", "X", "VDD"), ("ntap", "VDD"), ("MP1", 1, "GP", "X", "VDD"),
-         ("ntap", "VDD")],
-        ["IN", "GP"], ["X"], ["VSS", "VDD"]),
-    Row("balun",
-        tapped(interleaved(("MSF", "MCS"), "ABBA", ("G", "G"), ("VDD", "OUTP"), ("OUTN", "SC"))),
-        ["G"], ["VDD", "OUTP"], ["OUTN", "VSS", "SC"]),
-]
-# Sinks in rows of ABBAAB and BAABBA, common-centroid over each pair of rows
-SINK_ORDER = "ABBAAB"
-SINKS = ["sink%d" % rank for rank in range(2 * SIZES["MSN"]["pieces"] // len(SINK_ORDER))]
-for rank, name in enumerate(SINKS):
-    order = SINK_ORDER if rank % 2 == 0 else SINK_ORDER[::-1]
-    pieces = interleaved(("MSN", "MCN"), order, ("GSN", "GCN"), ("OUTN", "SC"), ("VSS", "VSS"))
-    ROWS.append(Row(name, tapped(pieces), ["OUTN", "GSN", "GCN"], [], ["SC", "VSS"]))
-ROWS += [
-    Row("clamp_n",
-        [("ptap", "VSS"), ("MBN1", 0, "PD", "PDB", "VSS"), ("MBN2", 0, "PDB", "PDBUF", "VSS"),
-         ("MCBN", 0, "PDBUF", "VBN", "VSS"), ("ptap", "VSS"), ("MCBG", 0, "PDBUF", "VBG", "VSS"),
-         ("MCG", 0, "PDBUF", "G", "VSS"), ("MCSN", 0, "PDBUF", "GSN", "VSS"),
-         ("MCCN", 0, "PDBUF", "GCN", "VSS"), ("ptap", "VSS")],
-        ["PD", "PDB", "PDBUF", "VBN", "VBG", "G", "GSN", "GCN"], [], ["VSS"]),
-    Row("clamp_p",
-        [("ntap", "VDD"), ("MBP1", 0, "PD", "PDB", "VDD"), ("MBP2", 0, "PDB", "PDBUF", "VDD"),
-         ("MCBP", 0, "PDB", "VBP", "VDD"), ("MCGP", 0, "PDB", "GP", "VDD"), ("ntap", "VDD")],
-        ["PD", "PDB", "PDBUF", "VBP", "GP"], [], ["VDD"]),
-]
-BY_NAME = {row.name: row for row in ROWS}
-
-
-# Passive helpers
-def resistor(name, x, y, horizontal=False):
-    """Place the strips of a resistor with its first pad centred at (x, y); return both pad centres."""
-    size = SIZES[name]
-    strip = size["w"] / size["strips"]
-    pad = 0.2 if size["kind"] == "rsil" else 0.28
-    params = {"w": fmt(strip), "l": fmt(size["l"])}
-    if size["kind"] == "rppd":
-        params["b"] = "0"
-    for k in range(size["strips"]):
-        offset = k * (strip + 1.0)
-        if horizontal:
-            place(size["kind"], params, x - pad, y - strip / 2 - offset, 1)
-        else:
-            place(size["kind"], params, x - strip / 2 + offset, y + pad)
-    span = size["strips"] * strip + (size["strips"] - 1) * 1.0
-    if horizontal:
-        far = x - size["l"] - 2 * pad
-        if size["strips"] > 1:
-            rect("Metal1", x - 0.13, y + strip / 2, x + 0.13, y + strip / 2 - span)
-            rect("Metal1", far - 0.13, y + strip / 2, far + 0.13, y + strip / 2 - span)
-        return (x, y), (far, y)
-    far = y + size["l"] + 2 * pad
-    if size["strips"] > 1:
-        rect("Metal1", x - strip / 2, y - 0.13, x - strip / 2 + span, y + 0.13)
-        rect("Metal1", x - strip / 2, far - 0.13, x - strip / 2 + span, far + 0.13)
-    return (x, y), (x, far)
-
-
-def pad_columns(name):
-    size = SIZES[name]
-    return max(1, int((size["w"] / size["strips"] - 0.2) / 0.6))
-
-
 def mim(name, x, y):
     size = SIZES[name]
     place("cmim", {"w": fmt(size["w"]), "l": fmt(size["l"])}, x, y)
 
 
-def top_plate_tap(x, plate_top, y):
-    """TopMetal1 tab from a top plate up to a stack down to Metal4 at (x, y)."""
-    rect("TopMetal1", x - 1.05, plate_top - 3, x + 1.05, y)
-    via(x, y, "Metal4", "TopMetal1", 2, 2)
-
-
-def bottom_plate_tap(x, plate_top, y, lowest):
-    """Metal5 tab from a bottom plate up to a stack down to the lowest layer at (x, y)."""
-    rect("Metal5", x - 0.8, plate_top, x + 0.8, y + 0.8)
-    via(x, y, lowest, "Metal5", 2, 2)
-
-
-EXTENTS = {}
-
-
-def extend(row, net, x):
-    EXTENTS.setdefault((row, net), []).append(x)
-
-
-def spine(net, x, rows, ends=(), width=1.0):
-    ys = [BY_NAME[name].track_y(net) for name in rows] + list(ends)
-    rect("Metal4", x - width / 2, min(ys) - 0.5, x + width / 2, max(ys) + 0.5)
-    for name in rows:
-        low, high = BY_NAME[name].tracks[net]
-        via(x, (low + high) / 2, "Metal3", "Metal4", max(1, int((width - 0.1) / 0.41)),
-            max(1, int((high - low - 0.1) / 0.41)))
-        extend(name, net, x)
-
-
-def mim_bank(name, x, y, columns):
-    """Equal plates in a grid, bottom plates merged on Metal5 and top plates bridged on TopMetal1."""
+def mim_bank(name, x, y, ranks):
+    """Equal plates in columns of the given ranks, bottom plates merged on Metal5 and top plates on TopMetal1."""
     size = SIZES[name]
     pitch_x, pitch_y = size["w"] + 2, size["l"] + 2
-    ranks = (size["count"] + columns - 1) // columns
+    columns = (size["count"] + ranks - 1) // ranks
     for k in range(size["count"]):
-        column, rank = k % columns, k // columns
+        column, rank = k // ranks, k % ranks
         left, bottom = x + column * pitch_x, y + rank * pitch_y
         mim(name, left, bottom)
-        if column + 1 < columns and k + 1 < size["count"]:
+        if k + ranks < size["count"]:
             rect("TopMetal1", left + size["w"] - 5, bottom + 5, left + pitch_x + 5, bottom + size["l"] - 5)
-        if k + columns < size["count"]:
+        if rank + 1 < ranks and k + 1 < size["count"]:
             rect("TopMetal1", left + 5, bottom + size["l"] - 5, left + size["w"] - 5, bottom + pitch_y + 5)
-    right, high = x + (columns - 1) * pitch_x + size["w"], y + (ranks - 1) * pitch_y + size["l"]
+    right = x + (columns - 1) * pitch_x + size["w"]
+    high = y + (min(ranks, size["count"]) - 1) * pitch_y + size["l"]
     rect("Metal5", x - 0.6, y - 0.6, right + 0.6, high + 0.6)
     return right, high
 
 
-# Input coupling plates
-cin = SIZES["CIN"]
+def resistor(name, x, y, horizontal=False):
+    """Strips of a resistor from (x, y), the lower left of its first strip body.
+    Returns the two head boxes on Metal1, first the one at (x, y), then the far one."""
+    size = SIZES[name]
+    strip = size["w"] / size["strips"]
+    params = {"w": fmt(strip), "l": fmt(size["l"])}
+    if size["kind"] == "rppd":
+        params["b"] = "0"
+    head = 0.33 if size["kind"] == "rsil" else 0.43
+    span = size["strips"] * strip + (size["strips"] - 1) * 1.0
+    for k in range(size["strips"]):
+        offset = k * (strip + 1.0)
+        if horizontal:
+            place(size["kind"], params, x, y + offset + strip, rotation=3)
+        else:
+            place(size["kind"], params, x + offset, y)
+    if horizontal:
+        near = (x - head, y, x, y + span)
+        far = (x + size["l"], y, x + size["l"] + head, y + span)
+    else:
+        near = (x, y - head, x + span, y)
+        far = (x, y + size["l"], x + span, y + size["l"] + head)
+    return near, far
+
+
+def head_pad(box, side, depth, bottom="Metal1", upper="Metal3"):
+    """A pad beyond a resistor head, stacked to the upper metal with full arrays.
+    side is the direction away from the body: 'down', 'up', 'left' or 'right'."""
+    x0, y0, x1, y1 = box
+    if side == "down":
+        pad = (x0, y0 - depth, x1, y1)
+    elif side == "up":
+        pad = (x0, y0, x1, y1 + depth)
+    elif side == "left":
+        pad = (x0 - depth, y0, x1, y1)
+    else:
+        pad = (x0, y0, x1 + depth, y1)
+    stack(*pad, bottom, upper)
+    return pad
+
+
+def spine(net, x, width, tracks, layer="Metal4"):
+    """A vertical wire over the listed tracks, with via arrays down to each."""
+    ys = [value for track in tracks for value in (track.y0, track.y1)]
+    rect(layer, x - width / 2, min(ys), x + width / 2, max(ys))
+    for track in tracks:
+        assert track.net == net, (net, track.net)
+        box = (x - width / 2, track.y0, x + width / 2, track.y1)
+        if layer == "Metal5":
+            rect("Metal4", *box)
+            cuts("Via4", *box)
+        if track.kind != "stack":
+            cuts("Via3", *box)
+        track.reach.append(x)
+
+# Floorplan
+# Left to right: the input coupling bank, CB with CP above it, the transistor column
+# with the output coupling plates at its foot, and the degeneration bypass bank.
+# Supplies run on TopMetal1, VSS up the left side of the column and VDD up its right side.
+cin, cb, cp, co = SIZES["CIN"], SIZES["CB"], SIZES["CP"], SIZES["CO"]
 cin_right, cin_top = mim_bank("CIN", 0, 0, 2)
 label("TopMetal1", "RFIN", cin["w"] / 2, cin["l"] / 2)
-label("Metal5", "LGA", -0.3, cin["l"] / 2)
+label("Metal5", "LGA", cin["w"] / 2, -0.3)
 
-# Middle column: CP and CB under the rows
-X0 = cin_right + 8
-mim("CP", X0, 0)
-CB_X = X0 + SIZES["CP"]["w"] + 7
-mim("CB", CB_X, 0)
-PLATES_TOP = max(SIZES["CP"]["l"], SIZES["CB"]["l"])
+XC = cin_right + 2.6
+mim("CB", XC, 0)
+label("TopMetal1", "LPB", XC + cb["w"] / 2, cb["l"] / 2)
+CP_Y = cin_top - cp["l"]
+mim("CP", XC, CP_Y)
 
-# Transistor rows
-XR = X0 + 29
-y = PLATES_TOP + 6 + ROWS[0].depth()
-for index, row in enumerate(ROWS):
-    draw_row(row, XR, y)
-    if index + 1 < len(ROWS):
-        y += row.height() + 1.5 + ROWS[index + 1].depth()
-XE = max(row.x1 for row in ROWS) + 2
-TOP = y + ROWS[-1].height()
+XT = XC + cb["w"] + 2.6
+X_VSS = XT + 1.5
+CO_GAP = 7.5
+X_CON = XT + 2.6
+X_COP = X_CON + co["w"] + CO_GAP
+mim("CO", X_CON, 0)
+mim("CO", X_COP, 0)
+label("TopMetal1", "OUTN", X_CON + co["w"] / 2, co["l"] / 2)
+label("TopMetal1", "OUTP", X_COP + co["w"] / 2, co["l"] / 2)
 
-# MN1 halves joined on the IN track
-x_gate, bar = BY_NAME["input"].gates[("MN1", 1)]
-rect("Metal1", x_gate - 0.15, bar, x_gate + 0.15, BY_NAME["input"].track_y("IN"))
-via(x_gate, BY_NAME["input"].track_y("IN"), "Metal1", "Metal3")
-extend("input", "IN", x_gate)
+# Rows and bands
+balun = Row("balun", tapped(interleaved(("MSF", "MCS"), "ABBA", ("G", "G"), ("VDD", "BP"), ("BN", "SC"))),
+            flip=True, gate="G")
+band_a = Band("balun", [Track("BP", 2.0, "stack"), Track("SC", 2.0, "stack"), Track("BN", 2.0, "stack"),
+                        Track("VDD", 1.8, "tower"), Track("VSS", 0.6)])
+# the first sink row has a band of its own, so no stub crosses one coming the other way
+band_a2 = Band("sinks below", [Track("SC", 1.0, "stack"), Track("BN", 1.0, "stack"), Track("VSS", 1.8, "tower")])
+SINK_ORDER = "ABBAAB"
+sink1 = Row("sink1", tapped(interleaved(("MSN", "MCN"), SINK_ORDER, ("GSN", "GCN"), ("BN", "SC"), ("VSS", "VSS"))))
+band_b = Band("sink gates", [Track("GCN", 0.6), Track("GSN", 0.6)])
+sink2 = Row("sink2", tapped(interleaved(("MSN", "MCN"), SINK_ORDER[::-1], ("GSN", "GCN"), ("BN", "SC"), ("VSS", "VSS"))),
+            flip=True)
+band_c = Band("sinks", [Track("BN", 1.2, "stack"), Track("SC", 1.2, "stack"), Track("VSS", 1.8, "tower")])
+mp1 = Row("mp1", [("ntap", "VDD"), ("MP1", 0, "GP", "X", "VDD"), ("ntap", "VDD"), ("MP1", 1, "GP", "X", "VDD"),
+                  ("ntap", "VDD")], flip=True, gate="GP")
+band_x = Band("input", [Track("VDD", 1.8, "tower"), Track("X", 2.2, "stack"), Track("VSS", 1.8, "tower")])
+mn1 = Row("mn1", [("ptap", "VSS"), ("MN1", 0, "IN", "X", "VSS"), ("ptap", "VSS"), ("MN1", 1, "IN", "X", "VSS"),
+                  ("ptap", "VSS")], gate="IN")
 
-# Input node: RF, CP top plate
-y_in = BY_NAME["input"].track_y("IN")
-rf_bottom, rf_top = resistor("RF", X0 - 4, y_in - SIZES["RF"]["l"] - 0.4)
-via(rf_top[0], rf_top[1], "Metal1", "Metal3")
-extend("input", "IN", rf_top[0])
-via(rf_bottom[0], rf_bottom[1], "Metal1", "Metal3")
-rect("Metal3", rf_bottom[0] - 0.5, rf_bottom[1] - 0.5, rf_bottom[0] + 0.5, rf_bottom[1] + 0.5)
-label("Metal3", "LFA", rf_bottom[0], rf_bottom[1])
-label("Metal3", "LGB", rf_top[0], y_in)
-x_in = X0 + 35
-top_plate_tap(x_in, SIZES["CP"]["l"], SIZES["CP"]["l"] + 4.5)
-rect("Metal4", x_in - 0.5, SIZES["CP"]["l"] + 4.5, x_in + 0.5, y_in)
-via(x_in, y_in, "Metal3", "Metal4", 2, 1)
-extend("input", "IN", x_in)
+# Power-down buffer and clamps in one row beside the input stage. Its supply towers run
+# along the top edge, above those of the input stage, so each TopMetal1 reaches its spine.
+# The small switches share their ties in groups, each piece with a tie on both sides.
+clamp = Row("clamp", [("ptap", "VSS"), ("MBN1", 0, "PD", "PDB", "VSS"), ("MBN2", 0, "PDB", "PDBUF", "VSS"),
+                      ("MCBN", 0, "PDBUF", "VBN", "VSS"), ("ptap", "VSS"),
+                      ("MCBG", 0, "PDBUF", "VBG", "VSS"), ("MCG", 0, "PDBUF", "G", "VSS"),
+                      ("MCSN", 0, "PDBUF", "GSN", "VSS"), ("MCCN", 0, "PDBUF", "GCN", "VSS"), ("ptap", "VSS"), ("gap", 1.0),
+                      ("ntap", "VDD"), ("MBP1", 0, "PD", "PDB", "VDD"), ("MBP2", 0, "PDB", "PDBUF", "VDD"),
+                      ("MCBP", 0, "PDB", "VBP", "VDD"), ("MCGP", 0, "PDB", "GP", "VDD"), ("ntap", "VDD")],
+            flip=True)
+clamp_gates = Band("clamp gates", [Track("PDBUF", 0.6), Track("PDB", 0.6), Track("PD", 0.6)])
+# Each gate track with a feed has a bias line next to it, so the feeds lie 2 um apart.
+clamp_band = Band("clamp", [Track("PDB", 0.6), Track("PDBUF", 0.6), Track("G", 0.6), Track("VBG", 0.6),
+                            Track("GSN", 0.6), Track("VBN", 0.6), Track("GCN", 0.6), Track("VBP", 0.6),
+                            Track("GP", 0.6), Track("VDD", 0.6), Track("VSS", 1.8, "tower")])
 
-# X node: MN1 and MP1 drains, CB top plate
-y_x = BY_NAME["input"].track_y("X")
-x_x = CB_X + 40
-top_plate_tap(x_x, SIZES["CB"]["l"], SIZES["CB"]["l"] + 4.5)
-rect("Metal4", x_x - 0.5, SIZES["CB"]["l"] + 4.5, x_x + 0.5, y_x)
-via(x_x, y_x, "Metal3", "Metal4", 2, 2)
-extend("input", "X", x_x)
-label("Metal3", "LFB", x_x, y_x)
+XR = XT + 10
+y = co["l"] + 0.6 + 1.0
+balun.base = y + balun.height()
+y = band_a.place(balun.base + 0.4) + 0.4
+y = band_a2.place(y) + 0.4
+sink1.base = y
+y = band_b.place(sink1.base + sink1.height() + 0.4) + 0.4
+sink2.base = y + sink2.height()
+y = band_c.place(sink2.base + 0.4) + 0.4 + 1.8
+mp1.base = y + mp1.height()
+y = band_x.place(mp1.base + 0.4) + 0.4
+mn1.base = y
+y = clamp_gates.place(band_c.tracks[-1].y1 + 0.4) + 0.4
+clamp.base = y + clamp.height()
+clamp_band.place(clamp.base + 0.4)
 
-# G: CB bottom plate to the G spine
-X_G = X0 + 14
-y_jumper = PLATES_TOP + 2.8
-bottom_plate_tap(CB_X + 6, SIZES["CB"]["l"] + 0.6, y_jumper, "Metal3")
-rect("Metal3", X_G - 0.5, y_jumper - 0.3, CB_X + 6, y_jumper + 0.3)
-via(X_G, y_jumper, "Metal3", "Metal4", 2, 1)
+draw_row(balun, XR, band_a)
+draw_row(sink1, XR, band_a2, band_b)
+draw_row(sink2, XR, band_c, band_b)
+draw_row(mp1, XR, band_x)
+draw_row(mn1, XR, band_x)
+CLAMP_X = max(mn1.x1, mp1.x1) + 7
+draw_row(clamp, CLAMP_X, clamp_band, clamp_gates)
+ROWS_END = max(row.x1 for row in (balun, sink1, sink2, mp1, mn1, clamp))
 
-# GP: CP bottom plate
-X_GP = X0 + 20
-bottom_plate_tap(X_GP, SIZES["CP"]["l"] + 0.6, SIZES["CP"]["l"] + 2.5, "Metal4")
+# Substrate ring around the input stage
+ring = (XR - 1.8, mp1.gate_track()[0] - 1.5, max(mn1.x1, mp1.x1) + 1.8, mn1.gate_track()[1] + 1.0)
+TOP = clamp_band.tracks[-1].y1
 
-# Gate feeds beside the gates they feed
-X_VBN, X_VBG, X_VBP = X0 + 1.5, X0 + 3.5, X0 + 5.5
-feeds = [("RP", "input", "GP", X_VBP), ("RB", "balun", "G", X_VBG),
-         ("RSN", SINKS[0], "GSN", X_VBN), ("RCN", SINKS[1], "GCN", X_VBN)]
-feed_y = {}
-for name, row, net, x_line in feeds:
-    y_gate = BY_NAME[row].track_y(net)
-    x_near = x_line + SIZES[name]["l"] + 0.56
-    near, far = resistor(name, x_near, y_gate, horizontal=True)
-    via(near[0], near[1], "Metal1", "Metal3")
-    extend(row, net, near[0])
-    via(far[0], far[1], "Metal1", "Metal4")
-    feed_y[name] = y_gate
 
-# Left spines: bias lines, gates and the PD buffer
-spine("VBN", X_VBN, ["clamp_n"], [feed_y["RSN"], feed_y["RCN"]])
-spine("VBG", X_VBG, ["clamp_n"], [feed_y["RB"]])
-spine("VBP", X_VBP, ["clamp_p"], [feed_y["RP"]])
-spine("G", X_G, ["balun", "clamp_n"], [y_jumper], width=0.6)
-spine("GSN", X0 + 16, SINKS + ["clamp_n"])
-spine("GCN", X0 + 18, SINKS + ["clamp_n"])
-spine("GP", X_GP, ["input", "clamp_p"], [SIZES["CP"]["l"] + 2.5])
-spine("PD", X0 + 22, ["clamp_n", "clamp_p"])
-spine("PDB", X0 + 24, ["clamp_n", "clamp_p"])
-spine("PDBUF", X0 + 26, ["clamp_n", "clamp_p"])
+def ring_side(x0, y0, x1, y1):
+    rect("Activ", x0, y0, x1, y1)
+    rect("pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    rect("Metal1", x0, y0, x1, y1)
+    cuts("Cont", x0, y0, x1, y1)
 
-# Balun load and degeneration: RD and RS from one rsil width, side by side
-y_outp = BY_NAME["balun"].track_y("OUTP")
-y_sc = BY_NAME["balun"].track_y("SC")
-strip = SIZES["RD"]["w"] / SIZES["RD"]["strips"]
-X_VSS, X_OUTN, X_SC, X_VDD = XE + 1.5, XE + 4.5, XE + 7.5, XE + 10.5
-rd_bottom, rd_top = resistor("RD", XE + 13 + strip / 2, y_outp)
-via(rd_bottom[0], y_outp, "Metal1", "Metal3", pad_columns("RD"), 1)
-extend("balun", "OUTP", rd_bottom[0])
-via(rd_top[0], rd_top[1], "Metal1", "Metal4", pad_columns("RD"), 1)
-rect("Metal4", X_VDD, rd_top[1] - 0.5, rd_top[0], rd_top[1] + 0.5)
-x_rs = XE + 13 + SIZES["RD"]["strips"] * (strip + 1) + SIZES["RS"]["w"] / 2
-rs_bottom, rs_top = resistor("RS", x_rs, y_sc - SIZES["RS"]["l"] - 0.4)
-via(x_rs, y_sc, "Metal1", "Metal3", pad_columns("RS"), 1)
-extend("balun", "SC", x_rs)
 
-# Degeneration bypass
-CSB_X = x_rs + SIZES["RS"]["w"] / 2 + 6
-mim_bank("CSB", CSB_X, 0, 2)
-via(x_rs, rs_bottom[1], "Metal1", "TopMetal1", pad_columns("RS"), 1)
-rect("TopMetal1", x_rs - 1.05, rs_bottom[1] - 1.05, CSB_X + 10, rs_bottom[1] + 1.05)
-rect("Metal5", CSB_X - 4, 3, CSB_X, 7)
-via(CSB_X - 3, 5, "Metal4", "Metal5", 2, 2)
-rect("Metal4", X_VSS, 4.5, CSB_X - 3, 5.5)
+left, bottom, right, high = ring
+ring_side(left, bottom, right, bottom + 0.6)
+ring_side(left, high - 0.6, right, high)
+ring_side(left, bottom + 0.6, left + 0.6, high - 0.6)
+ring_side(right - 0.6, bottom + 0.6, right, high - 0.6)
+# the ring drops to the VSS tower of the sink band just below it
+vss_c = band_c.get("VSS")
+x_tie = XR - 1.6
+rect("Metal1", x_tie - 0.6, vss_c.y0, x_tie + 0.6, bottom + 0.6)
+stack(x_tie - 0.6, vss_c.y0, x_tie + 0.6, vss_c.y1, "Metal1", "Metal3")
+vss_c.reach.append(x_tie)
 
-# Right spines: supplies and balun outputs
-spine("VSS", X_VSS, ["input", "balun", "clamp_n"] + SINKS, [5], width=2)
-spine("OUTN", X_OUTN, ["balun"] + SINKS, width=0.6)
-spine("SC", X_SC, ["balun"] + SINKS, width=0.6)
-spine("VDD", X_VDD, ["input", "balun", "clamp_p"], [rd_top[1]], width=2)
+# Right channel: spines and RS, with the gate feeds above; RD stands under the balun band
+X_SC = ROWS_END + 2.5
+X_G = X_SC + 2.5
+X_GSN = X_G + 1.8
+X_GCN = X_GSN + 1.8
+X_RS = X_GCN + 1.6
+rd = SIZES["RD"]
+rd_span = rd["w"] + rd["strips"] - 1
+X_RD = max(balun.x1, X_COP + co["w"] + 0.6) + 1.5
+X_VDD = X_RD + rd_span + 1.6
+SPINES = {"VSS": X_VSS, "VDD": X_VDD}
 
-for row in ROWS:
-    draw_tracks(row, EXTENTS)
+# G: CB bottom plate, balun gates, RB and the clamp
+g_track = Track("G", 0, "track")
+low, high = balun.gate_track()
+g_track.y0, g_track.y1 = low, high
+rect("Metal5", XC + cb["w"], low, XR + 1, high + 0.4)
+stack(XR - 1.5, low, XR + 1, high, "Metal3", "Metal5")
+rect("Metal3", XR - 1.5, low, balun.x1, high)
+# RD rises to BP past the end of the balun row, so G goes on over it on Metal5
+stack(balun.x1 - 2.0, low, balun.x1, high, "Metal3", "Metal5")
+rect("Metal5", balun.x1 - 2.0, low, X_G + 0.5, high)
+g_track.y0, g_track.y1 = low, high
+spine("G", X_G, 1.0, [clamp_band.get("G")], "Metal5")
+rect("Metal5", X_G - 0.5, low, X_G + 0.5, clamp_band.get("G").y1)
 
-# Ports
-label("Metal3", "OUTP", rd_bottom[0], y_outp)
-label("Metal4", "OUTN", X_OUTN, BY_NAME["balun"].track_y("OUTN"))
-for net, x, row in [("PD", X0 + 22, "clamp_n"), ("PDB", X0 + 24, "clamp_n"), ("VBN", X_VBN, "clamp_n"), ("VBG", X_VBG, "clamp_n"),
-                    ("VBP", X_VBP, "clamp_p"), ("VSS", X_VSS, "input"), ("VDD", X_VDD, "input")]:
-    label("Metal4", net, x, BY_NAME[row].track_y(net))
+# BN and SC between the balun band and the sink band
+spine("BN", XT + 5.5, 2.0, [band_a.get("BN"), band_a2.get("BN"), band_c.get("BN")])
+spine("SC", X_SC, 2.0, [band_a.get("SC"), band_a2.get("SC"), band_c.get("SC")], "Metal5")
+spine("GSN", X_GSN, 0.8, [band_b.get("GSN"), clamp_band.get("GSN")])
+spine("GCN", X_GCN, 0.8, [band_b.get("GCN"), clamp_band.get("GCN")])
 
+# Output coupling: bottom plates rise on Metal5 to BP and BN
+for x_plate, net in ((X_CON, "BN"), (X_COP, "BP")):
+    track = band_a.get(net)
+    tab = x_plate + co["w"] / 2
+    rect("Metal5", tab - 4, co["l"], tab + 4, track.y1)
+    cuts("Via4", tab - 4, track.y0, tab + 4, track.y1)
+    track.reach.append(tab)
+
+# Pin bias resistors in the gap between the plates, staggered so their TopMetal1 heads pass
+gap_left = X_CON + co["w"]
+vcm = []
+for name, x_res, y_res, pad_x, plate_edge in (
+        ("RVN", gap_left + 2.0, 6.0, gap_left + 1.2, X_CON + co["w"] - 0.55),
+        ("RVP", gap_left + 4.2, 1.0, gap_left + 3.6, X_COP + 0.55)):
+    near, far = resistor(name, x_res, y_res)
+    pad = (pad_x, far[1], pad_x + 2.6, far[1] + 2.6)
+    stack(*pad, "Metal1", "TopMetal1")
+    rect("TopMetal1", min(plate_edge, pad[0]), pad[1], max(plate_edge, pad[2]), pad[3])
+    vcm.append(head_pad(near, "down", 1.0))
+rect("Metal3", vcm[0][0], vcm[1][1], vcm[0][2], vcm[0][3])
+rect("Metal3", vcm[0][0], vcm[1][1], vcm[1][2], vcm[1][3])
+label("Metal3", "VCM", vcm[1][0] + 0.5, (vcm[1][1] + vcm[1][3]) / 2)
+
+# Degeneration and its bypass
+# SB passes under the VDD spine on Metal5 and rises to the top plates beyond it.
+rs = SIZES["RS"]
+sc = band_a.get("SC")
+rs_near, rs_far = resistor("RS", X_RS, sc.y1 + 1.2)
+pad = head_pad(rs_near, "down", 0.9, "Metal1", "Metal4")
+stack(X_RS, sc.y0, X_RS + rs["w"], pad[3], "Metal3", "Metal4")
+sc.reach.append(X_RS + rs["w"] / 2)
+pad = head_pad(rs_far, "up", 2.6, "Metal1", "Metal5")
+feeds_end = X_RS + 1.0 + max(SIZES[name]["l"] for name in ("RB", "RP", "RSN", "RCN")) + 1.3
+X_CSB = max(X_VDD + 3.0, feeds_end + 0.7)
+rect("Metal5", X_RS, pad[1], X_CSB - 2.2, pad[3])
+stack(X_CSB - 4.8, pad[1], X_CSB - 2.2, pad[3], "Metal5", "TopMetal1")
+rect("TopMetal1", X_CSB - 4.8, pad[1], X_CSB + 5, pad[3])
+csb_right, csb_top = mim_bank("CSB", X_CSB, 0, 2)
+
+# the top VSS tower runs on over the VDD spine and down to the bypass bottom plates
+vss_top = clamp_band.get("VSS")
+rect("TopMetal1", CLAMP_X, vss_top.y0, X_CSB - 2.4, vss_top.y1)
+stack(X_CSB - 4.2, vss_top.y0, X_CSB - 2.4, vss_top.y1, "Metal5", "TopMetal1")
+rect("Metal5", X_CSB - 4.2, vss_top.y0 - 2.0, X_CSB, vss_top.y1)
+
+# Load resistor under BP, fed from the foot of the VDD spine
+bp = band_a.get("BP")
+rd_near, rd_far = resistor("RD", X_RD, bp.y0 - 2.4 - rd["l"])
+pad = head_pad(rd_far, "up", 1.2, "Metal1", "Metal4")
+stack(X_RD, pad[1], X_RD + rd_span, bp.y1, "Metal3", "Metal4")
+bp.reach.append(X_RD + rd_span / 2)
+pad = head_pad(rd_near, "down", 2.6, "Metal1", "TopMetal1")
+rect("TopMetal1", X_RD, pad[1], X_VDD + 0.9, pad[3])
+VDD_FOOT = pad[1]
+
+# Input node: CP top plate, RF and the MN1 gates
+in_low, in_high = mn1.gate_track()
+x_drop = XC + cp["w"] + 3.4
+rect("TopMetal1", XC + cp["w"] - 5, in_low - 1.0, x_drop + 1.2, in_high + 1.0)
+stack(x_drop - 1.2, in_low - 1.0, x_drop + 1.2, in_high + 1.0, "Metal5", "TopMetal1")
+rect("Metal5", x_drop, in_low - 0.3, XR - 3.5, in_high + 0.3)
+stack(XR - 5.0, in_low, XR - 2.5, in_high, "Metal3", "Metal5")
+rect("Metal3", XR - 5.0, in_low, mn1.x0, in_high)
+label("Metal3", "LGB", XR - 3.0, (in_low + in_high) / 2)
+rf = SIZES["RF"]
+x_rf = XC + cp["w"] + 8
+rf_near, rf_far = resistor("RF", x_rf, in_low - 2.0 - rf["l"])
+pad = head_pad(rf_far, "up", 2.2, "Metal1", "Metal5")
+rect("Metal5", pad[0], pad[1], x_drop, pad[3])
+pad = head_pad(rf_near, "down", 1.0, "Metal1", "Metal3")
+label("Metal3", "LFA", (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
+
+# MP1 gates: CP bottom plate and the clamp track
+gp_low, gp_high = mp1.gate_track()
+rect("Metal5", XC + cp["w"], gp_low - 0.5, XR - 5.5, gp_high + 0.5)
+stack(XR - 7.5, gp_low, XR - 5.0, gp_high, "Metal3", "Metal5")
+rect("Metal3", XR - 7.5, gp_low, mp1.x0, gp_high)
+gp_track = Track("GP", 0)
+gp_track.y0, gp_track.y1 = gp_low, gp_high
+rect("Metal3", mp1.x1, gp_low, CLAMP_X - 3.4, gp_high)
+spine("GP", CLAMP_X - 4, 0.8, [gp_track, clamp_band.get("GP")])
+
+# X to the feedback inductor pin
+x_track = band_x.get("X")
+x_track.reach.append(XR - 2.5)
+label("Metal3", "LFB", XR - 2.0, x_track.middle())
+
+# Gate feeds above RD, each next to its own clamp track
+feeds = [("RB", "G", "VBG"), ("RP", "GP", "VBP"), ("RSN", "GSN", "VBN"), ("RCN", "GCN", "VBN")]
+for name, net, line in feeds:
+    track, source = clamp_band.get(net), clamp_band.get(line)
+    size = SIZES[name]
+    x_feed = X_RS + 1.0
+    near, far = resistor(name, x_feed, track.y0, horizontal=True)
+    stack(near[0] - 0.8, track.y0, near[2], track.y1, "Metal1", "Metal3")
+    track.reach.append(near[0] - 0.4)
+    pad = (far[0], track.y0, far[2] + 0.8, track.y1)
+    stack(*pad, "Metal1", "Metal4")
+    x_jog = pad[2] - 0.4
+    rect("Metal4", x_jog - 0.4, min(pad[1], source.y0), x_jog + 0.4, max(pad[3], source.y1))
+    cuts("Via3", x_jog - 0.4, source.y0, x_jog + 0.4, source.y1)
+    source.reach.append(x_jog)
+
+spine("PDB", CLAMP_X - 1.2, 0.8, [clamp_gates.get("PDB"), clamp_band.get("PDB")])
+spine("PDBUF", CLAMP_X - 2.4, 0.8, [clamp_gates.get("PDBUF"), clamp_band.get("PDBUF")])
+
+# Pins of the power-down buffer and the bias lines
+for net in ("PD",):
+    track = clamp_gates.get(net)
+    label("Metal3", net, min(track.points) - 0.3, track.middle())
+for net in ("PDB", "VBN", "VBG", "VBP"):
+    track = clamp_band.get(net)
+    label("Metal3", net, min(track.points) - 0.3, track.middle())
+
+# Tracks and supply spines
+vss_a = band_a.get("VSS")
+vss_a.reach.append(X_VSS)
+stack(X_VSS - 0.9, vss_a.y0 - 0.6, X_VSS + 0.9, vss_a.y1 + 0.6, "Metal3", "TopMetal1")
+vdd_clamp = clamp_band.get("VDD")
+vdd_clamp.reach.append(X_VDD + 0.5)
+# the clamp VDD track drops its TopMetal1 pad below itself, clear of the VSS tower above
+drop = (X_VDD - 0.9, vdd_clamp.y0 - 2.6, X_VDD + 0.9, vdd_clamp.y0 - 0.6)
+rect("Metal4", drop[0], drop[1], drop[2], vdd_clamp.y1)
+cuts("Via3", drop[0], vdd_clamp.y0, drop[2], vdd_clamp.y1)
+stack(*drop, "Metal4", "TopMetal1")
+for band in (band_a, band_a2, band_b, band_c, band_x, clamp_band, clamp_gates):
+    for track in band.tracks:
+        if track.points:
+            draw_track(track, SPINES)
+for row in (balun, mp1, mn1):
+    low, high = row.gate_track()
+    rect("Metal3", row.x0, low, row.x1, high)
+towers = [track for band in (band_a, band_a2, band_c, band_x) for track in band.tracks if track.kind == "tower"]
+for net, x in SPINES.items():
+    ys = [value for track in towers if track.net == net for value in (track.y0, track.y1)]
+    if net == "VDD":
+        ys += [VDD_FOOT, vdd_clamp.y0 - 0.6]
+    else:
+        ys += [clamp_band.get("VSS").y1, vss_a.y0 - 0.6]
+    rect("TopMetal1", x - 0.9, min(ys), x + 0.9, max(ys))
+    label("TopMetal1", net, x, min(ys) + 0.9)
+
+# Fill exclusion and the area report
+core = top.bbox()
+rf_area = pya.Box(grid(XC - 1.0), core.bottom, grid(X_CSB - 1.0), core.top)
+for number, kind in NOFILL:
+    top.shapes(layout.layer(number, kind)).insert(rf_area)
+box = pya.DBox(core.left * 0.001, core.bottom * 0.001, core.right * 0.001, core.top * 0.001)
+drawn = pya.Region()
+for name in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+    drawn += pya.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+empty = pya.Region(core) - drawn.sized(2000)
+area = box.width() * box.height()
+print(f"core {box.width():.2f} x {box.height():.2f} um, area {area:.0f} um2, "
+      f"more than 2 um from any shape {empty.area() * 1e-6:.0f} um2 ({100 * empty.area() * 1e-6 / area:.2f}%)")
+
+print("ROWS_END", ROWS_END, "X_SC", X_SC, "X_RS", X_RS, "X_RD", X_RD, "X_VDD", X_VDD, "X_CSB", X_CSB, "feeds_end", feeds_end, "balun", balun.x1, "clamp", CLAMP_X, clamp.x1, "sinks", sink1.x1)
+print("vdd_clamp", vdd_clamp.y0, vdd_clamp.y1, len(vdd_clamp.points), vdd_clamp.reach, [(t.net, round(t.y0,2), len(t.points)) for t in clamp_band.tracks])
 layout.write(GDS)
 
 if PNG:
