@@ -586,7 +586,7 @@ rs_near, rs_far = resistor("RS", X_RS, sc.y1 + 1.2)
 pad = head_pad(rs_near, "down", 0.9, "Metal1", "Metal4")
 stack(X_RS, sc.y0, X_RS + rs["w"], pad[3], "Metal3", "Metal4")
 sc.reach.append(X_RS + rs["w"] / 2)
-pad = head_pad(rs_far, "up", 2.6, "Metal1", "Metal5")
+pad = sb_pad = head_pad(rs_far, "up", 2.6, "Metal1", "Metal5")
 feeds_end = X_RS + 1.0 + max(SIZES[name]["l"] for name in ("RB", "RP", "RSN", "RCN")) + 1.3
 X_CSB = max(X_VDD + 3.0, feeds_end + 0.7)
 rect("Metal5", X_RS, pad[1], X_CSB - 2.2, pad[3])
@@ -668,6 +668,16 @@ for net in ("PD",):
 for net in ("PDB", "VBN", "VBG", "VBP"):
     track = clamp_band.get(net)
     label("Metal3", net, min(track.points) - 0.3, track.middle())
+
+# Names of the inner nets, read by the wiring bench
+for band, net in ((band_a, "BP"), (band_a, "BN"), (band_a, "SC"), (band_b, "GSN"), (band_b, "GCN"),
+                  (clamp_band, "PDBUF")):
+    track = band.get(net)
+    label("Metal3", net, min(track.points), track.middle())
+for row, net in ((balun, "G"), (mp1, "GP")):
+    low, high = row.gate_track()
+    label("Metal3", net, row.x0 + 0.3, (low + high) / 2)
+label("Metal5", "SB", X_RS + rs["w"] / 2, (sb_pad[1] + sb_pad[3]) / 2)
 
 # Tracks and supply spines
 vss_a = band_a.get("VSS")
