@@ -89,6 +89,8 @@ def cuts(via, x0, y0, x1, y1, lattice=False):
     pitch = size + space
     x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
     if lattice:
+        # corners of large plates need the 0.05 um endcap on both sides
+        inset = max(inset, 0.06)
         step = grid(pitch)
         xs = range(math.ceil(grid(x0 + inset) / step), math.floor((grid(x1 - inset) - grid(size)) / step) + 1)
         ys = range(math.ceil(grid(y0 + inset) / step), math.floor((grid(y1 - inset) - grid(size)) / step) + 1)
@@ -442,16 +444,16 @@ label("TopMetal1", "OUTP", X_COP + co["w"] / 2, co["l"] / 2)
 # Rows and bands
 balun = Row("balun", tapped(interleaved(("MSF", "MCS"), "ABBA", ("G", "G"), ("VDD", "BP"), ("BN", "SC"))),
             flip=True, gate="G")
-band_a = Band("balun", [Track("BP", 2.0, "stack"), Track("SC", 2.0, "stack"), Track("BN", 2.0, "stack"),
+band_a = Band("balun", [Track("BP", 2.6, "stack"), Track("SC", 2.6, "stack"), Track("BN", 2.6, "stack"),
                         Track("VDD", 1.8, "tower"), Track("VSS", 0.6)])
 # the first sink row has a band of its own, so no stub crosses one coming the other way
-band_a2 = Band("sinks below", [Track("SC", 1.0, "stack"), Track("BN", 1.0, "stack"), Track("VSS", 1.8, "tower")])
+band_a2 = Band("sinks below", [Track("SC", 1.4, "stack"), Track("BN", 1.4, "stack"), Track("VSS", 1.8, "tower")])
 SINK_ORDER = "ABBAAB"
 sink1 = Row("sink1", tapped(interleaved(("MSN", "MCN"), SINK_ORDER, ("GSN", "GCN"), ("BN", "SC"), ("VSS", "VSS"))))
 band_b = Band("sink gates", [Track("GCN", 0.6), Track("GSN", 0.6)])
 sink2 = Row("sink2", tapped(interleaved(("MSN", "MCN"), SINK_ORDER[::-1], ("GSN", "GCN"), ("BN", "SC"), ("VSS", "VSS"))),
             flip=True)
-band_c = Band("sinks", [Track("BN", 1.2, "stack"), Track("SC", 1.2, "stack"), Track("VSS", 1.8, "tower")])
+band_c = Band("sinks", [Track("BN", 1.4, "stack"), Track("SC", 1.4, "stack"), Track("VSS", 1.8, "tower")])
 mp1 = Row("mp1", [("ntap", "VDD"), ("MP1", 0, "GP", "X", "VDD"), ("ntap", "VDD"), ("MP1", 1, "GP", "X", "VDD"),
                   ("ntap", "VDD")], flip=True, gate="GP")
 band_x = Band("input", [Track("VDD", 1.8, "tower"), Track("X", 2.2, "stack"), Track("VSS", 1.8, "tower")])
@@ -524,8 +526,8 @@ stack(x_tie - 0.6, vss_c.y0, x_tie + 0.6, vss_c.y1, "Metal1", "Metal3")
 vss_c.reach.append(x_tie)
 
 # Right channel: spines and RS, with the gate feeds above; RD stands under the balun band
-X_SC = ROWS_END + 2.5
-X_G = X_SC + 2.5
+X_SC = ROWS_END + 3.5
+X_G = X_SC + 3.5
 X_GSN = X_G + 1.8
 X_GCN = X_GSN + 1.8
 X_RS = X_GCN + 1.6
@@ -550,8 +552,8 @@ spine("G", X_G, 1.0, [clamp_band.get("G")], "Metal5")
 rect("Metal5", X_G - 0.5, low, X_G + 0.5, clamp_band.get("G").y1)
 
 # BN and SC between the balun band and the sink band
-spine("BN", XT + 5.5, 2.0, [band_a.get("BN"), band_a2.get("BN"), band_c.get("BN")])
-spine("SC", X_SC, 2.0, [band_a.get("SC"), band_a2.get("SC"), band_c.get("SC")], "Metal5")
+spine("BN", XT + 5.5, 5.0, [band_a.get("BN"), band_a2.get("BN"), band_c.get("BN")])
+spine("SC", X_SC, 4.0, [band_a.get("SC"), band_a2.get("SC"), band_c.get("SC")], "Metal5")
 spine("GSN", X_GSN, 0.8, [band_b.get("GSN"), clamp_band.get("GSN")])
 spine("GCN", X_GCN, 0.8, [band_b.get("GCN"), clamp_band.get("GCN")])
 
@@ -684,9 +686,9 @@ vss_a = band_a.get("VSS")
 vss_a.reach.append(X_VSS)
 stack(X_VSS - 0.9, vss_a.y0 - 0.6, X_VSS + 0.9, vss_a.y1 + 0.6, "Metal3", "TopMetal1")
 vdd_clamp = clamp_band.get("VDD")
-vdd_clamp.reach.append(X_VDD + 0.5)
+vdd_clamp.reach.append(X_VDD + 1.6)
 # the clamp VDD track drops its TopMetal1 pad below itself, clear of the VSS tower above
-drop = (X_VDD - 0.9, vdd_clamp.y0 - 2.6, X_VDD + 0.9, vdd_clamp.y0 - 0.6)
+drop = (X_VDD + 0.2, vdd_clamp.y0 - 2.6, X_VDD + 2.0, vdd_clamp.y0 - 0.6)
 rect("Metal4", drop[0], drop[1], drop[2], vdd_clamp.y1)
 cuts("Via3", drop[0], vdd_clamp.y0, drop[2], vdd_clamp.y1)
 stack(*drop, "Metal4", "TopMetal1")
@@ -704,7 +706,7 @@ for net, x in SPINES.items():
         ys += [VDD_FOOT, vdd_clamp.y0 - 0.6]
     else:
         ys += [clamp_band.get("VSS").y1, vss_a.y0 - 0.6]
-    rect("TopMetal1", x - 0.9, min(ys), x + 0.9, max(ys))
+    rect("TopMetal1", x - 1.3, min(ys), x + 1.3, max(ys))
     label("TopMetal1", net, x, min(ys) + 0.9)
 
 # Fill exclusion and the area report
