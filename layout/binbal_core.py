@@ -590,7 +590,8 @@ stack(X_RS, sc.y0, X_RS + rs["w"], pad[3], "Metal3", "Metal4")
 sc.reach.append(X_RS + rs["w"] / 2)
 pad = sb_pad = head_pad(rs_far, "up", 2.6, "Metal1", "Metal5")
 feeds_end = X_RS + 1.0 + max(SIZES[name]["l"] for name in ("RB", "RP", "RSN", "RCN")) + 1.3
-X_CSB = max(X_VDD + 3.0, feeds_end + 0.7)
+# SB rises to TopMetal1 beyond the VDD spine, a TopMetal1 space clear of it
+X_CSB = max(X_VDD + 8.0, feeds_end + 0.7)
 rect("Metal5", X_RS, pad[1], X_CSB - 2.2, pad[3])
 stack(X_CSB - 4.8, pad[1], X_CSB - 2.2, pad[3], "Metal5", "TopMetal1")
 rect("TopMetal1", X_CSB - 4.8, pad[1], X_CSB + 5, pad[3])
