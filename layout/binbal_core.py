@@ -724,8 +724,6 @@ area = box.width() * box.height()
 print(f"core {box.width():.2f} x {box.height():.2f} um, area {area:.0f} um2, "
       f"more than 2 um from any shape {empty.area() * 1e-6:.0f} um2 ({100 * empty.area() * 1e-6 / area:.2f}%)")
 
-print("ROWS_END", ROWS_END, "X_SC", X_SC, "X_RS", X_RS, "X_RD", X_RD, "X_VDD", X_VDD, "X_CSB", X_CSB, "feeds_end", feeds_end, "balun", balun.x1, "clamp", CLAMP_X, clamp.x1, "sinks", sink1.x1)
-print("vdd_clamp", vdd_clamp.y0, vdd_clamp.y1, len(vdd_clamp.points), vdd_clamp.reach, [(t.net, round(t.y0,2), len(t.points)) for t in clamp_band.tracks])
 layout.write(GDS)
 
 if PNG:
