@@ -418,9 +418,11 @@ SIGNALS = {
     "LFA": [("pin", "lfa"), ("head", "lfa", ("lgb", "lfa"))],
     "GP": [("bottom", "lgb", "gp"), ("gate", "gp", ("lfb", "vdd"))],
     "LFB": [("pin", "lfb"), ("sd", "lfb", "lgb", ("lfb", "vss")), ("sd", "lfb", "gp", ("lfb", "vdd"))],
-    "LPB": [("pin", "lpb"), ("top", "lpb", "g")],
-    "G": [("bottom", "lpb", "g"), ("gate", "g", ("vdd", "bn")), ("gate", "g", ("bp", "sc"))],
-    "BP": [("sd", "bp", "g", ("bp", "sc")), ("head", "bp", ("vdd", "bp")), ("bottom", "outp", "bp")],
+    "LPB": [("pin", "lpb"), ("head", "lpb", ("lpb", "cbt"))],
+    "CBT": [("head", "cbt", ("lpb", "cbt")), ("top", "cbt", "g")],
+    "G": [("bottom", "cbt", "g"), ("gate", "g", ("vdd", "bn")), ("gate", "g", ("bp", "sc"))],
+    "BP": [("sd", "bp", "g", ("bp", "sc")), ("head", "bp", ("bp", "bpd")), ("bottom", "outp", "bp")],
+    "BPD": [("head", "bpd", ("bpd", "vdd")), ("head", "bpd", ("bp", "bpd"))],
     "BN": [("sd", "bn", "g", ("vdd", "bn")), ("bottom", "outn", "bn")],
     "SC": [("sd", "sc", "g", ("bp", "sc")), ("head", "sc", ("sc", "sb"))],
     "SB": [("head", "sb", ("sc", "sb")), ("top", "sb", "vss")],
@@ -432,7 +434,10 @@ SIGNALS = {
 MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 
 
-def simple(net):
+def simple(net, names=None):
+    """The core's own name of a simulator node: its port name, or the last part of an inner node."""
+    if names and net in names:
+        return names[net]
     name = headroom.short_name(net).lower()
     return "vss" if name == "0" else name
 
@@ -441,7 +446,7 @@ def role(gate, first, second):
     return (gate, tuple(sorted((first, second))))
 
 
-def op_currents(log, devices):
+def op_currents(log, devices, names=None):
     """Current through each role from its first to its second source/drain net (A), from the echo lines.
     A role is the gate net with the two source/drain nets, so fingers that an extraction
     draws with drain and source exchanged still add up."""
@@ -460,8 +465,8 @@ def op_currents(log, devices):
     for path, model, drain, gate, source in devices:
         if path not in printed:
             raise WiringError(f"no current printed for {path}")
-        key = role(simple(gate), simple(drain), simple(source))
-        sign = 1.0 if simple(drain) == key[1][0] else -1.0
+        key = role(simple(gate, names), simple(drain, names), simple(source, names))
+        sign = 1.0 if simple(drain, names) == key[1][0] else -1.0
         currents[key] = currents.get(key, 0.0) + sign * printed[path]
     return currents
 
@@ -498,8 +503,9 @@ def core_nodes(template, wrapper):
 class Bench:
     """The wiring of one layout under one set of device currents."""
 
-    def __init__(self, wiring):
+    def __init__(self, wiring, ports=None):
         self.wiring = wiring
+        self.ports = ports
         self.injections = {name: {} for name in wiring.nets}
 
     def inject(self, net, node, current):
@@ -528,8 +534,11 @@ class Bench:
                 self.inject(name, node, -share if name.lower() == a else share)
 
     def feed_resistors(self):
-        """Resistor currents from the balance of each net without a pin; the others carry none."""
+        """Resistor currents from the balance of each net without a pin; the others carry none.
+        Inner nets carry labels for the bench too, so only the cell's ports count as pins when known."""
         pinned = {text for _, text, _, _ in self.wiring.labels}
+        if self.ports is not None:
+            pinned = {name.upper() for name in self.ports}
         groups = {}
         for resistor in self.wiring.resistors:
             nets = tuple(sorted(name for name, _ in resistor["ends"]))
@@ -706,9 +715,11 @@ def main(argv=None):
             raise WiringError("no transistor of binbal_core in the netlist")
         text = headroom.deck(open(args.template).read(), header, netlist,
                              headroom.wrapper_lines(args.wrapper, set(headroom.PLACES)), devices, control(devices))
-        currents = op_currents(headroom.run_ngspice(folder, "wiring", text), devices)
+        # a port's node is named by the wrapper (LFB_CORE), so it goes back to the port's name
+        names = {node: port.lower() for port, node in zip(ports, nodes)}
+        currents = op_currents(headroom.run_ngspice(folder, "wiring", text), devices, names)
 
-        bench = Bench(wiring)
+        bench = Bench(wiring, ports)
         bench.feed_transistors(currents)
         bench.feed_resistors()
         em, ohms = report(bench)

@@ -18,7 +18,7 @@ SIZES = {
     "MBN1": dict(kind="nmos", w=1, l=0.13, ng=1, pieces=1),
     "MBP2": dict(kind="pmos", w=4, l=0.13, ng=2, pieces=1),
     "MBN2": dict(kind="nmos", w=2, l=0.13, ng=1, pieces=1),
-    "MCBN": dict(kind="nmos", w=16, l=0.13, ng=8, pieces=1),
+    "MCBN": dict(kind="nmos", w=1, l=0.13, ng=1, pieces=1),
     "MCBP": dict(kind="pmos", w=1, l=0.13, ng=1, pieces=1),
     "MCBG": dict(kind="nmos", w=0.5, l=0.13, ng=1, pieces=1),
     "MCGP": dict(kind="pmos", w=2, l=0.13, ng=1, pieces=1),
@@ -26,8 +26,10 @@ SIZES = {
     "MCSN": dict(kind="nmos", w=1, l=0.13, ng=1, pieces=1),
     "MCCN": dict(kind="nmos", w=1, l=0.13, ng=1, pieces=1),
     "RF": dict(kind="rsil", w=1, l=30, strips=1),
-    "RD": dict(kind="rsil", w=8, l=38, strips=2),
-    "RS": dict(kind="rsil", w=4, l=12.5, strips=1),
+    "RD": dict(kind="rsil", w=8, l=31, strips=2),
+    "RDP": dict(kind="rppd", w=26, l=2, strips=1),
+    "RS": dict(kind="rsil", w=4, l=25, strips=1),
+    "RLP": dict(kind="rsil", w=4, l=2, strips=1),
     "RP": dict(kind="rppd", w=1, l=5.6, strips=1),
     "RB": dict(kind="rppd", w=1, l=3.4, strips=1),
     "RSN": dict(kind="rppd", w=1, l=10, strips=1),
@@ -35,7 +37,7 @@ SIZES = {
     "RVP": dict(kind="rppd", w=1, l=38, strips=1),
     "RVN": dict(kind="rppd", w=1, l=38, strips=1),
     "CIN": dict(w=62, l=62, count=4),
-    "CP": dict(w=48.5, l=48.5, count=1),
+    "CP": dict(w=56, l=56, count=1),
     "CB": dict(w=70, l=70, count=1),
     "CSB": dict(w=62, l=62, count=4),
     "CO": dict(w=51.6, l=51.6, count=1),
@@ -425,10 +427,17 @@ cin_right, cin_top = mim_bank("CIN", 0, 0, 2)
 label("TopMetal1", "RFIN", cin["w"] / 2, cin["l"] / 2)
 label("Metal5", "LGA", cin["w"] / 2, -0.3)
 
-XC = cin_right + 2.6
+# Peaking damper between the input bank and CB, its heads on wide stacks to TopMetal1
+x_rlp = cin_right + 2.0
+rlp_near, rlp_far = resistor("RLP", x_rlp + 1.0, 7.0)
+stack(x_rlp, 0.6, x_rlp + 6.0, rlp_near[3], "Metal1", "TopMetal1")
+label("TopMetal1", "LPB", x_rlp + 3.0, 3.0)
+stack(x_rlp, rlp_far[1], x_rlp + 6.0, rlp_far[1] + 6.0, "Metal1", "TopMetal1")
+XC = x_rlp + 8.0
+rect("TopMetal1", x_rlp, rlp_far[1], XC + 5.0, rlp_far[1] + 6.0)
 mim("CB", XC, 0)
-label("TopMetal1", "LPB", XC + cb["w"] / 2, cb["l"] / 2)
-CP_Y = cin_top - cp["l"]
+label("TopMetal1", "CBT", XC + cb["w"] / 2, cb["l"] / 2)
+CP_Y = max(cin_top - cp["l"], cb["l"] + 2.0)
 mim("CP", XC, CP_Y)
 
 XT = XC + cb["w"] + 2.6
@@ -591,7 +600,7 @@ sc.reach.append(X_RS + rs["w"] / 2)
 pad = sb_pad = head_pad(rs_far, "up", 2.6, "Metal1", "Metal5")
 feeds_end = X_RS + 1.0 + max(SIZES[name]["l"] for name in ("RB", "RP", "RSN", "RCN")) + 1.3
 # SB rises to TopMetal1 beyond the VDD spine, a TopMetal1 space clear of it
-X_CSB = max(X_VDD + 8.0, feeds_end + 0.7)
+X_CSB = max(X_VDD + 8.0, feeds_end + 0.7, X_RD + SIZES["RDP"]["w"] + 1.5)
 rect("Metal5", X_RS, pad[1], X_CSB - 2.2, pad[3])
 stack(X_CSB - 4.8, pad[1], X_CSB - 2.2, pad[3], "Metal5", "TopMetal1")
 rect("TopMetal1", X_CSB - 4.8, pad[1], X_CSB + 5, pad[3])
@@ -603,14 +612,23 @@ rect("TopMetal1", CLAMP_X, vss_top.y0, X_CSB - 2.4, vss_top.y1)
 stack(X_CSB - 4.2, vss_top.y0, X_CSB - 2.4, vss_top.y1, "Metal5", "TopMetal1")
 rect("Metal5", X_CSB - 4.2, vss_top.y0 - 2.0, X_CSB, vss_top.y1)
 
-# Load resistor under BP, fed from the foot of the VDD spine
+# Load resistor under BP, fed from the foot of the VDD spine: the rppd part right under
+# the track, the rsil part below it
 bp = band_a.get("BP")
-rd_near, rd_far = resistor("RD", X_RD, bp.y0 - 2.4 - rd["l"])
-pad = head_pad(rd_far, "up", 1.2, "Metal1", "Metal4")
-stack(X_RD, pad[1], X_RD + rd_span, bp.y1, "Metal3", "Metal4")
-bp.reach.append(X_RD + rd_span / 2)
+rdp = SIZES["RDP"]
+y_rdp = bp.y0 - 1.0 - rdp["l"]
+rdp_near, rdp_far = resistor("RDP", X_RD, y_rdp)
+stack(X_RD, rdp_far[1], X_RD + rdp["w"], bp.y1, "Metal1", "Metal4")
+bp.reach += [X_RD, X_RD + rdp["w"]]
+# The kit draws each head's contacts as one bar, so the 3 mA leaves RDP at the middle of its
+# head. RD sits under that middle and the strap between them is tall, so each side of the
+# strap carries half the current well inside the Metal1 limit.
+x_rd = X_RD + (rdp["w"] - rd_span) / 2
+rd_near, rd_far = resistor("RD", x_rd, rdp_near[1] - 4.0 - 0.33 - rd["l"])
+stack(X_RD, rd_far[1], X_RD + rdp["w"], rdp_near[3], "Metal1", "Metal3")
+label("Metal2", "BPD", x_rd + rd_span / 2, (rd_far[1] + rdp_near[3]) / 2)
 pad = head_pad(rd_near, "down", 2.6, "Metal1", "TopMetal1")
-rect("TopMetal1", X_RD, pad[1], X_VDD + 0.9, pad[3])
+rect("TopMetal1", min(X_RD, x_rd), pad[1], max(X_VDD + 0.9, pad[2]), pad[3])
 VDD_FOOT = pad[1]
 
 # Input node: CP top plate, RF and the MN1 gates
