@@ -144,6 +144,7 @@ TOWER_SPACE = 1.7
 class Track:
     def __init__(self, net, width, kind="track"):
         self.net, self.width, self.kind = net, width, kind
+        self.shared = False
         self.points = []
         self.reach = []
 
@@ -206,15 +207,15 @@ BAR = (0.2, 1.0)
 
 
 class Row:
-    def __init__(self, name, pieces, flip=False, gate=None):
-        self.name, self.pieces, self.flip, self.gate = name, pieces, flip, gate
+    def __init__(self, name, pieces, flip=False, gate=None, zone=0.0):
+        self.name, self.pieces, self.flip, self.gate, self.zone = name, pieces, flip, gate, zone
         self.wmax = max(SIZES[entry[0]]["w"] / SIZES[entry[0]]["ng"] for entry in pieces
                         if entry[0] in SIZES)
         self.gates = {}
         self.segments = []
 
     def height(self):
-        return self.wmax + BAR[1]
+        return self.wmax + BAR[1] + self.zone
 
     def local(self, value):
         return self.base - value if self.flip else self.base + value
@@ -226,25 +227,27 @@ class Row:
         low, high = self.span(self.wmax + BAR[0], self.wmax + BAR[1])
         return low, high
 
+    def bus(self):
+        """The gate bus beyond the bar: its span across the row."""
+        return self.span(self.wmax + BAR[1], self.wmax + BAR[1] + self.zone)
+
 
 def stub(row, x, track, finger):
     """Two Via1 cuts on a finger at x, and a Metal2 stub down to two Via2 cuts on the track."""
     if finger >= 1.0:
-        pad = PAD
+        pad = (PAD[0], finger - PAD[0])
     else:
         pad = (finger / 2 - 0.15, finger / 2 + 0.15)
     low, high = row.span(*pad)
     rect("Metal1", x - 0.135, low, x + 0.135, high)
     cuts("Via1", x - 0.135, low, x + 0.135, high)
-    if row.flip:
-        near, far = track.y0, min(track.y1, track.y0 + 0.9)
-    else:
-        near, far = track.y1, max(track.y0, track.y1 - 0.9)
-    if track.width < 0.9:
-        far = track.y0 if near == track.y1 else track.y1
+    near, far = (track.y0, track.y1) if row.flip else (track.y1, track.y0)
+    if track.shared:
+        # rows on both sides land here, so each keeps to its own half
+        far = (near + far) / 2
     end = far
     rect("Metal2", x - 0.14, min(low, high, end), x + 0.14, max(low, high, end))
-    cuts("Via2", x - 0.14, near, x + 0.14, far)
+    cuts("Via2", x - 0.14, near, x + 0.14, far + (0.05 if far < near else -0.05))
     track.points.append(x)
 
 
@@ -274,14 +277,15 @@ def draw_row(row, x, band, gate_band=None):
         if size["kind"] == "pmos":
             well += [x, x + width]
 
-        # gate bar, stacked to its Metal3 segment
-        low, high = row.span(finger + 0.12, finger + 0.58)
+        # gate bar with two rows of contacts, stacked to its Metal3 segment
+        low, high = row.span(finger + 0.12, finger + 0.92)
         rect("GatPoly", x, low, x + width, high)
-        contact_low, contact_high = row.span(finger + 0.27, finger + 0.43)
-        contact = x + 0.1
-        while contact + 0.26 <= x + width:
-            rect("Cont", contact, contact_low, contact + 0.16, contact_high)
-            contact += 0.5
+        for row_low in (0.27, 0.61):
+            contact_low, contact_high = row.span(finger + row_low, finger + row_low + 0.16)
+            contact = x + 0.1
+            while contact + 0.26 <= x + width:
+                rect("Cont", contact, contact_low, contact + 0.16, contact_high)
+                contact += 0.5
         low, high = row.span(finger + BAR[0], finger + BAR[1])
         stack(x, low, x + width, high, "Metal1", "Metal3")
         row.gates[(device, index)] = (x, x + width)
@@ -466,6 +470,7 @@ band_c = Band("sinks", [Track("BN", 1.4, "stack"), Track("SC", 1.4, "stack"), Tr
 mp1 = Row("mp1", [("ntap", "VDD"), ("MP1", 0, "GP", "X", "VDD"), ("ntap", "VDD"), ("MP1", 1, "GP", "X", "VDD"),
                   ("ntap", "VDD")], flip=True, gate="GP")
 band_x = Band("input", [Track("VDD", 1.8, "tower"), Track("X", 2.2, "stack"), Track("VSS", 1.8, "tower")])
+band_x.get("X").shared = True
 mn1 = Row("mn1", [("ptap", "VSS"), ("MN1", 0, "IN", "X", "VSS"), ("ptap", "VSS"), ("MN1", 1, "IN", "X", "VSS"),
                   ("ptap", "VSS")], gate="IN")
 
