@@ -422,6 +422,30 @@ def spine(net, x, width, tracks, layer="Metal4"):
             cuts("Via3", *box)
         track.reach.append(x)
 
+def gate_bus(row, start, clear=(), top_spans=(), end=None):
+    """The gate bars of a row joined across its zone: Metal1 to Metal4 over each piece, and a
+    bus along the row on Metal4, Metal5 and TopMetal1. Metal5 and its cuts keep out of the
+    clear spans, where another net crosses on Metal5; TopMetal1 runs over the top spans."""
+    low, high = row.bus()
+    bar_low, bar_high = row.gate_track()
+    for x0, x1 in row.gates.values():
+        stack(x0, min(low, bar_low), x1, max(high, bar_high), "Metal1", "Metal4")
+    end = row.x1 if end is None else end
+    rect("Metal4", start, low, end, high)
+    edges = [start] + [value for span in sorted(clear) for value in span] + [end]
+    for a, b in zip(edges[::2], edges[1::2]):
+        if b - a < 2.0:
+            continue
+        rect("Metal5", a, low, b, high)
+        cuts("Via4", a, low, b, high, lattice=True)
+        for t0, t1 in top_spans:
+            if min(b, t1) - max(a, t0) > 2.0:
+                cuts("TopVia1", max(a, t0), low, min(b, t1), high)
+    for t0, t1 in top_spans:
+        rect("TopMetal1", t0, low, t1, high)
+    return low, high
+
+
 # Floorplan
 # Left to right: the input coupling bank, CB with CP above it, the transistor column
 # with the output coupling plates at its foot, and the degeneration bypass bank.
@@ -456,7 +480,7 @@ label("TopMetal1", "OUTP", X_COP + co["w"] / 2, co["l"] / 2)
 
 # Rows and bands
 balun = Row("balun", tapped(interleaved(("MSF", "MCS"), "ABBA", ("G", "G"), ("VDD", "BP"), ("BN", "SC"))),
-            flip=True, gate="G")
+            flip=True, gate="G", zone=5.0)
 band_a = Band("balun", [Track("BP", 2.6, "stack"), Track("SC", 2.6, "stack"), Track("BN", 2.6, "stack"),
                         Track("VDD", 1.8, "tower"), Track("VSS", 0.6)])
 # the first sink row has a band of its own, so no stub crosses one coming the other way
@@ -468,11 +492,11 @@ sink2 = Row("sink2", tapped(interleaved(("MSN", "MCN"), SINK_ORDER[::-1], ("GSN"
             flip=True)
 band_c = Band("sinks", [Track("BN", 1.4, "stack"), Track("SC", 1.4, "stack"), Track("VSS", 1.8, "tower")])
 mp1 = Row("mp1", [("ntap", "VDD"), ("MP1", 0, "GP", "X", "VDD"), ("ntap", "VDD"), ("MP1", 1, "GP", "X", "VDD"),
-                  ("ntap", "VDD")], flip=True, gate="GP")
+                  ("ntap", "VDD")], flip=True, gate="GP", zone=5.0)
 band_x = Band("input", [Track("VDD", 1.8, "tower"), Track("X", 2.2, "stack"), Track("VSS", 1.8, "tower")])
 band_x.get("X").shared = True
 mn1 = Row("mn1", [("ptap", "VSS"), ("MN1", 0, "IN", "X", "VSS"), ("ptap", "VSS"), ("MN1", 1, "IN", "X", "VSS"),
-                  ("ptap", "VSS")], gate="IN")
+                  ("ptap", "VSS")], gate="IN", zone=5.0)
 
 # Power-down buffer and clamps in one row beside the input stage. Its supply towers run
 # along the top edge, above those of the input stage, so each TopMetal1 reaches its spine.
@@ -491,7 +515,8 @@ clamp_band = Band("clamp", [Track("PDB", 0.6), Track("PDBUF", 0.6), Track("G", 0
                             Track("GP", 0.6), Track("VDD", 0.6), Track("VSS", 1.8, "tower")])
 
 XR = XT + 10
-y = co["l"] + 0.6 + 1.0
+# the G bus keeps a TopMetal1 space clear of the output plates
+y = co["l"] + 2.2
 balun.base = y + balun.height()
 y = band_a.place(balun.base + 0.4) + 0.4
 y = band_a2.place(y) + 0.4
@@ -511,13 +536,12 @@ draw_row(sink1, XR, band_a2, band_b)
 draw_row(sink2, XR, band_c, band_b)
 draw_row(mp1, XR, band_x)
 draw_row(mn1, XR, band_x)
-CLAMP_X = max(mn1.x1, mp1.x1) + 7
+CLAMP_X = max(mn1.x1, mp1.x1) + 9
 draw_row(clamp, CLAMP_X, clamp_band, clamp_gates)
 ROWS_END = max(row.x1 for row in (balun, sink1, sink2, mp1, mn1, clamp))
 
 # Substrate ring around the input stage
-ring = (XR - 1.8, mp1.gate_track()[0] - 1.5, max(mn1.x1, mp1.x1) + 1.8, mn1.gate_track()[1] + 1.0)
-TOP = clamp_band.tracks[-1].y1
+ring = (XR - 1.8, mp1.bus()[0] - 1.2, max(mn1.x1, mp1.x1) + 1.8, mn1.bus()[1] + 1.2)
 
 
 def ring_side(x0, y0, x1, y1):
@@ -552,16 +576,10 @@ X_VDD = X_RD + rd_span + 1.6
 SPINES = {"VSS": X_VSS, "VDD": X_VDD}
 
 # G: CB bottom plate, balun gates, RB and the clamp
-g_track = Track("G", 0, "track")
-low, high = balun.gate_track()
-g_track.y0, g_track.y1 = low, high
-rect("Metal5", XC + cb["w"], low, XR + 1, high + 0.4)
-stack(XR - 1.5, low, XR + 1, high, "Metal3", "Metal5")
-rect("Metal3", XR - 1.5, low, balun.x1, high)
-# RD rises to BP past the end of the balun row, so G goes on over it on Metal5
-stack(balun.x1 - 2.0, low, balun.x1, high, "Metal3", "Metal5")
-rect("Metal5", balun.x1 - 2.0, low, X_G + 0.5, high)
-g_track.y0, g_track.y1 = low, high
+# The bus under the balun row leaves the output plates' Metal5 tabs a gap each, and its
+# TopMetal1 starts a space clear of the CB top plate.
+tabs = [(x_plate + co["w"] / 2 - 4.6, x_plate + co["w"] / 2 + 4.6) for x_plate in (X_CON, X_COP)]
+low, high = gate_bus(balun, XC + cb["w"] - 2.0, tabs, [(XC + cb["w"] + 1.8, X_G + 0.5)], X_G + 0.5)
 spine("G", X_G, 1.0, [clamp_band.get("G")], "Metal5")
 rect("Metal5", X_G - 0.5, low, X_G + 0.5, clamp_band.get("G").y1)
 
@@ -636,28 +654,24 @@ pad = head_pad(rd_near, "down", 2.6, "Metal1", "TopMetal1")
 rect("TopMetal1", min(X_RD, x_rd), pad[1], max(X_VDD + 0.9, pad[2]), pad[3])
 VDD_FOOT = pad[1]
 
-# Input node: CP top plate, RF and the MN1 gates
-in_low, in_high = mn1.gate_track()
-x_drop = XC + cp["w"] + 3.4
-rect("TopMetal1", XC + cp["w"] - 5, in_low - 1.0, x_drop + 1.2, in_high + 1.0)
-stack(x_drop - 1.2, in_low - 1.0, x_drop + 1.2, in_high + 1.0, "Metal5", "TopMetal1")
-rect("Metal5", x_drop, in_low - 0.3, XR - 3.5, in_high + 0.3)
-stack(XR - 5.0, in_low, XR - 2.5, in_high, "Metal3", "Metal5")
-rect("Metal3", XR - 5.0, in_low, mn1.x0, in_high)
-label("Metal3", "LGB", XR - 3.0, (in_low + in_high) / 2)
+# Input node: CP top plate, RF and the MN1 gates, on a bus over the MN1 row
+# Its Metal5 starts clear of the CP bottom plate and its TopMetal1 runs on from the top plate.
+in_low, in_high = gate_bus(mn1, XC + cp["w"] + 1.5, (), [(XC + cp["w"] - 5, mn1.x1 - 0.5)])
+label("TopMetal1", "LGB", XR - 4.0, (in_low + in_high) / 2)
 rf = SIZES["RF"]
-x_rf = XC + cp["w"] + 8
-rf_near, rf_far = resistor("RF", x_rf, in_low - 2.0 - rf["l"])
-pad = head_pad(rf_far, "up", 2.2, "Metal1", "Metal5")
-rect("Metal5", pad[0], pad[1], x_drop, pad[3])
-pad = head_pad(rf_near, "down", 1.0, "Metal1", "Metal3")
-label("Metal3", "LFA", (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
+x_rf = XC + cp["w"] + 7
+rf_near, rf_far = resistor("RF", x_rf + 1.5, in_low - 2.0 - rf["l"])
+stack(x_rf, rf_far[1], x_rf + 4.0, in_high, "Metal1", "Metal4")
+# the top plate joins the bus over its whole corner
+rect("TopMetal1", XC + cp["w"] - 10, CP_Y + cp["l"] - 10, XC + cp["w"], in_high)
+stack(x_rf, rf_near[1] - 4.0, x_rf + 4.0, rf_near[3], "Metal1", "Metal3")
+label("Metal3", "LFA", x_rf + 2.0, rf_near[1] - 2.0)
 
 # MP1 gates: CP bottom plate and the clamp track
+# The bus passes under the VSS spine on Metal4 and Metal5 alone.
+gp_low, gp_high = gate_bus(mp1, XC + cp["w"] - 2.0, (),
+                           [(XC + cp["w"] + 1.8, X_VSS - 3.1), (X_VSS + 3.1, mp1.x1)])
 gp_low, gp_high = mp1.gate_track()
-rect("Metal5", XC + cp["w"], gp_low - 0.5, XR - 5.5, gp_high + 0.5)
-stack(XR - 7.5, gp_low, XR - 5.0, gp_high, "Metal3", "Metal5")
-rect("Metal3", XR - 7.5, gp_low, mp1.x0, gp_high)
 gp_track = Track("GP", 0)
 gp_track.y0, gp_track.y1 = gp_low, gp_high
 rect("Metal3", mp1.x1, gp_low, CLAMP_X - 3.4, gp_high)
@@ -716,10 +730,16 @@ drop = (X_VDD + 0.2, vdd_clamp.y0 - 2.6, X_VDD + 2.0, vdd_clamp.y0 - 0.6)
 rect("Metal4", drop[0], drop[1], drop[2], vdd_clamp.y1)
 cuts("Via3", drop[0], vdd_clamp.y0, drop[2], vdd_clamp.y1)
 stack(*drop, "Metal4", "TopMetal1")
+# The clamp row's VSS tower stops short of the input stage, so the IN bus has TopMetal1 to
+# itself, and reaches the sink band's VSS tower down a Metal5 strap beside the ring.
+X_LINK = max(mn1.x1, mp1.x1) + 3.0
 for band in (band_a, band_a2, band_b, band_c, band_x, clamp_band, clamp_gates):
     for track in band.tracks:
         if track.points:
-            draw_track(track, SPINES)
+            draw_track(track, dict(SPINES, VSS=X_LINK) if band is clamp_band else SPINES)
+vss_top = clamp_band.get("VSS")
+stack(X_LINK - 1.0, vss_top.y0, X_LINK + 1.0, vss_top.y1, "Metal5", "TopMetal1")
+rect("Metal5", X_LINK - 1.0, vss_c.y0, X_LINK + 1.0, vss_top.y1)
 for row in (balun, mp1, mn1):
     low, high = row.gate_track()
     rect("Metal3", row.x0, low, row.x1, high)
@@ -729,7 +749,7 @@ for net, x in SPINES.items():
     if net == "VDD":
         ys += [VDD_FOOT, vdd_clamp.y0 - 0.6]
     else:
-        ys += [clamp_band.get("VSS").y1, vss_a.y0 - 0.6]
+        ys += [vss_a.y0 - 0.6]
     rect("TopMetal1", x - 1.3, min(ys), x + 1.3, max(ys))
     label("TopMetal1", net, x, min(ys) + 0.9)
 
