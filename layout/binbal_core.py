@@ -145,8 +145,13 @@ class Track:
     def __init__(self, net, width, kind="track"):
         self.net, self.width, self.kind = net, width, kind
         self.shared = False
+        self.top = False
         self.points = []
         self.reach = []
+
+    def upper(self):
+        """Carries TopMetal1, so it keeps a TopMetal1 space from its neighbour."""
+        return self.kind == "tower" or self.top
 
     def middle(self):
         return (self.y0 + self.y1) / 2
@@ -163,7 +168,7 @@ class Band:
         for index, track in enumerate(self.tracks):
             if index:
                 previous = self.tracks[index - 1]
-                if previous.kind == track.kind == "tower":
+                if previous.upper() and track.upper():
                     y += TOWER_SPACE
                 else:
                     y += TRACK_SPACE if max(previous.width, track.width) >= 0.9 else 0.4
@@ -481,8 +486,10 @@ label("TopMetal1", "OUTP", X_COP + co["w"] / 2, co["l"] / 2)
 # Rows and bands
 balun = Row("balun", tapped(interleaved(("MSF", "MCS"), "ABBA", ("G", "G"), ("VDD", "BP"), ("BN", "SC"))),
             flip=True, gate="G", zone=5.0)
-band_a = Band("balun", [Track("BP", 2.6, "stack"), Track("SC", 2.6, "stack"), Track("BN", 2.6, "stack"),
+band_a = Band("balun", [Track("BP", 2.6, "stack"), Track("SC", 2.6, "stack"), Track("BN", 3.4, "stack"),
                         Track("VDD", 1.8, "tower"), Track("VSS", 0.6)])
+for net in ("BP", "SC", "BN"):
+    band_a.get(net).top = True
 # the first sink row has a band of its own, so no stub crosses one coming the other way
 band_a2 = Band("sinks below", [Track("SC", 1.4, "stack"), Track("BN", 1.4, "stack"), Track("VSS", 1.8, "tower")])
 SINK_ORDER = "ABBAAB"
@@ -572,13 +579,18 @@ X_RS = X_GCN + 1.6
 rd = SIZES["RD"]
 rd_span = rd["w"] + rd["strips"] - 1
 X_RD = max(balun.x1, X_COP + co["w"] + 0.6) + 1.5
-X_VDD = X_RD + rd_span + 1.6
+# the VDD spine keeps a TopMetal1 space from the RS pad, and its drop to the clamp track
+# stands past the gate feeds
+FEEDS_END = X_RS + 1.0 + max(SIZES[name]["l"] for name in ("RB", "RP", "RSN", "RCN")) + 1.3
+X_VDD = max(X_RD + rd_span + 1.6, X_RS + SIZES["RS"]["w"] + 3.5, FEEDS_END + 0.5)
 SPINES = {"VSS": X_VSS, "VDD": X_VDD}
 
 # G: CB bottom plate, balun gates, RB and the clamp
 # The bus under the balun row leaves the output plates' Metal5 tabs a gap each, and its
 # TopMetal1 starts a space clear of the CB top plate.
-tabs = [(x_plate + co["w"] / 2 - 4.6, x_plate + co["w"] / 2 + 4.6) for x_plate in (X_CON, X_COP)]
+# BN's tab stands at the inner edge of its plate, nearer the far MSF piece
+TABS = {"BN": (X_CON + co["w"] - 11.0, X_CON + co["w"] - 1.0), "BP": (X_COP + co["w"] / 2 - 4, X_COP + co["w"] / 2 + 4)}
+tabs = [(left - 0.6, right + 0.6) for left, right in TABS.values()]
 low, high = gate_bus(balun, XC + cb["w"] - 2.0, tabs, [(XC + cb["w"] + 1.8, X_G + 0.5)], X_G + 0.5)
 spine("G", X_G, 1.0, [clamp_band.get("G")], "Metal5")
 rect("Metal5", X_G - 0.5, low, X_G + 0.5, clamp_band.get("G").y1)
@@ -592,10 +604,10 @@ spine("GCN", X_GCN, 0.8, [band_b.get("GCN"), clamp_band.get("GCN")])
 # Output coupling: bottom plates rise on Metal5 to BP and BN
 for x_plate, net in ((X_CON, "BN"), (X_COP, "BP")):
     track = band_a.get(net)
-    tab = x_plate + co["w"] / 2
-    rect("Metal5", tab - 4, co["l"], tab + 4, track.y1)
-    cuts("Via4", tab - 4, track.y0, tab + 4, track.y1)
-    track.reach.append(tab)
+    left, right = TABS[net]
+    rect("Metal5", left, co["l"], right, track.y1)
+    cuts("Via4", left, track.y0, right, track.y1, lattice=True)
+    track.reach.append((left + right) / 2)
 
 # Pin bias resistors in the gap between the plates, staggered so their TopMetal1 heads pass
 gap_left = X_CON + co["w"]
@@ -617,11 +629,11 @@ label("Metal3", "VCM", vcm[1][0] + 0.5, (vcm[1][1] + vcm[1][3]) / 2)
 rs = SIZES["RS"]
 sc = band_a.get("SC")
 rs_near, rs_far = resistor("RS", X_RS, sc.y1 + 1.2)
-pad = head_pad(rs_near, "down", 0.9, "Metal1", "Metal4")
-stack(X_RS, sc.y0, X_RS + rs["w"], pad[3], "Metal3", "Metal4")
+# the head pad takes in the SC track, and TopMetal1 comes in over it
+stack(X_RS - 2.0, sc.y0, X_RS + rs["w"] + 0.3, rs_near[3], "Metal1", "TopMetal1")
 sc.reach.append(X_RS + rs["w"] / 2)
 pad = sb_pad = head_pad(rs_far, "up", 2.6, "Metal1", "Metal5")
-feeds_end = X_RS + 1.0 + max(SIZES[name]["l"] for name in ("RB", "RP", "RSN", "RCN")) + 1.3
+feeds_end = FEEDS_END
 # SB rises to TopMetal1 beyond the VDD spine, a TopMetal1 space clear of it
 X_CSB = max(X_VDD + 8.0, feeds_end + 0.7, X_RD + SIZES["RDP"]["w"] + 1.5)
 rect("Metal5", X_RS, pad[1], X_CSB - 2.2, pad[3])
@@ -633,7 +645,7 @@ csb_right, csb_top = mim_bank("CSB", X_CSB, 0, 2)
 vss_top = clamp_band.get("VSS")
 rect("TopMetal1", CLAMP_X, vss_top.y0, X_CSB - 2.4, vss_top.y1)
 stack(X_CSB - 4.2, vss_top.y0, X_CSB - 2.4, vss_top.y1, "Metal5", "TopMetal1")
-rect("Metal5", X_CSB - 4.2, vss_top.y0 - 2.0, X_CSB, vss_top.y1)
+rect("Metal5", X_CSB - 4.2, csb_top - 5.0, X_CSB, vss_top.y1)
 
 # Load resistor under BP, fed from the foot of the VDD spine: the rppd part right under
 # the track, the rsil part below it
@@ -737,6 +749,18 @@ for band in (band_a, band_a2, band_b, band_c, band_x, clamp_band, clamp_gates):
     for track in band.tracks:
         if track.points:
             draw_track(track, dict(SPINES, VSS=X_LINK) if band is clamp_band else SPINES)
+# Upper layers of the balun tracks. BP and SC take them from BN's tab on, BP up to the G
+# spine and SC over it on TopMetal1 to the RS pad.
+bn = band_a.get("BN")
+stack(min(bn.points) - 0.6, bn.y0, max(bn.points) + 0.6, bn.y1, "Metal4", "TopMetal1")
+for net, metal_end, top_end in (("BP", X_G - 0.8, X_G - 0.8), ("SC", X_SC - 2.4, X_RS - 2.0)):
+    track = band_a.get(net)
+    start = TABS["BN"][1] + 0.6
+    stack(start, track.y0, metal_end, track.y1, "Metal4", "Metal5")
+    if net == "SC":
+        rect("Metal5", start, track.y0, X_SC, track.y1)
+    rect("TopMetal1", start, track.y0, top_end, track.y1)
+    cuts("TopVia1", start, track.y0, metal_end, track.y1)
 vss_top = clamp_band.get("VSS")
 stack(X_LINK - 1.0, vss_top.y0, X_LINK + 1.0, vss_top.y1, "Metal5", "TopMetal1")
 rect("Metal5", X_LINK - 1.0, vss_c.y0, X_LINK + 1.0, vss_top.y1)
