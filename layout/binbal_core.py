@@ -486,7 +486,7 @@ label("TopMetal1", "OUTP", X_COP + co["w"] / 2, co["l"] / 2)
 # Rows and bands
 balun = Row("balun", tapped(interleaved(("MSF", "MCS"), "ABBA", ("G", "G"), ("VDD", "BP"), ("BN", "SC"))),
             flip=True, gate="G", zone=5.0)
-band_a = Band("balun", [Track("BP", 2.6, "stack"), Track("SC", 2.6, "stack"), Track("BN", 3.4, "stack"),
+band_a = Band("balun", [Track("BP", 3.0, "stack"), Track("SC", 3.0, "stack"), Track("BN", 3.4, "stack"),
                         Track("VDD", 1.8, "tower"), Track("VSS", 0.6)])
 for net in ("BP", "SC", "BN"):
     band_a.get(net).top = True
@@ -499,11 +499,11 @@ sink2 = Row("sink2", tapped(interleaved(("MSN", "MCN"), SINK_ORDER[::-1], ("GSN"
             flip=True)
 band_c = Band("sinks", [Track("BN", 1.4, "stack"), Track("SC", 1.4, "stack"), Track("VSS", 1.8, "tower")])
 mp1 = Row("mp1", [("ntap", "VDD"), ("MP1", 0, "GP", "X", "VDD"), ("ntap", "VDD"), ("MP1", 1, "GP", "X", "VDD"),
-                  ("ntap", "VDD")], flip=True, gate="GP", zone=5.0)
-band_x = Band("input", [Track("VDD", 1.8, "tower"), Track("X", 2.2, "stack"), Track("VSS", 1.8, "tower")])
+                  ("ntap", "VDD")], flip=True, gate="GP", zone=3.5)
+band_x = Band("input", [Track("VDD", 1.8, "tower"), Track("X", 3.0, "stack"), Track("VSS", 1.8, "tower")])
 band_x.get("X").shared = True
 mn1 = Row("mn1", [("ptap", "VSS"), ("MN1", 0, "IN", "X", "VSS"), ("ptap", "VSS"), ("MN1", 1, "IN", "X", "VSS"),
-                  ("ptap", "VSS")], gate="IN", zone=5.0)
+                  ("ptap", "VSS")], gate="IN", zone=3.5)
 
 # Power-down buffer and clamps in one row beside the input stage. Its supply towers run
 # along the top edge, above those of the input stage, so each TopMetal1 reaches its spine.
@@ -632,13 +632,16 @@ rs_near, rs_far = resistor("RS", X_RS, sc.y1 + 1.2)
 # the head pad takes in the SC track, and TopMetal1 comes in over it
 stack(X_RS - 2.0, sc.y0, X_RS + rs["w"] + 0.3, rs_near[3], "Metal1", "TopMetal1")
 sc.reach.append(X_RS + rs["w"] / 2)
-pad = sb_pad = head_pad(rs_far, "up", 2.6, "Metal1", "Metal5")
 feeds_end = FEEDS_END
-# SB rises to TopMetal1 beyond the VDD spine, a TopMetal1 space clear of it
 X_CSB = max(X_VDD + 8.0, feeds_end + 0.7, X_RD + SIZES["RDP"]["w"] + 1.5)
-rect("Metal5", X_RS, pad[1], X_CSB - 2.2, pad[3])
-stack(X_CSB - 4.8, pad[1], X_CSB - 2.2, pad[3], "Metal5", "TopMetal1")
-rect("TopMetal1", X_CSB - 4.8, pad[1], X_CSB + 5, pad[3])
+# SB passes under the VDD spine on Metal4 and Metal5 and rises to TopMetal1 on both sides of it
+sb_low, sb_high = rs_far[1], rs_far[1] + 6.0
+sb_pad = (X_RS - 0.5, sb_low, X_RS + rs["w"] + 0.5, sb_high)
+stack(*sb_pad, "Metal1", "Metal3")
+stack(X_RS - 0.5, sb_low, X_VDD - 3.0, sb_high, "Metal3", "TopMetal1")
+stack(X_VDD - 3.0, sb_low, X_CSB - 1.0, sb_high, "Metal4", "Metal5")
+stack(X_VDD + 3.0, sb_low, X_CSB - 1.0, sb_high, "Metal5", "TopMetal1")
+rect("TopMetal1", X_VDD + 3.0, sb_low, X_CSB + 5, sb_high)
 csb_right, csb_top = mim_bank("CSB", X_CSB, 0, 2)
 
 # the top VSS tower runs on over the VDD spine and down to the bypass bottom plates
@@ -753,6 +756,8 @@ for band in (band_a, band_a2, band_b, band_c, band_x, clamp_band, clamp_gates):
 # spine and SC over it on TopMetal1 to the RS pad.
 bn = band_a.get("BN")
 stack(min(bn.points) - 0.6, bn.y0, max(bn.points) + 0.6, bn.y1, "Metal4", "TopMetal1")
+x_track = band_x.get("X")
+stack(min(x_track.points) - 0.6, x_track.y0, max(x_track.points) + 0.6, x_track.y1, "Metal4", "Metal5")
 for net, metal_end, top_end in (("BP", X_G - 0.8, X_G - 0.8), ("SC", X_SC - 2.4, X_RS - 2.0)):
     track = band_a.get(net)
     start = TABS["BN"][1] + 0.6
