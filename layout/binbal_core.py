@@ -8,7 +8,7 @@ import pya
 # is drawn as equal parallel pieces, a resistor as equal parallel strips and a capacitor
 # as count equal plates.
 SIZES = {
-    "MN1": dict(kind="nmos", w=168, l=0.13, ng=84, pieces=2),
+    "MN1": dict(kind="nmos", w=168, l=0.13, ng=84, pieces=1),
     "MP1": dict(kind="pmos", w=160, l=0.13, ng=80, pieces=2),
     "MSF": dict(kind="nmos", w=180, l=0.13, ng=90, pieces=2),
     "MCS": dict(kind="nmos", w=180, l=0.13, ng=90, pieces=2),
@@ -249,7 +249,7 @@ def stub(row, x, track, finger):
     near, far = (track.y0, track.y1) if row.flip else (track.y1, track.y0)
     if track.shared:
         # rows on both sides land here, so each keeps to its own half
-        far = (near + far) / 2
+        far = (near + far) / 2 + (0.15 if near > far else -0.15)
     end = far
     rect("Metal2", x - 0.14, min(low, high, end), x + 0.14, max(low, high, end))
     cuts("Via2", x - 0.14, near, x + 0.14, far + (0.05 if far < near else -0.05))
@@ -498,12 +498,12 @@ band_b = Band("sink gates", [Track("GCN", 0.6), Track("GSN", 0.6)])
 sink2 = Row("sink2", tapped(interleaved(("MSN", "MCN"), SINK_ORDER[::-1], ("GSN", "GCN"), ("BN", "SC"), ("VSS", "VSS"))),
             flip=True)
 band_c = Band("sinks", [Track("BN", 1.4, "stack"), Track("SC", 1.4, "stack"), Track("VSS", 1.8, "tower")])
+# MP1 keeps two pieces, so no P+ lies more than 20 um from an n-tie (LU.a)
 mp1 = Row("mp1", [("ntap", "VDD"), ("MP1", 0, "GP", "X", "VDD"), ("ntap", "VDD"), ("MP1", 1, "GP", "X", "VDD"),
                   ("ntap", "VDD")], flip=True, gate="GP", zone=3.5)
 band_x = Band("input", [Track("VDD", 1.8, "tower"), Track("X", 3.0, "stack"), Track("VSS", 1.8, "tower")])
 band_x.get("X").shared = True
-mn1 = Row("mn1", [("ptap", "VSS"), ("MN1", 0, "IN", "X", "VSS"), ("ptap", "VSS"), ("MN1", 1, "IN", "X", "VSS"),
-                  ("ptap", "VSS")], gate="IN", zone=3.5)
+mn1 = Row("mn1", [("ptap", "VSS"), ("MN1", 0, "IN", "X", "VSS"), ("ptap", "VSS")], gate="IN", zone=3.5)
 
 # Power-down buffer and clamps in one row beside the input stage. Its supply towers run
 # along the top edge, above those of the input stage, so each TopMetal1 reaches its spine.
@@ -589,7 +589,7 @@ SPINES = {"VSS": X_VSS, "VDD": X_VDD}
 # The bus under the balun row leaves the output plates' Metal5 tabs a gap each, and its
 # TopMetal1 starts a space clear of the CB top plate.
 # BN's tab stands at the inner edge of its plate, nearer the far MSF piece
-TABS = {"BN": (X_CON + co["w"] - 11.0, X_CON + co["w"] - 1.0), "BP": (X_COP + co["w"] / 2 - 4, X_COP + co["w"] / 2 + 4)}
+TABS = {"BN": (X_CON + co["w"] - 21.0, X_CON + co["w"] - 1.0), "BP": (X_COP + co["w"] / 2 - 4, X_COP + co["w"] / 2 + 4)}
 tabs = [(left - 0.6, right + 0.6) for left, right in TABS.values()]
 low, high = gate_bus(balun, XC + cb["w"] - 2.0, tabs, [(XC + cb["w"] + 1.8, X_G + 0.5)], X_G + 0.5)
 spine("G", X_G, 1.0, [clamp_band.get("G")], "Metal5")
