@@ -486,7 +486,7 @@ label("TopMetal1", "OUTP", X_COP + co["w"] / 2, co["l"] / 2)
 # Rows and bands
 balun = Row("balun", tapped(interleaved(("MSF", "MCS"), "ABBA", ("G", "G"), ("VDD", "BP"), ("BN", "SC"))),
             flip=True, gate="G", zone=5.0)
-band_a = Band("balun", [Track("BP", 3.0, "stack"), Track("SC", 3.0, "stack"), Track("BN", 3.4, "stack"),
+band_a = Band("balun", [Track("BP", 3.0, "stack"), Track("SC", 3.6, "stack"), Track("BN", 3.4, "stack"),
                         Track("VDD", 1.8, "tower"), Track("VSS", 0.6)])
 for net in ("BP", "SC", "BN"):
     band_a.get(net).top = True
@@ -631,6 +631,7 @@ sc = band_a.get("SC")
 rs_near, rs_far = resistor("RS", X_RS, sc.y1 + 1.2)
 # the head pad takes in the SC track, and TopMetal1 comes in over it
 stack(X_RS - 2.0, sc.y0, X_RS + rs["w"] + 0.3, rs_near[3], "Metal1", "TopMetal1")
+stack(X_RS - 2.0, band_a.get("BP").y1 + 0.4, X_RS + rs["w"] + 0.3, sc.y0 + 1.0, "Metal1", "Metal3")
 sc.reach.append(X_RS + rs["w"] / 2)
 feeds_end = FEEDS_END
 X_CSB = max(X_VDD + 8.0, feeds_end + 0.7, X_RD + SIZES["RDP"]["w"] + 1.5)
