@@ -764,7 +764,9 @@ for net, metal_end, top_end in (("BP", X_G - 0.8, X_G - 0.8), ("SC", X_SC - 2.4,
     start = TABS["BN"][1] + 0.6
     stack(start, track.y0, metal_end, track.y1, "Metal4", "Metal5")
     if net == "SC":
+        # the 3 mA turns into the SC spine here, so the corner is a wide block
         rect("Metal5", start, track.y0, X_SC, track.y1)
+        rect("Metal5", X_SC - 6.0, track.y0, X_SC + 2.0, track.y1 + 1.0)
     rect("TopMetal1", start, track.y0, top_end, track.y1)
     cuts("TopVia1", start, track.y0, metal_end, track.y1)
 vss_top = clamp_band.get("VSS")
