@@ -456,9 +456,8 @@ def gate_bus(row, start, clear=(), top_spans=(), end=None):
 # with the output coupling plates at its foot, and the degeneration bypass bank.
 # Supplies run on TopMetal1, VSS up the left side of the column and VDD up its right side.
 cin, cb, cp, co = SIZES["CIN"], SIZES["CB"], SIZES["CP"], SIZES["CO"]
-cin_right, cin_top = mim_bank("CIN", 0, 0, 2)
-label("TopMetal1", "RFIN", cin["w"] / 2, cin["l"] / 2)
-label("Metal5", "LGA", cin["w"] / 2, -0.3)
+# the input bank is drawn last, centred on the core's height
+cin_right, cin_top = 2 * cin["w"] + 2, 2 * cin["l"] + 2
 
 # Peaking damper between the input bank and CB, its heads on wide stacks to TopMetal1
 x_rlp = cin_right + 2.0
@@ -485,7 +484,7 @@ label("TopMetal1", "OUTP", X_COP + co["w"] / 2, co["l"] / 2)
 
 # Rows and bands
 balun = Row("balun", tapped(interleaved(("MSF", "MCS"), "ABBA", ("G", "G"), ("VDD", "BP"), ("BN", "SC"))),
-            flip=True, gate="G", zone=5.0)
+            flip=True, gate="G", zone=4.0)
 band_a = Band("balun", [Track("BP", 3.0, "stack"), Track("SC", 3.6, "stack"), Track("BN", 3.4, "stack"),
                         Track("VDD", 1.8, "tower"), Track("VSS", 0.6)])
 for net in ("BP", "SC", "BN"):
@@ -500,10 +499,10 @@ sink2 = Row("sink2", tapped(interleaved(("MSN", "MCN"), SINK_ORDER[::-1], ("GSN"
 band_c = Band("sinks", [Track("BN", 1.4, "stack"), Track("SC", 1.4, "stack"), Track("VSS", 1.8, "tower")])
 # MP1 keeps two pieces, so no P+ lies more than 20 um from an n-tie (LU.a)
 mp1 = Row("mp1", [("ntap", "VDD"), ("MP1", 0, "GP", "X", "VDD"), ("ntap", "VDD"), ("MP1", 1, "GP", "X", "VDD"),
-                  ("ntap", "VDD")], flip=True, gate="GP", zone=3.5)
+                  ("ntap", "VDD")], flip=True, gate="GP", zone=3.0)
 band_x = Band("input", [Track("VDD", 1.8, "tower"), Track("X", 3.0, "stack"), Track("VSS", 1.8, "tower")])
 band_x.get("X").shared = True
-mn1 = Row("mn1", [("ptap", "VSS"), ("MN1", 0, "IN", "X", "VSS"), ("ptap", "VSS")], gate="IN", zone=3.5)
+mn1 = Row("mn1", [("ptap", "VSS"), ("MN1", 0, "IN", "X", "VSS"), ("ptap", "VSS")], gate="IN", zone=3.0)
 
 # Power-down buffer and clamps in one row beside the input stage. Its supply towers run
 # along the top edge, above those of the input stage, so each TopMetal1 reaches its spine.
@@ -643,7 +642,9 @@ stack(X_RS - 0.5, sb_low, X_VDD - 3.0, sb_high, "Metal3", "TopMetal1")
 stack(X_VDD - 3.0, sb_low, X_CSB - 1.0, sb_high, "Metal4", "Metal5")
 stack(X_VDD + 3.0, sb_low, X_CSB - 1.0, sb_high, "Metal5", "TopMetal1")
 rect("TopMetal1", X_VDD + 3.0, sb_low, X_CSB + 5, sb_high)
-csb_right, csb_top = mim_bank("CSB", X_CSB, 0, 2)
+# the bypass bank sits as high as the SB route allows, closer to the core's middle
+Y_CSB = max(0.0, min((mn1.bus()[1] + 1.2 - (2 * SIZES["CSB"]["l"] + 2)) / 2, sb_low - 5.0))
+csb_right, csb_top = mim_bank("CSB", X_CSB, Y_CSB, 2)
 
 # the top VSS tower runs on over the VDD spine and down to the bypass bottom plates
 vss_top = clamp_band.get("VSS")
@@ -784,6 +785,11 @@ for net, x in SPINES.items():
         ys += [vss_a.y0 - 0.6]
     rect("TopMetal1", x - 1.3, min(ys), x + 1.3, max(ys))
     label("TopMetal1", net, x, min(ys) + 0.9)
+
+Y_CIN = (mn1.bus()[1] + 1.2 - cin_top) / 2
+mim_bank("CIN", 0, Y_CIN, 2)
+label("TopMetal1", "RFIN", cin["w"] / 2, Y_CIN + cin["l"] / 2)
+label("Metal5", "LGA", cin["w"] / 2, Y_CIN - 0.3)
 
 # Fill exclusion and the area report
 core = top.bbox()
