@@ -125,3 +125,39 @@ def test_missing_or_garbled_layout_fails(tmp_path, monkeypatch, capsys, content)
     assert wiring.main(["--gds", str(path)]) != 0
     output = capsys.readouterr().out
     assert "em_ratio_max" not in output and "signal_r_max_ohm" not in output
+
+
+def test_port_nodes_take_their_port_names():
+    devices = [("xdut.xcore.x1", "sg13_lv_nmos", "xdut.lfb_core", "xdut.lgb_core", "0")]
+    log = "current xdut.xcore.x1 2.0e-4 0.6 0\n"
+    names = {"xdut.lfb_core": "lfb", "xdut.lgb_core": "lgb"}
+    currents = wiring.op_currents(log, devices, names)
+    assert list(currents) == [("lgb", ("lfb", "vss"))]
+    assert currents[("lgb", ("lfb", "vss"))] * 1e6 == pytest.approx(200.0, rel=1e-9)
+    # without the names the wrapper's suffix would stand for both nets
+    assert list(wiring.op_currents(log, devices)) == [("core", ("core", "vss"))]
+
+
+def layered_load():
+    """BP drains into BPD and BPD into the VDD port, as RDP and RD do; every net labelled."""
+    from types import SimpleNamespace
+    return SimpleNamespace(nets={"BP": None, "BPD": None, "VDD": None},
+                           labels=[("Metal3", "BP", 0, 0), ("Metal2", "BPD", 0, 0), ("TopMetal1", "VDD", 0, 0)],
+                           resistors=[dict(ends=[("BP", 1), ("BPD", 2)]), dict(ends=[("BPD", 3), ("VDD", 4)])])
+
+
+def test_resistor_chain_carries_the_inner_balance_to_the_port():
+    bench = wiring.Bench(layered_load(), ports=["VDD", "VSS"])
+    bench.inject("BP", 0, 3e-3)
+    bench.feed_resistors()
+    found = {net: {node: value * 1e3 for node, value in nodes.items()} for net, nodes in bench.injections.items()}
+    assert found["BP"] == {0: pytest.approx(3.0), 1: pytest.approx(-3.0)}
+    assert found["BPD"] == {2: pytest.approx(3.0), 3: pytest.approx(-3.0)}
+    assert found["VDD"] == {4: pytest.approx(3.0)}
+
+
+def test_labels_alone_stop_the_chain():
+    bench = wiring.Bench(layered_load())
+    bench.inject("BP", 0, 3e-3)
+    bench.feed_resistors()
+    assert bench.injections["BPD"] == {} and bench.injections["VDD"] == {}
