@@ -436,11 +436,12 @@ def gate_bus(row, start, clear=(), top_spans=(), end=None):
     for x0, x1 in row.gates.values():
         stack(x0, min(low, bar_low), x1, max(high, bar_high), "Metal1", "Metal4")
     end = row.x1 if end is None else end
-    rect("Metal4", start, low, end, high)
     edges = [start] + [value for span in sorted(clear) for value in span] + [end]
     for a, b in zip(edges[::2], edges[1::2]):
         if b - a < 2.0:
             continue
+        # no Metal4 under a crossing tab, which would couple the gate to that output
+        rect("Metal4", a, low, b, high)
         rect("Metal5", a, low, b, high)
         cuts("Via4", a, low, b, high, lattice=True)
         for t0, t1 in top_spans:
@@ -485,7 +486,7 @@ label("TopMetal1", "OUTP", X_COP + co["w"] / 2, co["l"] / 2)
 # Rows and bands
 balun = Row("balun", tapped(interleaved(("MSF", "MCS"), "ABBA", ("G", "G"), ("VDD", "BP"), ("BN", "SC"))),
             flip=True, gate="G", zone=4.0)
-band_a = Band("balun", [Track("BP", 3.0, "stack"), Track("SC", 3.6, "stack"), Track("BN", 3.4, "stack"),
+band_a = Band("balun", [Track("BP", 4.2, "stack"), Track("SC", 3.6, "stack"), Track("BN", 3.4, "stack"),
                         Track("VDD", 1.8, "tower"), Track("VSS", 0.6)])
 for net in ("BP", "SC", "BN"):
     band_a.get(net).top = True
@@ -588,14 +589,14 @@ SPINES = {"VSS": X_VSS, "VDD": X_VDD}
 # The bus under the balun row leaves the output plates' Metal5 tabs a gap each, and its
 # TopMetal1 starts a space clear of the CB top plate.
 # BN's tab stands at the inner edge of its plate, nearer the far MSF piece
-TABS = {"BN": (X_CON + co["w"] - 21.0, X_CON + co["w"] - 1.0), "BP": (X_COP + co["w"] / 2 - 4, X_COP + co["w"] / 2 + 4)}
+TABS = {"BN": (X_CON + co["w"] - 17.0, X_CON + co["w"] - 1.0), "BP": (X_COP + co["w"] / 2 - 8, X_COP + co["w"] / 2 + 8)}
 tabs = [(left - 0.6, right + 0.6) for left, right in TABS.values()]
 low, high = gate_bus(balun, XC + cb["w"] - 2.0, tabs, [(XC + cb["w"] + 1.8, X_G + 0.5)], X_G + 0.5)
 spine("G", X_G, 1.0, [clamp_band.get("G")], "Metal5")
 rect("Metal5", X_G - 0.5, low, X_G + 0.5, clamp_band.get("G").y1)
 
 # BN and SC between the balun band and the sink band
-spine("BN", XT + 5.5, 5.0, [band_a.get("BN"), band_a2.get("BN"), band_c.get("BN")])
+spine("BN", XT + 5.5, 3.2, [band_a.get("BN"), band_a2.get("BN"), band_c.get("BN")])
 spine("SC", X_SC, 4.0, [band_a.get("SC"), band_a2.get("SC"), band_c.get("SC")], "Metal5")
 spine("GSN", X_GSN, 0.8, [band_b.get("GSN"), clamp_band.get("GSN")])
 spine("GCN", X_GCN, 0.8, [band_b.get("GCN"), clamp_band.get("GCN")])
