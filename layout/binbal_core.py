@@ -596,7 +596,7 @@ spine("G", X_G, 1.0, [clamp_band.get("G")], "Metal5")
 rect("Metal5", X_G - 0.5, low, X_G + 0.5, clamp_band.get("G").y1)
 
 # BN and SC between the balun band and the sink band
-spine("BN", XT + 5.5, 3.2, [band_a.get("BN"), band_a2.get("BN"), band_c.get("BN")])
+spine("BN", XT + 5.5, 5.0, [band_a.get("BN"), band_a2.get("BN"), band_c.get("BN")])
 spine("SC", X_SC, 4.0, [band_a.get("SC"), band_a2.get("SC"), band_c.get("SC")], "Metal5")
 spine("GSN", X_GSN, 0.8, [band_b.get("GSN"), clamp_band.get("GSN")])
 spine("GCN", X_GCN, 0.8, [band_b.get("GCN"), clamp_band.get("GCN")])
