@@ -237,22 +237,32 @@ class Row:
         return self.span(self.wmax + BAR[1], self.wmax + BAR[1] + self.zone)
 
 
-def stub(row, x, track, finger):
-    """Two Via1 cuts on a finger at x, and a Metal2 stub down to two Via2 cuts on the track."""
+def stub(row, x, track, finger, outward=0):
+    """Via1 cuts along a finger at x, and a Metal2 stub down to Via2 cuts across the track.
+    A finger too short for two cuts in a column gets a second column on the outward side."""
     if finger >= 1.0:
         pad = (PAD[0], finger - PAD[0])
     else:
         pad = (finger / 2 - 0.15, finger / 2 + 0.15)
+    left = x - 0.135 + min(0.0, 0.48 * outward)
+    right = x + 0.135 + max(0.0, 0.48 * outward)
+    # a long finger has its Via1 column already, and a wide Metal2 beside it would need more space
+    wide_pad = outward and finger < 1.0
     low, high = row.span(*pad)
-    rect("Metal1", x - 0.135, low, x + 0.135, high)
-    cuts("Via1", x - 0.135, low, x + 0.135, high)
+    rect("Metal1", left if wide_pad else x - 0.135, low, right if wide_pad else x + 0.135, high)
+    cuts("Via1", left if wide_pad else x - 0.135, low, right if wide_pad else x + 0.135, high)
     near, far = (track.y0, track.y1) if row.flip else (track.y1, track.y0)
     if track.shared:
         # rows on both sides land here, so each keeps to its own half
         far = (near + far) / 2 + (0.15 if near > far else -0.15)
     end = far
     rect("Metal2", x - 0.14, min(low, high, end), x + 0.14, max(low, high, end))
-    cuts("Via2", x - 0.14, near, x + 0.14, far + (0.05 if far < near else -0.05))
+    if wide_pad:
+        rect("Metal2", left - 0.005, low, right + 0.005, high)
+    if outward:
+        rect("Metal2", left - 0.005, min(near, far), right + 0.005, max(near, far))
+    cuts("Via2", left - 0.005 if outward else x - 0.14, near,
+         right + 0.005 if outward else x + 0.14, far + (0.05 if far < near else -0.05))
     track.points.append(x)
 
 
@@ -304,7 +314,10 @@ def draw_row(row, x, band, gate_band=None):
         # sources on even stripes, drains on odd ones
         for k in range(fingers + 1):
             stripe = x + 0.15 + k * pitch
-            stub(row, stripe, band.get(source if k % 2 == 0 else drain), finger)
+            # the small switches land on narrow tracks, so their outer stripes take two columns
+            small = finger < 1.0 or fingers <= 2
+            outward = 0 if not small else (-1 if k == 0 else 1 if k == fingers else 0)
+            stub(row, stripe, band.get(source if k % 2 == 0 else drain), finger, outward)
         x += width + GAP
 
     row.x1 = x - GAP
