@@ -65,7 +65,7 @@ plots:
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS_CONFIG := crossings/binbal_crossings.toml
-CROSSINGS_BENCHES := sparam ac op headroom powerdown
+CROSSINGS_BENCHES := sparam ac op headroom powerdown wiring
 # corner names only, not the names of the benches in the same file
 CROSSINGS_CASES := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^name = / { gsub(/"/, "", $$3); print $$3 }' $(CROSSINGS_CONFIG))
 
