@@ -755,3 +755,68 @@ The first floorplan of the redraw left 9.35% of the core more than 2 um from any
 shape, most of it a band above CIN. Flipping the clamp row, aligning CP to the top
 edge, staggering RVP and RVN in a 7.5 um gap and sharing ties among the clamps
 brought it to 4.31%.
+
+Gate buses for the 1 ohm bound
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first redraw met the current limits but left 12.6 ohm between an MN1 piece
+and the RF head on the input node, 12.3 ohm from CB to the far balun piece on G
+and 8.3 ohm from CP to MP1 (bench ``wiring``, tt). The gates ran on 0.8 um Metal3
+tracks, about 3.3 ohm over 30 um, the tabs from CP and CB were 1.4 um of Metal5,
+and each piece added about 0.5 ohm of single contacts. The gates now sit on
+buses of Metal4, Metal5 and TopMetal1 under the balun and MP1 rows and over the
+MN1 row, every gate bar has two rows of contacts, and each drain lands with Via1
+along the whole finger and Via2 across the whole track. The worst connection is
+now 0.95 ohm (BN) at every corner, and 1.27 ohm if every cut is taken at the
+kit's 20 ohm.
+
+Resistor heads fed at one point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit draws each resistor head's contacts as one bar, and the wiring bench
+feeds the bar at its centre. The first strap from RD to the rppd part RDP
+therefore gave 1.6 ohm on BPD and 1.06 times the Metal1 limit. RD now sits
+centred under RDP's head on a 26 um wide strap, 0.07 ohm.
+
+Via2 on the shared X track and other DRC fixes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Via2 across the whole X track overlapped the cuts landing from the other row
+(V2.a), and a cut at a track's far edge broke the Metal2 end rule (V2.c1). Each
+row now keeps to its own half of the track, and the cuts stay 0.05 um in from
+the far edge. MP1 drawn as one piece broke LU.a (P+ 20.5 um from an n-tie), so it
+stays in two pieces, while MN1 is one piece between two ties.
+
+Opens and shorts while the column grew
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Raising the rows for the gate buses left CP's top plate off the input bus, and
+LVS showed it floating until a TopMetal1 block joined the plate's corner to the
+bus. The VDD spine was placed from RD's span, so the RS pad on TopMetal1 landed on
+it (SC shorted to VDD), and the VDD drop to the clamp track then hit RP's feed
+(VBP shorted to VDD). The spine now sits past the gate feeds, a TopMetal1 space
+from the RS pad. The Metal5 drop from the clamp's VSS tower also ended above the
+bypass bank, and now starts inside it.
+
+Narrow turns on the balun nets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Where SC's Metal5 turns into its spine, the current crossed a 0.55 um edge and
+reached 0.57 of the limit at ff_hot. A wide Metal5 block at the turn brought it
+to 0.45. Narrowing the BN spine to 3.2 um to save capacitance took it to 0.60,
+so it is back at 5 um. Spacing BN and SC further apart in the sink bands did not
+lower their coupling, and BP's TopMetal1 over BN's tab only added coupling to
+both outputs, so both were undone.
+
+Empty share after the gate buses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The three gate-bus zones and the taller balun tracks raised the transistor
+column to 141.7 um, while the input bank, CB with CP and the bypass bank are 126
+to 128 um tall. The strips above and below the outer banks (about 2,900 um2) and
+the gap around RLP (about 600 um2) leave 9.91% of the core more than 2 um from any
+shape (``make layout``), against the 5% aimed at. Centring the banks and
+trimming the bus zones took it from 11.6% to 9.91%. Reaching 5% needs about
+10 um off the column, by putting the IN and GP buses over the MN1 and MP1 active
+area instead of in zones of their own (about 6 um) and moving RLP under CB. That
+is left open in ``signoff/pending``.
