@@ -2,9 +2,10 @@
 .subckt balun XB BP BN G GSN GCN VBG VBN VDD VSS
 
 * input coupling
-* About 6 ohm in series with the peaking inductor. Undamped, 0.5 nH against the balun gates
-* gave mu below 0 from 14 to 20 GHz at every corner.
-XRLP XB CBT VSS rsil w=4u l=2u
+* About 12 ohm in series with the peaking inductor. Undamped, 0.5 nH against the balun gates
+* gave mu below 0 from 14 to 20 GHz at every corner, and 6 ohm on the extracted core left
+* mu at 0.74 near 13.6 GHz at ff_wcs_cold.
+XRLP XB CBT VSS rsil w=4u l=4u
 * The bottom plate (MINUS) goes on G, where its parasitic only trims the CB divider, instead of loading X.
 XCB CBT G cap_cmim w=70u l=70u
 * 0.9 kohm, so RB plus the 0.6 kohm of the VBG line against 7.6 pF on G stays near 12 ns at ss_cold

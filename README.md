@@ -25,29 +25,34 @@ Every transistor figure below is from the whole circuit with the extracted core 
 
 | Figure | Extracted at tt | Worst, extracted | Limit | Bench |
 |---|---|---|---|---|
-| Gain, Vdiff over half the source EMF, least from 0.3 to 6 GHz | 11.95 dB | 10.84 dB (ss_hot) | at least 10 dB | `ac` |
-| Noise figure, greatest from 0.3 to 6 GHz | 4.18 dB | 4.71 dB (ff_hot) | at most 5.5 dB | `noise` |
-| S11, greatest from 0.3 to 6 GHz | -10.9 dB | -9.98 dB (ff_hot) | at most -7 dB | `sparam` |
-| Amplitude imbalance at 6 GHz | 0.37 dB | 1.62 dB (ss_hot) | at most 2 dB | `ac` |
-| Amplitude imbalance at 6 GHz, 30 mismatch samples | 0.42 dB | 0.42 dB (tt) | at most 2 dB | `ac` |
-| Phase error at 6 GHz (stretch) | 3.7 degrees | 4.4 degrees (ss_cold) | at most 6 degrees | `ac` |
-| mu, least from 0.1 to 30 GHz | 1.22 | 1.19 (ss_hot) | at least 1 | `sparam` |
-| Wake-up from PD release | 39.5 ns | 52.4 ns (ss_cold) | at most 100 ns | `tran` |
-| Transient gain of a 2.4 GHz tone at -40 dBm | 16.5 dB | 15.8 dB (ss_cold) | at least 10 dB | `tran` |
-| Gain after a supply ramp with PD low | 16.5 dB | 15.8 dB (ss_cold) | at least 10 dB | `startup` |
-| Active power | 17.0 mW | | at most 23 mW (tt) | `tran` |
-| Supply current in power-down | 0.14 uA | 5.93 uA (ff_hot) | at most 10 uA | `powerdown` |
-| IIP3 at 2.4 GHz (stretch) | -6.4 dBm | | at least -10 dBm (tt) | `iip3` |
-| Least vds - vdsat of the saturated devices | 123 mV | 55.6 mV (ss_hot) | at least 50 mV (project row) | `headroom` |
-| Ring-down of a kick into X, to 1% of its peak | 1.70 ns | 2.01 ns (ss_hot) | at most 5 ns (project row) | `ring` |
-| Ready margin: binbal_ctrl (wake_cycles = 10) driving PD, ready after the envelope settles | 60.4 ns | 47.9 ns (ss_cold) | at least 0 ns (project row) | `listen` |
-| Model gain at 2.4 GHz against the transistors (model) | 0.036 dB | 0.041 dB (ss_hot) | at most 0.5 dB | `model` |
-| Model imbalance at 6 GHz (model) | 0.36 dB | 1.63 dB (ss_hot) | at most 2 dB (project row) | `model` |
+| Gain at the coupled pins, Vdiff over half the source EMF, least from 0.3 to 6 GHz | 14.54 dB | 12.88 dB (ss_hot) | at least 10 dB | `ac` |
+| Noise figure, greatest from 0.3 to 6 GHz | 4.28 dB | 4.77 dB (ff_hot) | at most 5.5 dB | `noise` |
+| S11, greatest from 0.3 to 6 GHz | -10.9 dB | -9.92 dB (ff_hot) | at most -7 dB | `sparam` |
+| Amplitude imbalance at 6 GHz | 1.14 dB | 1.57 dB (ss_cold) | at most 2 dB | `ac` |
+| Amplitude imbalance at 6 GHz, 30 mismatch samples | 1.21 dB | 1.21 dB (tt) | at most 2 dB | `ac` |
+| Greatest amplitude split from 0.3 to 6 GHz | 1.14 dB | 1.57 dB (ss_cold) | at most 2 dB (project row) | `ac` |
+| Greatest split from 0.3 to 6 GHz, 30 mismatch samples | 1.21 dB | 1.21 dB (tt) | at most 2 dB (project row) | `ac` |
+| Phase error at 6 GHz (stretch) | 3.8 degrees | 4.4 degrees (ss_cold) | at most 6 degrees | `ac` |
+| mu, least from 0.1 to 30 GHz | 1.033 | 1.030 (ff_hot) | at least 1 | `sparam` |
+| Wake-up from PD release | 46.1 ns | 64.1 ns (ss_cold) | at most 100 ns | `tran` |
+| Transient gain of a 2.4 GHz tone at -40 dBm | 17.3 dB | 16.8 dB (ss_hot) | at least 10 dB | `tran` |
+| Gain after a supply ramp with PD low | 17.3 dB | 16.8 dB (ss_hot) | at least 10 dB | `startup` |
+| Active power | 16.8 mW | | at most 23 mW (tt) | `tran` |
+| Supply current in power-down, entered from the active state | 0.41 uA | 5.55 uA (ff_hot) | at most 10 uA | `powerdown` |
+| Reference current into IREF in power-down | 0.0013 uA | 0.086 uA (ff_hot) | at most 1 uA (project row) | `powerdown` |
+| IIP3 at 2.4 GHz (stretch) | -5.4 dBm | | at least -10 dBm (tt) | `iip3` |
+| Least vds - vdsat of the saturated devices | 98.3 mV | 54.5 mV (ss_hot) | at least 50 mV (project row) | `headroom` |
+| Worst current in a wire or via cut of the drawn core, over the kit's limit | 0.41 | 0.45 (ff_hot) | at most 0.5 (project row) | `wiring` |
+| Worst series resistance of a signal connection in the drawn core | 0.95 ohm | 0.95 ohm | at most 1 ohm (project row) | `wiring` |
+| Ring-down of a kick into X, to 1% of its peak | 1.80 ns | 2.12 ns (ss_hot) | at most 5 ns (project row) | `ring` |
+| Ready margin: binbal_ctrl (wake_cycles = 10) driving PD, ready after the envelope settles | 53.8 ns | 35.8 ns (ss_cold) | at least 0 ns (project row) | `listen` |
+| Model gain at 2.4 GHz against the transistors (model) | 0.052 dB | 0.066 dB (ss_hot) | at most 0.5 dB | `model` |
+| Model imbalance at 6 GHz (model) | 1.06 dB | 1.47 dB (ss_cold) | at most 2 dB (project row) | `model` |
 | binbal_ctrl failed checks, and unknown outputs after reset (Icarus) | 0 and 0 | | 0 | `ctrl_sim` |
 | binbal_ctrl setup and hold slack, slow and fast corners with a 5% derate (routed) | | 5.87 ns and 0.158 ns | at least 0 | `ctrl_flow` |
 | binbal_ctrl violations left by the router | 0 | | 0 | `ctrl_flow` |
 
-The drawn core alone is judged by `signoff run signoff/binbal_core.toml`: zero DRC errors, an LVS match, 77,163 um2 (`binbal_core.area_um2`), and a transient gain of 15.8 dB at its worst corner (ss_cold) with the extracted core in the whole circuit. OUTP sits near 1.10 V and OUTN near 0.27 V at tt, so the mixer quad must be AC-coupled.
+The wiring rows come from the drawn GDS with the operating-point currents of the same run. The drawn core alone is judged by `signoff run signoff/binbal_core.toml`: zero DRC errors, an LVS match, @AREA@ um2 (`binbal_core.area_um2`), and a transient gain of @FUNC@ with the extracted core in the whole circuit. The balun's own outputs BP and BN sit near 1.1 V and 0.27 V at tt, and CO blocks them, so OUTP and OUTN sit at the mixer's VCM (0.6 V in every bench). The levels at each corner are in the datasheet.
 
 ## Layout
 
