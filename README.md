@@ -52,7 +52,7 @@ Every transistor figure below is from the whole circuit with the extracted core 
 | binbal_ctrl setup and hold slack, slow and fast corners with a 5% derate (routed) | | 5.87 ns and 0.158 ns | at least 0 | `ctrl_flow` |
 | binbal_ctrl violations left by the router | 0 | | 0 | `ctrl_flow` |
 
-The wiring rows come from the drawn GDS with the operating-point currents of the same run. The drawn core alone is judged by `signoff run signoff/binbal_core.toml`: zero DRC errors, an LVS match, @AREA@ um2 (`binbal_core.area_um2`), and a transient gain of @FUNC@ with the extracted core in the whole circuit. The balun's own outputs BP and BN sit near 1.1 V and 0.27 V at tt, and CO blocks them, so OUTP and OUTN sit at the mixer's VCM (0.6 V in every bench). The levels at each corner are in the datasheet.
+The wiring rows come from the drawn GDS with the operating-point currents of the same run. The drawn core alone is judged by `signoff run signoff/binbal_core.toml`: zero DRC errors, an LVS match, 69,376 um2 (`binbal_core.area_um2`), and a transient gain of @FUNC@ with the extracted core in the whole circuit. The balun's own outputs BP and BN sit near 1.1 V and 0.27 V at tt, and CO blocks them, so OUTP and OUTN sit at the mixer's VCM (0.6 V in every bench). The levels at each corner are in the datasheet.
 
 ## Layout
 
@@ -60,21 +60,26 @@ The core (binbal_core: input stage, balun, power-down switches and gate feeds) i
 
 ![binbal_core layout](doc/img/binbal_core_layout.png)
 
-The transistors sit in rows between the coupling capacitors. Each row has its gate tracks above, its drain tracks over or beside the devices and its source tracks below, all on Metal3, and Metal4 spines join the rows. Every drain finger reaches its track through its own via and a narrow Metal2 stub, and every track ends at its last connection, which keeps OUTN, SC and G light. MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 fingers. MSN and MCN (10 um fingers) are interleaved in two rows of six 15-finger pieces, ABBAAB over BAABBA, so each pair of rows is common-centroid. Every NMOS piece has a substrate tie on each side. MN1 and MP1 sit directly over CB and CP, so the X node and the input node stay short. RD (two 4 um strips) and RS (one 4 um strip) are placed side by side at the right end of the balun row, and the gate feeds lie in the channel on the left, each at the track of the gate it feeds. CIN and CSB, four 62 um plates each (MIM.g allows 5625 um2 in one device), are at the edges.
+From left to right the core holds the input coupling bank (CIN, four 62 um plates), CB with CP above it, the transistor column with the output coupling plates (CO, two 51.6 um plates) at its foot, and the degeneration bypass bank (CSB, four 62 um plates). MIM.g allows at most 5625 um2 in one MIM device, so the large capacitors are banks of equal plates. The peaking damper RLP sits between the input bank and CB. The transistor column holds, from the top, the power-down buffer and clamps beside the input stage, the balun row and the two sink rows. The input stage (MN1 in one piece, MP1 in two) sits in a substrate ring.
+
+Sign-off extracts capacitance only, so the wiring is drawn to carry its currents with negligible resistance. Every source and drain finger has its own via stack to a track that is doubled on the metals above, the supplies run on TopMetal1 (VSS up the left of the column, VDD up its right), and the gates of MN1, MP1 and the balun sit on buses of Metal4, Metal5 and TopMetal1, each gate bar with two rows of contacts. The `wiring` bench reads the GDS and the operating-point currents of its own run at each corner and prints the worst current against the kit's limit (`em_ratio_max`, 0.45 at ff_hot) and the worst series resistance of a signal connection (`signal_r_max_ohm`, 0.95 ohm on BN). The kit's metal fill-exclusion layers cover the RF region, so chip fill adds nothing that the extraction does not see.
+
+MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 fingers. MSN and MCN (10 um fingers) are interleaved in two rows of six 15-finger pieces, ABBAAB over BAABBA, so each pair of rows is common-centroid. Every NMOS piece has a substrate tie on each side. BP and BN run on matched tracks, with GSN and GCN away from them. The extraction gives BN 59.8 fF and BP 50.8 fF of wiring, 9 fF apart, which stands open in `signoff/pending` with the core's empty share (9.89% of the core more than 2 um from any shape, against 5% aimed at).
 
 | Port | Layer | Net |
 |---|---|---|
 | RFIN | TopMetal1 | CIN top plates |
 | LGA | Metal5 | CIN bottom plates, to LG |
-| LGB | Metal3 | input node: MN1 gate, RF, CP top plate |
+| LGB | TopMetal1 | input node: MN1 gate, RF, CP top plate |
 | LFA | Metal3 | RF, to LF |
-| LFB | Metal3 | X node: MN1 and MP1 drains, CB top plate |
-| OUTP, OUTN | Metal3, Metal4 | balun outputs |
-| PD, VBN, VBP, VBG | Metal4 | power-down input and bias lines |
-| PDB | Metal4 | inverted PD, to the clamp on the bias bank's VBG leg |
-| VDD, VSS | Metal4 | supplies; VSS is the one substrate tap |
+| LFB | Metal3 | X node: MN1 and MP1 drains, to LF and LP |
+| LPB | TopMetal1 | from LP, through RLP to the CB top plate |
+| OUTP, OUTN | TopMetal1 | CO top plates, the coupled outputs |
+| VCM | Metal3 | output common mode, through RVP and RVN |
+| PD, PDB, VBN, VBP, VBG | Metal3 | power-down input, inverted PD to the bias bank, and bias lines |
+| VDD, VSS | TopMetal1 | supplies; VSS is the one substrate tap |
 
-The drawn core is 77,163 um2 (`binbal_core.area_um2`), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor, so the extracted core has 543 of them. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core, and 8.5 minutes with binbal_ctrl in d_cosim (bench `listen`). On 8 cores, `signoff run --release` took 15.6 minutes for `signoff/binbal.toml` and 4.6 minutes for `signoff/binbal_core.toml`, and both ended SIGNOFF PASS.
+The drawn core is 69,376 um2 (`binbal_core.area_um2`, 489.6 x 141.7 um), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor. @TIMES@
 
 ## Sign-off
 
@@ -86,14 +91,14 @@ The drawn core is 77,163 um2 (`binbal_core.area_um2`), with DRC clean and LVS ma
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, with the reason for each size beside the device |
 | `benches/` | plain ngspice decks, one for each bench |
-| `binbal/` | the Python model (`model.py`), the measurement scripts (envelope and wake-up, two-tone intercept, ring-down, saturation margins, ready margin) and the controller's bench and flow commands |
+| `binbal/` | the Python model (`model.py`), the measurement scripts (envelope and wake-up, two-tone intercept, compression, ring-down, saturation margins, ready margin), the wiring bench (`wiring.py`) and the controller's bench and flow commands |
 | `rtl/binbal_ctrl.sv` | the power-down controller |
 | `tb/` | the controller's self-checking testbench and reset test |
 | `flow/binbal_ctrl/` | the controller's configuration, constraints and timing script for the kit's OpenROAD flow |
 | `tests/` | pytest tests of the scripts, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which `make test` leaves out |
-| `layout/binbal_core.py` | the core layout, written to build/gds/binbal_core.gds (never committed) |
+| `layout/binbal_core.py` | the core layout, written to build/gds/binbal_core.gds (never committed), with its area and empty share printed |
 | `scripts/plots.py` | the datasheet plots in `doc/img/`, from the bench runs |
 | `scripts/crossings.py` | the tables of the crossings record, from the `make crossings` runs |
 | `scripts/datasheet.py` | the datasheet tables, from a signoff run's `spec/values.csv` and the op bench |
@@ -113,6 +118,7 @@ The drawn core is 77,163 um2 (`binbal_core.area_um2`), with DRC clean and LVS ma
 | `make ctrl-sim`, `make ctrl-flow` | the controller's testbenches, and its OpenROAD flow with timing (below) |
 | `make sweep` | the model over temperature and supply at each process (below); not part of `make test` |
 | `make crossings` | each block's shortest bench at the crossings of process, passives, supply and temperature, recorded in [doc/crossings.rst](doc/crossings.rst); not part of `make test` |
+| `make probes` | ac, sparam and noise with probe capacitors of the second gain setting's switch budget on the input node, X and LFA, at the locked corners and the crossings, recorded in [doc/crossings.rst](doc/crossings.rst); not part of `make test` |
 
 `signoff run signoff/binbal_core.toml` judges the drawn core alone: DRC, LVS, extraction and the transient gain of the whole circuit with the extracted core at the four corners.
 
