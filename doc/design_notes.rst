@@ -820,3 +820,13 @@ trimming the bus zones took it from 11.6% to 9.91%. Reaching 5% needs about
 10 um off the column, by putting the IN and GP buses over the MN1 and MP1 active
 area instead of in zones of their own (about 6 um) and moving RLP under CB. That
 is left open in ``signoff/pending``.
+
+Peaking damper on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first crossings run on the redrawn core gave mu of 0.74 near 13.6 GHz at
+ff_wcs_cold (bench ``sparam``, extracted), where the schematic had 1.035. The
+drawn G carries 93 fF of wiring and plate, which moves the LP resonance with the
+balun gates, and fast transistors give the most negative resistance there. RLP
+went from 6 to 12 ohm (4 um long), which brought that crossing to 1.036 and cost
+0.28 dB of least gain at ss_hot (12.88 to 12.60 dB, extracted).
