@@ -77,7 +77,8 @@ def read_table(table_path):
     def cells(line):
         if not (line.startswith("|") and line.endswith("|")):
             raise RecordError(f"{table_path}: not a table line: {line}")
-        return [cell.strip() for cell in line[1:-1].split("|")]
+        # a cell may hold an escaped bar, as in |dB(OUTP) - dB(OUTN)|
+        return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
 
     if not lines or cells(lines[0]) != TABLE_HEADER:
         raise RecordError(f"{table_path}: unexpected header")

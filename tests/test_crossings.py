@@ -59,6 +59,16 @@ def test_status_other_than_met_counts_as_miss(project, tmp_path):
     assert "**not measured**" in output.read_text()
 
 
+def test_escaped_bar_in_a_description(project, tmp_path):
+    replace(project / "limits.toml", "every saturated transistor", "every |saturated| transistor")
+    for case in ("cold", "hot"):
+        replace(project / f"runs/op/{case}/spec/table.md", "every saturated transistor",
+                "every \\|saturated\\| transistor")
+    output = tmp_path / "table.rst"
+    assert run(project, output) == 1
+    assert "     - 50.85 met\n     - 26.03 **missed**" in output.read_text()
+
+
 # Missing or garbled input
 
 def test_missing_log_fails(project, tmp_path):
