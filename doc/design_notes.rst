@@ -830,3 +830,13 @@ drawn G carries 93 fF of wiring and plate, which moves the LP resonance with the
 balun gates, and fast transistors give the most negative resistance there. RLP
 went from 6 to 12 ohm (4 um long), which brought that crossing to 1.036 and cost
 0.28 dB of least gain at ss_hot (12.88 to 12.60 dB, extracted).
+
+Escaped bars in the crossings record
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``make crossings`` on the redrawn core ran every case and then stopped
+in ``scripts/crossings.py`` with "no row described as 'Greatest amplitude split
+\\'". The description of ``imbalance_band_db`` holds ``|dB(OUTP) - dB(OUTN)|``,
+which signoff's table escapes as ``\\|``, and the script split the table's cells
+on every bar. It now splits on unescaped bars only and unescapes the cell, with a
+test, and the record was written from the same runs.
