@@ -837,6 +837,6 @@ Escaped bars in the crossings record
 The first ``make crossings`` on the redrawn core ran every case and then stopped
 in ``scripts/crossings.py`` with "no row described as 'Greatest amplitude split
 \\'". The description of ``imbalance_band_db`` holds ``|dB(OUTP) - dB(OUTN)|``,
-which signoff's table escapes as ``\\|``, and the script split the table's cells
+which signoff's table escapes as ``\|``, and the script split the table's cells
 on every bar. It now splits on unescaped bars only and unescapes the cell, with a
 test, and the record was written from the same runs.
