@@ -238,7 +238,12 @@ setting's switches must be drawn to keep.
 Headroom under mismatch and compression at ss_bcs_hot
 -----------------------------------------------------
 
-@MC@
+``headroom_mv`` is 61.0 mV at ss_bcs_hot on the extracted core, against 51.0 mV
+before the new source level. Over 30 fixed-seed mismatch samples there it runs
+from 53.1 to 65.0 mV, with a sigma of 2.84 mV (``signoff sim
+crossings/binbal_crossings.toml headroom --corner ss_bcs_hot --samples 30``), so
+the worst sample keeps 3.1 mV over the project's 50 mV. The sink MCN sets it in
+most samples.
 
 The input 1 dB compression point at 2.4 GHz at ss_bcs_hot is -16.2 dBm, with a
 small-signal gain of 15.6 dB (``signoff sim crossings/binbal_crossings.toml
