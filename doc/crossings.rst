@@ -243,7 +243,7 @@ before the new source level. Over 30 fixed-seed mismatch samples there it runs
 from 53.1 to 65.0 mV, with a sigma of 2.84 mV (``signoff sim
 crossings/binbal_crossings.toml headroom --corner ss_bcs_hot --samples 30``), so
 the worst sample keeps 3.1 mV over the project's 50 mV. The sink MCN sets it in
-most samples.
+26 of the 31 runs (the nominal one and 30 samples) and MP1 in the other five.
 
 The input 1 dB compression point at 2.4 GHz at ss_bcs_hot is -16.2 dBm, with a
 small-signal gain of 15.6 dB (``signoff sim crossings/binbal_crossings.toml
