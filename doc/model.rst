@@ -262,6 +262,9 @@ model figures written by ``scripts/model_sweep.py``.
 
 .. image:: img/model_sweep.png
 
-The gain rises with temperature at every process, because RF, RD and RS are rsil,
-whose resistance rises by about 0.3% per kelvin, and the stage's gain follows RF.
-The noise figure rises with temperature as the circuit's own noise does.
+The gain at 2.4 GHz moves by less than 0.2 dB from -40 to 85 C at every process
+and supply, highest near room temperature. RF and the rsil part of RD rise by about
+0.3% per kelvin, which lifts the stage's gain and the common-source half, while the
+transistors' gm falls, and the rppd part of RD hardly moves. The gain rises by
+about 1 dB from 1.08 to 1.32 V. The noise figure rises with temperature as the
+circuit's own noise does.
