@@ -21,12 +21,12 @@ binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard rec
 
 ## Results
 
-Every transistor figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml` (by `make test`) at the four locked corners. signoff labels these figures "schematic", because the bias bank is not drawn. The model's figures come from the Python model with parameters from block runs of the same netlist, and the controller's from its Icarus testbenches and its routed layout. The worst column gives the corner where the row is tightest. Every corner is in the [datasheet](doc/datasheet.rst).
+Every transistor figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml` (by `make test`, in the `.ci/run` of a clean clone) at the four locked corners. signoff labels these figures "schematic", because the bias bank is not drawn. The model's figures come from the Python model with parameters from block runs of the same netlist, and the controller's from its Icarus testbenches and its routed layout. The worst column gives the corner where the row is tightest. Every corner is in the [datasheet](doc/datasheet.rst).
 
 | Figure | Extracted at tt | Worst, extracted | Limit | Bench |
 |---|---|---|---|---|
-| Gain at the coupled pins, Vdiff over half the source EMF, least from 0.3 to 6 GHz | 14.54 dB | 12.88 dB (ss_hot) | at least 10 dB | `ac` |
-| Noise figure, greatest from 0.3 to 6 GHz | 4.28 dB | 4.77 dB (ff_hot) | at most 5.5 dB | `noise` |
+| Gain at the coupled pins, Vdiff over half the source EMF, least from 0.3 to 6 GHz | 14.33 dB | 12.60 dB (ss_hot) | at least 10 dB | `ac` |
+| Noise figure, greatest from 0.3 to 6 GHz | 4.30 dB | 4.79 dB (ff_hot) | at most 5.5 dB | `noise` |
 | S11, greatest from 0.3 to 6 GHz | -10.9 dB | -9.92 dB (ff_hot) | at most -7 dB | `sparam` |
 | Amplitude imbalance at 6 GHz | 1.14 dB | 1.57 dB (ss_cold) | at most 2 dB | `ac` |
 | Amplitude imbalance at 6 GHz, 30 mismatch samples | 1.21 dB | 1.21 dB (tt) | at most 2 dB | `ac` |
@@ -34,9 +34,9 @@ Every transistor figure below is from the whole circuit with the extracted core 
 | Greatest split from 0.3 to 6 GHz, 30 mismatch samples | 1.21 dB | 1.21 dB (tt) | at most 2 dB (project row) | `ac` |
 | Phase error at 6 GHz (stretch) | 3.8 degrees | 4.4 degrees (ss_cold) | at most 6 degrees | `ac` |
 | mu, least from 0.1 to 30 GHz | 1.033 | 1.030 (ff_hot) | at least 1 | `sparam` |
-| Wake-up from PD release | 46.1 ns | 64.1 ns (ss_cold) | at most 100 ns | `tran` |
-| Transient gain of a 2.4 GHz tone at -40 dBm | 17.3 dB | 16.8 dB (ss_hot) | at least 10 dB | `tran` |
-| Gain after a supply ramp with PD low | 17.3 dB | 16.8 dB (ss_hot) | at least 10 dB | `startup` |
+| Wake-up from PD release | 46.6 ns | 64.1 ns (ss_cold) | at most 100 ns | `tran` |
+| Transient gain of a 2.4 GHz tone at -40 dBm | 17.3 dB | 16.7 dB (ss_hot) | at least 10 dB | `tran` |
+| Gain after a supply ramp with PD low | 17.3 dB | 16.7 dB (ss_hot) | at least 10 dB | `startup` |
 | Active power | 16.8 mW | | at most 23 mW (tt) | `tran` |
 | Supply current in power-down, entered from the active state | 0.41 uA | 5.55 uA (ff_hot) | at most 10 uA | `powerdown` |
 | Reference current into IREF in power-down | 0.0013 uA | 0.086 uA (ff_hot) | at most 1 uA (project row) | `powerdown` |
@@ -44,9 +44,9 @@ Every transistor figure below is from the whole circuit with the extracted core 
 | Least vds - vdsat of the saturated devices | 98.3 mV | 54.5 mV (ss_hot) | at least 50 mV (project row) | `headroom` |
 | Worst current in a wire or via cut of the drawn core, over the kit's limit | 0.41 | 0.45 (ff_hot) | at most 0.5 (project row) | `wiring` |
 | Worst series resistance of a signal connection in the drawn core | 0.95 ohm | 0.95 ohm | at most 1 ohm (project row) | `wiring` |
-| Ring-down of a kick into X, to 1% of its peak | 1.80 ns | 2.12 ns (ss_hot) | at most 5 ns (project row) | `ring` |
+| Ring-down of a kick into X, to 1% of its peak | 1.79 ns | 2.11 ns (ss_hot) | at most 5 ns (project row) | `ring` |
 | Ready margin: binbal_ctrl (wake_cycles = 10) driving PD, ready after the envelope settles | 53.8 ns | 35.8 ns (ss_cold) | at least 0 ns (project row) | `listen` |
-| Model gain at 2.4 GHz against the transistors (model) | 0.052 dB | 0.066 dB (ss_hot) | at most 0.5 dB | `model` |
+| Model gain at 2.4 GHz against the transistors (model) | 0.051 dB | 0.065 dB (ss_hot) | at most 0.5 dB | `model` |
 | Model imbalance at 6 GHz (model) | 1.06 dB | 1.47 dB (ss_cold) | at most 2 dB (project row) | `model` |
 | binbal_ctrl failed checks, and unknown outputs after reset (Icarus) | 0 and 0 | | 0 | `ctrl_sim` |
 | binbal_ctrl setup and hold slack, slow and fast corners with a 5% derate (routed) | | 5.87 ns and 0.158 ns | at least 0 | `ctrl_flow` |
