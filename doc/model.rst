@@ -8,7 +8,7 @@ transistor finger and the values of the passives, and puts them into the
 equations. The same bench then runs the whole circuit in AC, with the source,
 loads and definition of gain of the ``ac`` bench, and prints the model's figures beside the transistors'. The
 specification asks the model to agree with the transistors on gain at 2.4 GHz
-within 0.5 dB at every corner, and it does so to within 0.05 dB.
+within 0.5 dB at every corner, and it does so to within 0.07 dB.
 
 Running it
 ----------
@@ -174,17 +174,16 @@ Where the parameters come from
 Because every resistor is read from the simulated netlist, a slip in the layout
 moves the model. With the planted fault rd_swapped applied to a copy of the
 project (``patch -p1 < tests/faults/rd_swapped.patch``, ``make layout``), ``signoff
-sim signoff/binbal.toml model --corner tt`` printed a model imbalance of 24.96 dB
-against 24.95 dB on transistors, and a gain of 11.62 dB against 11.58 dB.
+sim signoff/binbal.toml model --corner tt`` printed a model imbalance of 4.12 dB
+against 4.11 dB on transistors, and a gain of 14.99 dB against 14.94 dB.
 
 Agreement with the transistors
 ------------------------------
 
-These figures come from ``signoff sim signoff/binbal.toml model --corner
-tt,ss_cold -j 2`` and ``--corner ss_hot,ff_hot -j 2``. The model column is the
-Python model with parameters from the block runs of the extracted core, and the
-transistor column is the whole circuit with the extracted core and the
-schematic bias bank.
+These figures come from the ``model`` bench of ``signoff run signoff/binbal.toml``
+(in the ``.ci/run`` of a clean clone). The model column is the Python model with
+parameters from the block runs of the redrawn, extracted core, and the transistor
+column is the whole circuit with the extracted core and the schematic bias bank.
 
 .. list-table::
    :header-rows: 1
@@ -195,59 +194,58 @@ schematic bias bank.
      - ss_hot
      - ff_hot
    * - Gain at 2.4 GHz, model (dB)
-     - 16.62
-     - 15.83
-     - 16.42
-     - 16.89
+     - 17.34
+     - 16.91
+     - 16.77
+     - 17.43
    * - Gain at 2.4 GHz, transistors (dB)
-     - 16.58
-     - 15.81
-     - 16.38
-     - 16.86
+     - 17.29
+     - 16.88
+     - 16.71
+     - 17.37
    * - Difference, gain_error_db (dB)
-     - 0.036
-     - 0.028
-     - 0.041
-     - 0.037
+     - 0.051
+     - 0.033
+     - 0.065
+     - 0.062
    * - NF at 2.4 GHz, model (dB)
-     - 3.08
-     - 2.78
-     - 3.79
-     - 3.33
+     - 3.17
+     - 2.88
+     - 3.94
+     - 3.43
    * - NF at 2.4 GHz, transistors (dB)
-     - 3.08
-     - 2.79
-     - 3.78
-     - 3.34
+     - 3.20
+     - 2.89
+     - 3.95
+     - 3.48
    * - Imbalance at 6 GHz, model (dB)
-     - 0.36
-     - 0.08
-     - 1.63
-     - 0.21
+     - 1.06
+     - 1.47
+     - 1.43
+     - 0.57
    * - Imbalance at 6 GHz, transistors (dB)
-     - 0.37
-     - 0.09
-     - 1.62
-     - 0.21
+     - 1.14
+     - 1.57
+     - 1.53
+     - 0.64
    * - NF, greatest from 0.3 to 6 GHz, model (dB)
-     - 4.06
-     - 3.68
-     - 4.38
+     - 4.17
+     - 3.81
      - 4.54
+     - 4.62
    * - Wake-up, model (ns)
      - 54.5
      - 65.8
-     - 62.5
-     - 44.3
+     - 64.7
+     - 44.6
 
-The noise bench of ``signoff run signoff/binbal.toml`` gives a greatest NF of
-4.18, 3.76, 4.47 and 4.71 dB, so the model's greatest value reads 0.08 to
-0.17 dB low. At tt both are greatest at 0.3 GHz, and above 1 GHz the two curves
-agree within 0.1 dB. The tran bench of the same run gives a
-wake-up of 39.5, 52.4, 47.8 and 29.5 ns. The model's budget is 13 to 15 ns
-longer, because its slowest gate is G, and 3.3 time constants of the RB feed
-are more than the output envelope needs: G's level only moves the follower's
-source, while the sinks set the balun's current.
+The noise bench of the same run gives a greatest NF of 4.30, 3.89, 4.65 and
+4.79 dB, so the model's greatest value reads 0.08 to 0.17 dB low, both at
+0.3 GHz. The tran bench gives a wake-up of 46.6, 64.1, 56.6 and 33.2 ns. The
+model's budget is 2 to 11 ns longer, because its slowest gate is G, and 3.3 time
+constants of the RB feed are more than the output envelope needs: G's level only
+moves the follower's source, while the sinks set the balun's current. The model
+reads the 6 GHz imbalance about 0.1 dB under the transistors at every corner.
 
 Sweep over temperature and supply
 ---------------------------------

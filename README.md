@@ -52,7 +52,7 @@ Every transistor figure below is from the whole circuit with the extracted core 
 | binbal_ctrl setup and hold slack, slow and fast corners with a 5% derate (routed) | | 5.87 ns and 0.158 ns | at least 0 | `ctrl_flow` |
 | binbal_ctrl violations left by the router | 0 | | 0 | `ctrl_flow` |
 
-The wiring rows come from the drawn GDS with the operating-point currents of the same run. The drawn core alone is judged by `signoff run signoff/binbal_core.toml`: zero DRC errors, an LVS match, 69,376 um2 (`binbal_core.area_um2`), and a transient gain of @FUNC@ with the extracted core in the whole circuit. The balun's own outputs BP and BN sit near 1.1 V and 0.27 V at tt, and CO blocks them, so OUTP and OUTN sit at the mixer's VCM (0.6 V in every bench). The levels at each corner are in the datasheet.
+The wiring rows come from the drawn GDS with the operating-point currents of the same run. The drawn core alone is judged by `signoff run signoff/binbal_core.toml`: zero DRC errors, an LVS match, 69,376 um2 (`binbal_core.area_um2`), and a transient gain of @FUNC@ with the extracted core in the whole circuit. The balun's own outputs BP and BN sit near 1.05 V and 0.25 V at tt, and CO blocks them, so OUTP and OUTN sit at the mixer's VCM (0.6 V in every bench). The levels at each corner are in the datasheet.
 
 ## Layout
 
