@@ -52,7 +52,7 @@ Every transistor figure below is from the whole circuit with the extracted core 
 | binbal_ctrl setup and hold slack, slow and fast corners with a 5% derate (routed) | | 5.87 ns and 0.158 ns | at least 0 | `ctrl_flow` |
 | binbal_ctrl violations left by the router | 0 | | 0 | `ctrl_flow` |
 
-The wiring rows come from the drawn GDS with the operating-point currents of the same run. The drawn core alone is judged by `signoff run signoff/binbal_core.toml`: zero DRC errors, an LVS match, 69,376 um2 (`binbal_core.area_um2`), and a transient gain of @FUNC@ with the extracted core in the whole circuit. The balun's own outputs BP and BN sit near 1.05 V and 0.25 V at tt, and CO blocks them, so OUTP and OUTN sit at the mixer's VCM (0.6 V in every bench). The levels at each corner are in the datasheet.
+The wiring rows come from the drawn GDS with the operating-point currents of the same run. The drawn core alone is judged by `signoff run signoff/binbal_core.toml`: zero DRC errors, an LVS match, 69,376 um2 (`binbal_core.area_um2`), and a transient gain of 16.66 dB at its worst corner (ss_hot) with the extracted core in the whole circuit. The balun's own outputs BP and BN sit near 1.05 V and 0.25 V at tt, and CO blocks them, so OUTP and OUTN sit at the mixer's VCM (0.6 V in every bench). The levels at each corner are in the datasheet.
 
 ## Layout
 
@@ -79,7 +79,7 @@ MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 finger
 | PD, PDB, VBN, VBP, VBG | Metal3 | power-down input, inverted PD to the bias bank, and bias lines |
 | VDD, VSS | TopMetal1 | supplies; VSS is the one substrate tap |
 
-The drawn core is 69,376 um2 (`binbal_core.area_um2`, 489.6 x 141.7 um), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor. @TIMES@
+The drawn core is 69,376 um2 (`binbal_core.area_um2`, 489.6 x 141.7 um), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core, and 8.5 minutes with binbal_ctrl in d_cosim (bench `listen`). In the `.ci/run` of a clean clone on 8 cores, `signoff run` took 19.7 minutes for `signoff/binbal.toml` and 5.3 minutes for `signoff/binbal_core.toml`, and the whole of `.ci/run` 25.2 minutes; both runs ended SIGNOFF PASS.
 
 ## Sign-off
 
