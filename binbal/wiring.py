@@ -196,9 +196,10 @@ def touching(first, second):
 class Wiring:
     """The nets of a GDS cell as resistor networks."""
 
-    def __init__(self, path):
+    def __init__(self, path, cut_ohms=None):
         import klayout.db as db
         self.db = db
+        self.cut_ohms = dict(CUT_OHMS if cut_ohms is None else cut_ohms)
         if not os.path.isfile(path):
             raise WiringError(f"no layout at {path}")
         layout = db.Layout()
@@ -298,7 +299,7 @@ class Wiring:
                 if a is None or b is None:
                     raise WiringError(f"{via} cut at ({x:.3f}, {y:.3f}) on {net.name} lands on no metal")
                 area = box.width() * box.height() / CUT_SIDE[via] ** 2
-                net.link(a, b, CUT_OHMS[via] / area, "cut", via, area, (x, y))
+                net.link(a, b, self.cut_ohms[via] / area, "cut", via, area, (x, y))
         # contacts and MIM vias reach the device terminals
         for polygon in self.l2n.shapes_of_net(cluster, self.layers["Cont"], True).each():
             box = polygon.bbox().to_dtype(1e-3)
@@ -315,7 +316,7 @@ class Wiring:
                     # a resistor's head contact is part of its model
                     net.link(metal, index, IDEAL, "device", "Cont", area, (x, y))
                 else:
-                    ohms = CUT_OHMS["Cont_active" if kind == "diffusion" else "Cont_poly"]
+                    ohms = self.cut_ohms["Cont_active" if kind == "diffusion" else "Cont_poly"]
                     net.link(metal, index, ohms / area, "cut", "Cont", area, (x, y))
                 break
         for box, index in net.terminals.get("top", []):
@@ -723,8 +724,8 @@ def main(argv=None):
         bench.feed_transistors(currents)
         bench.feed_resistors()
         em, ohms = report(bench)
-        CUT_OHMS.update({via: VIA_OHMS_MAX for via in ("Via1", "Via2", "Via3", "Via4")})
-        worst = max(Bench(Wiring(args.gds)).resistances())
+        highest = dict(CUT_OHMS, **{via: VIA_OHMS_MAX for via in ("Via1", "Via2", "Via3", "Via4")})
+        worst = max(Bench(Wiring(args.gds, highest)).resistances())
         print(f"series resistance with {VIA_OHMS_MAX:g} ohm cuts: {worst[0]:.3f} ohm, {worst[1]}, "
               f"{worst[2]} to {worst[3]}")
     except (OSError, WiringError, headroom.HeadroomError) as error:
