@@ -121,6 +121,14 @@ def wrapper_lines(path, listed):
     return lines
 
 
+def signoff_environment(*names):
+    """Values of the SIGNOFF_* variables that a command bench is given, in the order asked."""
+    missing = [name for name in names if name not in os.environ]
+    if missing:
+        raise HeadroomError(f"{missing[0]} is not set")
+    return tuple(os.environ[name] for name in names)
+
+
 def run_ngspice(folder, name, text):
     """Write the deck as NAME.sp in the folder, run it in batch and keep NAME.log; returns stdout."""
     path = os.path.join(folder, f"{name}.sp")
@@ -165,13 +173,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        header, netlist, folder = (os.environ[name] for name in
-                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as error:
-        print(f"headroom: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-
-    try:
+        header, netlist, folder = signoff_environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
         subckts = read_subckts(open(netlist).read())
         devices = []
         for name, path in PLACES.items():

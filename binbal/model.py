@@ -1008,13 +1008,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        header, netlist, folder, temperature, vdd = (os.environ[name] for name in (
-            "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"))
-    except KeyError as error:
-        print(f"model: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-
-    try:
+        header, netlist, folder, temperature, vdd = headroom.signoff_environment(
+            "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
         results = simulate(args, header, netlist, folder, float(temperature), float(vdd))
     except (OSError, ValueError, ZeroDivisionError, ModelError, headroom.HeadroomError) as error:
         print(f"model: {error}", file=sys.stderr)

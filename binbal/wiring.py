@@ -698,13 +698,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        header, netlist, folder = (os.environ[name] for name in
-                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as error:
-        print(f"wiring: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-
-    try:
+        header, netlist, folder = headroom.signoff_environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
         wiring = Wiring(args.gds)
         subckts = headroom.read_subckts(open(netlist).read())
         ports = subckts.get("binbal_core", ([], []))[0]
