@@ -2,8 +2,10 @@
 
 Runs as a signoff command bench. The core's GDS is cut into rectangular tiles per net
 and metal, joined by the cuts between them, and the operating-point currents of the
-core's transistors and resistors are fed in at their contacts. Every wire and cut is
-held to the kit's current limit, and every signal connection to its series resistance."""
+core's transistors and resistors are fed in at their contacts. Every wire, cut and rppd
+body is held to the kit's current limit, and every signal connection to its series
+resistance. Current may enter or leave a net only at a port's pin, so any current left
+over on an inner net fails the run."""
 
 import argparse
 import itertools
@@ -14,6 +16,7 @@ import sys
 
 import numpy
 import scipy.sparse
+import scipy.sparse.csgraph
 import scipy.sparse.linalg
 
 from binbal import headroom
@@ -23,8 +26,13 @@ SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Me
          "TopMetal1": 0.018}
 CUT_OHMS = {"Cont_active": 17.0, "Cont_poly": 15.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0,
             "TopVia1": 2.2}
-VIA_OHMS_MAX = 20.0
+CUT_OHMS_MAX = {"Cont_active": 22.0, "Cont_poly": 20.0, "Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0,
+                "TopVia1": 4.0}
 CUT_LIMIT_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+# Resistor bodies, from the Rppd and Rsil sections of the same specification. The kit gives
+# rsil no body figure and says its current is limited by the contacts, so an rsil is held
+# by its head contacts alone.
+BODY_LIMIT_MA_PER_UM = {"rppd": 1.2, "rsil": None}
 CUT_SIDE = {"Cont": 0.16, "Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
 
 
@@ -44,7 +52,7 @@ CUTS = {"Via1": ("Metal1", "Metal2", (19, 0)), "Via2": ("Metal2", "Metal3", (29,
         "Via3": ("Metal3", "Metal4", (49, 0)), "Via4": ("Metal4", "Metal5", (66, 0)),
         "TopVia1": ("Metal5", "TopMetal1", (125, 0))}
 BASE = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "MIM": (36, 0), "Vmim": (129, 0),
-        "PolyRes": (128, 0)}
+        "PolyRes": (128, 0), "RES": (24, 0), "SalBlock": (28, 0)}
 TEXT = 25
 IDEAL = 1e-4
 TILE = 2.0
@@ -120,38 +128,79 @@ class Net:
                 found.update(self.buckets.get((layer, bx, by), []))
         return found
 
-    def matrix(self, extra=()):
+    def matrix(self, extra=(), size=None):
+        size = self.count if size is None else size
         rows, columns, values = [], [], []
         for a, b, ohms, *_ in list(self.links) + list(extra):
             g = 1.0 / ohms
             rows += [a, b, a, b]
             columns += [a, b, b, a]
             values += [g, g, -g, -g]
-        return scipy.sparse.csc_matrix((values, (rows, columns)), shape=(self.count, self.count))
+        return scipy.sparse.csc_matrix((values, (rows, columns)), shape=(size, size))
 
-    def solve(self, injections, ground, extra=()):
-        """Node voltages for the injected currents (A into each node), the ground node at 0 V."""
-        matrix = self.matrix(extra).tolil()
-        matrix[ground, :] = 0
-        matrix[ground, ground] = 1.0
+    @staticmethod
+    def grounded(matrix, grounds):
+        """The matrix with each ground node held at 0 V, ready to factor."""
+        matrix = matrix.tolil()
+        for node in grounds:
+            matrix[node, :] = 0
+            matrix[node, node] = 1.0
+        return matrix.tocsc()
+
+    @staticmethod
+    def islands(matrix):
+        count, labels = scipy.sparse.csgraph.connected_components(matrix, directed=False)
+        return count, labels
+
+    def solve(self, injections, pins=()):
+        """Node voltages for the injected currents (A into each node).
+        Each island of the net is held at 0 V at a pin if it has one, else at its first node,
+        and an island without a pin must take in exactly what it gives out."""
+        matrix = self.matrix()
+        count, labels = self.islands(matrix)
         vector = numpy.zeros(self.count)
         for node, current in injections.items():
             vector[node] += current
-        vector[ground] = 0.0
-        return scipy.sparse.linalg.spsolve(matrix.tocsc(), vector)
+        grounds = {}
+        for node in pins:
+            grounds.setdefault(labels[node], node)
+        for island in range(count):
+            members = numpy.flatnonzero(labels == island)
+            if island in grounds:
+                continue
+            balance = vector[members].sum()
+            largest = numpy.abs(vector[members]).max()
+            if abs(balance) > 1e-3 * largest + 1e-9:
+                x, y = self.places[members[0]]
+                where = "" if count == 1 else f" in its island at ({x:.2f}, {y:.2f})"
+                raise WiringError(f"{self.name} has {balance * 1e3:.3f} mA left over{where} and no port pin to take it")
+            grounds[island] = members[0]
+        for node in grounds.values():
+            vector[node] = 0.0
+        voltages = scipy.sparse.linalg.spsolve(self.grounded(matrix, grounds.values()), vector)
+        if not numpy.all(numpy.isfinite(voltages)):
+            raise WiringError(f"the network of {self.name} cannot be solved")
+        return voltages
 
-    def resistance(self, pairs, extra=()):
-        """Two-point resistance between each pair of nodes."""
-        matrix = self.matrix(extra).tolil()
-        matrix[0, :] = 0
-        matrix[0, 0] = 1.0
-        factor = scipy.sparse.linalg.splu(matrix.tocsc())
-        found = []
-        for a, b in pairs:
-            vector = numpy.zeros(self.count)
+    def resistance(self, pairs):
+        """Two-point resistance between the nodes of each pair (a, b, links): the pair's own
+        links join its terminals, and nodes past the net's count are the terminals' own."""
+        found, factors = [], {}
+        for a, b, links in pairs:
+            key = tuple(sorted(links))
+            if key not in factors:
+                size = max([self.count] + [max(link[0], link[1]) + 1 for link in links])
+                matrix = self.matrix(links, size)
+                count, labels = self.islands(matrix)
+                grounds = [numpy.flatnonzero(labels == island)[0] for island in range(count)]
+                factors[key] = (scipy.sparse.linalg.splu(self.grounded(matrix, grounds)), labels, grounds, size)
+            factor, labels, grounds, size = factors[key]
+            if labels[a] != labels[b]:
+                raise WiringError(f"no path on {self.name} between nodes {a} and {b}")
+            vector = numpy.zeros(size)
             vector[a] += 1.0
             vector[b] -= 1.0
-            vector[0] = 0.0
+            vector[grounds] = 0.0
             voltages = factor.solve(vector)
             found.append(voltages[a] - voltages[b])
         return found
@@ -290,35 +339,38 @@ class Wiring:
         return found
 
     def cuts(self, net, cluster):
-        db = self.db
+        # Overlapping via arrays draw the same cut twice, so the cuts are merged first and
+        # each merged piece counts by its area.
         for via, (lower, upper, _) in CUTS.items():
-            for polygon in self.l2n.shapes_of_net(cluster, self.layers[via], True).each():
-                box = polygon.bbox().to_dtype(1e-3)
-                x, y = box.center().x, box.center().y
+            for x0, y0, x1, y1 in rectangles(self.l2n.shapes_of_net(cluster, self.layers[via], True).merged()):
+                x, y = (x0 + x1) / 2, (y0 + y1) / 2
                 a, b = net.find(lower, x, y), net.find(upper, x, y)
                 if a is None or b is None:
                     raise WiringError(f"{via} cut at ({x:.3f}, {y:.3f}) on {net.name} lands on no metal")
-                area = box.width() * box.height() / CUT_SIDE[via] ** 2
+                area = (x1 - x0) * (y1 - y0) / CUT_SIDE[via] ** 2
                 net.link(a, b, self.cut_ohms[via] / area, "cut", via, area, (x, y))
-        # contacts and MIM vias reach the device terminals
-        for polygon in self.l2n.shapes_of_net(cluster, self.layers["Cont"], True).each():
-            box = polygon.bbox().to_dtype(1e-3)
-            x, y = box.center().x, box.center().y
+
+        # contacts reach the device terminals
+        for x0, y0, x1, y1 in rectangles(self.l2n.shapes_of_net(cluster, self.layers["Cont"], True).merged()):
+            x, y = (x0 + x1) / 2, (y0 + y1) / 2
             metal = net.find("Metal1", x, y)
             if metal is None:
                 raise WiringError(f"contact at ({x:.3f}, {y:.3f}) on {net.name} lands on no Metal1")
-            area = box.width() * box.height() / CUT_SIDE["Cont"] ** 2
+            area = (x1 - x0) * (y1 - y0) / CUT_SIDE["Cont"] ** 2
             for kind in ("diffusion", "gate", "head"):
                 index = net.terminal_at(kind, x, y)
                 if index is None:
                     continue
                 if kind == "head":
-                    # a resistor's head contact is part of its model
-                    net.link(metal, index, IDEAL, "device", "Cont", area, (x, y))
+                    # the resistor's model holds its head contacts, so they add no resistance
+                    # here but still carry their current against the contact limit
+                    net.link(metal, index, IDEAL, "cut", "Cont", area, (x, y))
                 else:
                     ohms = self.cut_ohms["Cont_active" if kind == "diffusion" else "Cont_poly"]
                     net.link(metal, index, ohms / area, "cut", "Cont", area, (x, y))
                 break
+            else:
+                raise WiringError(f"contact at ({x:.3f}, {y:.3f}) on {net.name} lands on no diffusion, gate or head")
         for box, index in net.terminals.get("top", []):
             for layer, tile, node in net.tiles:
                 if layer == "TopMetal1" and tile[0] < box.right and tile[2] > box.left \
@@ -369,17 +421,24 @@ class Wiring:
             width = box.height() if all(across) else box.width()
             kind = "pmos" if wells.interacting(db.Region(channel)).count() else "nmos"
             self.fingers.append(dict(kind=kind, gate=gate[0], piece=gate[1], width=width, sides=sides, place=(x, y)))
+        markers = {"rsil": self.region(BASE["RES"]), "rppd": self.region(BASE["SalBlock"])}
         for polygon in body.merged().each():
             box = polygon.bbox().to_dtype(1e-3)
-            ends = []
+            place = (box.center().x, box.center().y)
+            ends, widths = [], []
             for net in self.nets.values():
                 for head, index in net.terminals.get("head", []):
-                    if touching((box.left, box.bottom, box.right, box.top),
-                                (head.left, head.bottom, head.right, head.top)) or head.overlaps(box):
+                    shared = touching((box.left, box.bottom, box.right, box.top),
+                                      (head.left, head.bottom, head.right, head.top))
+                    if shared or head.overlaps(box):
                         ends.append((net.name, index))
+                        widths.append(shared[0] if shared else min(box.width(), box.height()))
             if len(ends) != 2:
-                raise WiringError(f"resistor at ({box.center().x:.2f}, {box.center().y:.2f}) has {len(ends)} heads")
-            self.resistors.append(dict(ends=ends, place=(box.center().x, box.center().y)))
+                raise WiringError(f"resistor at ({place[0]:.2f}, {place[1]:.2f}) has {len(ends)} heads")
+            kinds = [kind for kind, marker in markers.items() if marker.interacting(db.Region(polygon)).count()]
+            if len(kinds) != 1:
+                raise WiringError(f"resistor at ({place[0]:.2f}, {place[1]:.2f}) is neither rsil nor rppd")
+            self.resistors.append(dict(ends=ends, kind=kinds[0], width=min(widths), place=place))
         mims = self.region(BASE["MIM"]).merged()
         for polygon in mims.each():
             box = polygon.bbox().to_dtype(1e-3)
@@ -502,12 +561,14 @@ def core_nodes(template, wrapper):
 
 
 class Bench:
-    """The wiring of one layout under one set of device currents."""
+    """The wiring of one layout under one set of device currents. Only the cell's ports
+    (their labelled pins) may take in or give out current."""
 
-    def __init__(self, wiring, ports=None):
+    def __init__(self, wiring, ports):
         self.wiring = wiring
-        self.ports = ports
+        self.ports = {name.upper() for name in ports}
         self.injections = {name: {} for name in wiring.nets}
+        self.body_currents = [0.0] * len(wiring.resistors)
 
     def inject(self, net, node, current):
         self.injections[net][node] = self.injections[net].get(node, 0.0) + current
@@ -535,15 +596,12 @@ class Bench:
                 self.inject(name, node, -share if name.lower() == a else share)
 
     def feed_resistors(self):
-        """Resistor currents from the balance of each net without a pin; the others carry none.
-        Inner nets carry labels for the bench too, so only the cell's ports count as pins when known."""
-        pinned = {text for _, text, _, _ in self.wiring.labels}
-        if self.ports is not None:
-            pinned = {name.upper() for name in self.ports}
+        """Resistor currents from the balance of each inner net, resistor by resistor along a
+        chain towards a port; a resistor between two ports carries none."""
         groups = {}
-        for resistor in self.wiring.resistors:
+        for number, resistor in enumerate(self.wiring.resistors):
             nets = tuple(sorted(name for name, _ in resistor["ends"]))
-            groups.setdefault(nets, []).append(resistor)
+            groups.setdefault(nets, []).append(number)
         settled = set()
         changed = True
         while changed:
@@ -553,36 +611,34 @@ class Bench:
                     continue
                 for inner, outer in (nets, nets[::-1]):
                     others = [key for key in groups if inner in key and key != nets and key not in settled]
-                    if inner in pinned or others:
+                    if inner in self.ports or others:
                         continue
                     balance = sum(self.injections[inner].values())
                     for strip in strips:
-                        for name, node in strip["ends"]:
+                        self.body_currents[strip] = balance / len(strips)
+                        for name, node in self.wiring.resistors[strip]["ends"]:
                             self.inject(name, node, -balance / len(strips) if name == inner
                                         else balance / len(strips))
                     settled.add(nets)
                     changed = True
                     break
 
-    def ground(self, net):
-        try:
-            return self.wiring.pin(net.name)[1]
-        except WiringError:
-            return 0
+    def pins(self, name):
+        """Nodes where a net may take in or give out current: its port pin, if it is a port."""
+        if name not in self.ports:
+            return []
+        net, node = self.wiring.pin(name)
+        return [node]
 
     def densities(self):
-        """(ratio, current mA, kind, layer, place, net) of every wire and cut that carries current."""
+        """(ratio, current mA, kind, layer, place, net) of every wire, cut and resistor body
+        that carries current."""
         items = []
         for name, net in self.wiring.nets.items():
             injections = self.injections[name]
             if not any(abs(value) > 1e-9 for value in injections.values()):
                 continue
-            ground = self.ground(net)
-            if ground == 0 and name not in {text for _, text, _, _ in self.wiring.labels}:
-                balance = sum(injections.values())
-                if abs(balance) > 1e-3 * max(abs(value) for value in injections.values()) + 1e-9:
-                    raise WiringError(f"{name} has no pin and {balance * 1e3:.3f} mA left over")
-            voltages = net.solve(injections, ground)
+            voltages = net.solve(injections, self.pins(name))
             for a, b, ohms, kind, layer, width, place in net.links:
                 if kind == "device":
                     continue
@@ -592,16 +648,26 @@ class Bench:
                 else:
                     limit = CUT_LIMIT_MA[layer] * width
                 items.append((current / limit, current, kind, layer, place, name))
+        for resistor, current in zip(self.wiring.resistors, self.body_currents):
+            per_um = BODY_LIMIT_MA_PER_UM[resistor["kind"]]
+            if per_um is None or current == 0.0:
+                continue
+            current = abs(current) * 1e3
+            names = "-".join(sorted(name for name, _ in resistor["ends"]))
+            items.append((current / (per_um * resistor["width"]), current, "body", resistor["kind"],
+                          resistor["place"], names))
         return items
 
-    def terminals(self, selector):
-        """Nodes, and any extra links that make them, of one terminal selector."""
+    def terminals(self, selector, spare):
+        """(net, [(label, node, links)]) of one terminal selector. A terminal of several nodes
+        gets a node of its own from spare (an iterator of unused node numbers), joined to its
+        nodes by ideal links that only its own pairs see."""
         wiring = self.wiring
         kind = selector[0]
         found = []
         if kind == "pin":
             net, node = wiring.pin(selector[1])
-            return net, [(f"pin {selector[1].upper()}", node)], []
+            return net, [(f"pin {selector[1].upper()}", node, ())]
         if kind in ("gate", "sd"):
             if kind == "gate":
                 gate, pair = selector[1], selector[2]
@@ -622,17 +688,17 @@ class Bench:
             net = wiring.nets.get(on.upper())
             if net is None or not pieces:
                 raise WiringError(f"no transistor piece for {selector}")
-            extra = []
-            for number, entry in enumerate(pieces.values()):
+            for entry in pieces.values():
                 nodes = sorted(entry["nodes"])
+                place = entry["place"]
+                links = ()
                 if len(nodes) == 1:
                     node = nodes[0]
                 else:
-                    node = net.node(entry["place"])
-                    extra += [(node, other, IDEAL, "device", "", 0, entry["place"]) for other in nodes]
-                place = entry["place"]
-                found.append((f"{kind} of piece at ({place[0]:.0f}, {place[1]:.0f})", node))
-            return net, found, extra
+                    node = next(spare)
+                    links = tuple((node, other, IDEAL, "device", "", 0, place) for other in nodes)
+                found.append((f"{kind} of piece at ({place[0]:.0f}, {place[1]:.0f})", node, links))
+            return net, found
         if kind == "head":
             on, pair = selector[1], tuple(sorted(selector[2]))
             net = wiring.nets.get(on.upper())
@@ -640,51 +706,61 @@ class Bench:
                 names = tuple(sorted(name.lower() for name, _ in resistor["ends"]))
                 if names == pair:
                     node = [index for name, index in resistor["ends"] if name.lower() == on][0]
-                    found.append((f"{pair[0]}-{pair[1]} resistor head", node))
+                    found.append((f"{pair[0]}-{pair[1]} resistor head", node, ()))
             if not found:
                 raise WiringError(f"no resistor between {pair[0]} and {pair[1]}")
-            return net, found, []
+            return net, found
         top_net, bottom_net = selector[1], selector[2]
-        extra = []
+        net = None
         for plate in wiring.plates:
             if plate["top"][0].lower() != top_net or plate["bottom"][0].lower() != bottom_net:
                 continue
             place = plate["place"]
             if kind == "top":
                 net = wiring.nets[plate["top"][0]]
-                found.append((f"top plate at ({place[0]:.0f}, {place[1]:.0f})", plate["top"][1]))
+                found.append((f"top plate at ({place[0]:.0f}, {place[1]:.0f})", plate["top"][1], ()))
             else:
                 net = wiring.nets[plate["bottom"][0]]
-                node = net.node(place)
-                extra += [(node, other, IDEAL, "device", "", 0, place) for other in plate["bottom"][1]]
-                found.append((f"bottom plate at ({place[0]:.0f}, {place[1]:.0f})", node))
+                node = next(spare)
+                links = tuple((node, other, IDEAL, "device", "", 0, place) for other in plate["bottom"][1])
+                found.append((f"bottom plate at ({place[0]:.0f}, {place[1]:.0f})", node, links))
         if not found:
             raise WiringError(f"no MIM plate from {top_net} to {bottom_net}")
-        return net, found, extra
+        return net, found
 
     def resistances(self, signals=SIGNALS):
-        """(ohms, net, first terminal, second terminal) of every pair of every signal connection."""
+        """(ohms, net, first terminal, second terminal) of every pair of every signal connection.
+        Each pair is solved with its own two terminals' joins only, so the other pieces
+        cannot short the track between them."""
         results = []
         for name, selectors in signals.items():
-            terminals, extra, net = [], [], None
+            if name not in self.wiring.nets:
+                raise WiringError(f"no net {name} in the layout")
+            terminals, nets = [], set()
+            spare = itertools.count(self.wiring.nets[name].count)
             for group, selector in enumerate(selectors):
-                net, found, links = self.terminals(selector)
-                terminals += [(label, node, group) for label, node in found]
-                extra += links
+                net, found = self.terminals(selector, spare)
+                nets.add(net.name)
+                terminals += [(label, node, links, group) for label, node, links in found]
+            if nets != {name}:
+                raise WiringError(f"the terminals of signal {name} lie on {', '.join(sorted(nets))}")
             # pieces of one device are one element in parallel, so only pairs of elements count
-            pairs = [(a, b) for a, b in itertools.combinations(terminals, 2) if a[2] != b[2]]
-            values = net.resistance([(a[1], b[1]) for a, b in pairs], extra)
+            pairs = [(a, b) for a, b in itertools.combinations(terminals, 2) if a[3] != b[3]]
+            values = net.resistance([(a[1], b[1], a[2] + b[2]) for a, b in pairs])
             results += [(value, name, a[0], b[0]) for value, (a, b) in zip(values, pairs)]
         return results
 
 
 def report(bench, worst=8):
+    """Print the worst items; returns the worst current ratio and the worst series resistance."""
     items = sorted(bench.densities(), reverse=True)
     if not items:
         raise WiringError("no current reached the wiring")
     for ratio, current, kind, layer, (x, y), net in items[:worst]:
         print(f"current {ratio:.3f} of the limit: {net} {layer} {kind} at ({x:.2f}, {y:.2f}), {current:.3f} mA")
     resistances = sorted(bench.resistances(), reverse=True)
+    if not resistances:
+        raise WiringError("no signal connection found")
     for ohms, net, first, second in resistances[:worst]:
         print(f"series resistance {ohms:.3f} ohm: {net}, {first} to {second}")
     return items[0][0], resistances[0][0]
@@ -718,16 +794,16 @@ def main(argv=None):
         bench.feed_transistors(currents)
         bench.feed_resistors()
         em, ohms = report(bench)
-        highest = dict(CUT_OHMS, **{via: VIA_OHMS_MAX for via in ("Via1", "Via2", "Via3", "Via4")})
-        worst = max(Bench(Wiring(args.gds, highest)).resistances())
-        print(f"series resistance with {VIA_OHMS_MAX:g} ohm cuts: {worst[0]:.3f} ohm, {worst[1]}, "
-              f"{worst[2]} to {worst[3]}")
+        cuts = max(Bench(Wiring(args.gds, CUT_OHMS_MAX), ports).resistances())
+        print(f"series resistance with every cut at the kit's most: {cuts[0]:.3f} ohm, {cuts[1]}, "
+              f"{cuts[2]} to {cuts[3]}")
     except (OSError, WiringError, headroom.HeadroomError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
 
     print(f"em_ratio_max = {em:.4f}")
     print(f"signal_r_max_ohm = {ohms:.4f}")
+    print(f"signal_r_worst_cut_ohm = {cuts[0]:.4f}")
     return 0
 
 
