@@ -751,19 +751,32 @@ class Bench:
         return results
 
 
-def report(bench, worst=8):
+def report(bench, worst=8, signals=SIGNALS):
     """Print the worst items; returns the worst current ratio and the worst series resistance."""
     items = sorted(bench.densities(), reverse=True)
     if not items:
         raise WiringError("no current reached the wiring")
     for ratio, current, kind, layer, (x, y), net in items[:worst]:
         print(f"current {ratio:.3f} of the limit: {net} {layer} {kind} at ({x:.2f}, {y:.2f}), {current:.3f} mA")
-    resistances = sorted(bench.resistances(), reverse=True)
+    resistances = sorted(bench.resistances(signals), reverse=True)
     if not resistances:
         raise WiringError("no signal connection found")
     for ohms, net, first, second in resistances[:worst]:
         print(f"series resistance {ohms:.3f} ohm: {net}, {first} to {second}")
     return items[0][0], resistances[0][0]
+
+
+def measure(wiring, path, ports, currents, signals=SIGNALS):
+    """em_ratio_max, signal_r_max_ohm and signal_r_worst_cut_ohm of a layout under the
+    transistor currents, with the worst items printed."""
+    bench = Bench(wiring, ports)
+    bench.feed_transistors(currents)
+    bench.feed_resistors()
+    em, ohms = report(bench, signals=signals)
+    cuts = max(Bench(Wiring(path, CUT_OHMS_MAX), ports).resistances(signals))
+    print(f"series resistance with every cut at the kit's most: {cuts[0]:.3f} ohm, {cuts[1]}, "
+          f"{cuts[2]} to {cuts[3]}")
+    return em, ohms, cuts[0]
 
 
 def main(argv=None):
@@ -790,20 +803,13 @@ def main(argv=None):
         names = {node: port.lower() for port, node in zip(ports, nodes)}
         currents = op_currents(headroom.run_ngspice(folder, "wiring", text), devices, names)
 
-        bench = Bench(wiring, ports)
-        bench.feed_transistors(currents)
-        bench.feed_resistors()
-        em, ohms = report(bench)
-        cuts = max(Bench(Wiring(args.gds, CUT_OHMS_MAX), ports).resistances())
-        print(f"series resistance with every cut at the kit's most: {cuts[0]:.3f} ohm, {cuts[1]}, "
-              f"{cuts[2]} to {cuts[3]}")
+        figures = measure(wiring, args.gds, ports, currents)
     except (OSError, WiringError, headroom.HeadroomError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
 
-    print(f"em_ratio_max = {em:.4f}")
-    print(f"signal_r_max_ohm = {ohms:.4f}")
-    print(f"signal_r_worst_cut_ohm = {cuts[0]:.4f}")
+    for name, value in zip(("em_ratio_max", "signal_r_max_ohm", "signal_r_worst_cut_ohm"), figures):
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -365,7 +365,7 @@ class Stub:
     def densities(self):
         return list(self.items)
 
-    def resistances(self):
+    def resistances(self, signals):
         return list(self.found)
 
 
@@ -386,6 +386,21 @@ def test_report_without_current_or_connections_fails():
         wiring.report(Stub([], [(0.3, "A", "pin A", "head")]))
     with pytest.raises(wiring.WiringError, match="no signal"):
         wiring.report(Stub([(0.2, 1.0, "wire", "Metal2", (0.0, 0.0), "A")], []))
+
+
+def test_measure_prints_the_three_figures(tmp_path, capsys):
+    layout = two_fingers(tmp_path)
+    path = str(tmp_path / "fingers.gds")
+    signals = {"D": [("pin", "d"), ("sd", "d", "g", ("d", "s"))]}
+    em, ohms, cuts = wiring.measure(layout, path, ["S", "D"], {wiring.role("g", "d", "s"): 0.15e-3}, signals)
+    # 0.1 mA through the wide finger's single contact against 0.3 mA
+    assert em == pytest.approx(1 / 3, rel=1e-6)
+    typical = max(wiring.Bench(wiring.Wiring(path), ["S", "D"]).resistances(signals))[0]
+    highest = max(wiring.Bench(wiring.Wiring(path, wiring.CUT_OHMS_MAX), ["S", "D"]).resistances(signals))[0]
+    # one contact to active in series, 17 ohm typical and 22 ohm at most
+    assert (ohms, cuts) == (pytest.approx(typical, rel=1e-9), pytest.approx(highest, rel=1e-9))
+    assert highest - typical == pytest.approx(5.0, rel=1e-3)
+    assert "series resistance with every cut" in capsys.readouterr().out
 
 
 # operating-point currents
