@@ -71,6 +71,13 @@ def test_strap_ratio_and_resistance(tmp_path, layer, number, sheet, width, curre
     assert net.resistance([(first, last, ())])[0] == pytest.approx(sheet * 18 / width, rel=1e-6)
 
 
+def test_vertical_strap_resistance(tmp_path):
+    path = write_gds(tmp_path / "riser.gds", [(10, 0, 0.0, 0.0, 1.0, 20.0)], [(10, "S", 0.5, 19.9)])
+    net = wiring.Wiring(path).nets["S"]
+    first, last = net.find("Metal2", 0.5, 1.0), net.find("Metal2", 0.5, 19.0)
+    assert net.resistance([(first, last, ())])[0] == pytest.approx(0.088 * 18, rel=1e-6)
+
+
 def test_half_width_doubles_the_ratio(tmp_path):
     boxes, labels = strap("S", 0.5)
     path = write_gds(tmp_path / "narrow.gds", boxes, labels)
@@ -145,7 +152,7 @@ def test_duplicate_cuts_count_once(tmp_path):
 
 def test_overlapping_cuts_merge_by_area(tmp_path):
     # a fifth cut half over the first makes it one cut of 1.5 times the area
-    boxes = via_array("Via1", "Metal1", "Metal2", 0.19, QUAD) + [("Via1", 0.595, 0.5, 0.785, 0.69)]
+    boxes = via_array("Via1", "Metal1", "Metal2", 0.19, QUAD) + [("Via1", 0.5, 0.595, 0.69, 0.785)]
     path = write_gds(tmp_path / "overlap.gds", boxes, [("Metal1", "V", 0.2, 0.2)])
     bench = fed(path, [("V", 2.5, 2.5, 1e-3)], ["V"])
     cuts = [item for item in bench.densities() if item[2] == "cut"]
@@ -167,11 +174,11 @@ def test_worst_cut_table_takes_the_kit_maximum(tmp_path):
 
 
 # contacts to diffusion and to poly
-def contacted(tmp_path):
+def contacted(tmp_path, repeat=1):
     """Net D: a 2 x 2 um diffusion under four contacts; net P: a poly pad under two."""
     boxes = [("Activ", 0.0, 0.0, 2.0, 2.0), ("Metal1", 0.0, 0.0, 2.0, 2.0),
              ("GatPoly", 10.0, 0.0, 12.0, 2.0), ("Metal1", 10.0, 0.0, 12.0, 2.0)]
-    boxes += [("Cont", x, y, x + 0.16, y + 0.16) for x, y in QUAD]
+    boxes += [("Cont", x, y, x + 0.16, y + 0.16) for x, y in QUAD] * repeat
     boxes += [("Cont", 10.5, 0.9, 10.66, 1.06), ("Cont", 11.5, 0.9, 11.66, 1.06)]
     return write_gds(tmp_path / "contacts.gds", boxes, [("Metal1", "D", 1.0, 1.9), ("Metal1", "P", 11.0, 1.9)])
 
@@ -186,8 +193,9 @@ def test_contact_resistance(tmp_path, table, active, poly):
     assert pad.resistance([pair])[0] == pytest.approx(poly / 2, rel=1e-6)
 
 
-def test_contact_current_against_the_limit(tmp_path):
-    bench = wiring.Bench(wiring.Wiring(contacted(tmp_path)), ["D", "P"])
+@pytest.mark.parametrize("repeat", [1, 2])
+def test_contact_current_against_the_limit(tmp_path, repeat):
+    bench = wiring.Bench(wiring.Wiring(contacted(tmp_path, repeat)), ["D", "P"])
     net = bench.wiring.nets["D"]
     bench.inject("D", net.terminal_at("diffusion", 1.0, 1.0), 0.6e-3)
     cuts = [item for item in bench.densities() if item[2] == "cut"]
@@ -204,12 +212,15 @@ def test_contact_on_no_terminal_fails(tmp_path):
 
 
 # resistors: inner net A fed on its metal, port B takes the current at its pin
-def resistor(tmp_path, kind, width=2.0):
+def resistor(tmp_path, kind, width=2.0, strips=1):
     marker = "RES" if kind == "rsil" else "SalBlock"
-    boxes = [("PolyRes", 0.0, 1.0, width, 5.0), (marker, 0.0, 1.0, width, 5.0),
-             ("GatPoly", 0.0, 0.5, width, 1.0), ("GatPoly", 0.0, 5.0, width, 5.5),
-             ("Cont", 0.2, 0.67, width - 0.2, 0.83), ("Cont", 0.2, 5.17, width - 0.2, 5.33),
-             ("Metal1", -1.0, -2.0, width + 1.0, 1.0), ("Metal1", -1.0, 5.0, width + 1.0, 8.0)]
+    boxes = []
+    for x in [4.0 * strip for strip in range(strips)]:
+        boxes += [("PolyRes", x, 1.0, x + width, 5.0), (marker, x, 1.0, x + width, 5.0),
+                  ("GatPoly", x, 0.5, x + width, 1.0), ("GatPoly", x, 5.0, x + width, 5.5),
+                  ("Cont", x + 0.2, 0.67, x + width - 0.2, 0.83), ("Cont", x + 0.2, 5.17, x + width - 0.2, 5.33)]
+    right = 4.0 * (strips - 1) + width + 1.0
+    boxes += [("Metal1", -1.0, -2.0, right, 1.0), ("Metal1", -1.0, 5.0, right, 8.0)]
     labels = [("Metal1", "A", -0.9, -1.9), ("Metal1", "B", -0.9, 7.9)]
     path = write_gds(tmp_path / f"{kind}.gds", boxes, labels)
     bench = wiring.Bench(wiring.Wiring(path), ["B"])
@@ -229,6 +240,10 @@ def test_rsil_head_contacts_at_the_contact_limit(tmp_path):
         assert (item[0], item[1]) == (pytest.approx(1 / 3, rel=1e-6), pytest.approx(1.0, rel=1e-6))
     assert not [item for item in items if item[2] == "body"]
     assert bench.wiring.resistors[0]["kind"] == "rsil"
+    # the head contacts belong to the resistor's model
+    net = bench.wiring.nets["A"]
+    head = [index for name, index in bench.wiring.resistors[0]["ends"] if name == "A"][0]
+    assert net.resistance([(head, net.find("Metal1", 1.0, 0.75), ())])[0] < 1e-3
 
 
 def test_rppd_body_at_its_own_limit(tmp_path):
@@ -240,6 +255,16 @@ def test_rppd_body_at_its_own_limit(tmp_path):
     assert len(bodies) == 1
     assert bodies[0][:4] == (pytest.approx(0.5, rel=1e-6), pytest.approx(1.2, rel=1e-6), "body", "rppd")
     assert worst(bench) == bodies[0]
+
+
+def test_parallel_rppd_strips_share_the_current(tmp_path):
+    bench, node = resistor(tmp_path, "rppd", width=2.0, strips=2)
+    bench.inject("A", node, 1.2e-3)
+    bench.feed_resistors()
+    bodies = [item for item in bench.densities() if item[2] == "body"]
+    assert len(bodies) == 2
+    for body in bodies:
+        assert body[:2] == (pytest.approx(0.25, rel=1e-6), pytest.approx(0.6, rel=1e-6))
 
 
 def test_resistor_without_a_marker_fails(tmp_path):
@@ -277,6 +302,14 @@ def test_leftover_on_an_island_of_a_port_fails(tmp_path):
     assert fed(path, [("S", 0.1, here, 1e-3)], ["S"]).densities()
     with pytest.raises(wiring.WiringError, match="left over in its island"):
         fed(path, [("S", 0.1, there, 1e-3)], ["S"]).densities()
+
+
+def test_resistance_across_islands_fails(tmp_path):
+    boxes = [(10, 0, 0.0, 0.0, 20.0, 1.0), (10, 0, 0.0, 10.0, 20.0, 11.0)]
+    path = write_gds(tmp_path / "islands.gds", boxes, [(10, "S", 19.9, 0.5), (10, "S", 19.9, 10.5)])
+    net = wiring.Wiring(path).nets["S"]
+    with pytest.raises(wiring.WiringError, match="no path"):
+        net.resistance([(net.find("Metal2", 1.0, 0.5), net.find("Metal2", 1.0, 10.5), ())])
 
 
 def test_port_without_its_pin_fails(tmp_path):
@@ -350,11 +383,26 @@ def test_signal_terminals_on_another_net_fail(tmp_path):
 
 
 def test_every_signal_net_is_listed():
-    assert set(wiring.SIGNALS) == {"LGB", "LFA", "GP", "LFB", "LPB", "CBT", "G", "BP", "BPD", "BN", "SC", "SB",
-                                   "OUTP", "OUTN", "RFIN", "LGA"}
-    assert wiring.SIGNALS["BN"] == [("sd", "bn", "g", ("vdd", "bn")), ("bottom", "outn", "bn")]
-    for name, selectors in wiring.SIGNALS.items():
-        assert len(selectors) >= 2, name
+    # the signal path of the core, each connection with all of its terminals
+    assert wiring.SIGNALS == {
+        "LGB": [("pin", "lgb"), ("gate", "lgb", ("lfb", "vss")), ("head", "lgb", ("lgb", "lfa")),
+                ("top", "lgb", "gp")],
+        "LFA": [("pin", "lfa"), ("head", "lfa", ("lgb", "lfa"))],
+        "GP": [("bottom", "lgb", "gp"), ("gate", "gp", ("lfb", "vdd"))],
+        "LFB": [("pin", "lfb"), ("sd", "lfb", "lgb", ("lfb", "vss")), ("sd", "lfb", "gp", ("lfb", "vdd"))],
+        "LPB": [("pin", "lpb"), ("head", "lpb", ("lpb", "cbt"))],
+        "CBT": [("head", "cbt", ("lpb", "cbt")), ("top", "cbt", "g")],
+        "G": [("bottom", "cbt", "g"), ("gate", "g", ("vdd", "bn")), ("gate", "g", ("bp", "sc"))],
+        "BP": [("sd", "bp", "g", ("bp", "sc")), ("head", "bp", ("bp", "bpd")), ("bottom", "outp", "bp")],
+        "BPD": [("head", "bpd", ("bpd", "vdd")), ("head", "bpd", ("bp", "bpd"))],
+        "BN": [("sd", "bn", "g", ("vdd", "bn")), ("bottom", "outn", "bn")],
+        "SC": [("sd", "sc", "g", ("bp", "sc")), ("head", "sc", ("sc", "sb"))],
+        "SB": [("head", "sb", ("sc", "sb")), ("top", "sb", "vss")],
+        "OUTP": [("pin", "outp"), ("top", "outp", "bp")],
+        "OUTN": [("pin", "outn"), ("top", "outn", "bn")],
+        "RFIN": [("pin", "rfin"), ("top", "rfin", "lga")],
+        "LGA": [("pin", "lga"), ("bottom", "rfin", "lga")],
+    }
 
 
 # report
