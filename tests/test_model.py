@@ -80,8 +80,8 @@ def test_circuit_temperature_scales_the_resistor_noise():
 
 def test_flicker_falls_with_frequency():
     noise = DrainNoise(white=1e-22, flicker=1e-13)
-    assert noise.at(1e9) == pytest.approx(2e-22)
-    assert noise.at(2e9) == pytest.approx(1.5e-22)
+    assert noise.at(1e9) * 1e22 == pytest.approx(2.0, rel=1e-9)
+    assert noise.at(2e9) * 1e22 == pytest.approx(1.5, rel=1e-9)
 
 
 # Balun
@@ -134,12 +134,26 @@ def test_whole_gain_textbook():
 
 # Output coupling and peaking
 
-def test_coupling_divides_onto_the_pin():
-    # CO equal to the pin's capacitance: half the output reaches the pin, and the pair loads it as 0.5 pF
+@pytest.mark.parametrize("c_o, c_pin, pin_share", [(3e-12, 1e-12, 0.75), (1e-12, 3e-12, 0.25)])
+def test_coupling_divides_onto_the_pin(c_o, c_pin, pin_share):
+    # CO over CO + Cpin of the output reaches the pin, and the pair loads it as the two in series, 0.75 pF
     s = model.laplace(1e9)
-    load, share = model.output_load(s, Output(c_o=1e-12, c_pin=1e-12))
-    assert share == pytest.approx(0.5, rel=1e-9)
-    assert (load / s).real * 1e12 == pytest.approx(0.5, rel=1e-9)
+    load, share = model.output_load(s, Output(c_o=c_o, c_pin=c_pin))
+    assert share == pytest.approx(pin_share, rel=1e-9)
+    assert (load / s).real * 1e12 == pytest.approx(0.75, rel=1e-9)
+    assert (load / s).imag * 1e12 == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bias_resistor_loads_the_pin():
+    # 1 kohm of RV beside 1 pF of pin at 1 GHz, behind 3 pF of CO
+    s = model.laplace(1e9)
+    output = Output(c_o=3e-12, r_v=1e3, c_pin=1e-12)
+    y_pin = 1e-3 + s * 1e-12
+    y_o = s * 3e-12
+    load, share = model.output_load(s, output)
+    assert share == pytest.approx(y_o / (y_o + y_pin), rel=1e-9)
+    assert load * 1e3 == pytest.approx(y_o * y_pin / (y_o + y_pin) * 1e3, rel=1e-9)
+    assert model.pin_admittance(s, output) * 1e3 == pytest.approx(y_pin * 1e3, rel=1e-9)
 
 
 def test_coupled_pins_halve_the_whole_gain():
@@ -160,6 +174,26 @@ def test_bias_resistor_noise_at_low_frequency():
     assert density / (THERMAL_290 * 1e4) == pytest.approx(1.0, rel=1e-6)
 
 
+def test_bias_resistor_noise_behind_co():
+    # at 1 GHz the balun output holds the far side of 3 pF of CO at AC ground
+    s = model.laplace(1e9)
+    output = Output(c_o=3e-12, r_v=1e3, c_pin=1e-12)
+    expected = THERMAL_290 / 1e3 / abs(1e-3 + s * 4e-12) ** 2
+    assert model.bias_resistor_noise(s, output, THERMAL_290) / expected == pytest.approx(1.0, rel=1e-9)
+
+
+def test_each_pin_takes_its_own_share():
+    whole = textbook(InputStage(gm_n=0.1, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=200.0))
+    whole.follower.output = Output(c_o=1e-12, c_pin=1e-12)
+    whole.common_source.output = Output(c_o=3e-12, c_pin=1e-12)
+    s = model.laplace(2.4e9)
+    nodes = model.response(2.4e9, whole)
+    assert nodes["outn"] / nodes["bn"] == pytest.approx(0.5, rel=1e-9)
+    assert nodes["outp"] / nodes["bp"] == pytest.approx(0.75, rel=1e-9)
+    assert model.pin_gains(s, whole)[1] / model.common_source_gain(s, whole.common_source) == \
+        pytest.approx(0.75, rel=1e-9)
+
+
 def test_peaking_resistance_divides_onto_lpb():
     # 10 ohm of LP against a 90 ohm gate feed: LPB follows X by 0.9 and X sees 0.01 S
     whole = textbook(InputStage(gm_n=0.1, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=200.0))
@@ -169,12 +203,54 @@ def test_peaking_resistance_divides_onto_lpb():
     assert load.real == pytest.approx(0.01, rel=1e-9)
 
 
+def peaked():
+    """10 ohm and 1 nH of LP into 1 pF on LPB, then 2 pF of CB to a gate held by 90 ohm."""
+    whole = textbook(InputStage(gm_n=0.1, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=200.0))
+    whole.coupling = GateCoupling(c_b=2e-12, feed=Feed(r=90.0), l_p=1e-9, r_lp=10.0, c_lpb=1e-12)
+    return whole
+
+
+def test_peaking_inductor_and_lpb_capacitance():
+    s = model.laplace(1e9)
+    y_b, y_g = s * 2e-12, 1 / 90.0
+    y_lpb = s * 1e-12 + y_b * y_g / (y_b + y_g)
+    z_lp = 10.0 + s * 1e-9
+    load, follow = model.peaking_load(s, peaked())
+    assert follow == pytest.approx(1 / (1 + z_lp * y_lpb), rel=1e-9)
+    assert load * 1e3 == pytest.approx(y_lpb / (1 + z_lp * y_lpb) * 1e3, rel=1e-9)
+    assert model.gate_divider(s, peaked()) == pytest.approx(y_b / (y_b + y_g), rel=1e-9)
+
+
+def test_lpb_looks_back_through_lp_into_x():
+    # 50 ohm out of the stage at X, then LP, with 1 pF on LPB
+    s = model.laplace(1e9)
+    expected = s * 1e-12 + 1 / (10.0 + s * 1e-9 + 50.0)
+    assert model.lpb_driving_admittance(s, peaked(), 0.02) * 1e3 == pytest.approx(expected * 1e3, rel=1e-9)
+
+
+def test_lp_loss_noise_at_the_pins():
+    # only RLP differs, and G has no feed, so the difference is 4kT RLP on LPB's own 1 pF,
+    # passed whole through CB and taken by both halves
+    lossy, lossless = peaked(), peaked()
+    lossy.coupling.feed = lossless.coupling.feed = Feed()
+    lossless.coupling.r_lp = 0.0
+    s, thermal, y_x_out = model.laplace(1e9), THERMAL_290, 0.02
+    z_lpb = 1 / (s * 1e-12)
+    to_lpb = z_lpb / (z_lpb + 10.0 + s * 1e-9 + 50.0)
+    a_sf, a_cs = model.pin_gains(s, lossy)
+    assert (a_sf, a_cs) == (pytest.approx(0.8, rel=1e-9), pytest.approx(-1.0, rel=1e-9))
+    expected = thermal * 10.0 * abs(to_lpb * 1.8) ** 2
+    found = (model.balun_noise(s, lossy, 1e9, thermal, y_x_out)
+             - model.balun_noise(s, lossless, 1e9, thermal, y_x_out))
+    assert found / expected == pytest.approx(1.0, rel=1e-6)
+
+
 # Wake-up
 
 def test_wakeup_textbook():
     wakeup = Wakeup([(500.0, 1e-12)], {"vbn": [(1e-12, 1e-4)]}, {"gsn": (1000.0, 1e-12, ["vbn"])})
     expected = 100e-12 + 0.69 * 500 * 1e-12 + 10e-9 + 3.3 * 1e-9
-    assert model.wakeup_time(wakeup) == pytest.approx(expected, rel=1e-9)
+    assert model.wakeup_time(wakeup) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("first, second", [(2000.0, 1000.0), (1000.0, 2000.0)])
@@ -182,7 +258,7 @@ def test_wakeup_takes_the_slowest_feed(first, second):
     wakeup = Wakeup([], {"vbn": [(0.0, 1e-4)], "vbg": [(1e-12, 1e-3)]},
                     {"gsn": (first, 1e-12, ["vbn"]), "g": (second, 1e-12, ["vbn", "vbg"])})
     slowest = max(3.3 * first * 1e-12, 1e-9 + 3.3 * second * 1e-12)
-    assert model.wakeup_time(wakeup) == pytest.approx(100e-12 + slowest, rel=1e-9)
+    assert model.wakeup_time(wakeup) == pytest.approx(100e-12 + slowest, rel=1e-9, abs=0)
 
 
 # Netlist
@@ -212,9 +288,9 @@ def test_strips_sit_in_parallel_in_the_passive_deck():
 def test_wiring_sums_by_net_pair():
     text, _, _ = case_netlist()
     table = model.wiring(text, set(headroom.PLACES))
-    assert model.between(table, "lgb", "lfb") == pytest.approx(6e-15)
-    assert model.grounded(table, "lfb") == pytest.approx(30e-15)
-    assert model.grounded(table, "bn") == pytest.approx(40e-15)
+    assert model.between(table, "lgb", "lfb") * 1e15 == pytest.approx(6.0, rel=1e-9)
+    assert model.grounded(table, "lfb") * 1e15 == pytest.approx(30.0, rel=1e-9)
+    assert model.grounded(table, "bn") * 1e15 == pytest.approx(40.0, rel=1e-9)
 
 
 def test_wire_loads_join_their_routes():
@@ -253,7 +329,7 @@ def test_fingers_summed_and_oriented():
     assert roles["msn"]["gm"] == pytest.approx(0.01)
 
     # X1 is drawn source first, so its cgd + cgdol still lands between LGB and LFB
-    assert model.between(table, "lgb", "lfb") == pytest.approx(4e-15)
+    assert model.between(table, "lgb", "lfb") * 1e15 == pytest.approx(4.0, rel=1e-9)
     assert model.orient(transistors[1], LEVELS)[:3] == ("lfb", "lgb", "vss")
 
 
@@ -270,6 +346,61 @@ def test_missing_role_fails():
     kept = [device for device in transistors if device[0] != "xdut.xcore.x4"]
     with pytest.raises(ModelError, match="no fingers of mcs"):
         model.collect(kept, printed_op(kept), LEVELS, {})
+
+
+def block_values():
+    """Block-run figures for build_model, each passive with its own value."""
+    roles = {role: dict.fromkeys(model.FIGURES, 0.0) for role in model.DEVICES}
+    for number, role in enumerate(model.DEVICES):
+        roles[role].update(gm=0.01 * (number + 1), gmb=0.001 * (number + 1), gds=0.0001 * (number + 1))
+    values = {}
+    for number, (role, (kind, _, _)) in enumerate(model.PASSIVES.items()):
+        if kind in model.RESISTORS:
+            values[(role, "r")], values[(role, "c")] = 100.0 + number, (2.0 + number) * 1e-15
+        elif kind == "cap_cmim":
+            values[(role, "c")] = (1.0 + number) * 1e-12
+        else:
+            values[(role, "r")], values[(role, "l")] = 0.5 + number, (1.0 + number) * 1e-9
+    values[("rd", "r")], values[("rdp", "r")] = 20.0, 5.0
+    values[("rd", "c")], values[("rdp", "c")] = 14e-15, 10e-15
+    values[("lp", "r")], values[("rlp", "r")], values[("rlp", "c")] = 0.7, 3.0, 6e-15
+    values[("rvp", "c")], values[("rvn", "c")] = 8e-15, 12e-15
+    lines = dict.fromkeys(model.LINES, 100.0)
+    spectra = {line: [(0.3e9, 1e-18), (6e9, 1e-18)] for line in model.LINES}
+    return roles, values, lines, spectra
+
+
+def test_build_model_takes_rdp_rlp_and_the_wire_loads():
+    # wire loads as cells/binbal.spice gives them, one pin reached through its route
+    def load(net, femtofarads, other="xdut.vss"):
+        return (f"xdut.xc{net}", "cparasitic", [f"xdut.{net}", other], [f"c={femtofarads}f"])
+
+    instances = [load("lpb", 7), load("xbalun_cbt", 3), load("outp_core", 12), load("outn", 11),
+                 load("xbalun_bpd", 9), load("bp", 5), load("bn", 4), load("bp", 2, "xdut.outp_core"),
+                 ("xdut.xroutp", "rparasitic", ["xdut.outp_core", "xdut.outp"], ["r=0.1"])]
+    table = {}
+    model.wire_loads(instances, table)
+    roles, values, lines, spectra = block_values()
+    built = model.build_model(roles, values, lines, spectra, table, 300.0)
+
+    # RD is its rsil and rppd parts, and LP takes RLP in series
+    assert built.common_source.r_d == pytest.approx(25.0, rel=1e-12)
+    assert built.coupling.r_lp == pytest.approx(3.7, rel=1e-12)
+    assert built.coupling.l_p * 1e9 == pytest.approx(values[("lp", "l")] * 1e9, rel=1e-12)
+
+    # LPB: its route, CBT's route and RLP's body; BP: its route, BPD's, RDP and half of RD
+    assert built.coupling.c_lpb * 1e15 == pytest.approx(7 + 3 + 6, rel=1e-9)
+    assert built.common_source.c_out * 1e15 == pytest.approx(5 + 9 + 10 + 7, rel=1e-9)
+    assert built.follower.c_out * 1e15 == pytest.approx(4, rel=1e-9)
+
+    # each pin: its route, the mixer and half of RV's body, behind CO and the route beside it
+    cop, con = values[("cop", "c")], values[("con", "c")]
+    assert built.common_source.output.c_pin * 1e15 == pytest.approx(12 + 100 + 4, rel=1e-9)
+    assert built.follower.output.c_pin * 1e15 == pytest.approx(11 + 100 + 6, rel=1e-9)
+    assert built.common_source.output.c_o * 1e15 == pytest.approx(cop * 1e15 + 2, rel=1e-9)
+    assert built.follower.output.c_o * 1e15 == pytest.approx(con * 1e15, rel=1e-9)
+    assert (built.common_source.output.r_v, built.follower.output.r_v) == (values[("rvp", "r")], values[("rvn", "r")])
+    assert built.temperature == 300.0
 
 
 # Reading the runs
