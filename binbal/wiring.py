@@ -24,6 +24,12 @@ from binbal import headroom
 # Kit figures: process specification, Maximum Current Densities and Contact and Via Resistances
 SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
          "TopMetal1": 0.018}
+# Sheet temperature coefficients (Resistances, Line Width Deltas, Temperature Coefficients), taken
+# about T0 = 300 K as the specification's resistor measurements are. It gives none for the cuts, so
+# they keep their room values.
+SHEET_TC1 = {"Metal1": 3400e-6, "Metal2": 3500e-6, "Metal3": 3500e-6, "Metal4": 3500e-6, "Metal5": 3500e-6,
+             "TopMetal1": 3700e-6}
+T0_C = 26.85
 CUT_OHMS = {"Cont_active": 17.0, "Cont_poly": 15.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0,
             "TopVia1": 2.2}
 CUT_OHMS_MAX = {"Cont_active": 22.0, "Cont_poly": 20.0, "Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0,
@@ -245,10 +251,12 @@ def touching(first, second):
 class Wiring:
     """The nets of a GDS cell as resistor networks."""
 
-    def __init__(self, path, cut_ohms=None):
+    def __init__(self, path, cut_ohms=None, temperature=T0_C):
         import klayout.db as db
         self.db = db
         self.cut_ohms = dict(CUT_OHMS if cut_ohms is None else cut_ohms)
+        self.temperature = temperature
+        self.sheet = {layer: ohms * (1.0 + SHEET_TC1[layer] * (temperature - T0_C)) for layer, ohms in SHEET.items()}
         if not os.path.isfile(path):
             raise WiringError(f"no layout at {path}")
         layout = db.Layout()
@@ -396,7 +404,7 @@ class Wiring:
                         reach = (box[2] - box[0]) / 2 + (other_box[2] - other_box[0]) / 2
                         place = (box[2] if box[2] <= other_box[0] + 1e-6 else box[0],
                                  (max(box[1], other_box[1]) + min(box[3], other_box[3])) / 2)
-                    net.link(index, other_index, SHEET[layer] * reach / length, "wire", layer, length, place)
+                    net.link(index, other_index, self.sheet[layer] * reach / length, "wire", layer, length, place)
 
     def find_devices(self, channels, wells, body):
         """Transistor fingers with their gate and diffusion nodes, resistor heads and MIM plates."""
@@ -773,7 +781,7 @@ def measure(wiring, path, ports, currents, signals=SIGNALS):
     bench.feed_transistors(currents)
     bench.feed_resistors()
     em, ohms = report(bench, signals=signals)
-    cuts = max(Bench(Wiring(path, CUT_OHMS_MAX), ports).resistances(signals))
+    cuts = max(Bench(Wiring(path, CUT_OHMS_MAX, wiring.temperature), ports).resistances(signals))
     print(f"series resistance with every cut at the kit's most: {cuts[0]:.3f} ohm, {cuts[1]}, "
           f"{cuts[2]} to {cuts[3]}")
     return em, ohms, cuts[0]
@@ -787,8 +795,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        header, netlist, folder = headroom.signoff_environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-        wiring = Wiring(args.gds)
+        header, netlist, folder, temperature = headroom.signoff_environment(
+            "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+        try:
+            temperature = float(temperature)
+        except ValueError:
+            raise WiringError(f"SIGNOFF_TEMP is {temperature!r}, not a temperature") from None
+        wiring = Wiring(args.gds, temperature=temperature)
         subckts = headroom.read_subckts(open(netlist).read())
         ports = subckts.get("binbal_core", ([], []))[0]
         nodes = core_nodes(open(args.template).read(), open(args.wrapper).read())

@@ -78,6 +78,32 @@ def test_vertical_strap_resistance(tmp_path):
     assert net.resistance([(first, last, ())])[0] == pytest.approx(0.088 * 18, rel=1e-6)
 
 
+# sheets follow the corner temperature about 300 K, each metal with its own coefficient
+@pytest.mark.parametrize("layer, number, sheet, tc1", [
+    ("Metal1", 8, 0.110, 3400e-6), ("Metal3", 30, 0.088, 3500e-6), ("TopMetal1", 126, 0.018, 3700e-6)])
+@pytest.mark.parametrize("temperature", [85.0, -40.0])
+def test_sheet_follows_temperature(tmp_path, layer, number, sheet, tc1, temperature):
+    boxes, labels = strap("S", 1.0, layer=number)
+    path = write_gds(tmp_path / "strap.gds", boxes, labels)
+    net = wiring.Wiring(path, temperature=temperature).nets["S"]
+    first, last = net.find(layer, 1.0, 0.5), net.find(layer, 19.0, 0.5)
+    expected = sheet * 18 * (1 + tc1 * (temperature - 26.85))
+    assert net.resistance([(first, last, ())])[0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_garbled_temperature_fails(tmp_path, monkeypatch, capsys):
+    boxes, labels = strap("S", 1.0)
+    path = write_gds(tmp_path / "strap.gds", boxes, labels)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    assert wiring.main(["--gds", path]) == 1
+    assert "SIGNOFF_TEMP" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    assert wiring.main(["--gds", path]) == 1
+    assert "SIGNOFF_TEMP is not set" in capsys.readouterr().err
+
+
 def test_half_width_doubles_the_ratio(tmp_path):
     boxes, labels = strap("S", 0.5)
     path = write_gds(tmp_path / "narrow.gds", boxes, labels)
@@ -183,9 +209,11 @@ def contacted(tmp_path, repeat=1):
     return write_gds(tmp_path / "contacts.gds", boxes, [("Metal1", "D", 1.0, 1.9), ("Metal1", "P", 11.0, 1.9)])
 
 
+# the specification gives the cuts no temperature coefficient, so a hot corner keeps them
+@pytest.mark.parametrize("temperature", [26.85, 85.0])
 @pytest.mark.parametrize("table, active, poly", [(None, 17.0, 15.0), (wiring.CUT_OHMS_MAX, 22.0, 20.0)])
-def test_contact_resistance(tmp_path, table, active, poly):
-    layout = wiring.Wiring(contacted(tmp_path), table)
+def test_contact_resistance(tmp_path, table, active, poly, temperature):
+    layout = wiring.Wiring(contacted(tmp_path), table, temperature)
     diffusion, pad = layout.nets["D"], layout.nets["P"]
     pair = (diffusion.terminal_at("diffusion", 1.0, 1.0), diffusion.find("Metal1", 1.0, 1.0), ())
     assert diffusion.resistance([pair])[0] == pytest.approx(active / 4, rel=1e-6)
@@ -486,6 +514,7 @@ def test_missing_or_garbled_layout_fails(tmp_path, monkeypatch, capsys, content,
         wiring.Wiring(str(path))
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert wiring.main(["--gds", str(path)]) == 1
     output = capsys.readouterr()
     assert output.err.startswith(f"wiring: {message}") and str(path) in output.err
