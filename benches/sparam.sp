@@ -67,5 +67,27 @@ let mu = (1 - mag(s11m)^2) / (mag(sdd - delta * conj(s11m)) + mag(s1d * sd1))
 let mu_min = vecmin(mu)
 wrdata mu.txt mu
 echo "mu_min = $&mu_min"
+
+* single-ended three-port for the common-mode sweep in binbal.mixedmode
+let s11_re = real(s_1_1)
+let s11_im = imag(s_1_1)
+let s12_re = real(s_1_2)
+let s12_im = imag(s_1_2)
+let s13_re = real(s_1_3)
+let s13_im = imag(s_1_3)
+let s21_re = real(s_2_1)
+let s21_im = imag(s_2_1)
+let s22_re = real(s_2_2)
+let s22_im = imag(s_2_2)
+let s23_re = real(s_2_3)
+let s23_im = imag(s_2_3)
+let s31_re = real(s_3_1)
+let s31_im = imag(s_3_1)
+let s32_re = real(s_3_2)
+let s32_im = imag(s_3_2)
+let s33_re = real(s_3_3)
+let s33_im = imag(s_3_3)
+wrdata sparam.txt s11_re s11_im s12_re s12_im s13_re s13_im s21_re s21_im s22_re s22_im
++ s23_re s23_im s31_re s31_im s32_re s32_im s33_re s33_im
 .endc
 .end
