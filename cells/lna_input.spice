@@ -27,8 +27,9 @@ XRF IN LFA VSS rsil w=1u l=30u
 * MP1 through this divider and set NF at 0.3 GHz, which fell from 4.91 to 4.70 dB at ff_hot
 * when CP grew from 3.5 pF.
 XCP IN GP cap_cmim w=56u l=56u
-* 1.5 kohm. The gate feed settles with 17 ns at ss_hot (line resistance included), under the
-* 20 ns limit. A shorter RP lets in more VBP line noise than CP took out.
+* 1.5 kohm. GP is the slowest gate feed, 17.9 ns at ss_hot and 17.4 ns at ss_cold (feeds bench,
+* extracted core, VBP line included), because the input node follows X and CP is multiplied by
+* the stage's gain. A shorter RP lets in more VBP line noise than CP took out.
 XRP VBP GP VSS rppd w=1u l=5.6u
 
 .ends lna_input

@@ -242,9 +242,13 @@ column is the whole circuit with the extracted core and the schematic bias bank.
 The noise bench of the same run gives a greatest NF of 4.30, 3.89, 4.65 and
 4.79 dB, so the model's greatest value reads 0.08 to 0.17 dB low, both at
 0.3 GHz. The tran bench gives a wake-up of 46.6, 64.1, 56.6 and 33.2 ns. The
-model's budget is 2 to 11 ns longer, because its slowest gate is G, and 3.3 time
-constants of the RB feed are more than the output envelope needs: G's level only
-moves the follower's source, while the sinks set the balun's current. The model
+model's budget is 2 to 11 ns longer. Its slowest gate is G, because it takes CP on
+GP at its own value. In the whole circuit the input node follows X, so CP is
+multiplied by the stage's gain and GP is the slowest feed, with 17.9 ns at ss_hot
+against 12.9 ns on G (``feeds`` bench, extracted core). The budget still comes out
+long, because 3.3 time constants of the RB feed are more than the output envelope
+needs: G's level only moves the follower's source, while the sinks set the
+balun's current. The model
 reads the 6 GHz imbalance about 0.1 dB under the transistors at every corner.
 
 Sweep over temperature and supply
