@@ -2,8 +2,9 @@
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sparam ac noise tran startup powerdown iip3 op headroom ring listen
+BENCHES := sparam ac noise tran startup powerdown iip3 op headroom ring listen feeds
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
 PDK_ROOT ?= /opt/pdk
@@ -13,21 +14,30 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := TMPDIR=$$(mktemp -d -p $(CURDIR)/build) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 
 .PHONY: all sim test pytest signoff layout layout-image plots datasheet crossings probes cosim clean $(addprefix sim-,$(BENCHES))
+.PHONY: headroom-mismatch compression
 .PHONY: ctrl-sim ctrl-flow
 
 all: test
 
-# Benches at one corner
-sim: $(addprefix sim-,$(BENCHES))
-	@echo "| bench | corner | figures |"
-	@echo "|---|---|---|"
-	@for bench in $(BENCHES); do \
-	  sed -n 's/^\([a-z0-9_]*\) $(CORNER): \(.*\)$$/| \1 | $(CORNER) | \2 |/p' build/sim/$$bench.$(CORNER).log; \
-	done
+# Benches at one corner, side by side in one signoff sim. A missed row makes it exit 1, so the
+# table is printed first, then the rest of the log, and the status is kept.
+sim: layout cosim
+	@mkdir -p build/sim
+	@signoff sim signoff/binbal.toml $(BENCHES) --corner $(CORNER) -j $(JOBS) --out build/sim/$(CORNER) \
+	  > build/sim/$(CORNER).log 2>&1; status=$$?; \
+	echo "| bench | corner | figures |"; \
+	echo "|---|---|---|"; \
+	for bench in $(BENCHES); do \
+	  sed -n "s/^$$bench $(CORNER): \(.*\)$$/| $$bench | $(CORNER) | \1 |/p" build/sim/$(CORNER).log; \
+	done; \
+	if [ $$status -ne 0 ]; then grep -v ' $(CORNER): [a-z0-9_]*=' build/sim/$(CORNER).log; fi; \
+	exit $$status
 
+# One bench at one corner
 $(addprefix sim-,$(BENCHES)): sim-%: layout cosim
 	@mkdir -p build/sim
-	signoff sim signoff/binbal.toml $* --corner $(CORNER) > build/sim/$*.$(CORNER).log 2>&1 \
+	signoff sim signoff/binbal.toml $* --corner $(CORNER) --out build/sim/$*.$(CORNER) \
+	  > build/sim/$*.$(CORNER).log 2>&1 \
 	  || { cat build/sim/$*.$(CORNER).log; exit 1; }
 
 # Core layout from the KLayout script (never committed)
@@ -89,35 +99,53 @@ crossings:
 # (40 fF on LGB, 60 fF on LFB, 30 fF on LFA), at the locked corners and the crossings, outside CI.
 # PROBE_VIEW=--schematic runs them on the schematic of the core.
 PROBE_BENCHES := ac sparam noise
-PROBE_FIGURES := gain_min_db imbalance_6g_db imbalance_band_db s11_max_db nf_max_db mu_min
+PROBE_FIGURES := gain_min_db imbalance_6g_db imbalance_band_db s11_max_db nf_max_db mu_min mu_cm_min mu_cm_worst_ghz
 LOCKED_CORNERS := tt ss_cold ss_hot ff_hot
 PROBE_VIEW ?=
 
-# A missed row makes signoff sim exit 1, so its status is printed and the loop goes on.
+PROBE_CASES ?= $(LOCKED_CORNERS) $(CROSSINGS_CASES)
+PROBE_TABLE ?= doc/probes_table.rst
+
+# signoff sim exits 1 for a missed row and for a failed run alike, so each status is kept
+# beside its log and scripts/probes.py tells them apart. A missed row is recorded, and
+# anything else (a crash, a missing figure, a configuration error) fails the target.
 probes: layout
 	rm -rf build/probes
 	@mkdir -p build/probes
-	@for case in $(LOCKED_CORNERS) $(CROSSINGS_CASES); do \
+	@for case in $(PROBE_CASES); do \
 	  config=signoff/binbal.toml; \
 	  case " $(CROSSINGS_CASES) " in *" $$case "*) config=$(CROSSINGS_CONFIG);; esac; \
 	  signoff sim $$config $(PROBE_BENCHES) --corner $$case --at probes=1 --samples 0 $(PROBE_VIEW) -j 2 \
 	    --out build/probes/$$case > build/probes/$$case.log 2>&1; \
-	  echo "$$case: signoff sim exit $$?"; \
+	  status=$$?; echo $$status > build/probes/$$case.status; \
+	  echo "$$case: signoff sim exit $$status"; \
 	done
-	@echo "| case | $(shell echo $(PROBE_FIGURES) | sed 's/ / | /g') |"
-	@echo "|---|$(shell for figure in $(PROBE_FIGURES); do printf -- '---|'; done)"
-	@for case in $(LOCKED_CORNERS) $(CROSSINGS_CASES); do \
-	  awk -v name=$$case -v figures="$(PROBE_FIGURES)" ' \
-	    $$2 == name && index($$0, ": ") { \
-	      count = split(substr($$0, index($$0, ": ") + 2), pairs, ", "); \
-	      for (i = 1; i <= count; i++) { split(pairs[i], pair, "="); value[pair[1]] = pair[2] } \
-	    } \
-	    END { \
-	      line = "| " name " |"; total = split(figures, names, " "); \
-	      for (i = 1; i <= total; i++) line = line " " (names[i] in value ? value[names[i]] : "missing") " |"; \
-	      print line \
-	    }' build/probes/$$case.log; \
-	done
+	$(PYTHON) scripts/probes.py --runs build/probes --cases $(PROBE_CASES) --benches $(PROBE_BENCHES) \
+	  --figures $(PROBE_FIGURES) --output $(PROBE_TABLE)
+
+# Headroom under 30 mismatch samples and compression at the crossing ss_bcs_hot, outside CI.
+# Each fails when signoff sim fails for another reason than a missed row, or a figure is missing.
+RECORD_CASE := ss_bcs_hot
+
+headroom-mismatch: layout
+	rm -rf build/headroom_mismatch
+	@mkdir -p build/headroom_mismatch
+	@signoff sim $(CROSSINGS_CONFIG) headroom --corner $(RECORD_CASE) --samples 30 -j $(JOBS) \
+	  --out build/headroom_mismatch/$(RECORD_CASE) > build/headroom_mismatch/$(RECORD_CASE).log 2>&1; \
+	  echo $$? > build/headroom_mismatch/$(RECORD_CASE).status
+	@grep '^headroom $(RECORD_CASE)' build/headroom_mismatch/$(RECORD_CASE).log || true
+	$(PYTHON) scripts/probes.py --runs build/headroom_mismatch --cases $(RECORD_CASE) --benches headroom \
+	  --figures headroom_min_mv --samples 30
+
+compression: layout
+	rm -rf build/compression
+	@mkdir -p build/compression
+	@signoff sim $(CROSSINGS_CONFIG) compression --corner $(RECORD_CASE) -j $(JOBS) \
+	  --out build/compression/$(RECORD_CASE) > build/compression/$(RECORD_CASE).log 2>&1; \
+	  echo $$? > build/compression/$(RECORD_CASE).status
+	@grep '^compression $(RECORD_CASE)' build/compression/$(RECORD_CASE).log || true
+	$(PYTHON) scripts/probes.py --runs build/compression --cases $(RECORD_CASE) --benches compression \
+	  --figures p1db_in_dbm gain_small_db
 
 # Controller: Icarus benches, and the kit's OpenROAD flow with timing at slow and fast
 ctrl-sim:
