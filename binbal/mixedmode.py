@@ -36,7 +36,7 @@ def terminate(mixed, gamma):
 
 
 def mu(two_port):
-    """Edwards-Sinsky mu seen from port 1."""
+    """Edwards-Sinsky mu, the distance from the centre of the load plane to its nearest unstable load."""
     s11, s12 = two_port[:, 0, 0], two_port[:, 0, 1]
     s21, s22 = two_port[:, 1, 0], two_port[:, 1, 1]
     delta = s11 * s22 - s12 * s21
