@@ -75,21 +75,20 @@ plots:
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS_CONFIG := crossings/binbal_crossings.toml
-CROSSINGS_BENCHES := sparam ac op headroom powerdown wiring
+CROSSINGS_BENCHES := sparam ac noise op headroom powerdown wiring feeds
 # corner names only, not the names of the benches in the same file
 CROSSINGS_CASES := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^name = / { gsub(/"/, "", $$3); print $$3 }' $(CROSSINGS_CONFIG))
 
 # A missed row makes signoff sim exit 1, so its status is printed and the loop goes on.
-crossings:
+# The cases of one bench run side by side, JOBS at a time, each on one core.
+crossings: layout
 	rm -rf build/crossings
 	@start=$$(date +%s); \
 	for bench in $(CROSSINGS_BENCHES); do \
-	  for case in $(CROSSINGS_CASES); do \
-	    mkdir -p build/crossings/$$bench; \
-	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$case --out build/crossings/$$bench/$$case -j 2 \
-	      > build/crossings/$$bench/$$case.log 2>&1; \
-	    echo "$$bench $$case: signoff sim exit $$?"; \
-	  done; \
+	  mkdir -p build/crossings/$$bench; \
+	  printf '%s\n' $(CROSSINGS_CASES) | xargs -P $(JOBS) -I CASE sh -c \
+	    "signoff sim $(CROSSINGS_CONFIG) $$bench --corner CASE --out build/crossings/$$bench/CASE -j 1 \
+	      > build/crossings/$$bench/CASE.log 2>&1; echo \"$$bench CASE: signoff sim exit \$$?\""; \
 	done; \
 	echo "wall time of the crossings runs: $$(( $$(date +%s) - start )) s"
 	$(PYTHON) scripts/crossings.py --config $(CROSSINGS_CONFIG) --runs build/crossings \

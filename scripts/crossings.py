@@ -14,7 +14,7 @@ DECK_SECTIONS = {
     "cornerCAP.lib": ("cap", "cap_"),
     "cornerHBT.lib": ("hbt", "hbt_"),
 }
-COMMAND = ("signoff sim {config} {bench} --corner {case} --out {runs}/{bench}/{case} -j 2"
+COMMAND = ("signoff sim {config} {bench} --corner {case} --out {runs}/{bench}/{case} -j 1"
            " > {runs}/{bench}/{case}.log")
 
 
