@@ -65,6 +65,7 @@ VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 CUTS = {"Cont": (0.16, 0.18, 0.07), "Via1": (0.19, 0.29, 0.04), "Via2": (0.19, 0.29, 0.04),
         "Via3": (0.19, 0.29, 0.04), "Via4": (0.19, 0.29, 0.04), "TopVia1": (0.42, 0.42, 0.42)}
 pcells = {}
+placed = {}
 
 
 def grid(value):
@@ -108,8 +109,23 @@ def cuts(via, x0, y0, x1, y1, lattice=False):
     index = layout.layer(*LAYERS[via])
     width = grid(size)
     for x, y in origins:
-        top.shapes(index).insert(pya.Box(x, y, x + width, y + width))
+        if not claimed(via, x, y, width):
+            top.shapes(index).insert(pya.Box(x, y, x + width, y + width))
     return len(origins)
+
+
+def claimed(via, x, y, width):
+    """Marks a cut as placed, and tells whether a cut of the same layer already covers part of it.
+    Overlapping arrays share those cuts, so the wiring bench and the extraction see each once."""
+    found = placed.setdefault(via, {})
+    bucket = (x // 1000, y // 1000)
+    for bx in (bucket[0] - 1, bucket[0], bucket[0] + 1):
+        for by in (bucket[1] - 1, bucket[1], bucket[1] + 1):
+            for ox, oy in found.get((bx, by), ()):
+                if ox < x + width and x < ox + width and oy < y + width and y < oy + width:
+                    return True
+    found.setdefault(bucket, []).append((x, y))
+    return False
 
 
 def stack(x0, y0, x1, y1, bottom, upper, cut_box=None):
