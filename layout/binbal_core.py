@@ -482,102 +482,47 @@ def gate_bus(row, start, clear=(), top_spans=(), end=None):
 
 
 # Floorplan
-# Left to right: the input coupling bank, CB with CP above it, the transistor column
-# with the output coupling plates at its foot, and the degeneration bypass bank.
-# Supplies run on TopMetal1, VSS up the left side of the column and VDD up its right side.
-cin, cb, cp, co = SIZES["CIN"], SIZES["CB"], SIZES["CP"], SIZES["CO"]
-# the input bank is drawn last, centred on the core's height
-cin_right, cin_top = 2 * cin["w"] + 2, 2 * cin["l"] + 2
+# Along the bottom edge, from the pad: the input coupling bank, the input stage under CP,
+# RF, the X drop, RLP, CB, and the balun column with its channel. The output plates stand
+# at the right edge. The power-down row sits above CP at the top edge, and the bypass bank
+# fills the top between it and the output plates. The inductors lie in a row under the
+# bottom edge, so LGA to LPB leave the core there in the order of their routes.
+cin, cb, cp, co, csb = (SIZES[name] for name in ("CIN", "CB", "CP", "CO", "CSB"))
+TM_SPACE = 1.7
+# The kit's plates draw their TopMetal1 up to 0.05 um past the MIM edge at some sizes.
+TM_REACH = 0.05
 
-# Peaking damper between the input bank and CB, its heads on wide stacks to TopMetal1
-x_rlp = cin_right + 2.0
-rlp_near, rlp_far = resistor("RLP", x_rlp + 1.0, 7.0)
-stack(x_rlp, 0.6, x_rlp + 6.0, rlp_near[3], "Metal1", "TopMetal1")
-label("TopMetal1", "LPB", x_rlp + 3.0, 3.0)
-stack(x_rlp, rlp_far[1], x_rlp + 6.0, rlp_far[1] + 6.0, "Metal1", "TopMetal1")
-XC = x_rlp + 8.0
-rect("TopMetal1", x_rlp, rlp_far[1], XC + 5.0, rlp_far[1] + 6.0)
-mim("CB", XC, 0)
-label("TopMetal1", "CBT", XC + cb["w"] / 2, cb["l"] / 2)
-CP_Y = max(cin_top - cp["l"], cb["l"] + 2.0)
-mim("CP", XC, CP_Y)
+# Input coupling bank, its bottom plates on the bottom edge
+cin_right, cin_top = mim_bank("CIN", 0, 0.6, 2)
+rect("TopMetal1", -0.6, 26.0, 2.0, 36.0)
+label("TopMetal1", "RFIN", -0.6, 31.0)
+label("Metal5", "LGA", cin_right - 6.0, 0.0)
 
-XT = XC + cb["w"] + 2.6
-X_VSS = XT + 1.5
-CO_GAP = 7.5
-X_CON = XT + 2.6
-X_COP = X_CON + co["w"] + CO_GAP
-mim("CO", X_CON, 0)
-mim("CO", X_COP, 0)
-label("TopMetal1", "OUTN", X_CON + co["w"] / 2, co["l"] / 2)
-label("TopMetal1", "OUTP", X_COP + co["w"] / 2, co["l"] / 2)
+# Supply straps of the input stage, between the bank and CP
+STRAP_VSS = (cin_right + TM_REACH + TM_SPACE, cin_right + TM_REACH + TM_SPACE + 2.2)
+STRAP_VDD = (STRAP_VSS[1] + TM_SPACE, STRAP_VSS[1] + TM_SPACE + 2.2)
+XCP = STRAP_VDD[1] + TM_SPACE + TM_REACH
+XR = XCP
 
-# Rows and bands
-balun = Row("balun", tapped(interleaved(("MSF", "MCS"), "ABBA", ("G", "G"), ("VDD", "BP"), ("BN", "SC"))),
-            flip=True, gate="G", zone=4.0)
-band_a = Band("balun", [Track("BP", 4.2, "stack"), Track("SC", 3.6, "stack"), Track("BN", 3.4, "stack"),
-                        Track("VDD", 1.8, "tower"), Track("VSS", 0.6)])
-for net in ("BP", "SC", "BN"):
-    band_a.get(net).top = True
-# the first sink row has a band of its own, so no stub crosses one coming the other way
-band_a2 = Band("sinks below", [Track("SC", 1.4, "stack"), Track("BN", 1.4, "stack"), Track("VSS", 1.8, "tower")])
-SINK_ORDER = "ABBAAB"
-sink1 = Row("sink1", tapped(interleaved(("MSN", "MCN"), SINK_ORDER, ("GSN", "GCN"), ("BN", "SC"), ("VSS", "VSS"))))
-band_b = Band("sink gates", [Track("GCN", 0.6), Track("GSN", 0.6)])
-sink2 = Row("sink2", tapped(interleaved(("MSN", "MCN"), SINK_ORDER[::-1], ("GSN", "GCN"), ("BN", "SC"), ("VSS", "VSS"))),
-            flip=True)
-band_c = Band("sinks", [Track("BN", 1.4, "stack"), Track("SC", 1.4, "stack"), Track("VSS", 1.8, "tower")])
+# Input stage: the IN bus on the bottom edge, MN1, the X band, MP1 and the GP bus under CP
+mn1 = Row("mn1", [("ptap", "VSS"), ("MN1", 0, "IN", "X", "VSS"), ("ptap", "VSS")], flip=True, gate="IN", zone=3.0)
+band_x = Band("input", [Track("VSS", 1.8, "tower"), Track("X", 3.0, "stack"), Track("VDD", 1.8, "tower")])
+band_x.get("X").shared = True
 # MP1 keeps two pieces, so no P+ lies more than 20 um from an n-tie (LU.a)
 mp1 = Row("mp1", [("ntap", "VDD"), ("MP1", 0, "GP", "X", "VDD"), ("ntap", "VDD"), ("MP1", 1, "GP", "X", "VDD"),
-                  ("ntap", "VDD")], flip=True, gate="GP", zone=3.0)
-band_x = Band("input", [Track("VDD", 1.8, "tower"), Track("X", 3.0, "stack"), Track("VSS", 1.8, "tower")])
-band_x.get("X").shared = True
-mn1 = Row("mn1", [("ptap", "VSS"), ("MN1", 0, "IN", "X", "VSS"), ("ptap", "VSS")], gate="IN", zone=3.0)
-
-# Power-down buffer and clamps in one row beside the input stage. Its supply towers run
-# along the top edge, above those of the input stage, so each TopMetal1 reaches its spine.
-# The small switches share their ties in groups, each piece with a tie on both sides.
-clamp = Row("clamp", [("ptap", "VSS"), ("MBN1", 0, "PD", "PDB", "VSS"), ("MBN2", 0, "PDB", "PDBUF", "VSS"),
-                      ("MCBN", 0, "PDBUF", "VBN", "VSS"), ("ptap", "VSS"),
-                      ("MCBG", 0, "PDBUF", "VBG", "VSS"), ("MCG", 0, "PDBUF", "G", "VSS"),
-                      ("MCSN", 0, "PDBUF", "GSN", "VSS"), ("MCCN", 0, "PDBUF", "GCN", "VSS"), ("ptap", "VSS"), ("gap", 1.0),
-                      ("ntap", "VDD"), ("MBP1", 0, "PD", "PDB", "VDD"), ("MBP2", 0, "PDB", "PDBUF", "VDD"),
-                      ("MCBP", 0, "PDB", "VBP", "VDD"), ("MCGP", 0, "PDB", "GP", "VDD"), ("ntap", "VDD")],
-            flip=True)
-clamp_gates = Band("clamp gates", [Track("PDBUF", 0.6), Track("PDB", 0.6), Track("PD", 0.6)])
-# Each gate track with a feed has a bias line next to it, so the feeds lie 2 um apart.
-clamp_band = Band("clamp", [Track("PDB", 0.6), Track("PDBUF", 0.6), Track("G", 0.6), Track("VBG", 0.6),
-                            Track("GSN", 0.6), Track("VBN", 0.6), Track("GCN", 0.6), Track("VBP", 0.6),
-                            Track("GP", 0.6), Track("VDD", 0.6), Track("VSS", 1.8, "tower")])
-
-XR = XT + 10
-# the G bus keeps a TopMetal1 space clear of the output plates
-y = co["l"] + 2.2
-balun.base = y + balun.height()
-y = band_a.place(balun.base + 0.4) + 0.4
-y = band_a2.place(y) + 0.4
-sink1.base = y
-y = band_b.place(sink1.base + sink1.height() + 0.4) + 0.4
-sink2.base = y + sink2.height()
-y = band_c.place(sink2.base + 0.4) + 0.4 + 1.8
-mp1.base = y + mp1.height()
-y = band_x.place(mp1.base + 0.4) + 0.4
-mn1.base = y
-y = clamp_gates.place(band_c.tracks[-1].y1 + 0.4) + 0.4
-clamp.base = y + clamp.height()
-clamp_band.place(clamp.base + 0.4)
-
-draw_row(balun, XR, band_a)
-draw_row(sink1, XR, band_a2, band_b)
-draw_row(sink2, XR, band_c, band_b)
-draw_row(mp1, XR, band_x)
+                  ("ntap", "VDD")], gate="GP", zone=3.0)
+# the ring's bottom side runs under the IN bus, clear of the gate stacks
+mn1.base = mn1.height() + 0.9
+mp1.base = band_x.place(mn1.base + 0.4) + 0.4
 draw_row(mn1, XR, band_x)
-CLAMP_X = max(mn1.x1, mp1.x1) + 9
-draw_row(clamp, CLAMP_X, clamp_band, clamp_gates)
-ROWS_END = max(row.x1 for row in (balun, sink1, sink2, mp1, mn1, clamp))
+draw_row(mp1, XR, band_x)
+R_IN = max(mn1.x1, mp1.x1)
+CP_Y = mp1.bus()[1] + 1.2
+mim("CP", XCP, CP_Y)
+CP_TOP = CP_Y + cp["l"] + 0.6
 
-# Substrate ring around the input stage
-ring = (XR - 1.8, mp1.bus()[0] - 1.2, max(mn1.x1, mp1.x1) + 1.8, mn1.bus()[1] + 1.2)
+# the ring drops to the VSS tower of the input band
+ring = (XR - 1.8, 0.0, R_IN + 1.8, mp1.bus()[1] + 1.2)
 
 
 def ring_side(x0, y0, x1, y1):
@@ -592,104 +537,175 @@ ring_side(left, bottom, right, bottom + 0.6)
 ring_side(left, high - 0.6, right, high)
 ring_side(left, bottom + 0.6, left + 0.6, high - 0.6)
 ring_side(right - 0.6, bottom + 0.6, right, high - 0.6)
-# the ring drops to the VSS tower of the sink band just below it
-vss_c = band_c.get("VSS")
-x_tie = XR - 1.6
-rect("Metal1", x_tie - 0.6, vss_c.y0, x_tie + 0.6, bottom + 0.6)
-stack(x_tie - 0.6, vss_c.y0, x_tie + 0.6, vss_c.y1, "Metal1", "Metal3")
-vss_c.reach.append(x_tie)
+vss_x = band_x.get("VSS")
+stack(left, vss_x.y0, left + 0.6, vss_x.y1, "Metal1", "Metal3")
+vss_x.reach.append(left + 0.3)
 
-# Right channel: spines and RS, with the gate feeds above; RD stands under the balun band
+# Input node: the IN bus under MN1, its TopMetal1 from the LGB pin to a strap up into CP
+in_strap = (R_IN + 2.0, R_IN + 4.4)
+assert in_strap[1] < XCP + cp["w"] - 0.35, "the IN strap must land inside the CP top plate"
+in_low, in_high = gate_bus(mn1, XR - 0.5, (), [(STRAP_VSS[0], in_strap[1])])
+rect("TopMetal1", in_strap[0], in_low, in_strap[1], CP_Y + 4.0)
+rect("TopMetal1", STRAP_VSS[0], 0.0, STRAP_VSS[0] + 4.0, in_high)
+label("TopMetal1", "LGB", STRAP_VSS[0] + 0.2, 0.0)
+
+# MP1 gates: the GP bus rises on Metal5 into the CP bottom plate
+gp_low, gp_high = gate_bus(mp1, XR - 0.5, ())
+rect("Metal5", XR - 0.5, gp_low, mp1.x1, CP_Y)
+
+# RF beside CP, its far head on the bottom edge (LFA) and its near head on the CP top plate
+rf = SIZES["RF"]
+x_rf = XCP + cp["w"] + 0.6 + 0.8
+rf_near, rf_far = resistor("RF", x_rf + 1.5, 2.0)
+stack(x_rf, 0.0, x_rf + 4.0, rf_near[3], "Metal1", "Metal3")
+label("Metal3", "LFA", x_rf + 2.0, 0.0)
+stack(x_rf, rf_far[1], x_rf + 4.0, rf_far[3] + 3.0, "Metal1", "TopMetal1")
+rect("TopMetal1", XCP + cp["w"] - 4.0, rf_far[1], x_rf + 4.0, rf_far[3] + 3.0)
+
+# X to the bottom edge past RF (LFB)
+x_track = band_x.get("X")
+x_drop = x_rf + 5.0
+x_track.reach.append(x_drop + 1.5)
+stack(R_IN, x_track.y0, x_drop + 3.0, x_track.y1, "Metal4", "Metal5")
+stack(x_drop, 0.0, x_drop + 3.0, x_track.y1, "Metal3", "Metal5")
+label("Metal5", "LFB", x_drop + 1.5, 0.0)
+
+# Peaking damper between the X drop and CB, its near head on the bottom edge (LPB)
+x_rlp = x_drop + 4.0
+rlp_near, rlp_far = resistor("RLP", x_rlp + 1.0, 7.0)
+stack(x_rlp, 0.0, x_rlp + 6.0, rlp_near[3], "Metal1", "TopMetal1")
+label("TopMetal1", "LPB", x_rlp + 3.0, 0.0)
+stack(x_rlp, rlp_far[1], x_rlp + 6.0, rlp_far[1] + 6.0, "Metal1", "TopMetal1")
+XCB = x_rlp + 8.0
+rect("TopMetal1", x_rlp, rlp_far[1], XCB + 5.0, rlp_far[1] + 6.0)
+mim("CB", XCB, 0.6)
+CB_TOP = 0.6 + cb["l"] + 0.6
+label("TopMetal1", "CBT", XCB + cb["w"] / 2, cb["l"] / 2)
+
+# Power-down buffer and clamps in one row above CP, with the gate feeds at its right end
+# and the bias pins on the top edge at its left end
+clamp = Row("clamp", [("ptap", "VSS"), ("MBN1", 0, "PD", "PDB", "VSS"), ("MBN2", 0, "PDB", "PDBUF", "VSS"),
+                      ("MCBN", 0, "PDBUF", "VBN", "VSS"), ("ptap", "VSS"),
+                      ("MCBG", 0, "PDBUF", "VBG", "VSS"), ("MCG", 0, "PDBUF", "G", "VSS"),
+                      ("MCSN", 0, "PDBUF", "GSN", "VSS"), ("MCCN", 0, "PDBUF", "GCN", "VSS"), ("ptap", "VSS"), ("gap", 1.0),
+                      ("ntap", "VDD"), ("MBP1", 0, "PD", "PDB", "VDD"), ("MBP2", 0, "PDB", "PDBUF", "VDD"),
+                      ("MCBP", 0, "PDB", "VBP", "VDD"), ("MCGP", 0, "PDB", "GP", "VDD"), ("ntap", "VDD")],
+            flip=True)
+clamp_gates = Band("clamp gates", [Track("PDBUF", 0.6), Track("PDB", 0.6), Track("PD", 0.6)])
+# Each gate track with a feed has a bias line next to it, so the feeds lie 2 um apart.
+clamp_band = Band("clamp", [Track("PDB", 0.6), Track("PDBUF", 0.6), Track("G", 0.6), Track("VBG", 0.6),
+                            Track("GSN", 0.6), Track("VBN", 0.6), Track("GCN", 0.6), Track("VBP", 0.6),
+                            Track("GP", 0.6), Track("VDD", 1.8, "tower"), Track("VSS", 1.8, "tower")])
+PINS = ["PD", "PDB", "VBN", "VBP", "VBG"]
+PIN_X = {net: STRAP_VSS[0] + 0.4 + 1.6 * k for k, net in enumerate(PINS)}
+CLAMP_X = PIN_X[PINS[-1]] + 4.0
+# the gate lines turn right over CP's top edge and drop beside it to the line over CB
+turn = {"G": CP_TOP + 0.8, "GSN": CP_TOP + 2.0, "GCN": CP_TOP + 3.2}
+clamp.base = clamp_gates.place(turn["GCN"] + 1.4) + 0.4 + clamp.height()
+clamp_band.place(clamp.base + 0.4)
+draw_row(clamp, CLAMP_X, clamp_band, clamp_gates)
+
+spine("PDB", CLAMP_X - 1.2, 0.8, [clamp_gates.get("PDB"), clamp_band.get("PDB")])
+spine("PDBUF", CLAMP_X - 2.4, 0.8, [clamp_gates.get("PDBUF"), clamp_band.get("PDBUF")])
+
+# GP drops from its clamp track onto the top edge of the CP bottom plate
+X_RISE = clamp.x1 + 1.2
+gp_track = clamp_band.get("GP")
+rect("Metal5", X_RISE - 0.5, CP_TOP - 1.2, X_RISE + 0.5, gp_track.y1)
+rect("Metal4", X_RISE - 0.5, gp_track.y0, X_RISE + 0.5, gp_track.y1)
+cuts("Via3", X_RISE - 0.5, gp_track.y0, X_RISE + 0.5, gp_track.y1)
+cuts("Via4", X_RISE - 0.5, gp_track.y0, X_RISE + 0.5, gp_track.y1)
+gp_track.reach.append(X_RISE)
+
+# Gate feeds at the right end of the clamp band, each next to its own bias line
+feeds = [("RB", "G", "VBG"), ("RP", "GP", "VBP"), ("RSN", "GSN", "VBN"), ("RCN", "GCN", "VBN")]
+X_FEED = X_RISE + 1.4 * 3 + 1.6
+for name, net, line in feeds:
+    track, source = clamp_band.get(net), clamp_band.get(line)
+    near, far = resistor(name, X_FEED, track.y0, horizontal=True)
+    stack(near[0] - 0.8, track.y0, near[2], track.y1, "Metal1", "Metal3")
+    track.reach.append(near[0] - 0.4)
+    pad = (far[0], track.y0, far[2] + 0.8, track.y1)
+    stack(*pad, "Metal1", "Metal4")
+    x_jog = pad[2] - 0.4
+    rect("Metal4", x_jog - 0.4, min(pad[1], source.y0), x_jog + 0.4, max(pad[3], source.y1))
+    cuts("Via3", x_jog - 0.4, source.y0, x_jog + 0.4, source.y1)
+    source.reach.append(x_jog)
+FEEDS_END = X_FEED + max(SIZES[name]["l"] for name, _, _ in feeds) + 1.3
+
+# Balun column, from the bottom: the sink band, the two sink rows on their shared gate band,
+# the balun bands and the balun row with the G bus on top, level with CB
+XT = XCB + cb["w"] + 2.6
+X_VSS = XT + 1.5
+XB = XT + 10
+SINK_ORDER = "ABBAAB"
+balun = Row("balun", tapped(interleaved(("MSF", "MCS"), "ABBA", ("G", "G"), ("VDD", "BP"), ("BN", "SC"))),
+            gate="G", zone=4.0)
+band_a = Band("balun", [Track("VSS", 0.6), Track("VDD", 1.8, "tower"), Track("BN", 3.4, "stack"),
+                        Track("SC", 3.6, "stack"), Track("BP", 4.2, "stack")])
+for net in ("BP", "SC", "BN"):
+    band_a.get(net).top = True
+# the first sink row has a band of its own, so no stub crosses one coming the other way
+band_a2 = Band("sinks below", [Track("VSS", 1.8, "tower"), Track("BN", 1.4, "stack"), Track("SC", 1.4, "stack")])
+sink1 = Row("sink1", tapped(interleaved(("MSN", "MCN"), SINK_ORDER, ("GSN", "GCN"), ("BN", "SC"), ("VSS", "VSS"))),
+            flip=True)
+band_b = Band("sink gates", [Track("GSN", 0.6), Track("GCN", 0.6)])
+sink2 = Row("sink2", tapped(interleaved(("MSN", "MCN"), SINK_ORDER[::-1], ("GSN", "GCN"), ("BN", "SC"), ("VSS", "VSS"))))
+band_c = Band("sinks", [Track("VSS", 1.8, "tower"), Track("SC", 1.4, "stack"), Track("BN", 1.4, "stack")])
+sink2.base = band_c.place(0.6) + 0.4
+sink1.base = band_b.place(sink2.base + sink2.height() + 0.4) + 0.4 + sink1.height()
+y = band_a2.place(sink1.base + 0.4) + 0.4
+balun.base = band_a.place(y) + 0.4
+draw_row(balun, XB, band_a)
+draw_row(sink1, XB, band_a2, band_b)
+draw_row(sink2, XB, band_c, band_b)
+ROWS_END = max(row.x1 for row in (balun, sink1, sink2))
+assert balun.bus()[1] < CB_TOP - 1.0, "the G bus must meet the CB bottom plate"
+
+# Channel: the SC spine and RS, the sink gate spines, RD under BP, and the VDD spine
 X_SC = ROWS_END + 3.5
-X_G = X_SC + 3.5
-X_GSN = X_G + 1.8
-X_GCN = X_GSN + 1.8
-X_RS = X_GCN + 1.6
-rd = SIZES["RD"]
+X_GSN = X_SC + 3.4
+X_GCN = X_GSN + 1.6
+X_RD = X_GCN + 2.6
+rd, rdp, rs = SIZES["RD"], SIZES["RDP"], SIZES["RS"]
 rd_span = rd["w"] + rd["strips"] - 1
-X_RD = max(balun.x1, X_COP + co["w"] + 0.6) + 1.5
-# the VDD spine keeps a TopMetal1 space from the RS pad, and its drop to the clamp track
-# stands past the gate feeds
-FEEDS_END = X_RS + 1.0 + max(SIZES[name]["l"] for name in ("RB", "RP", "RSN", "RCN")) + 1.3
-X_VDD = max(X_RD + rd_span + 1.6, X_RS + SIZES["RS"]["w"] + 3.5, FEEDS_END + 0.5)
-SPINES = {"VSS": X_VSS, "VDD": X_VDD}
+X_VDD = X_RD + rdp["w"] + 2.5
+# the bypass bank spans the top from the feeds to the output plates
+X_CO = max(X_VDD + 1.3 + TM_SPACE + TM_REACH, FEEDS_END + 7.0 + 4 * csb["w"] + 6.0 + 0.6 + 2.0 + 0.6)
 
-# G: CB bottom plate, balun gates, RB and the clamp
-# The bus under the balun row leaves the output plates' Metal5 tabs a gap each, and its
-# TopMetal1 starts a space clear of the CB top plate.
-# BN's tab stands at the inner edge of its plate, nearer the far MSF piece
-TABS = {"BN": (X_CON + co["w"] - 17.0, X_CON + co["w"] - 1.0), "BP": (X_COP + co["w"] / 2 - 8, X_COP + co["w"] / 2 + 8)}
-tabs = [(left - 0.6, right + 0.6) for left, right in TABS.values()]
-low, high = gate_bus(balun, XC + cb["w"] - 2.0, tabs, [(XC + cb["w"] + 1.8, X_G + 0.5)], X_G + 0.5)
-spine("G", X_G, 1.0, [clamp_band.get("G")], "Metal5")
-rect("Metal5", X_G - 0.5, low, X_G + 0.5, clamp_band.get("G").y1)
+# G: CB bottom plate and the balun gates on the bus above the balun row. The bus passes
+# the VSS spine on Metal4 and Metal5 alone, and its TopMetal1 starts a space clear of CB.
+g_low, g_high = gate_bus(balun, XCB + cb["w"] - 2.0, (),
+                         [(X_VSS + 3.1, balun.x1)])
 
-# BN and SC between the balun band and the sink band
+# BN and SC spines, and the sink gates up to the line over the column
 spine("BN", XT + 5.5, 5.0, [band_a.get("BN"), band_a2.get("BN"), band_c.get("BN")])
-spine("SC", X_SC, 4.0, [band_a.get("SC"), band_a2.get("SC"), band_c.get("SC")], "Metal5")
-spine("GSN", X_GSN, 0.8, [band_b.get("GSN"), clamp_band.get("GSN")])
-spine("GCN", X_GCN, 0.8, [band_b.get("GCN"), clamp_band.get("GCN")])
-
-# Output coupling: bottom plates rise on Metal5 to BP and BN
-for x_plate, net in ((X_CON, "BN"), (X_COP, "BP")):
-    track = band_a.get(net)
-    left, right = TABS[net]
-    rect("Metal5", left, co["l"], right, track.y1)
-    cuts("Via4", left, track.y0, right, track.y1, lattice=True)
-    track.reach.append((left + right) / 2)
-
-# Pin bias resistors in the gap between the plates, staggered so their TopMetal1 heads pass
-gap_left = X_CON + co["w"]
-vcm = []
-for name, x_res, y_res, pad_x, plate_edge in (
-        ("RVN", gap_left + 2.0, 6.0, gap_left + 1.2, X_CON + co["w"] - 0.55),
-        ("RVP", gap_left + 4.2, 1.0, gap_left + 3.6, X_COP + 0.55)):
-    near, far = resistor(name, x_res, y_res)
-    pad = (pad_x, far[1], pad_x + 2.6, far[1] + 2.6)
-    stack(*pad, "Metal1", "TopMetal1")
-    rect("TopMetal1", min(plate_edge, pad[0]), pad[1], max(plate_edge, pad[2]), pad[3])
-    vcm.append(head_pad(near, "down", 1.0))
-rect("Metal3", vcm[0][0], vcm[1][1], vcm[0][2], vcm[0][3])
-rect("Metal3", vcm[0][0], vcm[1][1], vcm[1][2], vcm[1][3])
-label("Metal3", "VCM", vcm[1][0] + 0.5, (vcm[1][1] + vcm[1][3]) / 2)
-
-# Degeneration and its bypass
-# SB passes under the VDD spine on Metal5 and rises to the top plates beyond it.
-rs = SIZES["RS"]
 sc = band_a.get("SC")
-rs_near, rs_far = resistor("RS", X_RS, sc.y1 + 1.2)
-# the head pad takes in the SC track, and TopMetal1 comes in over it
-stack(X_RS - 2.0, sc.y0, X_RS + rs["w"] + 0.3, rs_near[3], "Metal1", "TopMetal1")
-stack(X_RS - 2.0, band_a.get("BP").y1 + 0.4, X_RS + rs["w"] + 0.3, sc.y0 + 1.0, "Metal1", "Metal3")
-sc.reach.append(X_RS + rs["w"] / 2)
-feeds_end = FEEDS_END
-X_CSB = max(X_VDD + 8.0, feeds_end + 0.7, X_RD + SIZES["RDP"]["w"] + 1.5)
-# SB passes under the VDD spine on Metal4 and Metal5 and rises to TopMetal1 on both sides of it
-sb_low, sb_high = rs_far[1], rs_far[1] + 6.0
-sb_pad = (X_RS - 0.5, sb_low, X_RS + rs["w"] + 0.5, sb_high)
-stack(*sb_pad, "Metal1", "Metal3")
-stack(X_RS - 0.5, sb_low, X_VDD - 3.0, sb_high, "Metal3", "TopMetal1")
-stack(X_VDD - 3.0, sb_low, X_CSB - 1.0, sb_high, "Metal4", "Metal5")
-stack(X_VDD + 3.0, sb_low, X_CSB - 1.0, sb_high, "Metal5", "TopMetal1")
-rect("TopMetal1", X_VDD + 3.0, sb_low, X_CSB + 5, sb_high)
-# the bypass bank sits as high as the SB route allows, closer to the core's middle
-Y_CSB = max(0.0, min((mn1.bus()[1] + 1.2 - (2 * SIZES["CSB"]["l"] + 2)) / 2, sb_low - 5.0))
-csb_right, csb_top = mim_bank("CSB", X_CSB, Y_CSB, 2)
+rs_y = band_a.get("BP").y1 + 2.0
+spine("SC", X_SC, 4.0, [band_a.get("SC"), band_a2.get("SC"), band_c.get("SC")], "Metal5")
+Y_LINE = CB_TOP + 0.6
+GATE_LINES = {"GSN": Y_LINE + 1.6, "GCN": Y_LINE + 2.8}
+for net, x in (("GSN", X_GSN), ("GCN", X_GCN)):
+    track = band_b.get(net)
+    rect("Metal4", x - 0.4, track.y0, x + 0.4, GATE_LINES[net] + 0.6)
+    cuts("Via3", x - 0.4, track.y0, x + 0.4, track.y1)
+    cuts("Via3", x - 0.4, GATE_LINES[net], x + 0.4, GATE_LINES[net] + 0.6)
+    track.reach.append(x)
 
-# the top VSS tower runs on over the VDD spine and down to the bypass bottom plates
-vss_top = clamp_band.get("VSS")
-rect("TopMetal1", CLAMP_X, vss_top.y0, X_CSB - 2.4, vss_top.y1)
-stack(X_CSB - 4.2, vss_top.y0, X_CSB - 2.4, vss_top.y1, "Metal5", "TopMetal1")
-rect("Metal5", X_CSB - 4.2, csb_top - 5.0, X_CSB, vss_top.y1)
+# Degeneration: RS lies across the channel above BP, from the SC spine to the bypass bank
+rs_near, rs_far = resistor("RS", X_SC + 2.6, rs_y, horizontal=True)
+stack(X_SC - 2.0, rs_y, rs_near[2], rs_y + rs["w"], "Metal1", "Metal5")
+rect("Metal5", X_SC - 2.0, sc.y0, X_SC + 2.0, rs_y + rs["w"])
+sb_pad = (rs_far[0], rs_y, rs_far[2] + 2.6, rs_y + rs["w"])
+stack(*sb_pad, "Metal1", "TopMetal1")
+label("Metal5", "SB", (sb_pad[0] + sb_pad[2]) / 2, (sb_pad[1] + sb_pad[3]) / 2)
 
 # Load resistor under BP, fed from the foot of the VDD spine: the rppd part right under
 # the track, the rsil part below it
 bp = band_a.get("BP")
-rdp = SIZES["RDP"]
 y_rdp = bp.y0 - 1.0 - rdp["l"]
 rdp_near, rdp_far = resistor("RDP", X_RD, y_rdp)
 stack(X_RD, rdp_far[1], X_RD + rdp["w"], bp.y1, "Metal1", "Metal4")
-bp.reach += [X_RD, X_RD + rdp["w"]]
 # The kit draws each head's contacts as one bar, so the 3 mA leaves RDP at the middle of its
 # head. RD sits under that middle and the strap between them is tall, so each side of the
 # strap carries half the current well inside the Metal1 limit.
@@ -701,60 +717,164 @@ pad = head_pad(rd_near, "down", 2.6, "Metal1", "TopMetal1")
 rect("TopMetal1", min(X_RD, x_rd), pad[1], max(X_VDD + 0.9, pad[2]), pad[3])
 VDD_FOOT = pad[1]
 
-# Input node: CP top plate, RF and the MN1 gates, on a bus over the MN1 row
-# Its Metal5 starts clear of the CP bottom plate and its TopMetal1 runs on from the top plate.
-in_low, in_high = gate_bus(mn1, XC + cp["w"] + 1.5, (), [(XC + cp["w"] - 5, mn1.x1 - 0.5)])
-label("TopMetal1", "LGB", XR - 4.0, (in_low + in_high) / 2)
-rf = SIZES["RF"]
-x_rf = XC + cp["w"] + 7
-rf_near, rf_far = resistor("RF", x_rf + 1.5, in_low - 2.0 - rf["l"])
-stack(x_rf, rf_far[1], x_rf + 4.0, in_high, "Metal1", "Metal4")
-# the top plate joins the bus over its whole corner
-rect("TopMetal1", XC + cp["w"] - 10, CP_Y + cp["l"] - 10, XC + cp["w"], in_high)
-stack(x_rf, rf_near[1] - 4.0, x_rf + 4.0, rf_near[3], "Metal1", "Metal3")
-label("Metal3", "LFA", x_rf + 2.0, rf_near[1] - 2.0)
+# Output plates at the right edge, OUTN level with BN and OUTP above it, with the pin
+# bias resistors and VCM in the gap between them
+CO_GAP = 10.6
+Y_CON = 0.6
+Y_COP = Y_CON + co["l"] + CO_GAP
+mim("CO", X_CO, Y_CON)
+mim("CO", X_CO, Y_COP)
+EDGE = X_CO + co["w"] + 0.6
+for net, y_plate in (("OUTN", Y_CON), ("OUTP", Y_COP)):
+    middle = y_plate + co["l"] / 2
+    rect("TopMetal1", X_CO + co["w"] - 4.0, middle - 5.0, EDGE, middle + 5.0)
+    label("TopMetal1", net, EDGE, middle)
+bn = band_a.get("BN")
+assert bn.y1 < Y_CON + co["l"] - 1.0 and bp.y1 + 1.0 < Y_COP + 0.6, "BN and BP must face their plates"
+# BN and BP leave the column on Metal3 and Metal4 under the SC spine, pass the sink gate
+# spines on Metal3 and Metal5, and run on over RD on Metal4 and Metal5 to their plates:
+# BN into the side of OUTN, BP up into the bottom of OUTP
 
-# MP1 gates: CP bottom plate and the clamp track
-# The bus passes under the VSS spine on Metal4 and Metal5 alone.
-gp_low, gp_high = gate_bus(mp1, XC + cp["w"] - 2.0, (),
-                           [(XC + cp["w"] + 1.8, X_VSS - 3.1), (X_VSS + 3.1, mp1.x1)])
-gp_low, gp_high = mp1.gate_track()
-gp_track = Track("GP", 0)
-gp_track.y0, gp_track.y1 = gp_low, gp_high
-rect("Metal3", mp1.x1, gp_low, CLAMP_X - 3.4, gp_high)
-spine("GP", CLAMP_X - 4, 0.8, [gp_track, clamp_band.get("GP")])
 
-# X to the feedback inductor pin
-x_track = band_x.get("X")
-x_track.reach.append(XR - 2.5)
-label("Metal3", "LFB", XR - 2.0, x_track.middle())
+def channel_run(track, x_end):
+    track.reach.append(X_SC + 1.8)
+    rect("Metal3", X_SC + 1.8, track.y0, X_GCN + 2.0, track.y1)
+    rect("Metal5", X_SC + 2.4, track.y0, x_end, track.y1)
+    rect("Metal4", X_GCN + 1.0, track.y0, x_end, track.y1)
+    cuts("Via3", X_GCN + 1.0, track.y0, X_GCN + 2.0, track.y1, lattice=True)
+    cuts("Via4", X_GCN + 1.0, track.y0, x_end, track.y1, lattice=True)
 
-# Gate feeds above RD, each next to its own clamp track
-feeds = [("RB", "G", "VBG"), ("RP", "GP", "VBP"), ("RSN", "GSN", "VBN"), ("RCN", "GCN", "VBN")]
-for name, net, line in feeds:
-    track, source = clamp_band.get(net), clamp_band.get(line)
-    size = SIZES[name]
-    x_feed = X_RS + 1.0
-    near, far = resistor(name, x_feed, track.y0, horizontal=True)
-    stack(near[0] - 0.8, track.y0, near[2], track.y1, "Metal1", "Metal3")
-    track.reach.append(near[0] - 0.4)
-    pad = (far[0], track.y0, far[2] + 0.8, track.y1)
-    stack(*pad, "Metal1", "Metal4")
-    x_jog = pad[2] - 0.4
-    rect("Metal4", x_jog - 0.4, min(pad[1], source.y0), x_jog + 0.4, max(pad[3], source.y1))
-    cuts("Via3", x_jog - 0.4, source.y0, x_jog + 0.4, source.y1)
-    source.reach.append(x_jog)
 
-spine("PDB", CLAMP_X - 1.2, 0.8, [clamp_gates.get("PDB"), clamp_band.get("PDB")])
-spine("PDBUF", CLAMP_X - 2.4, 0.8, [clamp_gates.get("PDBUF"), clamp_band.get("PDBUF")])
+bn = band_a.get("BN")
+assert bn.y1 < Y_CON + co["l"] - 1.0 and bp.y1 + 1.0 < Y_COP + 0.6, "BN and BP must face their plates"
+channel_run(bn, X_CO + 2.0)
+channel_run(bp, X_CO - 1.0)
+rect("Metal5", X_CO - 6.0, max(bp.y0, Y_CON + co["l"] + 1.0), X_CO + 8.0, Y_COP)
 
-# Pins of the power-down buffer and the bias lines
-for net in ("PD",):
-    track = clamp_gates.get(net)
-    label("Metal3", net, min(track.points) - 0.3, track.middle())
-for net in ("PDB", "VBN", "VBG", "VBP"):
+gap_low = Y_CON + co["l"] + 0.6
+vcm = []
+for name, y_res, plate_y in (("RVN", gap_low + 1.2, Y_CON + co["l"] - 0.35),
+                             ("RVP", gap_low + 6.0, Y_COP + 0.35)):
+    near, far = resistor(name, X_CO + 4.0, y_res, horizontal=True)
+    pad = (far[0], y_res, far[2] + 2.6, y_res + 1.0)
+    stack(pad[0], pad[1] - 0.8, pad[2], pad[3] + 0.8, "Metal1", "TopMetal1")
+    rect("TopMetal1", pad[0], min(plate_y, pad[1] - 0.8), pad[2], max(plate_y, pad[3] + 0.8))
+    vcm.append(head_pad(near, "left", 1.0))
+rect("Metal3", vcm[0][0], vcm[0][1], vcm[0][0] + 1.0, vcm[1][3])
+y_vcm = (vcm[0][3] + vcm[1][1]) / 2
+rect("Metal3", vcm[0][0], y_vcm - 0.5, EDGE, y_vcm + 0.5)
+label("Metal3", "VCM", EDGE, y_vcm)
+
+# G, GSN and GCN drop from their clamp tracks, turn over CP and reach the line over CB
+X_DOWN = XCP + cp["w"] + 0.6 + 1.0
+for k, net in enumerate(("G", "GSN", "GCN")):
     track = clamp_band.get(net)
-    label("Metal3", net, min(track.points) - 0.3, track.middle())
+    x = X_RISE + 1.4 + 1.4 * k
+    y_turn = turn[net]
+    rect("Metal4", x - 0.4, y_turn, x + 0.4, track.y1)
+    cuts("Via3", x - 0.4, track.y0, x + 0.4, track.y1)
+    cuts("Via3", x - 0.4, y_turn, x + 0.4, y_turn + 0.6)
+    track.reach.append(x)
+    x_down = X_DOWN + 1.4 * k
+    rect("Metal3", x - 0.4, y_turn, x_down + 0.4, y_turn + 0.6)
+    y_line = Y_LINE if net == "G" else GATE_LINES[net]
+    rect("Metal4", x_down - 0.4, y_line, x_down + 0.4, y_turn + 0.6)
+    cuts("Via3", x_down - 0.4, y_turn, x_down + 0.4, y_turn + 0.6)
+    if net == "G":
+        # G lands on the top edge of the CB bottom plate
+        rect("Metal5", x_down - 0.4, CB_TOP - 1.0, XCB + cb["w"] - 10.0, y_line + 0.6)
+        rect("Metal4", x_down - 0.4, y_line, x_down + 0.4, y_line + 0.6)
+        cuts("Via4", x_down - 0.4, y_line, x_down + 0.4, y_line + 0.6)
+    else:
+        rect("Metal3", x_down - 0.4, y_line, (X_GSN if net == "GSN" else X_GCN) + 0.4, y_line + 0.6)
+        cuts("Via3", x_down - 0.4, y_line, x_down + 0.4, y_line + 0.6)
+
+# Bypass bank over the column, from the feeds to the output plates
+X_CSB = X_CO - 0.6 - 2.0 - (4 * csb["w"] + 6.0)
+assert X_CSB >= FEEDS_END + 7.0 - 1e-6, f"the bypass bank at {X_CSB:.1f} crowds the feeds ending at {FEEDS_END:.1f}"
+Y_CSB = GATE_LINES["GCN"] + 0.6 + 1.0
+csb_right, csb_top = mim_bank("CSB", X_CSB, Y_CSB, 1)
+TOP_EDGE = csb_top + 0.6
+# SB rises from the RS pad into the last top plate
+rect("TopMetal1", sb_pad[0], sb_pad[1], sb_pad[2], Y_CSB + 5.0)
+
+# Supplies
+# The input stage and the clamp row take VSS and VDD on straps beside CP. VSS reaches the
+# balun column through the bypass bank's bottom plates, and VDD on a wide Metal3 and Metal4
+# bus under the bank.
+SPINES = {"VSS": X_VSS, "VDD": X_VDD}
+LEFT_SPINES = {"VSS": sum(STRAP_VSS) / 2, "VDD": sum(STRAP_VDD) / 2}
+vss_a = band_a.get("VSS")
+vss_a.reach.append(X_VSS)
+stack(X_VSS - 0.9, vss_a.y0 - 0.6, X_VSS + 0.9, vss_a.y1 + 0.6, "Metal3", "TopMetal1")
+for band in (band_a, band_a2, band_b, band_c):
+    for track in band.tracks:
+        if track.points:
+            draw_track(track, SPINES)
+for band in (band_x, clamp_band, clamp_gates):
+    for track in band.tracks:
+        if track.points:
+            draw_track(track, LEFT_SPINES)
+vss_in, vdd_in = band_x.get("VSS"), band_x.get("VDD")
+vss_clamp, vdd_clamp = clamp_band.get("VSS"), clamp_band.get("VDD")
+assert vdd_clamp.kind == "tower" and vdd_clamp.y1 + TM_SPACE <= vss_clamp.y0
+rect("TopMetal1", STRAP_VSS[0], vss_in.y0, STRAP_VSS[1], vss_clamp.y1)
+rect("TopMetal1", STRAP_VDD[0], vdd_in.y0, STRAP_VDD[1], vdd_clamp.y1)
+
+# the clamp VSS tower runs on over the feeds and down into the bypass bottom plates
+rect("TopMetal1", CLAMP_X, vss_clamp.y0, X_CSB - 2.4, vss_clamp.y1)
+stack(X_CSB - 4.2, vss_clamp.y0, X_CSB - 2.4, vss_clamp.y1, "Metal5", "TopMetal1")
+rect("Metal5", X_CSB - 4.2, vss_clamp.y0, X_CSB + 1.0, vss_clamp.y1)
+# the balun column's VSS spine rises past the G bus into the same plates
+VSS_TOP = Y_CSB - TM_REACH - TM_SPACE
+stack(X_VSS - 1.3, VSS_TOP - 2.0, X_VSS + 1.3, VSS_TOP, "Metal5", "TopMetal1")
+rect("Metal5", X_VSS - 1.3, VSS_TOP - 2.0, X_VSS + 1.3, Y_CSB + 2.0)
+
+# VDD: the clamp VDD tower drops to the bus beside the bank, and the bus meets the VDD
+# spine's top in the channel
+bus_low, bus_high = vdd_clamp.y1 - 10.0, vdd_clamp.y1
+x_drop_vdd = FEEDS_END + 1.0
+stack(x_drop_vdd, vdd_clamp.y0, x_drop_vdd + 2.0, vdd_clamp.y1, "Metal3", "TopMetal1")
+rect("TopMetal1", CLAMP_X, vdd_clamp.y0, x_drop_vdd + 2.0, vdd_clamp.y1)
+VDD_TOP = Y_CSB - TM_REACH - TM_SPACE
+stack(x_drop_vdd, bus_low, X_VDD + 1.3, bus_high, "Metal3", "Metal4")
+stack(X_VDD - 1.3, VDD_TOP - 3.0, X_VDD + 1.3, bus_high, "Metal3", "Metal4")
+stack(X_VDD - 1.3, VDD_TOP - 3.0, X_VDD + 1.3, VDD_TOP, "Metal3", "TopMetal1")
+
+# Upper layers of the tracks
+bn = band_a.get("BN")
+stack(min(bn.points) - 0.6, bn.y0, max(bn.points) + 0.6, bn.y1, "Metal4", "TopMetal1")
+stack(min(x_track.points) - 0.6, x_track.y0, max(x_track.points) + 0.6, x_track.y1, "Metal4", "Metal5")
+for net in ("BP", "SC"):
+    track = band_a.get(net)
+    start, end = min(track.points) - 0.6, X_SC - 2.4
+    stack(start, track.y0, end, track.y1, "Metal4", "Metal5")
+    rect("TopMetal1", start, track.y0, end, track.y1)
+    cuts("TopVia1", start, track.y0, end, track.y1)
+# the 3 mA of SC turns into its spine here, so the corner is a wide block
+rect("Metal5", X_SC - 6.0, sc.y0, X_SC + 2.0, sc.y1 + 1.0)
+for row in (balun, mp1, mn1):
+    low, high = row.gate_track()
+    rect("Metal3", row.x0, low, row.x1, high)
+towers = [track for band in (band_a, band_a2, band_c) for track in band.tracks if track.kind == "tower"]
+for net, x in SPINES.items():
+    ys = [value for track in towers if track.net == net for value in (track.y0, track.y1)]
+    if net == "VDD":
+        ys += [VDD_FOOT, VDD_TOP]
+    else:
+        ys += [vss_a.y0 - 0.6, VSS_TOP]
+    rect("TopMetal1", x - 1.3, min(ys), x + 1.3, max(ys))
+    label("TopMetal1", net, x, min(ys) + 0.9)
+
+# Pins of the power-down buffer and the bias lines, on the top edge
+for net in PINS:
+    track = (clamp_gates if net == "PD" else clamp_band).get(net)
+    x = PIN_X[net]
+    track.reach.append(x)
+    rect("Metal3", x - 0.4, track.y0, min(track.points) - 0.6, track.y1)
+    rect("Metal4", x - 0.4, track.y0, x + 0.4, TOP_EDGE)
+    cuts("Via3", x - 0.4, track.y0, x + 0.4, track.y1)
+    label("Metal4", net, x, TOP_EDGE)
 
 # Names of the inner nets, read by the wiring bench
 for band, net in ((band_a, "BP"), (band_a, "BN"), (band_a, "SC"), (band_b, "GSN"), (band_b, "GCN"),
@@ -764,68 +884,9 @@ for band, net in ((band_a, "BP"), (band_a, "BN"), (band_a, "SC"), (band_b, "GSN"
 for row, net in ((balun, "G"), (mp1, "GP")):
     low, high = row.gate_track()
     label("Metal3", net, row.x0 + 0.3, (low + high) / 2)
-label("Metal5", "SB", X_RS + rs["w"] / 2, (sb_pad[1] + sb_pad[3]) / 2)
-
-# Tracks and supply spines
-vss_a = band_a.get("VSS")
-vss_a.reach.append(X_VSS)
-stack(X_VSS - 0.9, vss_a.y0 - 0.6, X_VSS + 0.9, vss_a.y1 + 0.6, "Metal3", "TopMetal1")
-vdd_clamp = clamp_band.get("VDD")
-vdd_clamp.reach.append(X_VDD + 1.6)
-# the clamp VDD track drops its TopMetal1 pad below itself, clear of the VSS tower above
-drop = (X_VDD + 0.2, vdd_clamp.y0 - 2.6, X_VDD + 2.0, vdd_clamp.y0 - 0.6)
-rect("Metal4", drop[0], drop[1], drop[2], vdd_clamp.y1)
-cuts("Via3", drop[0], vdd_clamp.y0, drop[2], vdd_clamp.y1)
-stack(*drop, "Metal4", "TopMetal1")
-# The clamp row's VSS tower stops short of the input stage, so the IN bus has TopMetal1 to
-# itself, and reaches the sink band's VSS tower down a Metal5 strap beside the ring.
-X_LINK = max(mn1.x1, mp1.x1) + 3.0
-for band in (band_a, band_a2, band_b, band_c, band_x, clamp_band, clamp_gates):
-    for track in band.tracks:
-        if track.points:
-            draw_track(track, dict(SPINES, VSS=X_LINK) if band is clamp_band else SPINES)
-# Upper layers of the balun tracks. BP and SC take them from BN's tab on, BP up to the G
-# spine and SC over it on TopMetal1 to the RS pad.
-bn = band_a.get("BN")
-stack(min(bn.points) - 0.6, bn.y0, max(bn.points) + 0.6, bn.y1, "Metal4", "TopMetal1")
-x_track = band_x.get("X")
-stack(min(x_track.points) - 0.6, x_track.y0, max(x_track.points) + 0.6, x_track.y1, "Metal4", "Metal5")
-for net, metal_end, top_end in (("BP", X_G - 0.8, X_G - 0.8), ("SC", X_SC - 2.4, X_RS - 2.0)):
-    track = band_a.get(net)
-    start = TABS["BN"][1] + 0.6
-    stack(start, track.y0, metal_end, track.y1, "Metal4", "Metal5")
-    if net == "SC":
-        # the 3 mA turns into the SC spine here, so the corner is a wide block
-        rect("Metal5", start, track.y0, X_SC, track.y1)
-        rect("Metal5", X_SC - 6.0, track.y0, X_SC + 2.0, track.y1 + 1.0)
-    rect("TopMetal1", start, track.y0, top_end, track.y1)
-    cuts("TopVia1", start, track.y0, metal_end, track.y1)
-vss_top = clamp_band.get("VSS")
-stack(X_LINK - 1.0, vss_top.y0, X_LINK + 1.0, vss_top.y1, "Metal5", "TopMetal1")
-rect("Metal5", X_LINK - 1.0, vss_c.y0, X_LINK + 1.0, vss_top.y1)
-for row in (balun, mp1, mn1):
-    low, high = row.gate_track()
-    rect("Metal3", row.x0, low, row.x1, high)
-towers = [track for band in (band_a, band_a2, band_c, band_x) for track in band.tracks if track.kind == "tower"]
-for net, x in SPINES.items():
-    ys = [value for track in towers if track.net == net for value in (track.y0, track.y1)]
-    if net == "VDD":
-        ys += [VDD_FOOT, vdd_clamp.y0 - 0.6]
-    else:
-        ys += [vss_a.y0 - 0.6]
-    rect("TopMetal1", x - 1.3, min(ys), x + 1.3, max(ys))
-    label("TopMetal1", net, x, min(ys) + 0.9)
-
-Y_CIN = (mn1.bus()[1] + 1.2 - cin_top) / 2
-mim_bank("CIN", 0, Y_CIN, 2)
-label("TopMetal1", "RFIN", cin["w"] / 2, Y_CIN + cin["l"] / 2)
-label("Metal5", "LGA", cin["w"] / 2, Y_CIN - 0.3)
 
 # Fill exclusion and the area report
 core = top.bbox()
-rf_area = pya.Box(grid(XC - 1.0), core.bottom, grid(X_CSB - 1.0), core.top)
-for number, kind in NOFILL:
-    top.shapes(layout.layer(number, kind)).insert(rf_area)
 box = pya.DBox(core.left * 0.001, core.bottom * 0.001, core.right * 0.001, core.top * 0.001)
 drawn = pya.Region()
 for name in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
@@ -843,3 +904,10 @@ if PNG:
     view.max_hier()
     view.zoom_fit()
     view.save_image(PNG, 1600, 900)
+if globals().get("debug"):
+    for band in (band_x, band_a, band_a2, band_b, band_c, clamp_gates, clamp_band):
+        print(band.name, [(t.net, round(t.y0, 2), round(t.y1, 2), round(min(t.points + t.reach or [0]), 2), round(max(t.points + t.reach or [0]), 2)) for t in band.tracks])
+    for name in ("XR", "R_IN", "XCP", "CP_Y", "CP_TOP", "x_rf", "x_drop", "x_rlp", "XCB", "XT", "X_VSS", "XB", "ROWS_END", "X_SC", "X_GSN", "X_GCN", "X_RD", "X_VDD", "X_CO", "X_CSB", "Y_CSB", "CLAMP_X", "X_RISE", "X_FEED", "FEEDS_END", "Y_LINE", "rs_y"):
+        print(name, round(globals()[name], 3))
+    print("rows", [(r.name, round(r.x0, 2), round(r.x1, 2), round(r.base, 2)) for r in (mn1, mp1, balun, sink1, sink2, clamp)])
+    print("buses", mn1.bus(), mp1.bus(), balun.bus())
