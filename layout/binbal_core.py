@@ -561,6 +561,9 @@ stack(x_rf, 0.0, x_rf + 4.0, rf_near[3], "Metal1", "Metal3")
 label("Metal3", "LFA", x_rf + 2.0, 0.0)
 stack(x_rf, rf_far[1], x_rf + 4.0, rf_far[3] + 3.0, "Metal1", "TopMetal1")
 rect("TopMetal1", XCP + cp["w"] - 4.0, rf_far[1], x_rf + 4.0, rf_far[3] + 3.0)
+# and straight down to the IN bus, which runs on over the LFA head on TopMetal1 alone
+rect("TopMetal1", x_rf, in_low, x_rf + 4.0, rf_far[1])
+rect("TopMetal1", in_strap[1], in_low, x_rf + 4.0, in_high)
 
 # X to the bottom edge past RF (LFB)
 x_track = band_x.get("X")
@@ -664,7 +667,7 @@ assert balun.bus()[1] < CB_TOP - 1.0, "the G bus must meet the CB bottom plate"
 
 # Channel: the SC spine and RS, the sink gate spines, RD under BP, and the VDD spine
 X_SC = ROWS_END + 3.5
-X_GSN = X_SC + 3.4
+X_GSN = X_SC + 5.0
 X_GCN = X_GSN + 1.6
 X_RD = X_GCN + 2.6
 rd, rdp, rs = SIZES["RD"], SIZES["RDP"], SIZES["RS"]
@@ -695,8 +698,9 @@ for net, x in (("GSN", X_GSN), ("GCN", X_GCN)):
 # Degeneration: RS lies across the channel above BP, from the SC spine to the bypass bank
 rs_near, rs_far = resistor("RS", X_SC + 2.6, rs_y, horizontal=True)
 stack(X_SC - 2.0, rs_y, rs_near[2], rs_y + rs["w"], "Metal1", "Metal5")
+rect("TopMetal1", X_SC - 0.7, rs_y, rs_near[2], rs_y + rs["w"])
 rect("Metal5", X_SC - 2.0, sc.y0, X_SC + 2.0, rs_y + rs["w"])
-sb_pad = (rs_far[0], rs_y, rs_far[2] + 2.6, rs_y + rs["w"])
+sb_pad = (rs_far[0], rs_y, rs_far[2] + 6.0, rs_y + rs["w"] + 4.0)
 stack(*sb_pad, "Metal1", "TopMetal1")
 label("Metal5", "SB", (sb_pad[0] + sb_pad[2]) / 2, (sb_pad[1] + sb_pad[3]) / 2)
 
@@ -731,25 +735,32 @@ for net, y_plate in (("OUTN", Y_CON), ("OUTP", Y_COP)):
     label("TopMetal1", net, EDGE, middle)
 bn = band_a.get("BN")
 assert bn.y1 < Y_CON + co["l"] - 1.0 and bp.y1 + 1.0 < Y_COP + 0.6, "BN and BP must face their plates"
-# BN and BP leave the column on Metal3 and Metal4 under the SC spine, pass the sink gate
-# spines on Metal3 and Metal5, and run on over RD on Metal4 and Metal5 to their plates:
-# BN into the side of OUTN, BP up into the bottom of OUTP
-
-
-def channel_run(track, x_end):
-    track.reach.append(X_SC + 1.8)
-    rect("Metal3", X_SC + 1.8, track.y0, X_GCN + 2.0, track.y1)
-    rect("Metal5", X_SC + 2.4, track.y0, x_end, track.y1)
-    rect("Metal4", X_GCN + 1.0, track.y0, x_end, track.y1)
-    cuts("Via3", X_GCN + 1.0, track.y0, X_GCN + 2.0, track.y1, lattice=True)
-    cuts("Via4", X_GCN + 1.0, track.y0, x_end, track.y1, lattice=True)
-
-
+# BN and BP cross the SC spine on TopMetal1 and run on, widened on TopMetal1 and Metal5,
+# over the channel to their plates: BN into the side of OUTN, BP up into the bottom of OUTP
 bn = band_a.get("BN")
 assert bn.y1 < Y_CON + co["l"] - 1.0 and bp.y1 + 1.0 < Y_COP + 0.6, "BN and BP must face their plates"
-channel_run(bn, X_CO + 2.0)
-channel_run(bp, X_CO - 1.0)
+# BN crosses the SC spine on TopMetal1 and BP under it on Metal3 and Metal4, so SC can rise
+# on TopMetal1 past BP to the RS pad.
+X_RUN = X_SC + 2.6 + TM_SPACE
+runs = {"BN": (bn.y0, bp.y0 - TM_SPACE, X_CO + 2.0), "BP": (bp.y0, rs_y - TM_SPACE, X_CO - 1.0)}
+for net, (low, high, end) in runs.items():
+    track = band_a.get(net)
+    rect("Metal5", X_SC + 2.4, low, end, high)
+    if net == "BN":
+        rect("TopMetal1", X_SC - 3.0, track.y0, X_RUN, track.y1)
+    else:
+        track.reach.append(X_SC + 3.6)
+        cuts("Via4", X_SC + 2.4, track.y0, X_SC + 4.2, track.y1, lattice=True)
+    rect("TopMetal1", X_RUN, low, X_CO - TM_REACH - TM_SPACE, high)
+    cuts("TopVia1", X_RUN, low, X_CO - TM_REACH - TM_SPACE, high)
+sc_rise = (X_SC - 0.7, sc.y0, X_SC + 2.6, rs_y + rs["w"])
+rect("TopMetal1", X_SC - 2.4, sc.y0, sc_rise[2], sc.y1)
+rect("TopMetal1", *sc_rise)
+cuts("TopVia1", sc_rise[0], sc.y0, X_SC + 2.0, sc.y1 + 1.0)
+cuts("TopVia1", sc_rise[0], rs_y, X_SC + 2.0, rs_y + rs["w"])
 rect("Metal5", X_CO - 6.0, max(bp.y0, Y_CON + co["l"] + 1.0), X_CO + 8.0, Y_COP)
+# RDP's strap meets BP's run on Metal5
+cuts("Via4", X_RD, bp.y0, X_RD + rdp["w"], bp.y1, lattice=True)
 
 gap_low = Y_CON + co["l"] + 0.6
 vcm = []
@@ -823,27 +834,28 @@ rect("TopMetal1", STRAP_VDD[0], vdd_in.y0, STRAP_VDD[1], vdd_clamp.y1)
 
 # the clamp VSS tower runs on over the feeds and down into the bypass bottom plates
 rect("TopMetal1", CLAMP_X, vss_clamp.y0, X_CSB - 2.4, vss_clamp.y1)
-stack(X_CSB - 4.2, vss_clamp.y0, X_CSB - 2.4, vss_clamp.y1, "Metal5", "TopMetal1")
-rect("Metal5", X_CSB - 4.2, vss_clamp.y0, X_CSB + 1.0, vss_clamp.y1)
+stack(X_CSB - 9.0, vss_clamp.y0, X_CSB - 2.4, vss_clamp.y0 + 8.0, "Metal5", "TopMetal1")
+rect("Metal5", X_CSB - 9.0, vss_clamp.y0, X_CSB + 1.0, vss_clamp.y0 + 8.0)
 # the balun column's VSS spine rises past the G bus into the same plates
 VSS_TOP = Y_CSB - TM_REACH - TM_SPACE
-stack(X_VSS - 1.3, VSS_TOP - 2.0, X_VSS + 1.3, VSS_TOP, "Metal5", "TopMetal1")
-rect("Metal5", X_VSS - 1.3, VSS_TOP - 2.0, X_VSS + 1.3, Y_CSB + 2.0)
+vss_tab = (X_VSS - 1.3, g_high + TM_SPACE, X_VSS + 8.0, VSS_TOP)
+stack(*vss_tab, "Metal5", "TopMetal1")
+rect("Metal5", vss_tab[0], vss_tab[1], vss_tab[2], Y_CSB + 2.0)
 
-# VDD: the clamp VDD tower drops to the bus beside the bank, and the bus meets the VDD
-# spine's top in the channel
+# VDD: the clamp VDD tower drops to the bus beside the bank, and the bus comes down the
+# channel on Metal3 and Metal4 to the VDD spine under BN and BP
 bus_low, bus_high = vdd_clamp.y1 - 10.0, vdd_clamp.y1
 x_drop_vdd = FEEDS_END + 1.0
-stack(x_drop_vdd, vdd_clamp.y0, x_drop_vdd + 2.0, vdd_clamp.y1, "Metal3", "TopMetal1")
-rect("TopMetal1", CLAMP_X, vdd_clamp.y0, x_drop_vdd + 2.0, vdd_clamp.y1)
-VDD_TOP = Y_CSB - TM_REACH - TM_SPACE
+stack(x_drop_vdd, bus_low, x_drop_vdd + 4.5, vdd_clamp.y1, "Metal3", "TopMetal1")
+rect("TopMetal1", CLAMP_X, vdd_clamp.y0, x_drop_vdd + 4.5, vdd_clamp.y1)
 stack(x_drop_vdd, bus_low, X_VDD + 1.3, bus_high, "Metal3", "Metal4")
-stack(X_VDD - 1.3, VDD_TOP - 3.0, X_VDD + 1.3, bus_high, "Metal3", "Metal4")
-stack(X_VDD - 1.3, VDD_TOP - 3.0, X_VDD + 1.3, VDD_TOP, "Metal3", "TopMetal1")
+vdd_a = band_a.get("VDD")
+VDD_TOP = vdd_a.y1
+stack(X_VDD - 1.3, VDD_TOP - 10.0, X_VDD + 5.7, bus_high, "Metal3", "Metal4")
+stack(X_VDD - 1.3, VDD_TOP - 10.0, X_VDD + 1.3, VDD_TOP, "Metal3", "TopMetal1")
 
 # Upper layers of the tracks
-bn = band_a.get("BN")
-stack(min(bn.points) - 0.6, bn.y0, max(bn.points) + 0.6, bn.y1, "Metal4", "TopMetal1")
+stack(min(bn.points) - 0.6, bn.y0, X_SC - 2.4, bn.y1, "Metal4", "TopMetal1")
 stack(min(x_track.points) - 0.6, x_track.y0, max(x_track.points) + 0.6, x_track.y1, "Metal4", "Metal5")
 for net in ("BP", "SC"):
     track = band_a.get(net)
