@@ -522,7 +522,7 @@ mim("CP", XCP, CP_Y)
 CP_TOP = CP_Y + cp["l"] + 0.6
 
 # the ring drops to the VSS tower of the input band
-ring = (XR - 1.8, 0.0, R_IN + 1.8, mp1.bus()[1] + 1.2)
+ring = (XR - 1.8, 0.1, R_IN + 1.8, mp1.bus()[1] + 1.2)
 
 
 def ring_side(x0, y0, x1, y1):
@@ -772,9 +772,14 @@ for name, y_res, plate_y in (("RVN", gap_low + 1.2, Y_CON + co["l"] - 0.35),
     rect("TopMetal1", pad[0], min(plate_y, pad[1] - 0.8), pad[2], max(plate_y, pad[3] + 0.8))
     vcm.append(head_pad(near, "left", 1.0))
 rect("Metal3", vcm[0][0], vcm[0][1], vcm[0][0] + 1.0, vcm[1][3])
-y_vcm = (vcm[0][3] + vcm[1][1]) / 2
-rect("Metal3", vcm[0][0], y_vcm - 0.5, EDGE, y_vcm + 0.5)
-label("Metal3", "VCM", EDGE, y_vcm)
+# VCM leaves below OUTN, so the right edge reads OUTP, OUTN, VCM from the top. It runs
+# under the OUTN plate on Metal2, where it couples least to BN.
+x_vcm = vcm[0][0] + 0.5
+rect("Metal2", x_vcm - 0.3, 1.5, x_vcm + 0.3, vcm[0][3])
+rect("Metal2", x_vcm - 0.3, 1.5, EDGE, 2.5)
+rect("Metal3", EDGE - 2.0, 1.5, EDGE, 2.5)
+cuts("Via2", EDGE - 2.0, 1.5, EDGE, 2.5)
+label("Metal3", "VCM", EDGE, 2.0)
 
 # G, GSN and GCN drop from their clamp tracks, turn over CP and reach the line over CB
 X_DOWN = XCP + cp["w"] + 0.6 + 1.0
