@@ -612,8 +612,10 @@ def wiring(text, cells):
 def wire_loads(instances, table):
     """Add the schematic's wire-load estimates to the table.
 
-    A cparasitic adds its capacitance. An Rparasitic is a route of a fraction of an ohm, so its
-    two ends count as one net, named by the shorter of the two (LGB for LGB and LGB_CORE)."""
+    A cparasitic adds its capacitance. A route is an Rparasitic and a series L of a fraction of
+    an ohm and a tenth of a nH, so its ends count as one net, named by the shortest (LGB for
+    LGB_CORE, W_LGB and LGB). The netlist reader passes subcircuit calls only, so the plain L
+    never arrives here: its end W_LGB is joined to LGB by name instead."""
     joined = {}
 
     def root(net):
@@ -621,11 +623,19 @@ def wire_loads(instances, table):
             net = joined[net]
         return net
 
+    def join(a, b):
+        first, second = sorted((root(a), root(b)), key=lambda net: (len(net), net))
+        if first != second:
+            joined[second] = first
+
     for _, model, nets, _ in instances:
         if model == "rparasitic":
-            first, second = sorted((root(nets[0]), root(nets[1])), key=lambda net: (len(net), net))
-            if first != second:
-                joined[second] = first
+            join(nets[0], nets[1])
+    for _, _, nets, _ in instances:
+        for net in nets:
+            path, _, name = net.rpartition(".")
+            if name.startswith("w_") and len(name) > 2:
+                join(net, f"{path}.{name[2:]}" if path else name[2:])
     for path, model, nets, parameters in instances:
         if model != "cparasitic":
             continue
