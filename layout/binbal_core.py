@@ -742,7 +742,7 @@ assert bn.y1 < Y_CON + co["l"] - 1.0 and bp.y1 + 1.0 < Y_COP + 0.6, "BN and BP m
 # BN crosses the SC spine on TopMetal1 and BP under it on Metal3 and Metal4, so SC can rise
 # on TopMetal1 past BP to the RS pad.
 X_RUN = X_SC + 2.6 + TM_SPACE
-runs = {"BN": (bn.y0, bp.y0 - TM_SPACE, X_CO + 2.0), "BP": (bp.y0, rs_y - TM_SPACE, X_CO - 1.0)}
+runs = {"BN": (bn.y0, bn.y1 + 0.4, X_CO + 2.0), "BP": (bn.y1 + 0.4 + TM_SPACE, rs_y - TM_SPACE, X_CO - 1.0)}
 for net, (low, high, end) in runs.items():
     track = band_a.get(net)
     rect("Metal5", X_SC + 2.4, low, end, high)
