@@ -381,8 +381,12 @@ RSR, about 2.6 kohm, which is twice RB. With it, G settles with 23 to 33 ns
 (first cut 23 to 33 ns, final design the same within 0.4 ns), over the 20 ns of
 the plan. RB alone against the 8.2 pF on G gives 10.6 ns at ss_cold. Wake-up is
 not affected, because the sinks set the balun currents, so a G offset only moves
-the source levels. The other feeds are below 12.1 ns at every corner (MP1 gate
-11.9 ns at ss_cold, sink gates 8.6 ns).
+the source levels. The other feeds were below 12.1 ns at every corner (MP1 gate
+11.9 ns at ss_cold, sink gates 8.6 ns) in that first cut, with the gate resistance
+taken at 1 kHz. That figure no longer holds. In the whole active circuit the
+input node follows X through RF, so CP is multiplied by the stage's gain, and the
+MP1 gate (GP) is the slowest feed (see "Gate-feed time constants in the whole
+circuit" below).
 
 Headroom window at slow and hot corners
 ---------------------------------------
@@ -828,8 +832,16 @@ The first crossings run on the redrawn core gave mu of 0.74 near 13.6 GHz at
 ff_wcs_cold (bench ``sparam``, extracted), where the schematic had 1.035. The
 drawn G carries 93 fF of wiring and plate, which moves the LP resonance with the
 balun gates, and fast transistors give the most negative resistance there. RLP
-went from 6 to 12 ohm (4 um long), which brought that crossing to 1.036 and cost
-0.28 dB of least gain at ss_hot (12.88 to 12.60 dB, extracted).
+went from 6 to 12 ohm (4 um long), which cost 0.28 dB of least gain at ss_hot
+(12.88 to 12.60 dB, extracted). The ``mu_min`` that the sparam bench printed
+after the change (1.036 at ff_wcs_cold, 1.030 at ff_hot) is not the margin of the
+LP dip. It is the value at 0.1 GHz, where the output port behind CO is nearly
+lossless with the 25 ohm common mode of that bench. The dip itself, read from the
+same kind of run with the common mode ended round the unit circle
+(``binbal/mixedmode.py`` over 11 to 17 GHz), was 1.33 at 13.7 GHz at ff_wcs_cold
+with 25 ohm and 1.15 at 13.6 GHz with a reactive common mode. The sparam bench now
+prints that sweep as ``mu_cm_min`` (see "Stability with a reactive common mode"
+below).
 
 Escaped bars in the crossings record
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -840,3 +852,112 @@ in ``scripts/crossings.py`` with "no row described as 'Greatest amplitude split
 which signoff's table escapes as ``\|``, and the script split the table's cells
 on every bar. It now splits on unescaped bars only and unescapes the cell, with a
 test, and the record was written from the same runs.
+
+Third release
+-------------
+
+Stability with a reactive common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sparam bench ends each output port in 50 ohm, so the common mode of the
+balun sees 25 ohm and damps the LP resonance for free. A mixer quad does not
+promise that. ``binbal/mixedmode.py`` turns the bench's three-port S into the
+input, differential and common-mode ports, ends the common mode in 16
+reflections round the unit circle (open and short among them) and prints the
+least mu of what is left, with its frequency and phase, as ``mu_cm_min``. On the
+core before the pins moved (bench ``sparam`` at tt and ss_cold, extracted) the
+least value still sat at 0.1 GHz (1.033 and 1.036), but over 11 to 17 GHz the LP
+dip was 1.29 and 1.23 with a reactive common mode against 1.38 and 1.35 with
+25 ohm. With RLP drawn at a third of its length the locked ``mu_min`` still read
+1.0006 at tt and 1.030 at ff_hot, while ``mu_cm_min`` fell to 0.727 and 0.919,
+so the planted fault rlp_short is aimed at ``mu_cm_min``.
+
+The route inductances that the moved pins brought into ``cells/binbal.spice``
+(55 pH on LFB and 60 pH on LPB, so about 0.1 nH more in the LP branch) moved the
+dip at ss_cold from 1.23 at 14.0 GHz to 1.12 at 12.6 GHz with a reactive common
+mode (``python3 -m binbal.mixedmode`` over 1 to 30 GHz on the ``sparam`` run,
+extracted core of the moved floorplan). That is the margin that a longer LP
+route eats first.
+
+Gate-feed time constants in the whole circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A tran at ss_cold showed GP still 0.13 V from its final level 60 ns after PD
+fell, decaying with about 19 ns. The input node follows X through RF, so CP is
+multiplied by the stage's gain, and the budget of the first cut, which took the
+gate alone, read 11.9 ns. Bench ``feeds`` drives a 1 uA AC current into each of
+GP, G, GSN and GCN in the whole active circuit and reads the time constant at
+the -3 dB point of the gate's impedance (``binbal/feedtau.py``). The -45 degree
+point reads about 12% lower, so the row keeps to the -3 dB one. On the core
+before the pins moved (extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - GP (ns)
+     - G (ns)
+     - GSN (ns)
+     - GCN (ns)
+   * - tt
+     - 14.87
+     - 10.21
+     - 11.43
+     - 11.63
+   * - ss_cold
+     - 17.43
+     - 11.88
+     - 12.14
+     - 12.35
+   * - ss_hot
+     - 17.91
+     - 12.88
+     - 12.44
+     - 12.70
+   * - ff_hot
+     - 12.62
+     - 8.68
+     - 11.02
+     - 11.20
+
+GP at ss_hot leaves 2.1 ns to the 20 ns of the specification, so no feed was
+changed. The schematic core gives 17.95 ns there, within 0.05 ns.
+
+Wiring bench that could not fail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first wiring bench checked the current left over only on nets without a
+label, and every net of the core has one, so with the resistor feed left out BP
+kept -2.88 mA and the bench still printed ``em_ratio_max`` 0.41. Current may now
+leave a net only at a port's pin, and any left over fails the run. Overlapping
+via arrays had left exact duplicate cuts (393 on Via1 and Via2, 497 on Via3, 488
+on Via4), each counted with its own limit. The bench merges the cut shapes of a
+net before linking, and ``cuts()`` in the layout script no longer places a cut
+where one already is. Each signal pair was solved with every other piece's
+joins in place, which shorted the track under it (LFB to one MP1 piece 0.859
+ohm, 0.918 with its own joins). Each pair now has its own joins only.
+
+The bench also took the metal sheets at room temperature at every corner. The
+kit's process specification gives 3400 to 3700 ppm/K for the metals and none for
+the cuts, so at 85 C the metal part of a connection is about 20% higher. On the
+core before the pins moved, ``signal_r_max_ohm`` was 0.953 ohm at tt and 1.081
+ohm at ff_hot once the sheets followed the corner (bench ``wiring``), so the
+1 ohm row had not held at the hot corners. The sheets now follow the corner's
+temperature about 300 K, with tests at -40 and 85 C.
+
+Moving the pins to their edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut of the moved floorplan was drawn without the metal fill-exclusion
+layers over its new left and right parts, and the extraction read 5 to 30 times
+more wiring capacitance on every net (BN 725 fF, X 255 fF). Chip fill is not
+drawn, so the difference was the extraction's own fill model. Two exclusion
+areas of at most 400 um (rule GFil.i) now cover the whole core.
+
+Flipping the input stage onto the bottom edge put the substrate ring's bottom
+side on the MN1 gate stacks and its top side on MP1's, which shorted LGB and then
+GP to VSS in LVS. BP's track ran on over RD and crossed the GSN and GCN spines.
+The ring now clears the gate stacks, and BP reaches RDP on Metal5 only. The
+supply joins between the power-down row and the rest of the core first carried
+7 mA through one or two TopVia1 cuts, five times the limit, and take larger pads
+now.
