@@ -950,8 +950,7 @@ Moving the pins to their edges
 
 The first cut of the moved floorplan was drawn without the metal fill-exclusion
 layers over its new left and right parts, and the extraction read 5 to 30 times
-more wiring capacitance on every net (BN 725 fF, X 255 fF). Chip fill is not
-drawn, so the difference was the extraction's own fill model. Two exclusion
+more wiring capacitance on every net (BN 725 fF, X 255 fF). Two exclusion
 areas of at most 400 um (rule GFil.i) now cover the whole core.
 
 Flipping the input stage onto the bottom edge put the substrate ring's bottom
