@@ -91,7 +91,7 @@ The drawn core is 69,376 um2 (`binbal_core.area_um2`, 489.6 x 141.7 um), with DR
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, with the reason for each size beside the device |
 | `benches/` | plain ngspice decks, one for each bench |
-| `binbal/` | the Python model (`model.py`), the measurement scripts (envelope and wake-up, two-tone intercept, compression, ring-down, saturation margins, ready margin), the wiring bench (`wiring.py`) and the controller's bench and flow commands |
+| `binbal/` | the Python model (`model.py`), the measurement scripts (envelope and wake-up, two-tone intercept, compression, ring-down, saturation margins, ready margin, mixed-mode stability in `mixedmode.py`, gate-feed time constants in `feedtau.py`), the wiring bench (`wiring.py`) and the controller's bench and flow commands |
 | `rtl/binbal_ctrl.sv` | the power-down controller |
 | `tb/` | the controller's self-checking testbench and reset test |
 | `flow/binbal_ctrl/` | the controller's configuration, constraints and timing script for the kit's OpenROAD flow |
@@ -101,6 +101,7 @@ The drawn core is 69,376 um2 (`binbal_core.area_um2`, 489.6 x 141.7 um), with DR
 | `layout/binbal_core.py` | the core layout, written to build/gds/binbal_core.gds (never committed), with its area and empty share printed |
 | `scripts/plots.py` | the datasheet plots in `doc/img/`, from the bench runs |
 | `scripts/crossings.py` | the tables of the crossings record, from the `make crossings` runs |
+| `scripts/probes.py` | the probe table of the crossings record, from the `make probes` runs |
 | `scripts/datasheet.py` | the datasheet tables, from a signoff run's `spec/values.csv` and the op bench |
 | `scripts/model_sweep.py` | the model sweep table and plot, from the `make sweep` runs |
 | `doc/` | datasheet, design review table and design notes |
@@ -109,7 +110,7 @@ The drawn core is 69,376 um2 (`binbal_core.area_um2`, 489.6 x 141.7 um), with DR
 
 | Command | What it does |
 |---|---|
-| `make sim` | every bench at tt (`CORNER=ss_cold` for another), then a table of the figures |
+| `make sim` | every bench at tt (`CORNER=ss_cold` for another) in one `signoff sim`, side by side on `JOBS` cores (all of them unless set), then a table of the figures |
 | `make test` | the script tests, then `signoff run` on every configuration, with the wall time of each |
 | `make layout` | the core GDS from the layout script, in a few seconds (`make layout-image` also writes `doc/img/binbal_core_layout.png`) |
 | `make datasheet` | the datasheet tables from the last `signoff run signoff/binbal.toml`, with an op run for the DC levels |
@@ -118,7 +119,9 @@ The drawn core is 69,376 um2 (`binbal_core.area_um2`, 489.6 x 141.7 um), with DR
 | `make ctrl-sim`, `make ctrl-flow` | the controller's testbenches, and its OpenROAD flow with timing (below) |
 | `make sweep` | the model over temperature and supply at each process (below); not part of `make test` |
 | `make crossings` | each block's shortest bench at the crossings of process, passives, supply and temperature, recorded in [doc/crossings.rst](doc/crossings.rst); not part of `make test` |
-| `make probes` | ac, sparam and noise with probe capacitors of the second gain setting's switch budget on the input node, X and LFA, at the locked corners and the crossings, recorded in [doc/crossings.rst](doc/crossings.rst); not part of `make test` |
+| `make probes` | ac, sparam and noise with probe capacitors of the second gain setting's switch budget on the input node, X and LFA, at the locked corners and the crossings; `scripts/probes.py` writes `doc/probes_table.rst` from the runs and fails on a crashed run or a missing figure; not part of `make test` |
+| `make headroom-mismatch` | the headroom bench over 30 mismatch samples at ss_bcs_hot, recorded in [doc/crossings.rst](doc/crossings.rst); not part of `make test` |
+| `make compression` | the input 1 dB compression point at 2.4 GHz at ss_bcs_hot, recorded in [doc/crossings.rst](doc/crossings.rst); not part of `make test` (about 25 minutes) |
 
 `signoff run signoff/binbal_core.toml` judges the drawn core alone: DRC, LVS, extraction and the transient gain of the whole circuit with the extracted core at the four corners.
 
