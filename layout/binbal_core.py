@@ -29,7 +29,7 @@ SIZES = {
     "RD": dict(kind="rsil", w=8, l=31, strips=2),
     "RDP": dict(kind="rppd", w=26, l=2, strips=1),
     "RS": dict(kind="rsil", w=4, l=25, strips=1),
-    "RLP": dict(kind="rsil", w=4, l=4, strips=1),
+    "RLP": dict(kind="rsil", w=4, l=6, strips=1),
     "RP": dict(kind="rppd", w=1, l=5.6, strips=1),
     "RB": dict(kind="rppd", w=1, l=3.4, strips=1),
     "RSN": dict(kind="rppd", w=1, l=10, strips=1),
