@@ -559,11 +559,14 @@ x_rf = XCP + cp["w"] + 0.6 + 0.8
 rf_near, rf_far = resistor("RF", x_rf + 1.5, 2.0)
 stack(x_rf, 0.0, x_rf + 4.0, rf_near[3], "Metal1", "Metal3")
 label("Metal3", "LFA", x_rf + 2.0, 0.0)
-stack(x_rf, rf_far[1], x_rf + 4.0, rf_far[3] + 3.0, "Metal1", "TopMetal1")
+# The head is only 1 um wide, so its pad is large: the current spreads over many cuts
+# on each level and converges on Metal1 and Metal2 just next to the head.
+stack(x_rf, rf_far[1], x_rf + 10.0, rf_far[3] + 9.0, "Metal1", "TopMetal1")
 rect("TopMetal1", XCP + cp["w"] - 4.0, rf_far[1], x_rf + 4.0, rf_far[3] + 3.0)
 # and straight down to the IN bus, which runs on over the LFA head on TopMetal1 alone
-rect("TopMetal1", x_rf, in_low, x_rf + 4.0, rf_far[1])
-rect("TopMetal1", in_strap[1], in_low, x_rf + 4.0, in_high)
+RF_STRAP = x_rf + 7.0
+rect("TopMetal1", x_rf, in_low, RF_STRAP, rf_far[1])
+rect("TopMetal1", in_strap[1], in_low, RF_STRAP, in_high)
 
 # X to the bottom edge past RF (LFB)
 x_track = band_x.get("X")
@@ -667,7 +670,7 @@ assert balun.bus()[1] < CB_TOP - 1.0, "the G bus must meet the CB bottom plate"
 
 # Channel: the SC spine and RS, the sink gate spines, RD under BP, and the VDD spine
 X_SC = ROWS_END + 3.5
-X_GSN = X_SC + 5.0
+X_GSN = X_SC + 8.0
 X_GCN = X_GSN + 1.6
 X_RD = X_GCN + 2.6
 rd, rdp, rs = SIZES["RD"], SIZES["RDP"], SIZES["RS"]
@@ -697,8 +700,13 @@ for net, x in (("GSN", X_GSN), ("GCN", X_GCN)):
 
 # Degeneration: RS lies across the channel above BP, from the SC spine to the bypass bank
 rs_near, rs_far = resistor("RS", X_SC + 2.6, rs_y, horizontal=True)
-stack(X_SC - 2.0, rs_y, rs_near[2], rs_y + rs["w"], "Metal1", "Metal5")
-rect("TopMetal1", X_SC - 0.7, rs_y, rs_near[2], rs_y + rs["w"])
+RS_PAD_TOP = rs_y + rs["w"] + 6.0
+stack(X_SC - 2.0, rs_y, rs_near[2], RS_PAD_TOP, "Metal1", "Metal5")
+rect("TopMetal1", X_SC - 0.7, rs_y, rs_near[2], RS_PAD_TOP)
+# SC also climbs to the RS head on Metal1 and Metal2, under the BP crossing
+stack(X_SC - 2.0, sc.y0, rs_near[2], rs_y, "Metal1", "Metal2")
+rect("Metal3", X_SC - 2.0, sc.y0, rs_near[2], sc.y1)
+cuts("Via2", X_SC - 2.0, sc.y0, rs_near[2], sc.y1, lattice=True)
 rect("Metal5", X_SC - 2.0, sc.y0, X_SC + 2.0, rs_y + rs["w"])
 sb_pad = (rs_far[0], rs_y, rs_far[2] + 6.0, rs_y + rs["w"] + 4.0)
 stack(*sb_pad, "Metal1", "TopMetal1")
@@ -749,18 +757,19 @@ for net, (low, high, end) in runs.items():
     if net == "BN":
         rect("TopMetal1", X_SC - 3.0, track.y0, X_RUN, track.y1)
     else:
-        track.reach.append(X_SC + 3.6)
-        cuts("Via4", X_SC + 2.4, track.y0, X_SC + 4.2, track.y1, lattice=True)
+        track.reach.append(X_SC + 6.6)
+        cuts("Via4", X_SC + 2.4, track.y0, X_SC + 7.2, track.y1, lattice=True)
     rect("TopMetal1", X_RUN, low, X_CO - TM_REACH - TM_SPACE, high)
     cuts("TopVia1", X_RUN, low, X_CO - TM_REACH - TM_SPACE, high)
-sc_rise = (X_SC - 0.7, sc.y0, X_SC + 2.6, rs_y + rs["w"])
+sc_rise = (X_SC - 0.7, sc.y0, X_SC + 2.6, RS_PAD_TOP)
 rect("TopMetal1", X_SC - 2.4, sc.y0, sc_rise[2], sc.y1)
 rect("TopMetal1", *sc_rise)
 cuts("TopVia1", sc_rise[0], sc.y0, X_SC + 2.0, sc.y1 + 1.0)
-cuts("TopVia1", sc_rise[0], rs_y, X_SC + 2.0, rs_y + rs["w"])
-rect("Metal5", X_CO - 6.0, max(bp.y0, Y_CON + co["l"] + 1.0), X_CO + 8.0, Y_COP)
-# RDP's strap meets BP's run on Metal5
+cuts("TopVia1", sc_rise[0], rs_y, X_SC + 2.0, RS_PAD_TOP)
+rect("Metal5", X_CO - 6.0, max(bp.y0, Y_CON + co["l"] + 1.0), X_CO + 40.0, Y_COP + 1.0)
+# RDP's strap meets BP's run on Metal5, and BP's Metal3 under the gate spines
 cuts("Via4", X_RD, bp.y0, X_RD + rdp["w"], bp.y1, lattice=True)
+rect("Metal3", X_SC + 6.0, bp.y0, X_RD + 1.0, bp.y1)
 
 gap_low = Y_CON + co["l"] + 0.6
 vcm = []
