@@ -273,6 +273,12 @@ def stub(row, x, track, finger, outward=0):
         far = (near + far) / 2 + (0.15 if near > far else -0.15)
     end = far
     rect("Metal2", x - 0.14, min(low, high, end), x + 0.14, max(low, high, end))
+    # Metal1 doubles the stub, joined along its length, so a long stub costs about half
+    rect("Metal1", x - 0.135, min(low, high, end), x + 0.135, max(low, high, end))
+    if end < min(low, high) - 0.8:
+        cuts("Via1", x - 0.135, end + 0.1, x + 0.135, min(low, high) - 0.3)
+    elif end > max(low, high) + 0.8:
+        cuts("Via1", x - 0.135, max(low, high) + 0.3, x + 0.135, end - 0.1)
     if wide_pad:
         rect("Metal2", left - 0.005, low, right + 0.005, high)
     if outward:
