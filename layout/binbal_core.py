@@ -514,6 +514,7 @@ XR = XCP
 mn1 = Row("mn1", [("ptap", "VSS"), ("MN1", 0, "IN", "X", "VSS"), ("ptap", "VSS")], flip=True, gate="IN", zone=3.0)
 band_x = Band("input", [Track("VSS", 1.8, "tower"), Track("X", 3.0, "stack"), Track("VDD", 1.8, "tower")])
 band_x.get("X").shared = True
+band_x.get("X").top = True
 # MP1 keeps two pieces, so no P+ lies more than 20 um from an n-tie (LU.a)
 mp1 = Row("mp1", [("ntap", "VDD"), ("MP1", 0, "GP", "X", "VDD"), ("ntap", "VDD"), ("MP1", 1, "GP", "X", "VDD"),
                   ("ntap", "VDD")], gate="GP", zone=3.0)
@@ -563,7 +564,10 @@ rect("Metal5", XR - 0.5, gp_low, mp1.x1, CP_Y)
 rf = SIZES["RF"]
 x_rf = XCP + cp["w"] + 0.6 + 0.8
 rf_near, rf_far = resistor("RF", x_rf + 1.5, 2.0)
-stack(x_rf, 0.0, x_rf + 4.0, rf_near[3], "Metal1", "Metal3")
+# The LFA pad spreads sideways under the head, and on Metal2 and Metal3 over RF's body
+lfa_pad = (R_IN + 2.6, x_rf + 4.0)
+stack(lfa_pad[0], 0.0, lfa_pad[1], rf_near[3], "Metal1", "Metal3")
+stack(lfa_pad[0], rf_near[3], lfa_pad[1], in_high + 0.6, "Metal2", "Metal3")
 label("Metal3", "LFA", x_rf + 2.0, 0.0)
 # The head is only 1 um wide, so its pad is large: the current spreads over many cuts
 # on each level and converges on Metal1 and Metal2 just next to the head.
@@ -578,8 +582,9 @@ rect("TopMetal1", in_strap[1], in_low, RF_STRAP, in_high)
 x_track = band_x.get("X")
 x_drop = x_rf + 5.0
 x_track.reach.append(x_drop + 1.5)
-stack(R_IN, x_track.y0, x_drop + 3.0, x_track.y1, "Metal4", "Metal5")
-stack(x_drop, 0.0, x_drop + 3.0, x_track.y1, "Metal3", "Metal5")
+stack(x_drop - 0.6, 0.0, x_drop + 3.7, x_track.y1, "Metal3", "Metal5")
+# past the input stage X widens into a block over the ring's corner and RF
+stack(R_IN + 0.6, in_high + 1.0, x_drop + 3.7, x_track.y1 + 5.0, "Metal3", "Metal5")
 label("Metal5", "LFB", x_drop + 1.5, 0.0)
 
 # Peaking damper between the X drop and CB, its near head on the bottom edge (LPB)
@@ -876,7 +881,9 @@ stack(X_VDD - 1.3, VDD_TOP - 10.0, X_VDD + 1.3, VDD_TOP, "Metal3", "TopMetal1")
 
 # Upper layers of the tracks
 stack(min(bn.points) - 0.6, bn.y0, X_SC - 2.4, bn.y1, "Metal4", "TopMetal1")
+# X doubles on TopMetal1 along the input stage, up to a space before the IN strap
 stack(min(x_track.points) - 0.6, x_track.y0, max(x_track.points) + 0.6, x_track.y1, "Metal4", "Metal5")
+stack(min(x_track.points) - 0.6, x_track.y0, in_strap[0] - TM_SPACE, x_track.y1, "Metal5", "TopMetal1")
 for net in ("BP", "SC"):
     track = band_a.get(net)
     start, end = min(track.points) - 0.6, X_SC - 2.4
