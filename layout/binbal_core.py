@@ -759,16 +759,16 @@ assert bn.y1 < Y_CON + co["l"] - 1.0 and bp.y1 + 1.0 < Y_COP + 0.6, "BN and BP m
 # TopMetal1 and BP under it on Metal3 and Metal4, so SC can rise on TopMetal1 past BP to
 # the RS pad.
 X_RUN = X_SC + 2.6 + TM_SPACE
-BN_TOP = bn.y1 + 1.4
+BN_TOP = bn.y1 + 2.6
 runs = {"BN": (bn.y0, BN_TOP, X_CO + 2.0), "BP": (BN_TOP + TM_SPACE, rs_y - TM_SPACE, X_CO - 1.0)}
 for net, (low, high, end) in runs.items():
     track = band_a.get(net)
-    rect("Metal5", X_SC + 2.4, low, end, high)
     if net == "BN":
         rect("TopMetal1", X_SC - 3.0, track.y0, X_RUN, track.y1)
-    else:
-        track.reach.append(X_SC + 6.6)
-        cuts("Via4", X_SC + 2.4, track.y0, X_SC + 7.2, track.y1, lattice=True)
+    # both also pass on Metal3 and Metal4 under the SC spine, up to the gate spines
+    track.reach.append(X_SC + 6.6)
+    cuts("Via4", X_SC + 2.4, track.y0, X_SC + 7.2, track.y1, lattice=True)
+    rect("Metal5", X_SC + 2.4, low, end, high)
     rect("TopMetal1", X_RUN, low, X_CO - TM_REACH - TM_SPACE, high)
     cuts("TopVia1", X_RUN, low, X_CO - TM_REACH - TM_SPACE, high)
 sc_rise = (X_SC - 0.7, sc.y0, X_SC + 2.6, RS_PAD_TOP)
@@ -777,17 +777,18 @@ rect("TopMetal1", *sc_rise)
 cuts("TopVia1", sc_rise[0], sc.y0, X_SC + 2.0, sc.y1 + 1.0)
 cuts("TopVia1", sc_rise[0], rs_y, X_SC + 2.0, RS_PAD_TOP)
 rect("Metal5", X_CO - 6.0, max(bp.y0, Y_CON + co["l"] + 1.0), X_CO + 40.0, Y_COP + 1.0)
-# Beside the plates BN widens down the side of OUTN and BP up the side of OUTP. BP's part is
-# the longer, so the two outputs keep equal wiring capacitance. The TopVia1 arrays of BN's
-# part stay clear of those of its run, which are not on one grid.
-SIDE_BN, SIDE_BP = 14.0, 16.0
+# Beside the plates BN widens down the side of OUTN and BP up the side of OUTP. BP's part
+# reaches back to the SB pad, since BN alone has the sink tracks and their spine: so the
+# two outputs keep equal wiring capacitance. The TopVia1 arrays of BN's part stay clear
+# of those of its run, which are not on one grid.
+SIDE_BN, SIDE_BP = 8.0, 17.5
 X_SIDE = X_VDD + 1.3 + TM_SPACE
 rect("Metal5", X_VDD + 3.0, BN_TOP - SIDE_BN, X_CO + 2.0, BN_TOP)
 stack(X_SIDE, BN_TOP - SIDE_BN, X_CO - TM_REACH - TM_SPACE, BN_TOP, "Metal5", "TopMetal1",
       cut_box=(X_SIDE, BN_TOP - SIDE_BN, X_CO - TM_REACH - TM_SPACE, bn.y0 - 0.5))
-bp_side = (X_SIDE, rs_y - TM_SPACE, X_CO - TM_REACH - TM_SPACE, rs_y - TM_SPACE + SIDE_BP)
+bp_side = (sb_pad[2] + TM_SPACE, rs_y - TM_SPACE, X_CO - TM_REACH - TM_SPACE, rs_y - TM_SPACE + SIDE_BP)
 stack(*bp_side, "Metal5", "TopMetal1", cut_box=(bp_side[0], bp_side[1] + 0.5, bp_side[2], bp_side[3]))
-rect("Metal5", X_VDD + 3.0, bp_side[1], X_CO + 2.0, bp_side[3])
+rect("Metal5", bp_side[0], bp_side[1], X_CO + 2.0, bp_side[3])
 # RDP's strap meets BP's run on Metal5, and BP's Metal3 under the gate spines
 cuts("Via4", X_RD, bp.y0, X_RD + rdp["w"], bp.y1, lattice=True)
 rect("Metal3", X_SC + 6.0, bp.y0, X_RD + 1.0, bp.y1)
