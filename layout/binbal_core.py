@@ -865,13 +865,16 @@ for band in (band_x, clamp_band, clamp_gates):
 vss_in, vdd_in = band_x.get("VSS"), band_x.get("VDD")
 vss_clamp, vdd_clamp = clamp_band.get("VSS"), clamp_band.get("VDD")
 assert vdd_clamp.kind == "tower" and vdd_clamp.y1 + TM_SPACE <= vss_clamp.y0
-rect("TopMetal1", STRAP_VSS[0], vss_in.y0, STRAP_VSS[1], vss_clamp.y1)
-rect("TopMetal1", STRAP_VDD[0], vdd_in.y0, STRAP_VDD[1], vdd_clamp.y1)
+# The straps are drawn 1.9 um wide in their slots. The wiring bench cuts each tower into
+# tiles of just under 2 um from the strap's outer edge, and a wider strap would meet the
+# second tile on a 0.2 um sliver that it reads as a neck.
+rect("TopMetal1", STRAP_VSS[0], vss_in.y0, STRAP_VSS[0] + 1.9, vss_clamp.y1)
+rect("TopMetal1", STRAP_VDD[0], vdd_in.y0, STRAP_VDD[0] + 1.9, vdd_clamp.y1)
 
 # the clamp VSS tower runs on over the feeds and down into the bypass bottom plates
 rect("TopMetal1", CLAMP_X, vss_clamp.y0, X_CSB - 2.4, vss_clamp.y1)
-stack(X_CSB - 9.0, vss_clamp.y0, X_CSB - 2.4, vss_clamp.y0 + 8.0, "Metal5", "TopMetal1")
-rect("Metal5", X_CSB - 9.0, vss_clamp.y0, X_CSB + 1.0, vss_clamp.y0 + 8.0)
+stack(X_CSB - 9.0, vss_clamp.y0, X_CSB - 2.4, vss_clamp.y0 + 16.0, "Metal5", "TopMetal1")
+rect("Metal5", X_CSB - 9.0, vss_clamp.y0, X_CSB + 1.0, vss_clamp.y0 + 16.0)
 # the balun column's VSS spine rises past the G bus into the same plates
 VSS_TOP = Y_CSB - TM_REACH - TM_SPACE
 vss_tab = (X_VSS - 1.3, g_high + TM_SPACE, X_VSS + 8.0, VSS_TOP)
