@@ -574,7 +574,7 @@ label("Metal3", "LFA", x_rf + 2.0, 0.0)
 stack(x_rf, rf_far[1], x_rf + 10.0, rf_far[3] + 9.0, "Metal1", "TopMetal1")
 rect("TopMetal1", XCP + cp["w"] - 4.0, rf_far[1], x_rf + 4.0, rf_far[3] + 3.0)
 # and straight down to the IN bus, which runs on over the LFA head on TopMetal1 alone
-RF_STRAP = x_rf + 7.0
+RF_STRAP = x_rf + 4.0
 rect("TopMetal1", x_rf, in_low, RF_STRAP, rf_far[1])
 rect("TopMetal1", in_strap[1], in_low, RF_STRAP, in_high)
 
@@ -582,9 +582,9 @@ rect("TopMetal1", in_strap[1], in_low, RF_STRAP, in_high)
 x_track = band_x.get("X")
 x_drop = x_rf + 5.0
 x_track.reach.append(x_drop + 1.5)
+# X keeps to its track height under the LGB straps, since X to LGB is Miller capacitance
+stack(R_IN, x_track.y0, x_drop + 3.7, x_track.y1, "Metal3", "Metal5")
 stack(x_drop - 0.6, 0.0, x_drop + 3.7, x_track.y1, "Metal3", "Metal5")
-# past the input stage X widens into a block over the ring's corner and RF
-stack(R_IN + 0.6, in_high + 1.0, x_drop + 3.7, x_track.y1 + 5.0, "Metal3", "Metal5")
 label("Metal5", "LFB", x_drop + 1.5, 0.0)
 
 # Peaking damper between the X drop and CB, its near head on the bottom edge (LPB)
@@ -898,6 +898,7 @@ stack(min(bn.points) - 0.6, bn.y0, X_SC - 2.4, bn.y1, "Metal4", "TopMetal1")
 # X doubles on TopMetal1 along the input stage, up to a space before the IN strap
 stack(min(x_track.points) - 0.6, x_track.y0, max(x_track.points) + 0.6, x_track.y1, "Metal4", "Metal5")
 stack(min(x_track.points) - 0.6, x_track.y0, in_strap[0] - TM_SPACE, x_track.y1, "Metal5", "TopMetal1")
+rect("Metal5", in_strap[0] - TM_SPACE, x_track.y0, R_IN + 1.0, x_track.y1)
 for net in ("BP", "SC"):
     track = band_a.get(net)
     start, end = min(track.points) - 0.6, X_SC - 2.4
