@@ -273,6 +273,12 @@ def stub(row, x, track, finger, outward=0):
         far = (near + far) / 2 + (0.15 if near > far else -0.15)
     end = far
     rect("Metal2", x - 0.14, min(low, high, end), x + 0.14, max(low, high, end))
+    # Metal1 doubles the stub, joined along its length, so a long stub costs about half
+    rect("Metal1", x - 0.135, min(low, high, end), x + 0.135, max(low, high, end))
+    if end < min(low, high) - 0.8:
+        cuts("Via1", x - 0.135, end + 0.1, x + 0.135, min(low, high) - 0.3)
+    elif end > max(low, high) + 0.8:
+        cuts("Via1", x - 0.135, max(low, high) + 0.3, x + 0.135, end - 0.1)
     if wide_pad:
         rect("Metal2", left - 0.005, low, right + 0.005, high)
     if outward:
@@ -508,6 +514,7 @@ XR = XCP
 mn1 = Row("mn1", [("ptap", "VSS"), ("MN1", 0, "IN", "X", "VSS"), ("ptap", "VSS")], flip=True, gate="IN", zone=3.0)
 band_x = Band("input", [Track("VSS", 1.8, "tower"), Track("X", 3.0, "stack"), Track("VDD", 1.8, "tower")])
 band_x.get("X").shared = True
+band_x.get("X").top = True
 # MP1 keeps two pieces, so no P+ lies more than 20 um from an n-tie (LU.a)
 mp1 = Row("mp1", [("ntap", "VDD"), ("MP1", 0, "GP", "X", "VDD"), ("ntap", "VDD"), ("MP1", 1, "GP", "X", "VDD"),
                   ("ntap", "VDD")], gate="GP", zone=3.0)
@@ -557,20 +564,27 @@ rect("Metal5", XR - 0.5, gp_low, mp1.x1, CP_Y)
 rf = SIZES["RF"]
 x_rf = XCP + cp["w"] + 0.6 + 0.8
 rf_near, rf_far = resistor("RF", x_rf + 1.5, 2.0)
-stack(x_rf, 0.0, x_rf + 4.0, rf_near[3], "Metal1", "Metal3")
+# The LFA pad spreads sideways under the head, and on Metal2 and Metal3 over RF's body
+lfa_pad = (R_IN + 2.6, x_rf + 4.0)
+stack(lfa_pad[0], 0.0, lfa_pad[1], rf_near[3], "Metal1", "Metal3")
+stack(lfa_pad[0], rf_near[3], lfa_pad[1], in_high + 0.6, "Metal2", "Metal3")
 label("Metal3", "LFA", x_rf + 2.0, 0.0)
-stack(x_rf, rf_far[1], x_rf + 4.0, rf_far[3] + 3.0, "Metal1", "TopMetal1")
+# The head is only 1 um wide, so its pad is large: the current spreads over many cuts
+# on each level and converges on Metal1 and Metal2 just next to the head.
+stack(x_rf, rf_far[1], x_rf + 10.0, rf_far[3] + 9.0, "Metal1", "TopMetal1")
 rect("TopMetal1", XCP + cp["w"] - 4.0, rf_far[1], x_rf + 4.0, rf_far[3] + 3.0)
 # and straight down to the IN bus, which runs on over the LFA head on TopMetal1 alone
-rect("TopMetal1", x_rf, in_low, x_rf + 4.0, rf_far[1])
-rect("TopMetal1", in_strap[1], in_low, x_rf + 4.0, in_high)
+RF_STRAP = x_rf + 4.0
+rect("TopMetal1", x_rf, in_low, RF_STRAP, rf_far[1])
+rect("TopMetal1", in_strap[1], in_low, RF_STRAP, in_high)
 
 # X to the bottom edge past RF (LFB)
 x_track = band_x.get("X")
 x_drop = x_rf + 5.0
 x_track.reach.append(x_drop + 1.5)
-stack(R_IN, x_track.y0, x_drop + 3.0, x_track.y1, "Metal4", "Metal5")
-stack(x_drop, 0.0, x_drop + 3.0, x_track.y1, "Metal3", "Metal5")
+# X keeps to its track height under the LGB straps, since X to LGB is Miller capacitance
+stack(R_IN, x_track.y0, x_drop + 3.7, x_track.y1, "Metal3", "Metal5")
+stack(x_drop - 0.6, 0.0, x_drop + 3.7, x_track.y1, "Metal3", "Metal5")
 label("Metal5", "LFB", x_drop + 1.5, 0.0)
 
 # Peaking damper between the X drop and CB, its near head on the bottom edge (LPB)
@@ -667,7 +681,7 @@ assert balun.bus()[1] < CB_TOP - 1.0, "the G bus must meet the CB bottom plate"
 
 # Channel: the SC spine and RS, the sink gate spines, RD under BP, and the VDD spine
 X_SC = ROWS_END + 3.5
-X_GSN = X_SC + 5.0
+X_GSN = X_SC + 8.0
 X_GCN = X_GSN + 1.6
 X_RD = X_GCN + 2.6
 rd, rdp, rs = SIZES["RD"], SIZES["RDP"], SIZES["RS"]
@@ -697,8 +711,13 @@ for net, x in (("GSN", X_GSN), ("GCN", X_GCN)):
 
 # Degeneration: RS lies across the channel above BP, from the SC spine to the bypass bank
 rs_near, rs_far = resistor("RS", X_SC + 2.6, rs_y, horizontal=True)
-stack(X_SC - 2.0, rs_y, rs_near[2], rs_y + rs["w"], "Metal1", "Metal5")
-rect("TopMetal1", X_SC - 0.7, rs_y, rs_near[2], rs_y + rs["w"])
+RS_PAD_TOP = rs_y + rs["w"] + 6.0
+stack(X_SC - 2.0, rs_y, rs_near[2], RS_PAD_TOP, "Metal1", "Metal5")
+rect("TopMetal1", X_SC - 0.7, rs_y, rs_near[2], RS_PAD_TOP)
+# SC also climbs to the RS head on Metal1 and Metal2, under the BP crossing
+stack(X_SC - 2.0, sc.y0, rs_near[2], rs_y, "Metal1", "Metal2")
+rect("Metal3", X_SC - 2.0, sc.y0, rs_near[2], sc.y1)
+cuts("Via2", X_SC - 2.0, sc.y0, rs_near[2], sc.y1, lattice=True)
 rect("Metal5", X_SC - 2.0, sc.y0, X_SC + 2.0, rs_y + rs["w"])
 sb_pad = (rs_far[0], rs_y, rs_far[2] + 6.0, rs_y + rs["w"] + 4.0)
 stack(*sb_pad, "Metal1", "TopMetal1")
@@ -735,32 +754,44 @@ for net, y_plate in (("OUTN", Y_CON), ("OUTP", Y_COP)):
     label("TopMetal1", net, EDGE, middle)
 bn = band_a.get("BN")
 assert bn.y1 < Y_CON + co["l"] - 1.0 and bp.y1 + 1.0 < Y_COP + 0.6, "BN and BP must face their plates"
-# BN and BP cross the SC spine on TopMetal1 and run on, widened on TopMetal1 and Metal5,
-# over the channel to their plates: BN into the side of OUTN, BP up into the bottom of OUTP
-bn = band_a.get("BN")
-assert bn.y1 < Y_CON + co["l"] - 1.0 and bp.y1 + 1.0 < Y_COP + 0.6, "BN and BP must face their plates"
-# BN crosses the SC spine on TopMetal1 and BP under it on Metal3 and Metal4, so SC can rise
-# on TopMetal1 past BP to the RS pad.
+# BN and BP run on, widened on TopMetal1 and Metal5, over the channel to their plates: BN
+# into the side of OUTN, BP up into the bottom of OUTP. BN crosses the SC spine on
+# TopMetal1 and BP under it on Metal3 and Metal4, so SC can rise on TopMetal1 past BP to
+# the RS pad.
 X_RUN = X_SC + 2.6 + TM_SPACE
-runs = {"BN": (bn.y0, bn.y1 + 0.4, X_CO + 2.0), "BP": (bn.y1 + 0.4 + TM_SPACE, rs_y - TM_SPACE, X_CO - 1.0)}
+BN_TOP = bn.y1 + 2.6
+runs = {"BN": (bn.y0, BN_TOP, X_CO + 2.0), "BP": (BN_TOP + TM_SPACE, rs_y - TM_SPACE, X_CO - 1.0)}
 for net, (low, high, end) in runs.items():
     track = band_a.get(net)
-    rect("Metal5", X_SC + 2.4, low, end, high)
     if net == "BN":
         rect("TopMetal1", X_SC - 3.0, track.y0, X_RUN, track.y1)
-    else:
-        track.reach.append(X_SC + 3.6)
-        cuts("Via4", X_SC + 2.4, track.y0, X_SC + 4.2, track.y1, lattice=True)
+    # both also pass on Metal3 and Metal4 under the SC spine, up to the gate spines
+    track.reach.append(X_SC + 6.6)
+    cuts("Via4", X_SC + 2.4, track.y0, X_SC + 7.2, track.y1, lattice=True)
+    rect("Metal5", X_SC + 2.4, low, end, high)
     rect("TopMetal1", X_RUN, low, X_CO - TM_REACH - TM_SPACE, high)
     cuts("TopVia1", X_RUN, low, X_CO - TM_REACH - TM_SPACE, high)
-sc_rise = (X_SC - 0.7, sc.y0, X_SC + 2.6, rs_y + rs["w"])
+sc_rise = (X_SC - 0.7, sc.y0, X_SC + 2.6, RS_PAD_TOP)
 rect("TopMetal1", X_SC - 2.4, sc.y0, sc_rise[2], sc.y1)
 rect("TopMetal1", *sc_rise)
 cuts("TopVia1", sc_rise[0], sc.y0, X_SC + 2.0, sc.y1 + 1.0)
-cuts("TopVia1", sc_rise[0], rs_y, X_SC + 2.0, rs_y + rs["w"])
-rect("Metal5", X_CO - 6.0, max(bp.y0, Y_CON + co["l"] + 1.0), X_CO + 8.0, Y_COP)
-# RDP's strap meets BP's run on Metal5
+cuts("TopVia1", sc_rise[0], rs_y, X_SC + 2.0, RS_PAD_TOP)
+rect("Metal5", X_CO - 6.0, max(bp.y0, Y_CON + co["l"] + 1.0), X_CO + 40.0, Y_COP + 1.0)
+# Beside the plates BN widens down the side of OUTN and BP up the side of OUTP. BP's part
+# reaches back to the SB pad, since BN alone has the sink tracks and their spine: so the
+# two outputs keep equal wiring capacitance. The TopVia1 arrays of BN's part stay clear
+# of those of its run, which are not on one grid.
+SIDE_BN, SIDE_BP = 8.0, 17.5
+X_SIDE = X_VDD + 1.3 + TM_SPACE
+rect("Metal5", X_VDD + 3.0, BN_TOP - SIDE_BN, X_CO + 2.0, BN_TOP)
+stack(X_SIDE, BN_TOP - SIDE_BN, X_CO - TM_REACH - TM_SPACE, BN_TOP, "Metal5", "TopMetal1",
+      cut_box=(X_SIDE, BN_TOP - SIDE_BN, X_CO - TM_REACH - TM_SPACE, bn.y0 - 0.5))
+bp_side = (sb_pad[2] + TM_SPACE, rs_y - TM_SPACE, X_CO - TM_REACH - TM_SPACE, rs_y - TM_SPACE + SIDE_BP)
+stack(*bp_side, "Metal5", "TopMetal1", cut_box=(bp_side[0], bp_side[1] + 0.5, bp_side[2], bp_side[3]))
+rect("Metal5", bp_side[0], bp_side[1], X_CO + 2.0, bp_side[3])
+# RDP's strap meets BP's run on Metal5, and BP's Metal3 under the gate spines
 cuts("Via4", X_RD, bp.y0, X_RD + rdp["w"], bp.y1, lattice=True)
+rect("Metal3", X_SC + 6.0, bp.y0, X_RD + 1.0, bp.y1)
 
 gap_low = Y_CON + co["l"] + 0.6
 vcm = []
@@ -834,13 +865,16 @@ for band in (band_x, clamp_band, clamp_gates):
 vss_in, vdd_in = band_x.get("VSS"), band_x.get("VDD")
 vss_clamp, vdd_clamp = clamp_band.get("VSS"), clamp_band.get("VDD")
 assert vdd_clamp.kind == "tower" and vdd_clamp.y1 + TM_SPACE <= vss_clamp.y0
-rect("TopMetal1", STRAP_VSS[0], vss_in.y0, STRAP_VSS[1], vss_clamp.y1)
-rect("TopMetal1", STRAP_VDD[0], vdd_in.y0, STRAP_VDD[1], vdd_clamp.y1)
+# The straps are drawn 1.9 um wide in their slots. The wiring bench cuts each tower into
+# tiles of just under 2 um from the strap's outer edge, and a wider strap would meet the
+# second tile on a 0.2 um sliver that it reads as a neck.
+rect("TopMetal1", STRAP_VSS[0], vss_in.y0, STRAP_VSS[0] + 1.9, vss_clamp.y1)
+rect("TopMetal1", STRAP_VDD[0], vdd_in.y0, STRAP_VDD[0] + 1.9, vdd_clamp.y1)
 
 # the clamp VSS tower runs on over the feeds and down into the bypass bottom plates
 rect("TopMetal1", CLAMP_X, vss_clamp.y0, X_CSB - 2.4, vss_clamp.y1)
-stack(X_CSB - 9.0, vss_clamp.y0, X_CSB - 2.4, vss_clamp.y0 + 8.0, "Metal5", "TopMetal1")
-rect("Metal5", X_CSB - 9.0, vss_clamp.y0, X_CSB + 1.0, vss_clamp.y0 + 8.0)
+stack(X_CSB - 9.0, vss_clamp.y0, X_CSB - 2.4, vss_clamp.y0 + 16.0, "Metal5", "TopMetal1")
+rect("Metal5", X_CSB - 9.0, vss_clamp.y0, X_CSB + 1.0, vss_clamp.y0 + 16.0)
 # the balun column's VSS spine rises past the G bus into the same plates
 VSS_TOP = Y_CSB - TM_REACH - TM_SPACE
 vss_tab = (X_VSS - 1.3, g_high + TM_SPACE, X_VSS + 8.0, VSS_TOP)
@@ -861,7 +895,10 @@ stack(X_VDD - 1.3, VDD_TOP - 10.0, X_VDD + 1.3, VDD_TOP, "Metal3", "TopMetal1")
 
 # Upper layers of the tracks
 stack(min(bn.points) - 0.6, bn.y0, X_SC - 2.4, bn.y1, "Metal4", "TopMetal1")
+# X doubles on TopMetal1 along the input stage, up to a space before the IN strap
 stack(min(x_track.points) - 0.6, x_track.y0, max(x_track.points) + 0.6, x_track.y1, "Metal4", "Metal5")
+stack(min(x_track.points) - 0.6, x_track.y0, in_strap[0] - TM_SPACE, x_track.y1, "Metal5", "TopMetal1")
+rect("Metal5", in_strap[0] - TM_SPACE, x_track.y0, R_IN + 1.0, x_track.y1)
 for net in ("BP", "SC"):
     track = band_a.get(net)
     start, end = min(track.points) - 0.6, X_SC - 2.4
