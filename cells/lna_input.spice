@@ -3,12 +3,13 @@
 .subckt lna_input RFIN LGA IN LFA X GP VBP VDD VSS
 
 * input coupling
-* Four equal plates, 23 pF nominal and 20.8 pF at bcs. S11 at 0.3 GHz is -9.7 dB at ff_hot,
-* and three plates leave only -8.8 dB there.
-XCIN1 RFIN LGA cap_cmim w=62u l=62u
-XCIN2 RFIN LGA cap_cmim w=62u l=62u
-XCIN3 RFIN LGA cap_cmim w=62u l=62u
-XCIN4 RFIN LGA cap_cmim w=62u l=62u
+* Four equal plates, 25 pF nominal and 22.6 pF at bcs. S11 at 0.3 GHz was -9.7 dB at ff_hot
+* with 62 um squares, and three plates left only -8.8 dB there. The plates stand as tall as the
+* core, so no empty strip is left above the bank.
+XCIN1 RFIN LGA cap_cmim w=62u l=67.5u
+XCIN2 RFIN LGA cap_cmim w=62u l=67.5u
+XCIN3 RFIN LGA cap_cmim w=62u l=67.5u
+XCIN4 RFIN LGA cap_cmim w=62u l=67.5u
 
 * NMOS transconductor
 * 6.8 mA at 40 uA/um, 2 um fingers to keep gate resistance low

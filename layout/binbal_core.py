@@ -36,7 +36,7 @@ SIZES = {
     "RCN": dict(kind="rppd", w=1, l=10, strips=1),
     "RVP": dict(kind="rppd", w=1, l=38, strips=1),
     "RVN": dict(kind="rppd", w=1, l=38, strips=1),
-    "CIN": dict(w=62, l=62, count=4),
+    "CIN": dict(w=62, l=67.5, count=4),
     "CP": dict(w=56, l=56, count=1),
     "CB": dict(w=70, l=70, count=1),
     "CSB": dict(w=62, l=62, count=4),
