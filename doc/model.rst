@@ -172,10 +172,11 @@ Where the parameters come from
      - 50 ohm, 100 fF on each pin, 500 ohm and 200 ps edges
 
 Because every resistor is read from the simulated netlist, a slip in the layout
-moves the model. With the planted fault rd_swapped applied to a copy of the
-project (``patch -p1 < tests/faults/rd_swapped.patch``, ``make layout``), ``signoff
-sim signoff/binbal.toml model --corner tt`` printed a model imbalance of 4.12 dB
-against 4.11 dB on transistors, and a gain of 14.99 dB against 14.94 dB.
+moves the model. With the planted fault rd_narrow (the rsil part of RD at half its
+width) applied to a copy of the project (``git apply tests/faults/rd_narrow.patch``,
+``make layout``), ``signoff sim signoff/binbal.toml model --corner tt`` printed a
+model imbalance of 3.44 dB against 3.53 dB on transistors, and a gain at 2.4 GHz of
+18.94 dB against 18.93 dB.
 
 Agreement with the transistors
 ------------------------------
