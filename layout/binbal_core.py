@@ -719,6 +719,8 @@ stack(X_SC - 2.0, sc.y0, rs_near[2], rs_y, "Metal1", "Metal2")
 rect("Metal3", X_SC - 2.0, sc.y0, rs_near[2], sc.y1)
 cuts("Via2", X_SC - 2.0, sc.y0, rs_near[2], sc.y1, lattice=True)
 rect("Metal5", X_SC - 2.0, sc.y0, X_SC + 2.0, rs_y + rs["w"])
+# the 3 mA of SC turns into its spine here, so the corner stands 0.8 um proud of the track
+rect("Metal5", X_SC - 6.0, sc.y0 - 0.8, X_SC + 2.0, sc.y1 + 0.8)
 sb_pad = (rs_far[0], rs_y, rs_far[2] + 6.0, rs_y + rs["w"] + 4.0)
 stack(*sb_pad, "Metal1", "TopMetal1")
 label("Metal5", "SB", (sb_pad[0] + sb_pad[2]) / 2, (sb_pad[1] + sb_pad[3]) / 2)
