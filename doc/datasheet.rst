@@ -31,7 +31,7 @@ Pins
      - Description
    * - RFIN
      - input
-     - 50 ohm single-ended RF input, AC-coupled on chip through CIN (23 pF)
+     - 50 ohm single-ended RF input, AC-coupled on chip through CIN (25 pF)
    * - OUTP, OUTN
      - output
      - differential output for a mixer quad of 100 fF on each side, AC-coupled on
@@ -176,9 +176,11 @@ limits.
 Power-down and wake-up
 ----------------------
 
-With PD high, the VBN clamp takes the 100 uA reference to VSS, so no mirror
-conducts. VBP, LEG and the MP1 gate are clamped to VDD, and VBG, G and the sink
-gates to VSS. When PD falls, the VBP line slews the MP1 gate and CP, and each gate
+With PD high, a 40 um switch in the bias bank (XMSW) opens the IREF path, so a
+chip-level reference stops flowing and the IREF pin rises to the reference's own
+supply (1.080 V at ss_cold and ss_hot, 1.320 V at ff_hot, bench ``powerdown`` of the same run). A 1 um clamp then holds VBN at VSS with only that switch's
+leakage to sink, so no mirror conducts. VBP, LEG and the MP1 gate are clamped to
+VDD, and VBG, G and the sink gates to VSS. When PD falls, the VBP line slews the MP1 gate and CP, and each gate
 then settles through its rppd feed. The wake-up is the time from the fall of PD
 until the output envelope of a 2.4 GHz tone at -40 dBm stays within 1 dB of its
 final value. The plot shows the slowest corner, ss_cold, from bench ``tran`` of
@@ -222,10 +224,13 @@ behind them is in :doc:`model_sweep`.
 Layout
 ------
 
-The drawn core is 77,163 um2 (``binbal_core.area_um2`` from ``signoff run
+The drawn core is 71,242 um2, 513.27 x 138.80 um (``binbal_core.area_um2`` from ``signoff run
 signoff/binbal_core.toml``), with zero DRC errors and an LVS match. Of that, the
-MIM plates take 38,000 um2 (CIN and CSB four 62 um plates each, CB 70 um, CP
-48.5 um). The extraction adds 1,070 fF of wiring in all, 125 fF of it on each of
-OUTN and SC.
+MIM plates take 45,477 um2: CIN four 62 x 67.5 um plates, CSB four 62 um plates,
+CB 70 um, CP 56 um and the two CO plates of 51.6 um. The extraction gives the
+balun outputs 61.4 fF (BP) and 59.9 fF (BN) of wiring. The core's pins face what they join: RFIN on
+the left edge, LGA, LGB, LFA, LFB and LPB on the bottom edge over the inductor
+row, PD, PDB, VBN, VBP and VBG on the top edge under the bias bank, and OUTP, OUTN
+and VCM on the right edge. The pin table with coordinates is in the README.
 
 .. image:: img/binbal_core_layout.png

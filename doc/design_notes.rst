@@ -106,8 +106,8 @@ Substrate and well ties too far apart
 The first rows had a single substrate tie at their left end. DRC then found 21
 LU.b errors (N+ active more than 20 um from a pSD tie) on the sinks and the balun
 pair, and one LU.a error on MP1, whose far end was more than 20 um from its well
-tie. Every NMOS piece now has a tie on each side, the balun row has its own VSS
-track for its ties, and MP1 has an ntap at both ends. The sinks were then drawn as
+tie. Every NMOS piece of those rows got a tie on each side, the balun row got its
+own VSS track for its ties, and MP1 got an ntap at both ends. The sinks were then drawn as
 20 pieces of 20 fingers (about 18 um wide). With 10 um fingers they are now 12
 pieces of 15 fingers, 13.5 um wide.
 
@@ -960,3 +960,96 @@ The ring now clears the gate stacks, and BP reaches RDP on Metal5 only. The
 supply joins between the power-down row and the rest of the core first carried
 7 mA through one or two TopVia1 cuts, five times the limit, and take larger pads
 now.
+
+Signal resistance after the pins moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut of the moved floorplan passed DRC and LVS, but its worst signal
+connection was 1.447 ohm (BP, from the far balun piece to the OUTP plate, bench
+``wiring`` at tt), with SC at 1.376, LGB at 1.287 and LFB at 1.176 ohm, and
+2.43 ohm with every cut at the kit's highest. The balun's far pieces sit about
+160 um from the output plates at the right edge, and each head and landing had
+been drawn for the old distances. The largest single loss was BP climbing to
+its Metal5 run under the SC spine through 24 Via4 cuts (0.39 ohm at ff_hot). The
+spines, RD and RDP moved 3 um right to give that landing about 60 cuts, BP runs
+into the OUTP plate along its whole bottom edge, the RS and RF head pads grew,
+Metal1 now runs under every Metal2 stub, joined along it by Via1, and X is
+doubled on TopMetal1 along the input stage. The worst connection came to 0.830
+ohm at tt and 0.930 ohm at ff_hot (BN), and 1.269 ohm with every cut at its
+highest.
+
+Three steps on the way went wrong. Widening BN beside its plate put BP and BN
+6.3 fF apart, and BP's own part beside the OUTP plate was lengthened back to the
+SB pad until they were 1.6 fF apart. BN's TopVia1 arrays on two grids broke
+TV1.b (nine errors), so the side part keeps its cuts clear of the run's. A wide X
+block under the IN and RF TopMetal1 straps took the X to LGB capacitance from
+1.0 to 6.3 fF and the least gain at ss_hot from 13.27 to 13.08 dB, so X went
+back to its track height there, which costs LFB 0.1 ohm.
+
+The wiring bench cuts each rectangle into tiles of about 2 um, and where a
+2.2 um supply strap met a tower's second tile on a 0.2 um sliver it read the
+sliver as a neck at 0.49 to 0.52 of the limit, while the strap itself carries
+about 5% of its limit. The input stage's supply straps are drawn 1.9 um wide to
+keep clear of that reading. The worst ``em_ratio_max`` at ff_hot (0.498) is
+another such sliver, where the SC spine meets its track. The bench errs on the
+safe side there, so we left its tiling as it is.
+
+Peaking damper after the pins moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the route inductances of the moved floorplan in the LP branch, ``mu_cm_min``
+at ff_wcs_cold came to 0.973 at 12.3 GHz with a reactive common mode (bench
+``sparam``, crossings configuration, extracted), where the 25 ohm common mode of
+``mu_min`` still read 1.036. A longer RLP damps the resonance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - RLP
+     - LP dip at ff_wcs_cold, reactive common mode
+     - Least gain at ss_hot
+   * - 4 um, about 12 ohm
+     - 0.973 at 12.3 GHz
+     - 13.35 dB
+   * - 5 um
+     - 1.18 at 12.4 GHz
+     - 13.21 dB
+   * - 6 um, about 16 ohm
+     - above 1.29 (the least value from 5 to 20 GHz is at 20 GHz)
+     - 13.06 dB
+
+These were single runs of ``sparam`` and ``ac`` on copies of the core with RLP
+changed before the wiring changes of the note above. RLP is now 6 um, which
+meets the 1.2 of the plan's stability target for 0.3 dB of least gain. With RLP
+at a third of that (the planted fault rlp_short) ``mu_cm_min`` is 0.67 at tt,
+-0.07 at ss_cold and 0.92 at ff_hot.
+
+Planted faults on the moved floorplan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first release run of the moved floorplan failed three of its planted faults
+for the wrong reason. RF at a tenth of its length brought RF's far-head pad down
+onto the X drop, so the fault's core could not be extracted (LGB shorted to LFB),
+and RF at a third or a fifth did the same. RD with w and l exchanged is 32 um
+wide, wider than its place in the channel, and its head pad shorted GSN and GCN
+to VDD; ``imbalance_6g_db`` failed, but through the shorted sink gates, and the
+model could not find RCN. The single-via fault's source bar crossed the Metal1
+that now doubles MN1's drain stubs and shorted X to VSS. A fault must break its
+row through the slip it names, so the slips were changed to ones that draw
+cleanly: RF at five times its width (rf_width, S11 -3.09 dB at tt), the rsil part
+of RD at half its width (rd_narrow, imbalance 3.53 dB and the model's 3.44 dB at
+tt), and MN1's drain stubs on Metal2 alone under the single-via source bar
+(em_ratio_max 9.04 at tt). Each patched core matches LVS but for the resistor it
+resizes (single runs of ``signoff run signoff/binbal_core.toml --only lvs`` on a
+copy).
+
+A corner that the bench reads as a neck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` on the moved floorplan gave ``em_ratio_max`` 0.510 at
+ff_wcs_hot, on a 0.53 um link where the SC track's Metal5 meets its spine. The
+bench splits the track into tiles of about 3.5 um, and one tile edge met the
+spine 0.53 um from its side, so the spine's corner current crossed a link that
+narrow. The corner now stands 0.8 um proud of the track on both sides, and the
+worst item at ff_wcs_hot moved to a VSS strap at 0.495 (bench ``wiring``,
+crossings configuration).

@@ -181,9 +181,9 @@ model imbalance of 3.44 dB against 3.53 dB on transistors, and a gain at 2.4 GHz
 Agreement with the transistors
 ------------------------------
 
-These figures come from the ``model`` bench of ``signoff run signoff/binbal.toml``
-(in the ``.ci/run`` of a clean clone). The model column is the Python model with
-parameters from the block runs of the redrawn, extracted core, and the transistor
+These figures come from the ``model`` bench of ``signoff run signoff/binbal.toml
+--release`` on the third release's floorplan. The model column is the Python model
+with parameters from the block runs of the extracted core, and the transistor
 column is the whole circuit with the extracted core and the schematic bias bank.
 
 .. list-table::
@@ -195,55 +195,55 @@ column is the whole circuit with the extracted core and the schematic bias bank.
      - ss_hot
      - ff_hot
    * - Gain at 2.4 GHz, model (dB)
-     - 17.34
-     - 16.91
-     - 16.77
-     - 17.43
-   * - Gain at 2.4 GHz, transistors (dB)
-     - 17.29
-     - 16.88
+     - 17.28
+     - 16.86
      - 16.71
      - 17.37
+   * - Gain at 2.4 GHz, transistors (dB)
+     - 17.28
+     - 16.87
+     - 16.70
+     - 17.35
    * - Difference, gain_error_db (dB)
-     - 0.051
-     - 0.033
-     - 0.065
-     - 0.062
+     - 0.006
+     - 0.014
+     - 0.011
+     - 0.022
    * - NF at 2.4 GHz, model (dB)
-     - 3.17
-     - 2.88
-     - 3.94
-     - 3.43
-   * - NF at 2.4 GHz, transistors (dB)
-     - 3.20
+     - 3.19
      - 2.89
-     - 3.95
-     - 3.48
+     - 3.96
+     - 3.45
+   * - NF at 2.4 GHz, transistors (dB)
+     - 3.23
+     - 2.91
+     - 3.98
+     - 3.51
    * - Imbalance at 6 GHz, model (dB)
-     - 1.06
-     - 1.47
+     - 1.02
      - 1.43
-     - 0.57
+     - 1.39
+     - 0.53
    * - Imbalance at 6 GHz, transistors (dB)
-     - 1.14
-     - 1.57
-     - 1.53
-     - 0.64
+     - 1.11
+     - 1.54
+     - 1.50
+     - 0.61
    * - NF, greatest from 0.3 to 6 GHz, model (dB)
-     - 4.17
-     - 3.81
+     - 4.16
+     - 3.80
      - 4.54
-     - 4.62
+     - 4.60
    * - Wake-up, model (ns)
-     - 54.5
-     - 65.8
+     - 54.4
+     - 65.7
      - 64.7
-     - 44.6
+     - 44.5
 
-The noise bench of the same run gives a greatest NF of 4.30, 3.89, 4.65 and
-4.79 dB, so the model's greatest value reads 0.08 to 0.17 dB low, both at
-0.3 GHz. The tran bench gives a wake-up of 46.6, 64.1, 56.6 and 33.2 ns. The
-model's budget is 2 to 11 ns longer. Its slowest gate is G, because it takes CP on
+The noise bench of the same run gives a greatest NF of 4.31, 3.90, 4.68 and
+4.80 dB, so the model's greatest value reads 0.10 to 0.20 dB low, both at
+0.3 GHz. The tran bench gives a wake-up of 46.6, 64.5, 57.0 and 33.2 ns. The
+model's budget is 1 to 11 ns longer. Its slowest gate is G, because it takes CP on
 GP at its own value. In the whole circuit the input node follows X, so CP is
 multiplied by the stage's gain and GP is the slowest feed, with 17.9 ns at ss_hot
 against 12.9 ns on G (``feeds`` bench, extracted core). The budget still comes out
@@ -259,7 +259,10 @@ Sweep over temperature and supply
 1.08, 1.2 and 1.32 V for each process, with the passives of the locked corner of
 that process (tt with typical, ss with wcs as in ss_cold, ff with bcs as in
 ff_hot). Every point has its own block runs. The table below and the plot are
-model figures written by ``scripts/model_sweep.py``.
+model figures written by ``scripts/model_sweep.py``. They were made on the
+redrawn core of the second release and have not been rerun on the third release's
+floorplan, whose model gain at 2.4 GHz moved by at most 0.06 dB at the four
+corners (table above against the second release's).
 
 .. include:: model_sweep.rst
 

@@ -21,38 +21,41 @@ binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard rec
 
 ## Results
 
-Every transistor figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml` (by `make test`, in the `.ci/run` of a clean clone) at the four locked corners. signoff labels these figures "schematic", because the bias bank is not drawn. The model's figures come from the Python model with parameters from block runs of the same netlist, and the controller's from its Icarus testbenches and its routed layout. The worst column gives the corner where the row is tightest. Every corner is in the [datasheet](doc/datasheet.rst).
+Every transistor figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout, in the floorplan of the third release) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml --release` at the four locked corners, which ended SIGNOFF PASS with 6 of 6 planted faults caught. signoff labels these figures "schematic", because the bias bank is not drawn. The model's figures come from the Python model with parameters from block runs of the same netlist, and the controller's from its Icarus testbenches and its routed layout. The worst column gives the corner where the row is tightest. Every corner is in the [datasheet](doc/datasheet.rst).
 
 | Figure | Extracted at tt | Worst, extracted | Limit | Bench |
 |---|---|---|---|---|
-| Gain at the coupled pins, Vdiff over half the source EMF, least from 0.3 to 6 GHz | 14.33 dB | 12.60 dB (ss_hot) | at least 10 dB | `ac` |
-| Noise figure, greatest from 0.3 to 6 GHz | 4.30 dB | 4.79 dB (ff_hot) | at most 5.5 dB | `noise` |
-| S11, greatest from 0.3 to 6 GHz | -10.9 dB | -9.92 dB (ff_hot) | at most -7 dB | `sparam` |
-| Amplitude imbalance at 6 GHz | 1.14 dB | 1.57 dB (ss_cold) | at most 2 dB | `ac` |
-| Amplitude imbalance at 6 GHz, 30 mismatch samples | 1.21 dB | 1.21 dB (tt) | at most 2 dB | `ac` |
-| Greatest amplitude split from 0.3 to 6 GHz | 1.14 dB | 1.57 dB (ss_cold) | at most 2 dB (project row) | `ac` |
-| Greatest split from 0.3 to 6 GHz, 30 mismatch samples | 1.21 dB | 1.21 dB (tt) | at most 2 dB (project row) | `ac` |
-| Phase error at 6 GHz (stretch) | 3.8 degrees | 4.4 degrees (ss_cold) | at most 6 degrees | `ac` |
-| mu, least from 0.1 to 30 GHz | 1.033 | 1.030 (ff_hot) | at least 1 | `sparam` |
-| Wake-up from PD release | 46.6 ns | 64.1 ns (ss_cold) | at most 100 ns | `tran` |
-| Transient gain of a 2.4 GHz tone at -40 dBm | 17.3 dB | 16.7 dB (ss_hot) | at least 10 dB | `tran` |
-| Gain after a supply ramp with PD low | 17.3 dB | 16.7 dB (ss_hot) | at least 10 dB | `startup` |
+| Gain at the coupled pins, Vdiff over half the source EMF, least from 0.3 to 6 GHz | 14.78 dB | 12.96 dB (ss_hot) | at least 10 dB | `ac` |
+| Noise figure, greatest from 0.3 to 6 GHz | 4.31 dB | 4.80 dB (ff_hot) | at most 5.5 dB | `noise` |
+| S11, greatest from 0.3 to 6 GHz | -11.5 dB | -10.55 dB (ff_hot) | at most -7 dB | `sparam` |
+| Amplitude imbalance at 6 GHz | 1.11 dB | 1.54 dB (ss_cold) | at most 2 dB | `ac` |
+| Amplitude imbalance at 6 GHz, 30 mismatch samples | 1.17 dB | 1.17 dB (tt) | at most 2 dB | `ac` |
+| Greatest amplitude split from 0.3 to 6 GHz | 1.11 dB | 1.54 dB (ss_cold) | at most 2 dB (project row) | `ac` |
+| Greatest split from 0.3 to 6 GHz, 30 mismatch samples | 1.17 dB | 1.17 dB (tt) | at most 2 dB (project row) | `ac` |
+| Phase error at 6 GHz (stretch) | 2.8 degrees | 3.5 degrees (ss_cold) | at most 6 degrees | `ac` |
+| mu, least from 0.1 to 30 GHz, common mode in 25 ohm | 1.033 | 1.030 (ff_hot) | at least 1 | `sparam` |
+| mu, least from 0.1 to 30 GHz, common mode in 16 reflections round the unit circle | 1.033 | 1.030 (ff_hot) | at least 1 (project row) | `sparam` |
+| Wake-up from PD release | 46.6 ns | 64.5 ns (ss_cold) | at most 100 ns | `tran` |
+| Largest gate-feed time constant (GP), -3 dB point of the gate's impedance | 14.9 ns | 17.9 ns (ss_hot) | at most 20 ns (project row) | `feeds` |
+| Transient gain of a 2.4 GHz tone at -40 dBm | 17.2 dB | 16.7 dB (ss_hot) | at least 10 dB | `tran` |
+| Gain after a supply ramp with PD low | 17.2 dB | 16.7 dB (ss_hot) | at least 10 dB | `startup` |
 | Active power | 16.8 mW | | at most 23 mW (tt) | `tran` |
 | Supply current in power-down, entered from the active state | 0.41 uA | 5.55 uA (ff_hot) | at most 10 uA | `powerdown` |
 | Reference current into IREF in power-down | 0.0013 uA | 0.086 uA (ff_hot) | at most 1 uA (project row) | `powerdown` |
 | IIP3 at 2.4 GHz (stretch) | -5.4 dBm | | at least -10 dBm (tt) | `iip3` |
 | Least vds - vdsat of the saturated devices | 98.3 mV | 54.5 mV (ss_hot) | at least 50 mV (project row) | `headroom` |
-| Worst current in a wire or via cut of the drawn core, over the kit's limit | 0.41 | 0.45 (ff_hot) | at most 0.5 (project row) | `wiring` |
-| Worst series resistance of a signal connection in the drawn core | 0.95 ohm | 0.95 ohm | at most 1 ohm (project row) | `wiring` |
-| Ring-down of a kick into X, to 1% of its peak | 1.79 ns | 2.11 ns (ss_hot) | at most 5 ns (project row) | `ring` |
-| Ready margin: binbal_ctrl (wake_cycles = 10) driving PD, ready after the envelope settles | 53.8 ns | 35.8 ns (ss_cold) | at least 0 ns (project row) | `listen` |
-| Model gain at 2.4 GHz against the transistors (model) | 0.051 dB | 0.065 dB (ss_hot) | at most 0.5 dB | `model` |
-| Model imbalance at 6 GHz (model) | 1.06 dB | 1.47 dB (ss_cold) | at most 2 dB (project row) | `model` |
+| Worst current in a wire or via cut of the drawn core, over the kit's limit | 0.42 | 0.49 (ff_hot) | at most 0.5 (project row) | `wiring` |
+| Worst series resistance of a signal connection in the drawn core, sheets at the corner's temperature | 0.83 ohm | 0.93 ohm (ss_hot, ff_hot) | at most 1 ohm (project row) | `wiring` |
+| The same with every cut at the kit's highest resistance | 1.18 ohm | 1.27 ohm (ss_hot, ff_hot) | at most 1.5 ohm (project row) | `wiring` |
+| Ring-down of a kick into X, to 1% of its peak | 1.78 ns | 2.07 ns (ss_hot) | at most 5 ns (project row) | `ring` |
+| Ready margin: binbal_ctrl (wake_cycles = 10) driving PD, ready after the envelope settles | 53.3 ns | 35.4 ns (ss_cold) | at least 0 ns (project row) | `listen` |
+| Model gain at 2.4 GHz against the transistors (model) | 0.006 dB | 0.022 dB (ff_hot) | at most 0.5 dB | `model` |
+| Model imbalance at 6 GHz (model) | 1.02 dB | 1.43 dB (ss_cold) | at most 2 dB (project row) | `model` |
 | binbal_ctrl failed checks, and unknown outputs after reset (Icarus) | 0 and 0 | | 0 | `ctrl_sim` |
 | binbal_ctrl setup and hold slack, slow and fast corners with a 5% derate (routed) | | 5.87 ns and 0.158 ns | at least 0 | `ctrl_flow` |
 | binbal_ctrl violations left by the router | 0 | | 0 | `ctrl_flow` |
 
-The wiring rows come from the drawn GDS with the operating-point currents of the same run. The drawn core alone is judged by `signoff run signoff/binbal_core.toml`: zero DRC errors, an LVS match, 69,376 um2 (`binbal_core.area_um2`), and a transient gain of 16.66 dB at its worst corner (ss_hot) with the extracted core in the whole circuit. The balun's own outputs BP and BN sit near 1.05 V and 0.25 V at tt, and CO blocks them, so OUTP and OUTN sit at the mixer's VCM (0.6 V in every bench). The levels at each corner are in the datasheet.
+Both mu rows read their least value at 0.1 GHz, where the output port behind CO is nearly lossless, so they sit just above 1 whatever the margin at the LP resonance. That margin is the least mu above 1 GHz with the common mode ended round the unit circle, 1.15 at ss_cold (at 30 GHz, with a shorted common mode), read from the same runs by `python3 -m binbal.mixedmode RUN/sparam.txt --start 1e9`. The wiring rows come from the drawn GDS with the operating-point currents of the same run. The drawn core alone is judged by `signoff run signoff/binbal_core.toml --release`: zero DRC errors, an LVS match, 71,242 um2 (`binbal_core.area_um2`), and a transient gain of 16.66 dB at its worst corner (ss_hot) with the extracted core in the whole circuit. The balun's own outputs BP and BN sit near 1.05 V and 0.25 V at tt, and CO blocks them, so OUTP and OUTN sit at the mixer's VCM (0.6 V in every bench). The levels at each corner are in the datasheet.
 
 ## Layout
 
@@ -60,26 +63,29 @@ The core (binbal_core: input stage, balun, power-down switches and gate feeds) i
 
 ![binbal_core layout](doc/img/binbal_core_layout.png)
 
-From left to right the core holds the input coupling bank (CIN, four 62 um plates), CB with CP above it, the transistor column with the output coupling plates (CO, two 51.6 um plates) at its foot, and the degeneration bypass bank (CSB, four 62 um plates). MIM.g allows at most 5625 um2 in one MIM device, so the large capacitors are banks of equal plates. The peaking damper RLP sits between the input bank and CB. The transistor column holds, from the top, the power-down buffer and clamps beside the input stage, the balun row and the two sink rows. The input stage (MN1 in one piece, MP1 in two) sits in a substrate ring.
+The floorplan follows what the core's pins join. Along the bottom edge, from the pad side, sit the input coupling bank (CIN, four 62 x 67.5 um plates), the input stage (MN1 in one piece and MP1 in two, in a substrate ring) under CP, RF standing beside CP, the drop of X, the peaking damper RLP and CB, so that the input node, X, LFA and LPB meet their pins within a few tens of um of the inductor row under the core. The balun column (MSF and MCS, then the two sink rows) stands beside CB with its channel of spines, RS, RD and RDP to the right, and the two output coupling plates (CO, 51.6 um) are stacked at the right edge, where OUTP, OUTN and VCM leave the core. The power-down buffer and clamps sit in a row above CP with the bias pins on the top edge at its left end, under the bias bank, and the degeneration bypass bank (CSB, four 62 um plates) fills the top between them and the output plates. MIM.g allows at most 5625 um2 in one MIM device, so the large capacitors are banks of equal plates.
 
-Sign-off extracts capacitance only, so the wiring is drawn to carry its currents with negligible resistance. Every source and drain finger has its own via stack to a track that is doubled on the metals above, the supplies run on TopMetal1 (VSS up the left of the column, VDD up its right), and the gates of MN1, MP1 and the balun sit on buses of Metal4, Metal5 and TopMetal1, each gate bar with two rows of contacts. The `wiring` bench reads the GDS and the operating-point currents of its own run at each corner and prints the worst current against the kit's limit (`em_ratio_max`, 0.45 at ff_hot) and the worst series resistance of a signal connection (`signal_r_max_ohm`, 0.95 ohm on BN). The kit's metal fill-exclusion layers cover the RF region, so chip fill adds nothing that the extraction does not see.
+Sign-off extracts capacitance only, so the wiring is drawn to carry its currents with negligible resistance. Every source and drain finger has its own via stack to a track that is doubled on the metals above, the supplies run on TopMetal1, and the gates of MN1, MP1 and the balun sit on buses of Metal4, Metal5 and TopMetal1, each gate bar with two rows of contacts. No overlapping via arrays place a cut twice. The `wiring` bench reads the GDS and the operating-point currents of its own run at each corner, with the metal sheets at the corner's temperature, and prints the worst current against the kit's limit (`em_ratio_max`), the worst series resistance of a signal connection (`signal_r_max_ohm`) and the same with every cut at the kit's highest resistance (`signal_r_worst_cut_ohm`); the figures are in the results above. Two metal fill-exclusion areas of at most 400 um cover the whole core, so chip fill adds nothing that the extraction does not see.
 
-MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 fingers. MSN and MCN (10 um fingers) are interleaved in two rows of six 15-finger pieces, ABBAAB over BAABBA, so each pair of rows is common-centroid. Every NMOS piece has a substrate tie on each side. BP and BN run on matched tracks, with GSN and GCN away from them. The extraction gives BN 59.8 fF and BP 50.8 fF of wiring, 9 fF apart, which stands open in `signoff/pending` with the core's empty share (9.89% of the core more than 2 um from any shape, against 5% aimed at).
+MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 fingers. MSN and MCN (10 um fingers) are interleaved in two rows of six 15-finger pieces, ABBAAB over BAABBA, so each pair of rows is common-centroid. Every NMOS piece of the input stage, the balun and the sinks has a substrate tie on each side. In the power-down row the small switches share their ties in groups, so MBN2, MCG and MCSN have no tie beside them (the nearest is one or two switches away), which stands open in `signoff/pending`. BP and BN do not run on matched tracks (BP's band track is 4.2 um wide and BN's 3.4 um, and their runs to the plates differ in shape), but their runs are split so that the extraction gives them equal wiring capacitance: BP 61.4 fF and BN 59.9 fF, 1.6 fF apart (summed from the extracted netlist of `signoff run signoff/binbal_core.toml`). 7.88% of the core lies more than 2 um from any shape, against 5% aimed at, which stands open in `signoff/pending` after the three attempts recorded in [doc/attempts/empty_share.rst](doc/attempts/empty_share.rst).
 
-| Port | Layer | Net |
-|---|---|---|
-| RFIN | TopMetal1 | CIN top plates |
-| LGA | Metal5 | CIN bottom plates, to LG |
-| LGB | TopMetal1 | input node: MN1 gate, RF, CP top plate |
-| LFA | Metal3 | RF, to LF |
-| LFB | Metal3 | X node: MN1 and MP1 drains, to LF and LP |
-| LPB | TopMetal1 | from LP, through RLP to the CB top plate |
-| OUTP, OUTN | TopMetal1 | CO top plates, the coupled outputs |
-| VCM | Metal3 | output common mode, through RVP and RVN |
-| PD, PDB, VBN, VBP, VBG | Metal3 | power-down input, inverted PD to the bias bank, and bias lines |
-| VDD, VSS | TopMetal1 | supplies; VSS is the one substrate tap |
+| Port | Edge | Layer | Label at (um) | Net |
+|---|---|---|---|---|
+| RFIN | left | TopMetal1 | (-0.6, 31.0) | CIN top plates |
+| LGA | bottom | Metal5 | (120.0, 0) | CIN bottom plates, to LG |
+| LGB | bottom | TopMetal1 | (127.95, 0) | input node: MN1 gate, RF, CP top plate, from LG |
+| LFA | bottom | Metal3 | (195.0, 0) | RF, to LF |
+| LFB | bottom | Metal5 | (199.5, 0) | X node: MN1 and MP1 drains, to LF and LP |
+| LPB | bottom | TopMetal1 | (205.0, 0) | from LP, through RLP to the CB top plate |
+| PD, PDB, VBN, VBP, VBG | top | Metal4 | (128.15 to 134.55, 138.8), 1.6 um apart | power-down input, inverted PD to the bias bank, and bias lines |
+| OUTP | right | TopMetal1 | (512.67, 88.6) | CO top plate, the coupled output |
+| OUTN | right | TopMetal1 | (512.67, 26.4) | CO top plate, the coupled output |
+| VCM | right | Metal3 | (512.67, 2.0) | output common mode, through RVP and RVN |
+| VDD, VSS | rails | TopMetal1 | on their spines | supplies; VSS is the one substrate tap |
 
-The drawn core is 69,376 um2 (`binbal_core.area_um2`, 489.6 x 141.7 um), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core, and 8.5 minutes with binbal_ctrl in d_cosim (bench `listen`). In the `.ci/run` of a clean clone on 8 cores, `signoff run` took 19.7 minutes for `signoff/binbal.toml` and 5.3 minutes for `signoff/binbal_core.toml`, and the whole of `.ci/run` 25.2 minutes; both runs ended SIGNOFF PASS.
+Every route outside the core carries a wire-load estimate in `cells/binbal.spice`: a kit cparasitic, an Rparasitic and a series inductance of 1 pH/um, with its length taken from the drawn pin to the stated position of its far end (the inductors LG, LF and LP in a row 20 um under the bottom edge, the bias bank 20 um above the top edge at the left end, the mixer 20 um to the right). `tests/test_pins.py` builds the GDS and fails when a pin is not on its edge or lies farther from its far end than its estimate's length.
+
+The drawn core is 71,242 um2 (`binbal_core.area_um2`, 513.27 x 138.80 um), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core, and 8.5 minutes with binbal_ctrl in d_cosim (bench `listen`). With `-j 5` beside other runs, `signoff run signoff/binbal.toml --release` took 23.6 minutes and `signoff run signoff/binbal_core.toml --release` 9.6 minutes with `-j 3`. On a fresh clone with all 8 cores, `make sim` runs every bench at tt in 10 minutes 19 seconds, about the time of its longest bench (`listen`).
 
 ## Sign-off
 
@@ -104,7 +110,7 @@ The drawn core is 69,376 um2 (`binbal_core.area_um2`, 489.6 x 141.7 um), with DR
 | `scripts/probes.py` | the probe table of the crossings record, from the `make probes` runs |
 | `scripts/datasheet.py` | the datasheet tables, from a signoff run's `spec/values.csv` and the op bench |
 | `scripts/model_sweep.py` | the model sweep table and plot, from the `make sweep` runs |
-| `doc/` | datasheet, design review table and design notes |
+| `doc/` | datasheet, design review table, design notes, crossings record, and the recorded attempts at unmet items in `doc/attempts/` |
 
 ## Running
 
@@ -139,4 +145,4 @@ binbal_ctrl (`rtl/binbal_ctrl.sv`) drives PD for duty-cycled listening, and is d
 signoff sim signoff/binbal.toml model --corner tt
 ```
 
-The specification's row model_gain_error_db holds the two within 0.5 dB, and the project row model_imbalance_6g_db holds the model's 6 GHz imbalance to 2 dB, which the planted fault rd_swapped_model breaks. `make sweep` (outside CI, about 3 minutes on two cores) runs the model from -40 to 85 C and 1.08 to 1.32 V at tt, ss and ff, and writes `doc/model_sweep.rst` and `doc/img/model_sweep.png`. The equations, the source of each parameter and the agreement at each corner are in [doc/model.rst](doc/model.rst).
+The specification's row model_gain_error_db holds the two within 0.5 dB, and the project row model_imbalance_6g_db holds the model's 6 GHz imbalance to 2 dB, which the planted fault rd_narrow_model breaks. `make sweep` (outside CI, about 3 minutes on two cores) runs the model from -40 to 85 C and 1.08 to 1.32 V at tt, ss and ff, and writes `doc/model_sweep.rst` and `doc/img/model_sweep.png`. The equations, the source of each parameter and the agreement at each corner are in [doc/model.rst](doc/model.rst).
