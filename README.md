@@ -85,7 +85,7 @@ MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 finger
 
 Every route outside the core carries a wire-load estimate in `cells/binbal.spice`: a kit cparasitic, an Rparasitic and a series inductance of 1 pH/um, with its length taken from the drawn pin to the stated position of its far end (the inductors LG, LF and LP in a row 20 um under the bottom edge, the bias bank 20 um above the top edge at the left end, the mixer 20 um to the right). `tests/test_pins.py` builds the GDS and fails when a pin is not on its edge or lies farther from its far end than its estimate's length.
 
-The drawn core is 71,242 um2 (`binbal_core.area_um2`, 513.27 x 138.80 um), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core, and 8.5 minutes with binbal_ctrl in d_cosim (bench `listen`). With `-j 5` beside other runs, `signoff run signoff/binbal.toml --release` took 23.6 minutes and `signoff run signoff/binbal_core.toml --release` 9.6 minutes with `-j 3`. On a fresh clone with all 8 cores, `make sim` runs every bench at tt in 10 minutes 19 seconds, about the time of its longest bench (`listen`).
+The drawn core is 71,242 um2 (`binbal_core.area_um2`, 513.27 x 138.80 um), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core, and 8.5 minutes with binbal_ctrl in d_cosim (bench `listen`). With `-j 5` beside other runs, `signoff run signoff/binbal.toml --release` took 23.6 minutes and `signoff run signoff/binbal_core.toml --release` 9.6 minutes with `-j 3`. On a fresh clone with all 8 cores, `make sim` runs every bench at tt in 10 minutes 19 seconds, about the time of its longest bench (`listen`). The whole `.ci/run` of a clean clone of commit 761993f, with an empty HOME on 8 cores, took 24.5 minutes (`signoff run` 19.1 minutes for `signoff/binbal.toml` and 5.0 minutes for `signoff/binbal_core.toml`), and both ended SIGNOFF PASS.
 
 ## Sign-off
 
