@@ -5,7 +5,8 @@
 * About 16 ohm in series with the peaking inductor. Undamped, 0.5 nH against the balun gates
 * gave mu below 0 from 14 to 20 GHz at every corner. With the routes of the moved pins in the
 * LP branch, 12 ohm left mu at 0.97 near 12.3 GHz at ff_wcs_cold with a reactive output common
-* mode, and this length brings it above 1.29 for 0.3 dB of least gain at ss_hot.
+* mode. This length lifts the least mu from 5 to 20 GHz there to 1.28, for 0.3 dB of least
+* gain at ss_hot.
 XRLP XB CBT VSS rsil w=4u l=6u
 * The bottom plate (MINUS) goes on G, where its parasitic only trims the CB divider, instead of loading X.
 XCB CBT G cap_cmim w=70u l=70u
