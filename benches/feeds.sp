@@ -2,7 +2,7 @@
 .include cells/binbal.spice
 .include benches/reference.spice
 
-xdut rfin outp outn vcm pd iref vdd 0 binbal
+xdut rfin outp outn vcm pd lowgain iref vdd 0 binbal
 vdd vdd 0 {vdd}
 
 * bench reference on its own supply
@@ -19,6 +19,9 @@ vvcm vcmsrc 0 0.6
 rvcm vcmsrc vcm 1k
 vpd pdsrc 0 0
 rpd pdsrc pd 500
+* high gain
+vlg lgsrc 0 0
+rlg lgsrc lowgain 500
 
 * 1 uA test currents into the gates, one driven at a time
 itestgp 0 xdut.xcore.gp dc 0 ac 0

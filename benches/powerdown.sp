@@ -2,7 +2,7 @@
 .include cells/binbal.spice
 .include benches/reference.spice
 
-xdut rfin outp outn vcm pd iref vdd 0 binbal
+xdut rfin outp outn vcm pd lowgain iref vdd 0 binbal
 vdd vdd 0 {vdd}
 
 * bench reference on its own supply, IREF read on its output
@@ -21,6 +21,9 @@ rvcm vcmsrc vcm 1k
 * PD asserted at 20 ns
 vpd pdsrc 0 pulse(0 {vdd} 20n 200p 200p 1 2)
 rpd pdsrc pd 500
+* high gain
+vlg lgsrc 0 0
+rlg lgsrc lowgain 500
 
 .control
 * a transient, because a failed operating point falls back to one silently

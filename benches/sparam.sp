@@ -2,7 +2,7 @@
 .include cells/binbal.spice
 .include benches/reference.spice
 
-xdut rfin outp outn vcm pd iref vdd 0 binbal
+xdut rfin outp outn vcm pd lowgain iref vdd 0 binbal
 vdd vdd 0 {vdd}
 
 * bench reference on its own supply
@@ -22,6 +22,9 @@ vport2 portp 0 dc 0 ac 0 portnum 2 z0 50
 vport3 portn 0 dc 0 ac 0 portnum 3 z0 50
 vpd pdsrc 0 0
 rpd pdsrc pd 500
+* high gain
+vlg lgsrc 0 0
+rlg lgsrc lowgain 500
 
 * second gain setting's switch loads, off unless probes=1
 .param probes=0

@@ -2,7 +2,7 @@
 .include cells/binbal.spice
 .include benches/reference.spice
 
-xdut rfin outp outn vcm pd iref vdd 0 binbal
+xdut rfin outp outn vcm pd lowgain iref vdd 0 binbal
 
 * supply and bench reference ramp together in 100 ns
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -19,6 +19,9 @@ vvcm vcmsrc 0 0.6
 rvcm vcmsrc vcm 1k
 vpd pdsrc 0 0
 rpd pdsrc pd 500
+* high gain
+vlg lgsrc 0 0
+rlg lgsrc lowgain 500
 
 .control
 save v(outp) v(outn) i(vdd) v(xdut.lfb)

@@ -2,7 +2,7 @@
 .include cells/binbal.spice
 .include benches/reference.spice
 
-xdut rfin outp outn vcm pd iref vdd 0 binbal
+xdut rfin outp outn vcm pd lowgain iref vdd 0 binbal
 vdd vdd 0 {vdd}
 
 * bench reference on its own supply
@@ -21,6 +21,9 @@ rvcm vcmsrc vcm 1k
 * PD released at 50 ns
 vpd pdsrc 0 pulse({vdd} 0 50n 200p 200p 1 2)
 rpd pdsrc pd 500
+* high gain
+vlg lgsrc 0 0
+rlg lgsrc lowgain 500
 
 .control
 save v(outp) v(outn) v(pd) v(vdd) i(vdd) v(xdut.xcore.gp) v(xdut.xcore.g) v(xdut.vbp) v(xdut.vbg) v(iref)

@@ -3,9 +3,9 @@
 .include binbal_core.spice
 .include binbal_bias.spice
 
-.subckt binbal RFIN OUTP OUTN VCM PD IREF VDD VSS
+.subckt binbal RFIN OUTP OUTN VCM PD LOWGAIN IREF VDD VSS
 xcore RFIN LGA_CORE LGB_CORE LFA_CORE LFB_CORE LPB_CORE OUTP_CORE OUTN_CORE VCM_CORE PD_CORE PDB_CORE
-+ VBN_CORE VBP_CORE VBG_CORE VDD VSS binbal_core
++ LOWGAIN_CORE VBN_CORE VBP_CORE VBG_CORE VDD VSS binbal_core
 xbias IREF_BANK VBN PDB VBP VBG VDD VSS binbal_bias
 
 * gate, feedback and peaking inductors, off core
@@ -77,6 +77,11 @@ lvcm W_VCM VCM 20p
 xcpd PD_CORE VSS cparasitic c=4.70f
 xrpd PD_CORE W_PD Rparasitic r=6.16
 lpd W_PD PD 70p
+* LOWGAIN comes down beside PD, left of the bank.
+* route LOWGAIN 70 um to (126.55, 208.8), the macro's LOWGAIN pin
+xclowgain LOWGAIN_CORE VSS cparasitic c=4.70f
+xrlowgain LOWGAIN_CORE W_LOWGAIN Rparasitic r=6.16
+llowgain W_LOWGAIN LOWGAIN 70p
 * IREF runs from the macro's top edge down to the bank's own port, so it has no core pin.
 * route IREF 20 um to (140.0, 208.8), the macro's IREF pin
 xciref IREF_BANK VSS cparasitic c=1.34f
