@@ -2,7 +2,8 @@
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sparam ac noise tran startup powerdown iip3 op headroom ring listen feeds
+BENCHES := sparam ac noise tran startup powerdown iip3 op headroom ring listen feeds \
+  ac_low sparam_low noise_low iip3_low gain_switch
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 PYTHON ?= python3

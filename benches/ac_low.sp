@@ -39,9 +39,9 @@ let gain_step_min_db = vecmin(step_db)
 let gain_min_db = vecmin(gain_db)
 let gain_max_db = vecmax(gain_db)
 meas ac gain_2g4_db find gain_db at=2.4G
-meas ac split_6g find vdb(outp) at=6G
-meas ac split_6g_n find vdb(outn) at=6G
-let imbalance_6g_db = abs(split_6g - split_6g_n)
+meas ac outp_6g_db find vdb(outp) at=6G
+meas ac outn_6g_db find vdb(outn) at=6G
+let imbalance_6g_db = abs(outp_6g_db - outn_6g_db)
 echo "gain_step_min_db = $&gain_step_min_db"
 echo "gain_min_db = $&gain_min_db"
 echo "gain_max_db = $&gain_max_db"

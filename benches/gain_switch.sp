@@ -21,13 +21,13 @@ rvcm vcmsrc vcm 1k
 vpd pdsrc 0 0
 rpd pdsrc pd 500
 
-* LOWGAIN high from 25 ns to 60 ns
-vlg lgsrc 0 pulse(0 {vdd} 25n 200p 200p 35n 1)
+* LOWGAIN high from 22 ns to 47 ns
+vlg lgsrc 0 pulse(0 {vdd} 22n 200p 200p 25n 1)
 rlg lgsrc lowgain 500
 
 .control
 save v(outp) v(outn) v(lowgain)
-tran 5p 95n 0 10p
+tran 5p 72n 0 10p
 let vdiff = v(outp) - v(outn)
 let lgv = v(lowgain)
 set wr_singlescale

@@ -33,7 +33,7 @@ def test_wrapper_routes_land_on_their_nets():
     assert model.total(table, "lgb") * 1e15 == pytest.approx(5.04, rel=1e-9)
     assert model.total(table, "vbn") * 1e15 == pytest.approx(1.34, rel=1e-9)
     assert {name for pair in table for name in pair} <= {
-        "lga", "lgb", "lfa", "lfb", "lpb", "outp", "outn", "vcm", "pd", "iref", "pdb", "vbn", "vbp", "vbg", "vss"}
+        "lga", "lgb", "lfa", "lfb", "lpb", "outp", "outn", "vcm", "pd", "lowgain", "iref", "pdb", "vbn", "vbp", "vbg", "vss"}
 
 
 def test_unnamed_capacitance_fails():
