@@ -28,9 +28,10 @@ XMTN FL LGON X VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * shunt at X
 * 3.5 ohm in series with the switch
 XRSH X SH VSS rsil w=8u l=4u
-* 17 pF in two plates of the largest MIM device, bottom plates on the switch side
-XCSH1 SH SB cap_cmim w=75u l=75u
-XCSH2 SH SB cap_cmim w=75u l=75u
+* 12 pF in two plates, each as tall as its space in the core, bottom plates on the switch side.
+* The least step moves to 0.3 GHz at tt and ff_hot, and 17 pF gained only 0.7 to 1 dB there.
+XCSH1 SH SB cap_cmim w=75u l=61u
+XCSH2 SH SB cap_cmim w=75u l=46u
 * About 13 ohm at tt. A wider switch deepens the step at 6 GHz but raises low-gain NF
 * in mid-band, where the step is largest.
 XMSH SB LGON VSS VSS sg13_lv_nmos w=50u l=0.13u ng=25
