@@ -4,14 +4,14 @@
 
 * LOWGAIN buffer
 * minimum inverter, the 500 ohm drive sees only its gate
-XMLP1 LGB LOWGAIN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMLN1 LGB LOWGAIN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMLP1 LGN LOWGAIN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMLN1 LGN LOWGAIN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * drives about 60 um of NMOS switch gate
-XMLP2 LGON LGB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XMLN2 LGON LGB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMLP2 LGON LGN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XMLN2 LGON LGN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 * drives the 120 um PMOS gate
 XMLP3 LGOFF LGON VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XMLN3 LGOFF LGON VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMLN3 LGOFF LGON VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * feedback branch
 * About 43 ohm. The gate is most of the branch (19 ohm at ff_hot, 100 ohm at ss_hot, 160 ohm
@@ -28,10 +28,12 @@ XMTN FL LGON X VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * shunt at X
 * 3.5 ohm in series with the switch
 XRSH X SH VSS rsil w=8u l=4u
-* 12 pF in two plates, each as tall as its space in the core, bottom plates on the switch side.
-* The least step moves to 0.3 GHz at tt and ff_hot, and 17 pF gained only 0.7 to 1 dB there.
-XCSH1 SH SB cap_cmim w=75u l=61u
-XCSH2 SH SB cap_cmim w=75u l=46u
+* 12 pF in three plates, each as large as its space in the core, bottom plates on the switch
+* side. The least step is at 0.3 GHz at tt, ss_cold and ff_hot, and 17 pF gained only 0.7 to
+* 1 dB there.
+XCSH1 SH SB cap_cmim w=99u l=29.7u
+XCSH2 SH SB cap_cmim w=54u l=68u
+XCSH3 SH SB cap_cmim w=99u l=15.6u
 * About 13 ohm at tt. A wider switch deepens the step at 6 GHz but raises low-gain NF
 * in mid-band, where the step is largest.
 XMSH SB LGON VSS VSS sg13_lv_nmos w=50u l=0.13u ng=25

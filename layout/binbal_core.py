@@ -41,6 +41,21 @@ SIZES = {
     "CB": dict(w=70, l=70, count=1),
     "CSB": dict(w=62, l=62, count=4),
     "CO": dict(w=51.6, l=51.6, count=1),
+    "MTP": dict(kind="pmos", w=120, l=0.13, ng=60, pieces=1),
+    "MTN": dict(kind="nmos", w=8, l=0.13, ng=4, pieces=1),
+    "MSH": dict(kind="nmos", w=50, l=0.13, ng=25, pieces=1),
+    "MLP1": dict(kind="pmos", w=2, l=0.13, ng=1, pieces=1),
+    "MLN1": dict(kind="nmos", w=1, l=0.13, ng=1, pieces=1),
+    "MLP2": dict(kind="pmos", w=4, l=0.13, ng=2, pieces=1),
+    "MLN2": dict(kind="nmos", w=2, l=0.13, ng=2, pieces=1),
+    "MLP3": dict(kind="pmos", w=4, l=0.13, ng=2, pieces=1),
+    "MLN3": dict(kind="nmos", w=2, l=0.13, ng=2, pieces=1),
+    "RFL": dict(kind="rsil", w=1, l=6, strips=1),
+    "RSH": dict(kind="rsil", w=8, l=4, strips=1),
+    "CFL": dict(w=18, l=18, count=1),
+    "CSH1": dict(w=99.0, l=29.7, count=1),
+    "CSH2": dict(w=54.0, l=68.0, count=1),
+    "CSH3": dict(w=99.0, l=15.6, count=1),
 }
 
 GDS = globals().get("gds", "build/gds/binbal_core.gds")
@@ -587,8 +602,84 @@ stack(R_IN, x_track.y0, x_drop + 3.7, x_track.y1, "Metal3", "Metal5")
 stack(x_drop - 0.6, 0.0, x_drop + 3.7, x_track.y1, "Metal3", "Metal5")
 label("Metal5", "LFB", x_drop + 1.5, 0.0)
 
-# Peaking damper between the X drop and CB, its near head on the bottom edge (LPB)
-x_rlp = x_drop + 4.0
+# Second gain setting, in a column between the X drop and RLP
+# From the bottom: the NMOS gate band, the NMOS row, the switch band with X level with the
+# X drop, the PMOS row and its gate band. The transmission gate's two halves share their X and
+# FL stripes, so stubs that meet on Metal2 are on one net, and the buffer's NMOS and PMOS
+# lie apart, since their stubs would meet on different nets. XRSH stands left of the rows under X, XCFL and XRFL sit over the
+# rows' left end beside the IN pad, and the lower shunt plate covers the buffer.
+LG_X = x_drop + 7.0
+LG_W = 110.0
+LG_ROWS = LG_X + 10.0
+lg_gn = Band("step n gates", [Track("LOWGAIN", 0.6), Track("LGN", 0.6), Track("LGON", 0.6)])
+lg_n = Row("step n", [("ptap", "VSS"), ("MTN", 0, "LGON", "FL", "X"), ("ptap", "VSS"), ("MSH", 0, "LGON", "SB", "VSS"),
+                      ("ptap", "VSS"), ("gap", 11.31), ("MLN1", 0, "LOWGAIN", "LGN", "VSS"),
+                      ("MLN2", 0, "LGN", "LGON", "VSS"), ("MLN3", 0, "LGON", "LGOFF", "VSS"), ("ptap", "VSS")], flip=True)
+lg_band = Band("step", [Track("VSS", 0.6), Track("SB", 1.4, "stack"), Track("X", 3.0, "stack"), Track("FL", 2.0, "stack"),
+                        Track("LGN", 0.6), Track("LGON", 0.6), Track("LGOFF", 0.6), Track("VDD", 0.6)])
+lg_p = Row("step p", [("ntap", "VDD"), ("MTP", 0, "LGOFF", "FL", "X"), ("ntap", "VDD"), ("gap", 9.0), ("MLP1", 0, "LOWGAIN", "LGN", "VDD"),
+                      ("MLP2", 0, "LGN", "LGON", "VDD"), ("MLP3", 0, "LGON", "LGOFF", "VDD"), ("ntap", "VDD")])
+lg_gp = Band("step p gates", [Track("LGOFF", 0.6), Track("LOWGAIN", 0.6), Track("LGN", 0.6), Track("LGON", 0.6)])
+lg_n.base = lg_gn.place(0.6) + 0.4 + lg_n.height()
+lg_p.base = lg_band.place(lg_n.base + 0.4) + 0.4
+lg_gp.place(lg_p.base + lg_p.height() + 0.4)
+draw_row(lg_n, LG_ROWS, lg_band, lg_gn)
+draw_row(lg_p, LG_ROWS, lg_band, lg_gp)
+assert lg_n.gates[("MTN", 0)][0] == lg_p.gates[("MTP", 0)][0], "the gate's halves must share their stripes"
+LG_ROWS_END = max(lg_n.x1, lg_p.x1)
+
+# X from the drop along its own height into the band
+lg_x = lg_band.get("X")
+lg_x.reach.append(LG_ROWS + 1.0)
+stack(x_drop + 3.7, min(lg_x.y0, x_track.y0), LG_ROWS + 1.0, max(lg_x.y1, x_track.y1), "Metal3", "Metal5")
+
+# Shunt resistor under X: its top head on X, its bottom head on the SH strip to the plate
+rsh_near, rsh_far = resistor("RSH", LG_X + 0.5, 2.0)
+stack(rsh_far[0], rsh_far[1], rsh_far[2], lg_x.y0 + 1.0, "Metal1", "Metal3")
+sh_pad = head_pad(rsh_near, "down", 1.6, "Metal1", "TopMetal1")
+# the lower plate covers the buffer and the gate lines' spines
+X_CSH2 = lg_n.gates[("MLN1", 0)][0] - 1.0
+Y_CSH2 = 1.0
+mim("CSH2", X_CSH2, Y_CSH2)
+assert Y_CSH2 + SIZES["CSH2"]["l"] + 0.6 + 0.3 <= 0.6 + cb["l"] + 0.2, "the lower shunt plate must clear the G line"
+CSH2_RIGHT = X_CSH2 + SIZES["CSH2"]["w"]
+assert CSH2_RIGHT + 0.6 + 1.0 <= LG_X + LG_W - 7.4 + 1e-6, "the lower shunt plate crowds the supply lines"
+rect("TopMetal1", sh_pad[0], sh_pad[1], X_CSH2 + 4.0, sh_pad[1] + 2.4)
+
+# SB along its track, then on Metal5 into the lower plate's bottom plate
+lg_sb = lg_band.get("SB")
+lg_sb.reach.append(X_CSH2 + 1.0)
+sb_start = lg_n.gates[("MSH", 0)][0] + 2.0
+rect("Metal5", sb_start, lg_sb.y0, X_CSH2 + 1.0, lg_sb.y1)
+cuts("Via4", sb_start, lg_sb.y0, X_CSH2 - 1.0, lg_sb.y1, lattice=True)
+
+# Feedback branch: XCFL's top plate on the IN pad, its bottom plate on FL, which rises on
+# Metal5 over the PMOS row, and XRFL beside it
+lg_fl = lg_band.get("FL")
+cfl = SIZES["CFL"]
+X_CFL = LG_X + 0.6
+Y_CFL = 28.6
+mim("CFL", X_CFL, Y_CFL)
+rect("TopMetal1", x_rf + 9.0, Y_CFL + 4.0, X_CFL + 2.0, Y_CFL + cfl["l"] - 4.0)
+fl_rise = (LG_ROWS + 8.0, LG_ROWS + 11.0)
+lg_fl.reach += list(fl_rise)
+rect("Metal5", fl_rise[0], lg_fl.y0, fl_rise[1], Y_CFL)
+cuts("Via4", fl_rise[0], lg_fl.y0, fl_rise[1], lg_fl.y1, lattice=True)
+rfl_near, rfl_far = resistor("RFL", X_CFL + cfl["w"] + 2.0, Y_CFL + 2.0)
+head_pad(rfl_near, "down", 1.4, "Metal1", "Metal5")
+rect("Metal5", X_CFL + cfl["w"], Y_CFL + 0.6 - 1.4 - 0.33, rfl_near[2], Y_CFL + 2.0)
+rfl_pad = (rfl_far[0] - 0.5, rfl_far[1], rfl_far[2] + 0.5, rfl_far[3] + 2.6)
+stack(*rfl_pad, "Metal1", "TopMetal1")
+rect("TopMetal1", X_CFL + cfl["w"] - 4.0, rfl_far[1], rfl_pad[2], rfl_pad[3])
+
+# Gate lines of the buffer, joined across the three bands at the rows' right end
+LG_SPINES = {net: LG_ROWS_END + 1.6 + 1.6 * k for k, net in enumerate(("LOWGAIN", "LGN", "LGON", "LGOFF"))}
+for net, x in LG_SPINES.items():
+    tracks = [band.get(net) for band in (lg_gn, lg_band, lg_gp) if net in [track.net for track in band.tracks]]
+    spine(net, x, 0.8, tracks)
+
+# Peaking damper between the column and CB, its near head on the bottom edge (LPB)
+x_rlp = LG_X + LG_W
 rlp_near, rlp_far = resistor("RLP", x_rlp + 1.0, 7.0)
 stack(x_rlp, 0.0, x_rlp + 6.0, rlp_near[3], "Metal1", "TopMetal1")
 label("TopMetal1", "LPB", x_rlp + 3.0, 0.0)
@@ -688,7 +779,9 @@ rd, rdp, rs = SIZES["RD"], SIZES["RDP"], SIZES["RS"]
 rd_span = rd["w"] + rd["strips"] - 1
 X_VDD = X_RD + rdp["w"] + 2.5
 # the bypass bank spans the top from the feeds to the output plates
-X_CO = max(X_VDD + 1.3 + TM_SPACE + TM_REACH, FEEDS_END + 7.0 + 4 * csb["w"] + 6.0 + 0.6 + 2.0 + 0.6)
+# The column of the second setting widens the top by its own width, for its upper plates.
+X_CO = max(X_VDD + 1.3 + TM_SPACE + TM_REACH,
+           FEEDS_END + 7.0 + 4 * csb["w"] + 6.0 + 0.6 + 2.0 + 0.6 + x_rlp - (x_drop + 4.0))
 
 # G: CB bottom plate and the balun gates on the bus above the balun row. The bus passes
 # the VSS spine on Metal4 and Metal5 alone, and its TopMetal1 starts a space clear of CB.
@@ -874,7 +967,7 @@ rect("TopMetal1", STRAP_VSS[0], vss_in.y0, STRAP_VSS[0] + 1.9, vss_clamp.y1)
 rect("TopMetal1", STRAP_VDD[0], vdd_in.y0, STRAP_VDD[0] + 1.9, vdd_clamp.y1)
 
 # the clamp VSS tower runs on over the feeds and down into the bypass bottom plates
-rect("TopMetal1", CLAMP_X, vss_clamp.y0, X_CSB - 2.4, vss_clamp.y1)
+rect("TopMetal1", CLAMP_X, vss_clamp.y0, LG_X + 0.2, vss_clamp.y1)
 stack(X_CSB - 9.0, vss_clamp.y0, X_CSB - 2.4, vss_clamp.y0 + 16.0, "Metal5", "TopMetal1")
 rect("Metal5", X_CSB - 9.0, vss_clamp.y0, X_CSB + 1.0, vss_clamp.y0 + 16.0)
 # the balun column's VSS spine rises past the G bus into the same plates
@@ -894,6 +987,64 @@ vdd_a = band_a.get("VDD")
 VDD_TOP = vdd_a.y1
 stack(X_VDD - 1.3, VDD_TOP - 10.0, X_VDD + 5.7, bus_high, "Metal3", "Metal4")
 stack(X_VDD - 1.3, VDD_TOP - 10.0, X_VDD + 1.3, VDD_TOP, "Metal3", "TopMetal1")
+
+# Second gain setting: supplies, the LOWGAIN pin and the upper shunt plates
+# VDD rises on Metal4 to the bus, and VSS on Metal2 into the bypass bank's bottom plates.
+LG_VDD = LG_X + LG_W - 7.0
+LG_VSS = LG_X + LG_W - 5.0
+LG_PIN = LG_X + LG_W - 3.0
+spine("VDD", LG_VDD, 0.8, [lg_band.get("VDD")])
+rect("Metal4", LG_VDD - 0.4, lg_band.get("VDD").y0, LG_VDD + 0.4, bus_low + 1.0)
+lg_vss = lg_band.get("VSS")
+lg_vss.reach.append(LG_VSS)
+rect("Metal2", LG_VSS - 0.4, lg_vss.y0, LG_VSS + 0.4, Y_CSB + 3.0)
+cuts("Via2", LG_VSS - 0.4, lg_vss.y0, LG_VSS + 0.4, lg_vss.y1)
+stack(LG_VSS - 0.4, Y_CSB + 1.0, LG_VSS + 0.4, Y_CSB + 3.0, "Metal2", "Metal5")
+rect("Metal5", LG_VSS - 0.4, Y_CSB + 1.0, X_CSB + 3.0, Y_CSB + 3.0)
+
+# LOWGAIN comes down beside PD, runs over the power-down row on Metal3 and drops on Metal2
+# to the PMOS gate band
+LOWGAIN_X = PIN_X["PD"] - 1.1
+lg_pin_track = lg_gp.get("LOWGAIN")
+lg_pin_track.reach.append(LG_PIN)
+Y_LG = vss_clamp.y1 + 0.7
+rect("Metal4", LOWGAIN_X - 0.3, Y_LG, LOWGAIN_X + 0.3, TOP_EDGE)
+rect("Metal3", LOWGAIN_X - 0.3, Y_LG, LG_PIN + 0.4, Y_LG + 0.6)
+cuts("Via3", LOWGAIN_X - 0.3, Y_LG, LOWGAIN_X + 0.3, Y_LG + 0.6)
+rect("Metal2", LG_PIN - 0.4, lg_pin_track.y0, LG_PIN + 0.4, Y_LG + 0.6)
+cuts("Via2", LG_PIN - 0.4, Y_LG, LG_PIN + 0.4, Y_LG + 0.6)
+cuts("Via2", LG_PIN - 0.4, lg_pin_track.y0, LG_PIN + 0.4, lg_pin_track.y1)
+label("Metal4", "LOWGAIN", LOWGAIN_X, TOP_EDGE)
+
+for band in (lg_gn, lg_band, lg_gp):
+    for track in band.tracks:
+        if track.points:
+            draw_track(track, {})
+
+# The upper plates fill the top between the VSS link and the bypass bank, one under the
+# VDD bus and one over it, so the bus couples to neither. VSS reaches the bank along the
+# top edge instead of across them.
+X_LINK = LG_X - 1.5
+rect("TopMetal1", X_LINK, vss_clamp.y0, X_LINK + 1.7, TOP_EDGE - 0.6)
+rect("TopMetal1", X_LINK, TOP_EDGE - 2.3, X_CSB - 2.4, TOP_EDGE - 0.6)
+rect("TopMetal1", X_CSB - 9.0, vss_clamp.y0, X_CSB - 2.4, TOP_EDGE - 0.6)
+X_UPPER = X_LINK + 1.7 + TM_SPACE + TM_REACH
+Y_CSH3 = Y_CSB
+Y_CSH1 = bus_high + 1.6
+mim("CSH3", X_UPPER, Y_CSH3)
+mim("CSH1", X_UPPER, Y_CSH1)
+upper_right = X_UPPER + SIZES["CSH1"]["w"]
+assert upper_right + TM_REACH + TM_SPACE <= X_CSB - 9.0, "the upper plates crowd the VSS block"
+assert Y_CSH3 + SIZES["CSH3"]["l"] + 0.6 <= bus_low - 0.9, "the lower upper plate must stay under the VDD bus"
+assert Y_CSH1 + SIZES["CSH1"]["l"] + TM_REACH + TM_SPACE <= TOP_EDGE - 2.3, "the top plate must clear the VSS link"
+# top plates joined on TopMetal1 and bottom plates on Metal4, past the G line and the bus
+bridge = (X_CSH2 + 6.0, X_CSH2 + 12.0)
+rect("TopMetal1", bridge[0], Y_CSH2 + SIZES["CSH2"]["l"] - 4.0, bridge[1], Y_CSH1 + 4.0)
+sb_bridge = (X_CSH2 + 16.0, X_CSH2 + 20.0)
+rect("Metal4", sb_bridge[0], Y_CSH2 + SIZES["CSH2"]["l"] - 2.0, sb_bridge[1], Y_CSH3 + 2.0)
+cuts("Via4", sb_bridge[0], Y_CSH2 + SIZES["CSH2"]["l"] - 2.0, sb_bridge[1], Y_CSH2 + SIZES["CSH2"]["l"], lattice=True)
+cuts("Via4", sb_bridge[0], Y_CSH3, sb_bridge[1], Y_CSH3 + 2.0, lattice=True)
+rect("Metal5", sb_bridge[0], Y_CSH3 + SIZES["CSH3"]["l"] - 2.0, sb_bridge[1], Y_CSH1 + 2.0)
 
 # Upper layers of the tracks
 stack(min(bn.points) - 0.6, bn.y0, X_SC - 2.4, bn.y1, "Metal4", "TopMetal1")
@@ -937,6 +1088,10 @@ for band, net in ((band_a, "BP"), (band_a, "BN"), (band_a, "SC"), (band_b, "GSN"
                   (clamp_band, "PDBUF")):
     track = band.get(net)
     label("Metal3", net, min(track.points), track.middle())
+for band, net in ((lg_band, "SB"), (lg_band, "FL"), (lg_band, "LGON"), (lg_band, "LGOFF"), (lg_band, "LGN")):
+    track = band.get(net)
+    label("Metal3", net, min(track.points), track.middle())
+label("TopMetal1", "SH", sh_pad[0] + 1.0, sh_pad[1] + 1.2)
 for row, net in ((balun, "G"), (mp1, "GP")):
     low, high = row.gate_track()
     label("Metal3", net, row.x0 + 0.3, (low + high) / 2)
