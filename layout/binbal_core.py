@@ -612,10 +612,10 @@ LG_X = x_drop + 7.0
 LG_W = 110.0
 LG_ROWS = LG_X + 10.0
 lg_gn = Band("step n gates", [Track("LOWGAIN", 0.6), Track("LGN", 0.6), Track("LGON", 0.6)])
-lg_n = Row("step n", [("ptap", "VSS"), ("MTN", 0, "LGON", "FL", "X"), ("ptap", "VSS"), ("MSH", 0, "LGON", "SB", "VSS"),
+lg_n = Row("step n", [("ptap", "VSS"), ("MTN", 0, "LGON", "FL", "X"), ("ptap", "VSS"), ("MSH", 0, "LGON", "SHB", "VSS"),
                       ("ptap", "VSS"), ("gap", 11.31), ("MLN1", 0, "LOWGAIN", "LGN", "VSS"),
                       ("MLN2", 0, "LGN", "LGON", "VSS"), ("MLN3", 0, "LGON", "LGOFF", "VSS"), ("ptap", "VSS")], flip=True)
-lg_band = Band("step", [Track("VSS", 0.6), Track("SB", 1.4, "stack"), Track("X", 3.0, "stack"), Track("FL", 2.0, "stack"),
+lg_band = Band("step", [Track("VSS", 0.6), Track("SHB", 1.4, "stack"), Track("X", 3.0, "stack"), Track("FL", 2.0, "stack"),
                         Track("LGN", 0.6), Track("LGON", 0.6), Track("LGOFF", 0.6), Track("VDD", 0.6)])
 lg_p = Row("step p", [("ntap", "VDD"), ("MTP", 0, "LGOFF", "FL", "X"), ("ntap", "VDD"), ("gap", 9.0), ("MLP1", 0, "LOWGAIN", "LGN", "VDD"),
                       ("MLP2", 0, "LGN", "LGON", "VDD"), ("MLP3", 0, "LGON", "LGOFF", "VDD"), ("ntap", "VDD")])
@@ -646,8 +646,8 @@ CSH2_RIGHT = X_CSH2 + SIZES["CSH2"]["w"]
 assert CSH2_RIGHT + 0.6 + 1.0 <= LG_X + LG_W - 7.4 + 1e-6, "the lower shunt plate crowds the supply lines"
 rect("TopMetal1", sh_pad[0], sh_pad[1], X_CSH2 + 4.0, sh_pad[1] + 2.4)
 
-# SB along its track, then on Metal5 into the lower plate's bottom plate
-lg_sb = lg_band.get("SB")
+# SHB along its track, then on Metal5 into the lower plate's bottom plate
+lg_sb = lg_band.get("SHB")
 lg_sb.reach.append(X_CSH2 + 1.0)
 sb_start = lg_n.gates[("MSH", 0)][0] + 2.0
 rect("Metal5", sb_start, lg_sb.y0, X_CSH2 + 1.0, lg_sb.y1)
@@ -1088,7 +1088,7 @@ for band, net in ((band_a, "BP"), (band_a, "BN"), (band_a, "SC"), (band_b, "GSN"
                   (clamp_band, "PDBUF")):
     track = band.get(net)
     label("Metal3", net, min(track.points), track.middle())
-for band, net in ((lg_band, "SB"), (lg_band, "FL"), (lg_band, "LGON"), (lg_band, "LGOFF"), (lg_band, "LGN")):
+for band, net in ((lg_band, "SHB"), (lg_band, "FL"), (lg_band, "LGON"), (lg_band, "LGOFF"), (lg_band, "LGN")):
     track = band.get(net)
     label("Metal3", net, min(track.points), track.middle())
 label("TopMetal1", "SH", sh_pad[0] + 1.0, sh_pad[1] + 1.2)

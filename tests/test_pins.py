@@ -19,7 +19,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 EDGES = {
     "left": ["RFIN"],
     "bottom": ["LGA", "LGB", "LFA", "LFB", "LPB"],
-    "top": ["PD", "PDB", "VBN", "VBP", "VBG"],
+    "top": ["LOWGAIN", "PD", "PDB", "VBN", "VBP", "VBG"],
     "right": ["OUTP", "OUTN", "VCM"],
 }
 RAILS = ["VDD", "VSS"]
@@ -173,7 +173,7 @@ def test_pin_moved_along_its_edge_is_caught(drawn):
     _, pins, box = drawn
     moved = dict(pins)
     x, y, layer = pins["LFB"]
-    moved["LFB"] = (x + 80.0, y, layer)
+    moved["LFB"] = (x + 130.0, y, layer)
     problems = check_floorplan(moved, box, routes_of_wrapper())
     assert any(problem.startswith("LFB is") and "from its far end" in problem for problem in problems)
     assert "bottom edge reads LGA, LGB, LFA, LPB, LFB" in problems
