@@ -15,7 +15,7 @@ xlf LFA LFB inductor_q8 l=8.4n
 xlp LFB LPB inductor_q8 l=0.5n
 
 * wire loads outside the core
-* Positions are in the core's own GDS coordinates (um), in which the core spans x -0.6 to 625.7
+* Positions are in the core's own GDS coordinates (um), in which the core spans x -0.6 to 637.7
 * and y 0 to 138.8.
 * The inductors lie in a row with their top edges 20 um under the core's bottom edge, each with
 * both terminals on its top edge: LG (1.0 nH, 90 um square, three turns) over x 10 to 100,
@@ -52,23 +52,23 @@ llfa W_LFA LFA 25p
 xclfb LFB_CORE VSS cparasitic c=5.04f
 xrlfb LFB_CORE W_LFB Rparasitic r=0.33
 llfb W_LFB LFB 55p
-* route LPB 94 um to (244, -20), LP terminal B
-xclpb LPB_CORE VSS cparasitic c=8.62f
-xrlpb LPB_CORE W_LPB Rparasitic r=0.56
-llpb W_LPB LPB 94p
+* route LPB 106 um to (244, -20), LP terminal B
+xclpb LPB_CORE VSS cparasitic c=9.72f
+xrlpb LPB_CORE W_LPB Rparasitic r=0.64
+llpb W_LPB LPB 106p
 
 * outputs to the mixer, Metal5 2 um, equal on both sides
-* route OUTP 20 um to (645.67, 88.6), the mixer
+* route OUTP 20 um to (657.67, 88.6), the mixer
 xcoutp OUTP_CORE VSS cparasitic c=1.39f
 xroutp OUTP_CORE W_OUTP Rparasitic r=0.88
 loutp W_OUTP OUTP 20p
-* route OUTN 20 um to (645.67, 26.4), the mixer
+* route OUTN 20 um to (657.67, 26.4), the mixer
 xcoutn OUTN_CORE VSS cparasitic c=1.39f
 xroutn OUTN_CORE W_OUTN Rparasitic r=0.88
 loutn W_OUTN OUTN 20p
 
 * common mode, power-down and bias lines, Metal4 1 um
-* route VCM 20 um to (645.67, 2.0), the mixer
+* route VCM 20 um to (657.67, 2.0), the mixer
 xcvcm VCM_CORE VSS cparasitic c=1.34f
 xrvcm VCM_CORE W_VCM Rparasitic r=1.76
 lvcm W_VCM VCM 20p

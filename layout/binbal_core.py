@@ -41,7 +41,7 @@ SIZES = {
     "CB": dict(w=70, l=70, count=1),
     "CSB": dict(w=62, l=62, count=4),
     "CO": dict(w=51.6, l=51.6, count=1),
-    "MTP": dict(kind="pmos", w=120, l=0.13, ng=60, pieces=1),
+    "MTP": dict(kind="pmos", w=148, l=0.13, ng=74, pieces=2),
     "MTN": dict(kind="nmos", w=8, l=0.13, ng=4, pieces=1),
     "MSH": dict(kind="nmos", w=50, l=0.13, ng=25, pieces=1),
     "MLP1": dict(kind="pmos", w=2, l=0.13, ng=1, pieces=1),
@@ -52,10 +52,10 @@ SIZES = {
     "MLN3": dict(kind="nmos", w=2, l=0.13, ng=2, pieces=1),
     "RFL": dict(kind="rsil", w=1, l=6, strips=1),
     "RSH": dict(kind="rsil", w=8, l=4, strips=1),
-    "CFL": dict(w=18, l=18, count=1),
-    "CSH1": dict(w=99.0, l=29.7, count=1),
+    "CFL": dict(w=20, l=20, count=1),
+    "CSH1": dict(w=111.0, l=29.7, count=1),
     "CSH2": dict(w=54.0, l=68.0, count=1),
-    "CSH3": dict(w=99.0, l=15.6, count=1),
+    "CSH3": dict(w=111.0, l=15.6, count=1),
 }
 
 GDS = globals().get("gds", "build/gds/binbal_core.gds")
@@ -609,15 +609,16 @@ label("Metal5", "LFB", x_drop + 1.5, 0.0)
 # lie apart, since their stubs would meet on different nets. XRSH stands left of the rows under X, XCFL and XRFL sit over the
 # rows' left end beside the IN pad, and the lower shunt plate covers the buffer.
 LG_X = x_drop + 7.0
-LG_W = 110.0
+LG_W = 122.0
 LG_ROWS = LG_X + 10.0
 lg_gn = Band("step n gates", [Track("LOWGAIN", 0.6), Track("LGN", 0.6), Track("LGON", 0.6)])
 lg_n = Row("step n", [("ptap", "VSS"), ("MTN", 0, "LGON", "FL", "X"), ("ptap", "VSS"), ("MSH", 0, "LGON", "SHB", "VSS"),
-                      ("ptap", "VSS"), ("gap", 11.31), ("MLN1", 0, "LOWGAIN", "LGN", "VSS"),
+                      ("ptap", "VSS"), ("gap", 22.95), ("MLN1", 0, "LOWGAIN", "LGN", "VSS"),
                       ("MLN2", 0, "LGN", "LGON", "VSS"), ("MLN3", 0, "LGON", "LGOFF", "VSS"), ("ptap", "VSS")], flip=True)
 lg_band = Band("step", [Track("VSS", 0.6), Track("SHB", 1.4, "stack"), Track("X", 3.0, "stack"), Track("FL", 2.0, "stack"),
                         Track("LGN", 0.6), Track("LGON", 0.6), Track("LGOFF", 0.6), Track("VDD", 0.6)])
-lg_p = Row("step p", [("ntap", "VDD"), ("MTP", 0, "LGOFF", "FL", "X"), ("ntap", "VDD"), ("gap", 9.0), ("MLP1", 0, "LOWGAIN", "LGN", "VDD"),
+lg_p = Row("step p", [("ntap", "VDD"), ("MTP", 0, "LGOFF", "FL", "X"), ("ntap", "VDD"), ("MTP", 1, "LGOFF", "FL", "X"),
+                      ("ntap", "VDD"), ("gap", 9.0), ("MLP1", 0, "LOWGAIN", "LGN", "VDD"),
                       ("MLP2", 0, "LGN", "LGON", "VDD"), ("MLP3", 0, "LGON", "LGOFF", "VDD"), ("ntap", "VDD")])
 lg_gp = Band("step p gates", [Track("LGOFF", 0.6), Track("LOWGAIN", 0.6), Track("LGN", 0.6), Track("LGON", 0.6)])
 lg_n.base = lg_gn.place(0.6) + 0.4 + lg_n.height()

@@ -213,9 +213,9 @@ def test_garbled_route_fails():
     assert bad_value != text
     with pytest.raises(FloorplanError, match="cannot read the number"):
         read_routes(bad_value)
-    short = text.replace("llpb W_LPB LPB 94p", "llpb W_LPB LPB 6p")
+    short = text.replace("llpb W_LPB LPB 106p", "llpb W_LPB LPB 6p")
     problems = check_floorplan({}, db.DBox(0, 0, 1, 1), read_routes(short))
-    assert "LPB has 6 pH for 94 um" in problems
+    assert "LPB has 6 pH for 106 um" in problems
 
 
 def test_route_longer_than_its_estimate_is_caught(drawn):

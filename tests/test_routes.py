@@ -28,8 +28,8 @@ def test_wrapper_routes_land_on_their_nets():
     instances = headroom.instances(headroom.read_subckts("\n".join(wrapper)), "binbal", "xdut", {})
     table = {}
     model.wire_loads(instances, table)
-    # LPB 94 um and LGB 55 um of 3 um TopMetal1, VBN 20 um of 1 um Metal4
-    assert model.total(table, "lpb") * 1e15 == pytest.approx(8.62, rel=1e-9)
+    # LPB 106 um and LGB 55 um of 3 um TopMetal1, VBN 20 um of 1 um Metal4
+    assert model.total(table, "lpb") * 1e15 == pytest.approx(9.72, rel=1e-9)
     assert model.total(table, "lgb") * 1e15 == pytest.approx(5.04, rel=1e-9)
     assert model.total(table, "vbn") * 1e15 == pytest.approx(1.34, rel=1e-9)
     assert {name for pair in table for name in pair} <= {
