@@ -19,7 +19,7 @@ XMLN3 LGOFF LGON VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XRFL IN FL VSS rsil w=1u l=6u
 * 0.49 pF carries the feedback past XRFL at the top of the band, where the high-gain response
 * falls, so the step holds at 6 GHz
-XCFL IN FL cap_cmim w=20u l=20u
+XCFL IN FL cap_cmim w=23u l=23u
 * Both ends sit near 0.67 V, where the NMOS barely conducts below ff, so the PMOS leads.
 * Off, each um puts about 0.55 fF on each end, and high gain at ss_hot sets the width.
 XMTP FL LGOFF X VDD sg13_lv_pmos w=148u l=0.13u ng=74

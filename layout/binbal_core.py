@@ -52,7 +52,7 @@ SIZES = {
     "MLN3": dict(kind="nmos", w=2, l=0.13, ng=2, pieces=1),
     "RFL": dict(kind="rsil", w=1, l=6, strips=1),
     "RSH": dict(kind="rsil", w=8, l=4, strips=1),
-    "CFL": dict(w=20, l=20, count=1),
+    "CFL": dict(w=23, l=23, count=1),
     "CSH1": dict(w=111.0, l=29.7, count=1),
     "CSH2": dict(w=54.0, l=68.0, count=1),
     "CSH3": dict(w=111.0, l=15.6, count=1),

@@ -173,7 +173,7 @@ def test_pin_moved_along_its_edge_is_caught(drawn):
     _, pins, box = drawn
     moved = dict(pins)
     x, y, layer = pins["LFB"]
-    moved["LFB"] = (x + 130.0, y, layer)
+    moved["LFB"] = (x + 140.0, y, layer)
     problems = check_floorplan(moved, box, routes_of_wrapper())
     assert any(problem.startswith("LFB is") and "from its far end" in problem for problem in problems)
     assert "bottom edge reads LGA, LGB, LFA, LPB, LFB" in problems
