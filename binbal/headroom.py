@@ -13,8 +13,8 @@ import sys
 MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 PLACES = {"binbal_core": "xdut.xcore", "binbal_bias": "xdut.xbias"}
 
-# the power-down buffer and clamps switch, so they are left out
-SWITCH_NETS = {"pd", "pdb", "pdbuf"}
+# the power-down and gain-setting buffers and switches switch, so they are left out
+SWITCH_NETS = {"pd", "pdb", "pdbuf", "lowgain", "lgn", "lgon", "lgoff"}
 
 
 class HeadroomError(Exception):

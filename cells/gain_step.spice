@@ -28,12 +28,13 @@ XMTN FL LGON X VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * shunt at X
 * 3.5 ohm in series with the switch
 XRSH X SH VSS rsil w=8u l=4u
-* 12 pF in three plates, each as large as its space in the core, bottom plates on the switch
+* 14 pF in four plates, each as large as its space in the core, bottom plates on the switch
 * side. The least step is at 0.3 GHz at tt, ss_cold and ff_hot, and 17 pF gained only 0.7 to
 * 1 dB there.
 XCSH1 SH SHB cap_cmim w=111u l=29.7u
 XCSH2 SH SHB cap_cmim w=54u l=68u
 XCSH3 SH SHB cap_cmim w=111u l=15.6u
+XCSH4 SH SHB cap_cmim w=27.9u l=40.8u
 * About 13 ohm at tt. A wider switch deepens the step at 6 GHz but raises low-gain NF
 * in mid-band, where the step is largest.
 XMSH SHB LGON VSS VSS sg13_lv_nmos w=50u l=0.13u ng=25

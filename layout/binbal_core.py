@@ -56,6 +56,7 @@ SIZES = {
     "CSH1": dict(w=111.0, l=29.7, count=1),
     "CSH2": dict(w=54.0, l=68.0, count=1),
     "CSH3": dict(w=111.0, l=15.6, count=1),
+    "CSH4": dict(w=27.9, l=40.8, count=1),
 }
 
 GDS = globals().get("gds", "build/gds/binbal_core.gds")
@@ -672,6 +673,14 @@ rect("Metal5", X_CFL + cfl["w"], Y_CFL + 0.6 - 1.4 - 0.33, rfl_near[2], Y_CFL + 
 rfl_pad = (rfl_far[0] - 0.5, rfl_far[1], rfl_far[2] + 0.5, rfl_far[3] + 2.6)
 stack(*rfl_pad, "Metal1", "TopMetal1")
 rect("TopMetal1", X_CFL + cfl["w"] - 4.0, rfl_far[1], rfl_pad[2], rfl_pad[3])
+
+# a fourth plate fills the space over the gate, beside XRFL, its plates joined to the lower one
+X_CSH4 = rfl_pad[2] + 2.1
+Y_CSH4 = lg_gp.tracks[-1].y1 + 1.2
+mim("CSH4", X_CSH4, Y_CSH4)
+assert X_CSH4 + SIZES["CSH4"]["w"] <= X_CSH2 - 1.2 + 1e-6 and Y_CSH4 + SIZES["CSH4"]["l"] <= Y_CSH2 + SIZES["CSH2"]["l"] + 1e-6
+rect("Metal5", X_CSH4 + SIZES["CSH4"]["w"], Y_CSH4 - 0.6, X_CSH2, Y_CSH4 + SIZES["CSH4"]["l"] + 0.6)
+rect("TopMetal1", X_CSH4 + SIZES["CSH4"]["w"] - 4.0, Y_CSH4 + 4.0, X_CSH2 + 4.0, Y_CSH4 + SIZES["CSH4"]["l"] - 4.0)
 
 # Gate lines of the buffer, joined across the three bands at the rows' right end
 LG_SPINES = {net: LG_ROWS_END + 1.6 + 1.6 * k for k, net in enumerate(("LOWGAIN", "LGN", "LGON", "LGOFF"))}

@@ -414,10 +414,16 @@ def test_every_signal_net_is_listed():
     # the signal path of the core, each connection with all of its terminals
     assert wiring.SIGNALS == {
         "LGB": [("pin", "lgb"), ("gate", "lgb", ("lfb", "vss")), ("head", "lgb", ("lgb", "lfa")),
-                ("top", "lgb", "gp")],
+                ("top", "lgb", "gp"), ("head", "lgb", ("lgb", "fl")), ("top", "lgb", "fl")],
         "LFA": [("pin", "lfa"), ("head", "lfa", ("lgb", "lfa"))],
         "GP": [("bottom", "lgb", "gp"), ("gate", "gp", ("lfb", "vdd"))],
-        "LFB": [("pin", "lfb"), ("sd", "lfb", "lgb", ("lfb", "vss")), ("sd", "lfb", "gp", ("lfb", "vdd"))],
+        "LFB": [("pin", "lfb"), ("sd", "lfb", "lgb", ("lfb", "vss")), ("sd", "lfb", "gp", ("lfb", "vdd")),
+                ("sd", "lfb", "lgoff", ("fl", "lfb")), ("sd", "lfb", "lgon", ("fl", "lfb")),
+                ("head", "lfb", ("lfb", "sh"))],
+        "FL": [("sd", "fl", "lgoff", ("fl", "lfb")), ("sd", "fl", "lgon", ("fl", "lfb")),
+               ("head", "fl", ("lgb", "fl")), ("bottom", "lgb", "fl")],
+        "SH": [("head", "sh", ("lfb", "sh")), ("top", "sh", "shb")],
+        "SHB": [("bottom", "sh", "shb"), ("sd", "shb", "lgon", ("shb", "vss"))],
         "LPB": [("pin", "lpb"), ("head", "lpb", ("lpb", "cbt"))],
         "CBT": [("head", "cbt", ("lpb", "cbt")), ("top", "cbt", "g")],
         "G": [("bottom", "cbt", "g"), ("gate", "g", ("vdd", "bn")), ("gate", "g", ("bp", "sc"))],
