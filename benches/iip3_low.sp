@@ -1,4 +1,4 @@
-* binbal iip3_low: two tones at 2.40 and 2.42 GHz, -20 dBm each, low gain
+* binbal iip3_low: two tones at 2.40 and 2.44 GHz, -20 dBm each, low gain
 .include cells/binbal.spice
 .include benches/reference.spice
 
@@ -11,7 +11,7 @@ xref iref vref bench_reference
 
 * two tones of 63.25 mV EMF, -20 dBm available each
 vtone1 src mid dc 0 sin(0 63.25m 2.40G)
-vtone2 mid 0 dc 0 sin(0 63.25m 2.42G)
+vtone2 mid 0 dc 0 sin(0 63.25m 2.44G)
 rsrc src rfin 50
 cloadp outp 0 100f
 cloadn outn 0 100f
@@ -26,8 +26,8 @@ rlg lgsrc lowgain 500
 
 .control
 save v(outp) v(outn)
-* the window from 20 ns holds two periods of the 20 MHz spacing
-tran 2p 121n 0 2p
+* the window from 20 ns holds two periods of the 40 MHz spacing
+tran 2p 71n 0 2p
 let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
