@@ -1053,3 +1053,97 @@ spine 0.53 um from its side, so the spine's corner current crossed a link that
 narrow. The corner now stands 0.8 um proud of the track on both sides, and the
 worst item at ff_wcs_hot moved to a VSS strap at 0.495 (bench ``wiring``,
 crossings configuration).
+
+Second gain setting
+-------------------
+
+Subcircuit parameters in metres
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sweeps of ``gain_step`` wrote sizes as ``w={lg_wp}u``. ngspice reads
+the braces as the whole value and drops the ``u``, so the switches were drawn
+hundreds of metres wide and the gain in high-gain mode read -64 dB at tt. A size
+taken from a parameter is now written as ``{lg_wp*1e-6}``.
+
+Alter from a parameter
+~~~~~~~~~~~~~~~~~~~~~~
+
+The ac_low bench first raised LOWGAIN with ``alter vlg dc = $&vdd``. ``vdd`` is a
+``.param``, not a vector, so the alter failed, both sweeps ran in high gain and
+the step read 0 dB. The bench now takes the supply from an operating point
+(``op``, then ``let supply = v(vdd)``) and alters the source to ``op1.supply``.
+
+Step lost at 6 GHz
+~~~~~~~~~~~~~~~~~~
+
+With a resistive branch and shunt alone the step at tt was 14 dB at 2.4 GHz but
+8.4 dB at 6 GHz (bench ``ac_low``, schematic). The high-gain response falls at
+the top of the band, while in low gain X is held low and the balun's peaking
+lifts the response. A MIM across XRFL (XCFL) carries more feedback at the top of
+the band, so the step holds there, at the cost of NF in mid-band.
+
+Quarter rule for the gate
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 0.67 V on both ends a PMOS with its gate at VSS is about 19 kohm um at
+ss_cold, and an NMOS with its gate at VDD about 127 kohm um, while an off gate
+puts about 0.55 fF per um on each end. A gate sized to a quarter of a 250 ohm
+branch at ss_cold would be 300 um wide, about 170 fF on each end, and the
+high-gain gain at ss_hot fell by about 0.6 dB per 100 fF at X (schematic sweeps
+of ``ac`` with probe capacitors). The branch is therefore mostly gate: XRFL is
+about 43 ohm and the 148 um PMOS is about 130 ohm at ss_cold and 17 ohm at
+ff_hot, and the low-gain rows were checked at every corner instead.
+
+Step against NF in low gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In low gain the balun's noise is referred to the input through the lower gain of
+the input stage, so NF rises with the step. The step is least at the band edges
+and largest in mid-band, where NF is worst. No size that was tried bought more
+than about 1 dB of least step for 1 dB of NF, and on the extracted core no point
+met both ``gain_step_min_db`` and ``low_nf_max_db`` at ss_hot. The step was kept,
+and low-gain NF stands in ``signoff/pending`` with its attempts.
+
+Internal names that meet a port
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The buffer's first stage output was first called LGB, which is also the core's
+input-node port, and LVS read the port as open with two labels. The shunt
+switch's node was called SB, which is already the balun's degeneration node, and
+two labels of one name broke the pin test. They are now LGN and SHB.
+
+Shunt plate on the G line
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lower shunt plate's bottom plate was drawn up to y = 70.2 um, where the G
+line's Metal5 starts, and LVS found SHB and G as one net. The plate is now 68 um
+tall, and the script asserts the gap.
+
+Output plates on the VDD spine
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The column moved the balun channel right, and the position of the output plates
+switched to the term that follows the VDD spine, which left no room for BN's side
+strip. DRC found TopMetal1 notches there and LVS shorted VCM to VDD. The plates'
+position now keeps its old term, widened by the column.
+
+Buffer halves on one stripe
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each buffer inverter was first drawn with its NMOS right under its PMOS, so that
+their stubs met on one net. The two stubs' Via1 arrays are centred on their own
+spans and came 0.11 um apart (V1.b). The NMOS halves now sit under the gap that
+follows the gate, away from every PMOS stub.
+
+Latch-up in the wide gate
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 148 um PMOS in one piece put part of its P+ more than 20 um from an n-tie
+(LU.a). It is drawn in two pieces of 37 fingers with a tie between them.
+
+Headroom of the switches
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The headroom bench read -604 mV at tt on the extracted core, from the buffer and
+the switches of the second setting, which sit in triode or off by design. Their
+gate nets (LOWGAIN, LGN, LGON, LGOFF) are now left out like the power-down nets.
