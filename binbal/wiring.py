@@ -176,6 +176,10 @@ class Net:
                 continue
             balance = vector[members].sum()
             largest = numpy.abs(vector[members]).max()
+            # A net that carries leakage alone also feeds gate current, which the operating
+            # point does not report, so its balance is not held below a microampere.
+            if largest < LEAKAGE:
+                continue
             if abs(balance) > 1e-3 * largest + 1e-9:
                 x, y = self.places[members[0]]
                 where = "" if count == 1 else f" in its island at ({x:.2f}, {y:.2f})"
@@ -486,11 +490,13 @@ SIGNALS = {
             ("head", "lgb", ("lgb", "fl")), ("top", "lgb", "fl")],
     "LFA": [("pin", "lfa"), ("head", "lfa", ("lgb", "lfa"))],
     "GP": [("bottom", "lgb", "gp"), ("gate", "gp", ("lfb", "vdd"))],
-    "LFB": [("pin", "lfb"), ("sd", "lfb", "lgb", ("lfb", "vss")), ("sd", "lfb", "gp", ("lfb", "vdd")),
-            ("sd", "lfb", "lgoff", ("fl", "lfb")), ("sd", "lfb", "lgon", ("fl", "lfb")), ("head", "lfb", ("lfb", "sh"))],
-    # second gain setting: the feedback branch and the shunt at X
-    "FL": [("sd", "fl", "lgoff", ("fl", "lfb")), ("sd", "fl", "lgon", ("fl", "lfb")), ("head", "fl", ("lgb", "fl")),
-           ("bottom", "lgb", "fl")],
+    "LFB": [("pin", "lfb"), ("sd", "lfb", "lgb", ("lfb", "vss")), ("sd", "lfb", "gp", ("lfb", "vdd"))],
+    # Second gain setting: the feedback branch and the shunt, each tapping X at its pin. The
+    # gate's NMOS half is left out, because its channel is 0.8 kohm or more at every corner
+    # against at most 130 ohm for the PMOS, so it carries under 3% of the branch current.
+    "LFB/branch": [("pin", "lfb"), ("sd", "lfb", "lgoff", ("fl", "lfb"))],
+    "LFB/shunt": [("pin", "lfb"), ("head", "lfb", ("lfb", "sh"))],
+    "FL": [("sd", "fl", "lgoff", ("fl", "lfb")), ("head", "fl", ("lgb", "fl")), ("bottom", "lgb", "fl")],
     "SH": [("head", "sh", ("lfb", "sh")), ("top", "sh", "shb")],
     "SHB": [("bottom", "sh", "shb"), ("sd", "shb", "lgon", ("shb", "vss"))],
     "LPB": [("pin", "lpb"), ("head", "lpb", ("lpb", "cbt"))],
@@ -507,6 +513,7 @@ SIGNALS = {
     "LGA": [("pin", "lga"), ("bottom", "rfin", "lga")],
 }
 MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
+LEAKAGE = 1e-6
 
 
 def simple(net, names=None):
@@ -748,7 +755,9 @@ class Bench:
         Each pair is solved with its own two terminals' joins only, so the other pieces
         cannot short the track between them."""
         results = []
-        for name, selectors in signals.items():
+        for key, selectors in signals.items():
+            # a key NET/PART is one connection of several on that net
+            name = key.split("/")[0]
             if name not in self.wiring.nets:
                 raise WiringError(f"no net {name} in the layout")
             terminals, nets = [], set()

@@ -16,7 +16,7 @@ XMLN3 LGOFF LGON VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 * feedback branch
 * About 43 ohm. The gate is most of the branch (19 ohm at ff_hot, 100 ohm at ss_hot, 160 ohm
 * at ss_cold), because a longer XRFL raised low-gain S11 and lost the step at 0.3 GHz.
-XRFL IN FL VSS rsil w=1u l=6u
+XRFL IN FL VSS rsil w=2u l=12u
 * 0.49 pF carries the feedback past XRFL at the top of the band, where the high-gain response
 * falls, so the step holds at 6 GHz
 XCFL IN FL cap_cmim w=23u l=23u
@@ -34,9 +34,9 @@ XRSH X SH VSS rsil w=8u l=4u
 XCSH1 SH SHB cap_cmim w=111u l=29.7u
 XCSH2 SH SHB cap_cmim w=54u l=68u
 XCSH3 SH SHB cap_cmim w=111u l=15.6u
-XCSH4 SH SHB cap_cmim w=27.9u l=40.8u
+XCSH4 SH SHB cap_cmim w=22.4u l=37.4u
 * About 13 ohm at tt. A wider switch deepens the step at 6 GHz but raises low-gain NF
 * in mid-band, where the step is largest.
-XMSH SHB LGON VSS VSS sg13_lv_nmos w=50u l=0.13u ng=25
+XMSH SHB LGON VSS VSS sg13_lv_nmos w=50u l=0.13u ng=50
 
 .ends gain_step

@@ -43,20 +43,20 @@ SIZES = {
     "CO": dict(w=51.6, l=51.6, count=1),
     "MTP": dict(kind="pmos", w=148, l=0.13, ng=74, pieces=2),
     "MTN": dict(kind="nmos", w=8, l=0.13, ng=4, pieces=1),
-    "MSH": dict(kind="nmos", w=50, l=0.13, ng=25, pieces=1),
+    "MSH": dict(kind="nmos", w=50, l=0.13, ng=50, pieces=1),
     "MLP1": dict(kind="pmos", w=2, l=0.13, ng=1, pieces=1),
     "MLN1": dict(kind="nmos", w=1, l=0.13, ng=1, pieces=1),
     "MLP2": dict(kind="pmos", w=4, l=0.13, ng=2, pieces=1),
     "MLN2": dict(kind="nmos", w=2, l=0.13, ng=2, pieces=1),
     "MLP3": dict(kind="pmos", w=4, l=0.13, ng=2, pieces=1),
     "MLN3": dict(kind="nmos", w=2, l=0.13, ng=2, pieces=1),
-    "RFL": dict(kind="rsil", w=1, l=6, strips=1),
+    "RFL": dict(kind="rsil", w=2, l=12, strips=1),
     "RSH": dict(kind="rsil", w=8, l=4, strips=1),
     "CFL": dict(w=23, l=23, count=1),
     "CSH1": dict(w=111.0, l=29.7, count=1),
     "CSH2": dict(w=54.0, l=68.0, count=1),
     "CSH3": dict(w=111.0, l=15.6, count=1),
-    "CSH4": dict(w=27.9, l=40.8, count=1),
+    "CSH4": dict(w=22.4, l=37.4, count=1),
 }
 
 GDS = globals().get("gds", "build/gds/binbal_core.gds")
@@ -613,10 +613,10 @@ LG_X = x_drop + 7.0
 LG_W = 122.0
 LG_ROWS = LG_X + 10.0
 lg_gn = Band("step n gates", [Track("LOWGAIN", 0.6), Track("LGN", 0.6), Track("LGON", 0.6)])
-lg_n = Row("step n", [("ptap", "VSS"), ("MTN", 0, "LGON", "FL", "X"), ("ptap", "VSS"), ("MSH", 0, "LGON", "SHB", "VSS"),
-                      ("ptap", "VSS"), ("gap", 22.95), ("MLN1", 0, "LOWGAIN", "LGN", "VSS"),
+lg_n = Row("step n", [("ptap", "VSS"), ("MTN", 0, "LGON", "FL", "X"), ("ptap", "VSS"), ("gap", 10.2),
+                      ("MSH", 0, "LGON", "SHB", "VSS"), ("ptap", "VSS"), ("MLN1", 0, "LOWGAIN", "LGN", "VSS"),
                       ("MLN2", 0, "LGN", "LGON", "VSS"), ("MLN3", 0, "LGON", "LGOFF", "VSS"), ("ptap", "VSS")], flip=True)
-lg_band = Band("step", [Track("VSS", 0.6), Track("SHB", 1.4, "stack"), Track("X", 3.0, "stack"), Track("FL", 2.0, "stack"),
+lg_band = Band("step", [Track("VSS", 0.6), Track("SHB", 3.4, "stack"), Track("X", 3.0, "stack"), Track("FL", 3.4, "stack"),
                         Track("LGN", 0.6), Track("LGON", 0.6), Track("LGOFF", 0.6), Track("VDD", 0.6)])
 lg_p = Row("step p", [("ntap", "VDD"), ("MTP", 0, "LGOFF", "FL", "X"), ("ntap", "VDD"), ("MTP", 1, "LGOFF", "FL", "X"),
                       ("ntap", "VDD"), ("gap", 9.0), ("MLP1", 0, "LOWGAIN", "LGN", "VDD"),
@@ -633,12 +633,12 @@ LG_ROWS_END = max(lg_n.x1, lg_p.x1)
 # X from the drop along its own height into the band
 lg_x = lg_band.get("X")
 lg_x.reach.append(LG_ROWS + 1.0)
-stack(x_drop + 3.7, min(lg_x.y0, x_track.y0), LG_ROWS + 1.0, max(lg_x.y1, x_track.y1), "Metal3", "Metal5")
+stack(x_drop - 0.6, min(lg_x.y0, x_track.y0), LG_ROWS + 1.0, max(lg_x.y1, x_track.y1), "Metal3", "Metal5")
 
 # Shunt resistor under X: its top head on X, its bottom head on the SH strip to the plate
-rsh_near, rsh_far = resistor("RSH", LG_X + 0.5, 2.0)
+rsh_near, rsh_far = resistor("RSH", LG_X + 0.5, 3.5)
 stack(rsh_far[0], rsh_far[1], rsh_far[2], lg_x.y0 + 1.0, "Metal1", "Metal3")
-sh_pad = head_pad(rsh_near, "down", 1.6, "Metal1", "TopMetal1")
+sh_pad = head_pad(rsh_near, "down", 3.1, "Metal1", "TopMetal1")
 # the lower plate covers the buffer and the gate lines' spines
 X_CSH2 = lg_n.gates[("MLN1", 0)][0] - 1.0
 Y_CSH2 = 1.0
@@ -646,13 +646,13 @@ mim("CSH2", X_CSH2, Y_CSH2)
 assert Y_CSH2 + SIZES["CSH2"]["l"] + 0.6 + 0.3 <= 0.6 + cb["l"] + 0.2, "the lower shunt plate must clear the G line"
 CSH2_RIGHT = X_CSH2 + SIZES["CSH2"]["w"]
 assert CSH2_RIGHT + 0.6 + 1.0 <= LG_X + LG_W - 7.4 + 1e-6, "the lower shunt plate crowds the supply lines"
-rect("TopMetal1", sh_pad[0], sh_pad[1], X_CSH2 + 4.0, sh_pad[1] + 2.4)
+rect("TopMetal1", sh_pad[0], sh_pad[1], X_CSH2 + 4.0, sh_pad[1] + 3.4)
 
 # SHB along its track, then on Metal5 into the lower plate's bottom plate
 lg_sb = lg_band.get("SHB")
 lg_sb.reach.append(X_CSH2 + 1.0)
 sb_start = lg_n.gates[("MSH", 0)][0] + 2.0
-rect("Metal5", sb_start, lg_sb.y0, X_CSH2 + 1.0, lg_sb.y1)
+rect("Metal5", sb_start, lg_band.get("VSS").y0, X_CSH2 + 1.0, lg_sb.y1)
 cuts("Via4", sb_start, lg_sb.y0, X_CSH2 - 1.0, lg_sb.y1, lattice=True)
 
 # Feedback branch: XCFL's top plate on the IN pad, its bottom plate on FL, which rises on
@@ -660,19 +660,34 @@ cuts("Via4", sb_start, lg_sb.y0, X_CSH2 - 1.0, lg_sb.y1, lattice=True)
 lg_fl = lg_band.get("FL")
 cfl = SIZES["CFL"]
 X_CFL = LG_X + 0.6
-Y_CFL = 28.6
+Y_CFL = lg_gp.tracks[-1].y1 + 1.6
 mim("CFL", X_CFL, Y_CFL)
 rect("TopMetal1", x_rf + 9.0, Y_CFL + 4.0, X_CFL + 2.0, Y_CFL + cfl["l"] - 4.0)
-fl_rise = (LG_ROWS + 8.0, LG_ROWS + 11.0)
+fl_rise = (LG_ROWS + 4.5, LG_ROWS + 12.5)
 lg_fl.reach += list(fl_rise)
 rect("Metal5", fl_rise[0], lg_fl.y0, fl_rise[1], Y_CFL)
-cuts("Via4", fl_rise[0], lg_fl.y0, fl_rise[1], lg_fl.y1, lattice=True)
-rfl_near, rfl_far = resistor("RFL", X_CFL + cfl["w"] + 2.0, Y_CFL + 2.0)
-head_pad(rfl_near, "down", 1.4, "Metal1", "Metal5")
-rect("Metal5", X_CFL + cfl["w"], Y_CFL + 0.6 - 1.4 - 0.33, rfl_near[2], Y_CFL + 2.0)
-rfl_pad = (rfl_far[0] - 0.5, rfl_far[1], rfl_far[2] + 0.5, rfl_far[3] + 2.6)
+# X and FL run on Metal5 too along the gate, so the far stripes stay within the 1 ohm bound
+fl_end = lg_p.gates[("MTP", 1)][1]
+# X keeps 0.6 um from its wide neighbours on Metal5 (M5.f)
+for track, start, inset in ((lg_fl, fl_rise[0], 0.0), (lg_x, LG_ROWS + 1.0, 0.1)):
+    rect("Metal5", start, track.y0 + inset, fl_end, track.y1 - inset)
+    cuts("Via4", start, track.y0 + inset, fl_end, track.y1 - inset, lattice=True)
+# X doubles on TopMetal1 from a space past the RF strap, and FL rises straight into XRFL's pad
+x_top = (RF_STRAP + TM_SPACE + 0.1, fl_end)
+rect("TopMetal1", x_top[0], lg_x.y0, x_top[1], lg_x.y1)
+rect("TopMetal1", x_top[0], min(lg_x.y0, x_track.y0), LG_ROWS + 1.0, max(lg_x.y1, x_track.y1))
+cuts("TopVia1", x_top[0], min(lg_x.y0, x_track.y0), LG_ROWS + 1.0, max(lg_x.y1, x_track.y1))
+cuts("TopVia1", LG_ROWS + 1.0, lg_x.y0, x_top[1], lg_x.y1)
+rfl_near, rfl_far = resistor("RFL", X_CFL + cfl["w"] + 2.5, Y_CFL + 4.0)
+# the heads are only 2 um wide, so their pads spread the current over many cuts on each level
+rfl_low = (rfl_near[0] - 9.0, rfl_near[1] - 3.0, rfl_near[2] + 3.0, rfl_near[3])
+stack(*rfl_low, "Metal1", "Metal5")
+rect("Metal5", X_CFL + cfl["w"], rfl_low[1], rfl_low[2], rfl_low[3])
+rect("Metal5", rfl_low[0], lg_fl.y0, rfl_low[2], rfl_low[3])
+# the far pad keeps clear of XCFL's bottom plate, which is FL
+rfl_pad = (X_CFL + cfl["w"] + 0.6 + 0.3, rfl_far[1], rfl_far[2] + 4.5, rfl_far[3] + 4.0)
 stack(*rfl_pad, "Metal1", "TopMetal1")
-rect("TopMetal1", X_CFL + cfl["w"] - 4.0, rfl_far[1], rfl_pad[2], rfl_pad[3])
+rect("TopMetal1", X_CFL + cfl["w"] - 4.0, rfl_pad[1], rfl_pad[2], rfl_pad[3])
 
 # a fourth plate fills the space over the gate, beside XRFL, its plates joined to the lower one
 X_CSH4 = rfl_pad[2] + 2.1
@@ -1048,12 +1063,13 @@ assert upper_right + TM_REACH + TM_SPACE <= X_CSB - 9.0, "the upper plates crowd
 assert Y_CSH3 + SIZES["CSH3"]["l"] + 0.6 <= bus_low - 0.9, "the lower upper plate must stay under the VDD bus"
 assert Y_CSH1 + SIZES["CSH1"]["l"] + TM_REACH + TM_SPACE <= TOP_EDGE - 2.3, "the top plate must clear the VSS link"
 # top plates joined on TopMetal1 and bottom plates on Metal4, past the G line and the bus
-bridge = (X_CSH2 + 6.0, X_CSH2 + 12.0)
+bridge = (X_CSH2 + 2.0, X_CSH2 + 14.0)
 rect("TopMetal1", bridge[0], Y_CSH2 + SIZES["CSH2"]["l"] - 4.0, bridge[1], Y_CSH1 + 4.0)
-sb_bridge = (X_CSH2 + 16.0, X_CSH2 + 20.0)
-rect("Metal4", sb_bridge[0], Y_CSH2 + SIZES["CSH2"]["l"] - 2.0, sb_bridge[1], Y_CSH3 + 2.0)
-cuts("Via4", sb_bridge[0], Y_CSH2 + SIZES["CSH2"]["l"] - 2.0, sb_bridge[1], Y_CSH2 + SIZES["CSH2"]["l"], lattice=True)
-cuts("Via4", sb_bridge[0], Y_CSH3, sb_bridge[1], Y_CSH3 + 2.0, lattice=True)
+sb_bridge = (X_CSH2 + 0.5, X_CSH2 + 24.5)
+wide_bridge = (X_CSH2 + 0.5, X_CSH2 + SIZES["CSH2"]["w"] - 0.5)
+rect("Metal4", wide_bridge[0], Y_CSH2 + SIZES["CSH2"]["l"] - 6.0, wide_bridge[1], Y_CSH3 + 6.0)
+cuts("Via4", wide_bridge[0], Y_CSH2 + SIZES["CSH2"]["l"] - 6.0, wide_bridge[1], Y_CSH2 + SIZES["CSH2"]["l"], lattice=True)
+cuts("Via4", wide_bridge[0], Y_CSH3, wide_bridge[1], Y_CSH3 + 6.0, lattice=True)
 rect("Metal5", sb_bridge[0], Y_CSH3 + SIZES["CSH3"]["l"] - 2.0, sb_bridge[1], Y_CSH1 + 2.0)
 
 # Upper layers of the tracks

@@ -311,6 +311,23 @@ def test_leftover_on_a_labelled_inner_net_fails(tmp_path):
         bench.densities()
 
 
+def test_leakage_alone_on_an_inner_net_is_not_balanced(tmp_path):
+    # 0.4 uA in and 0.3 uA out, as an inverter output that also feeds gate leakage
+    boxes, labels = strap("S", 1.0)
+    path = write_gds(tmp_path / "strap.gds", boxes, labels)
+    bench = fed(path, [("S", 0.1, 0.5, 0.4e-6), ("S", 19.9, 0.5, -0.3e-6)], ["VDD", "VSS"])
+    assert worst(bench)[0] < 1e-3
+
+
+def test_microampere_left_over_fails(tmp_path):
+    # just above the leakage floor, the balance is held again
+    boxes, labels = strap("S", 1.0)
+    path = write_gds(tmp_path / "strap.gds", boxes, labels)
+    bench = fed(path, [("S", 0.1, 0.5, 2e-6), ("S", 19.9, 0.5, -1e-6)], ["VDD", "VSS"])
+    with pytest.raises(wiring.WiringError, match="S has 0.001 mA left over"):
+        bench.densities()
+
+
 def test_balanced_inner_net_passes(tmp_path):
     boxes, labels = strap("S", 1.0)
     path = write_gds(tmp_path / "strap.gds", boxes, labels)
@@ -404,6 +421,21 @@ def test_each_pair_sees_its_own_joins_only(tmp_path):
     assert found[("bottom plate at (5, 0)", "bottom plate at (30, 0)")] == pytest.approx(0.088 * 12, rel=1e-3)
 
 
+def test_part_of_a_net_is_its_own_connection(tmp_path):
+    # S/part names net S, and its terminals pair among themselves alone
+    bench = plates(tmp_path)
+    whole = bench.resistances({"S": [("bottom", "ta", "s"), ("bottom", "tb", "s")]})
+    part = bench.resistances({"S/part": [("bottom", "ta", "s"), ("bottom", "tb", "s")]})
+    assert [item[0] for item in part] == [item[0] for item in whole]
+    assert part[0][1] == "S"
+
+
+def test_part_of_a_missing_net_fails(tmp_path):
+    bench = plates(tmp_path)
+    with pytest.raises(wiring.WiringError, match="no net Q in the layout"):
+        bench.resistances({"Q/part": [("bottom", "ta", "s")]})
+
+
 def test_signal_terminals_on_another_net_fail(tmp_path):
     bench = plates(tmp_path)
     with pytest.raises(wiring.WiringError, match="lie on"):
@@ -417,11 +449,10 @@ def test_every_signal_net_is_listed():
                 ("top", "lgb", "gp"), ("head", "lgb", ("lgb", "fl")), ("top", "lgb", "fl")],
         "LFA": [("pin", "lfa"), ("head", "lfa", ("lgb", "lfa"))],
         "GP": [("bottom", "lgb", "gp"), ("gate", "gp", ("lfb", "vdd"))],
-        "LFB": [("pin", "lfb"), ("sd", "lfb", "lgb", ("lfb", "vss")), ("sd", "lfb", "gp", ("lfb", "vdd")),
-                ("sd", "lfb", "lgoff", ("fl", "lfb")), ("sd", "lfb", "lgon", ("fl", "lfb")),
-                ("head", "lfb", ("lfb", "sh"))],
-        "FL": [("sd", "fl", "lgoff", ("fl", "lfb")), ("sd", "fl", "lgon", ("fl", "lfb")),
-               ("head", "fl", ("lgb", "fl")), ("bottom", "lgb", "fl")],
+        "LFB": [("pin", "lfb"), ("sd", "lfb", "lgb", ("lfb", "vss")), ("sd", "lfb", "gp", ("lfb", "vdd"))],
+        "LFB/branch": [("pin", "lfb"), ("sd", "lfb", "lgoff", ("fl", "lfb"))],
+        "LFB/shunt": [("pin", "lfb"), ("head", "lfb", ("lfb", "sh"))],
+        "FL": [("sd", "fl", "lgoff", ("fl", "lfb")), ("head", "fl", ("lgb", "fl")), ("bottom", "lgb", "fl")],
         "SH": [("head", "sh", ("lfb", "sh")), ("top", "sh", "shb")],
         "SHB": [("bottom", "sh", "shb"), ("sd", "shb", "lgon", ("shb", "vss"))],
         "LPB": [("pin", "lpb"), ("head", "lpb", ("lpb", "cbt"))],
