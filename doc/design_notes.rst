@@ -1147,3 +1147,41 @@ Headroom of the switches
 The headroom bench read -604 mV at tt on the extracted core, from the buffer and
 the switches of the second setting, which sit in triode or off by design. Their
 gate nets (LOWGAIN, LGN, LGON, LGOFF) are now left out like the power-down nets.
+
+Series resistance of the new connections
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawn column gave ``signal_r_max_ohm`` 16.85 at tt (bench ``wiring``).
+XRFL was 1 um wide, and its heads sat on pads no wider than themselves, so each
+head fed through a few cuts on every level. XRFL is now 2 x 12 um, with the same
+resistance, and each head has a pad 3 to 4.5 um wider on each side. The next
+worst items were the far stripes of the gate and of the shunt switch, 40 um from
+where FL and SHB leave their tracks, and the upper plates, which reached the
+switch through a narrow bridge. FL and X now run on Metal5 as well along the
+gate, FL rises straight into XRFL's pad, X runs on TopMetal1 from the drop, MSH
+is drawn in 1 um fingers right beside the lower plate, and the lower plate meets
+the upper ones over its whole width. The worst item at 85 C is now 0.916 ohm on
+SHB (from the GDS, with the bench's own reader).
+
+The pairing of every terminal of X with every other also put the gate's far
+piece 1.26 ohm from MP1, through the whole X track of the input stage. The
+branch and the shunt tap X at its drop, so the bench now pairs each of them with
+X's pin as connections of their own (``LFB/branch`` and ``LFB/shunt``), and
+X's own connection keeps the input stage's pieces and the pin.
+
+Leakage left over
+~~~~~~~~~~~~~~~~~
+
+At ff_hot the wiring bench stopped on LGN with "-0.000 mA left over". LGN is the
+output of the LOWGAIN buffer's first inverter, held at VDD, and it carries
+leakage alone, part of which leaves through the gates of the next inverter, which
+the operating point does not report. Nets whose largest current is under 1 uA
+are no longer balanced.
+
+Two-tone run in low gain
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+iip3_low at -20 dBm with the tones 20 MHz apart took about 10 minutes at tt on
+the extracted core, which now carries every finger of the new switches as its own
+transistor. The tones are now 40 MHz apart (2.40 and 2.44 GHz), so the window is
+50 ns and the run about half as long.
