@@ -19,7 +19,7 @@ XMLN3 LGOFF LGON VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XRFL IN FL VSS rsil w=2u l=12u
 * 0.49 pF carries the feedback past XRFL at the top of the band, where the high-gain response
 * falls, so the step holds at 6 GHz
-XCFL IN FL cap_cmim w=23u l=23u
+XCFL IN FL cap_cmim w=25u l=25u
 * Both ends sit near 0.67 V, where the NMOS barely conducts below ff, so the PMOS leads.
 * Off, each um puts about 0.55 fF on each end, and high gain at ss_hot sets the width.
 XMTP FL LGOFF X VDD sg13_lv_pmos w=148u l=0.13u ng=74
@@ -34,7 +34,7 @@ XRSH X SH VSS rsil w=8u l=4u
 XCSH1 SH SHB cap_cmim w=111u l=29.7u
 XCSH2 SH SHB cap_cmim w=54u l=68u
 XCSH3 SH SHB cap_cmim w=111u l=15.6u
-XCSH4 SH SHB cap_cmim w=22.4u l=37.4u
+XCSH4 SH SHB cap_cmim w=20.4u l=37.4u
 * About 13 ohm at tt. A wider switch deepens the step at 6 GHz but raises low-gain NF
 * in mid-band, where the step is largest.
 XMSH SHB LGON VSS VSS sg13_lv_nmos w=50u l=0.13u ng=50

@@ -52,11 +52,11 @@ SIZES = {
     "MLN3": dict(kind="nmos", w=2, l=0.13, ng=2, pieces=1),
     "RFL": dict(kind="rsil", w=2, l=12, strips=1),
     "RSH": dict(kind="rsil", w=8, l=4, strips=1),
-    "CFL": dict(w=23, l=23, count=1),
+    "CFL": dict(w=25, l=25, count=1),
     "CSH1": dict(w=111.0, l=29.7, count=1),
     "CSH2": dict(w=54.0, l=68.0, count=1),
     "CSH3": dict(w=111.0, l=15.6, count=1),
-    "CSH4": dict(w=22.4, l=37.4, count=1),
+    "CSH4": dict(w=20.4, l=37.4, count=1),
 }
 
 GDS = globals().get("gds", "build/gds/binbal_core.gds")
@@ -1000,6 +1000,9 @@ VSS_TOP = Y_CSB - TM_REACH - TM_SPACE
 vss_tab = (X_VSS - 1.3, g_high + TM_SPACE, X_VSS + 8.0, VSS_TOP)
 stack(*vss_tab, "Metal5", "TopMetal1")
 rect("Metal5", vss_tab[0], vss_tab[1], vss_tab[2], Y_CSB + 2.0)
+# The left half of the core returns its VSS current through the bank's bottom plates, so the
+# tab widens under the bank's edge to spread it (em_ratio_max 0.595 at ff_hot without).
+rect("Metal5", vss_tab[0] - 4.0, Y_CSB - 3.6, vss_tab[2] + 4.0, Y_CSB + 2.0)
 
 # VDD: the clamp VDD tower drops to the bus beside the bank, and the bus comes down the
 # channel on Metal3 and Metal4 to the VDD spine under BN and BP

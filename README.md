@@ -1,6 +1,6 @@
 # binbal
 
-binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard receiver. It takes a 50 ohm single-ended antenna input from 0.3 to 6 GHz and drives a passive mixer quad differentially. A current-reuse shunt-feedback stage makes the input match and most of the gain, and an active balun after it, a source follower and a common-source stage on one shared gate, makes the differential output. A series peaking inductor between the two keeps the 6 GHz gain up, and each balun output reaches its pin through an on-chip coupling capacitor, so the mixer sets the output common mode on VCM. Because both balun devices are driven at their gates, the first stage sees a high impedance instead of the 1/gm of a common-gate input. A power-down pin opens the reference path, cuts the bias and clamps every gate, and the macro wakes up within a defined time for duty-cycled listening. A small synchronous controller, binbal_ctrl, drives PD from a listen request and raises ready a set number of clock periods after it releases PD.
+binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard receiver. It takes a 50 ohm single-ended antenna input from 0.3 to 6 GHz and drives a passive mixer quad differentially. A current-reuse shunt-feedback stage makes the input match and most of the gain, and an active balun after it, a source follower and a common-source stage on one shared gate, makes the differential output. A series peaking inductor between the two keeps the 6 GHz gain up, and each balun output reaches its pin through an on-chip coupling capacitor, so the mixer sets the output common mode on VCM. Because both balun devices are driven at their gates, the first stage sees a high impedance instead of the 1/gm of a common-gate input. A power-down pin opens the reference path, cuts the bias and clamps every gate, and the macro wakes up within a defined time for duty-cycled listening. A second gain setting, selected by LOWGAIN, lowers the gain by at least 10 dB for strong-signal bands while the input stays matched. A small synchronous controller, binbal_ctrl, drives PD from a listen request and raises ready a set number of clock periods after it releases PD.
 
 ```
                    +------ RF ------ LF (off core) ------+
@@ -63,11 +63,11 @@ The core (binbal_core: input stage, balun, power-down switches and gate feeds) i
 
 ![binbal_core layout](doc/img/binbal_core_layout.png)
 
-The floorplan follows what the core's pins join. Along the bottom edge, from the pad side, sit the input coupling bank (CIN, four 62 x 67.5 um plates), the input stage (MN1 in one piece and MP1 in two, in a substrate ring) under CP, RF standing beside CP, the drop of X, the peaking damper RLP and CB, so that the input node, X, LFA and LPB meet their pins within a few tens of um of the inductor row under the core. The balun column (MSF and MCS, then the two sink rows) stands beside CB with its channel of spines, RS, RD and RDP to the right, and the two output coupling plates (CO, 51.6 um) are stacked at the right edge, where OUTP, OUTN and VCM leave the core. The power-down buffer and clamps sit in a row above CP with the bias pins on the top edge at its left end, under the bias bank, and the degeneration bypass bank (CSB, four 62 um plates) fills the top between them and the output plates. MIM.g allows at most 5625 um2 in one MIM device, so the large capacitors are banks of equal plates.
+The floorplan follows what the core's pins join. Along the bottom edge, from the pad side, sit the input coupling bank (CIN, four 62 x 67.5 um plates), the input stage (MN1 in one piece and MP1 in two, in a substrate ring) under CP, RF standing beside CP, the drop of X, the column of the second gain setting, the peaking damper RLP and CB, so that the input node, X, LFA and LPB meet their pins within a few tens of um of the inductor row under the core. The balun column (MSF and MCS, then the two sink rows) stands beside CB with its channel of spines, RS, RD and RDP to the right, and the two output coupling plates (CO, 51.6 um) are stacked at the right edge, where OUTP, OUTN and VCM leave the core. The power-down buffer and clamps sit in a row above CP with the bias pins on the top edge at its left end, under the bias bank, and the degeneration bypass bank (CSB, four 62 um plates) fills the top between them and the output plates. MIM.g allows at most 5625 um2 in one MIM device, so the large capacitors are banks of equal plates.
 
 Sign-off extracts capacitance only, so the wiring is drawn to carry its currents with negligible resistance. Every source and drain finger has its own via stack to a track that is doubled on the metals above, the supplies run on TopMetal1, and the gates of MN1, MP1 and the balun sit on buses of Metal4, Metal5 and TopMetal1, each gate bar with two rows of contacts. No overlapping via arrays place a cut twice. The `wiring` bench reads the GDS and the operating-point currents of its own run at each corner, with the metal sheets at the corner's temperature, and prints the worst current against the kit's limit (`em_ratio_max`), the worst series resistance of a signal connection (`signal_r_max_ohm`) and the same with every cut at the kit's highest resistance (`signal_r_worst_cut_ohm`); the figures are in the results above. Two metal fill-exclusion areas of at most 400 um cover the whole core, so chip fill adds nothing that the extraction does not see.
 
-MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 fingers. MSN and MCN (10 um fingers) are interleaved in two rows of six 15-finger pieces, ABBAAB over BAABBA, so each pair of rows is common-centroid. Every NMOS piece of the input stage, the balun and the sinks has a substrate tie on each side. In the power-down row the small switches share their ties in groups, so MBN2, MCG and MCSN have no tie beside them (the nearest is one or two switches away), which stands open in `signoff/pending`. BP and BN do not run on matched tracks (BP's band track is 4.2 um wide and BN's 3.4 um, and their runs to the plates differ in shape), but their runs are split so that the extraction gives them equal wiring capacitance: BP 61.4 fF and BN 59.9 fF, 1.6 fF apart (summed from the extracted netlist of `signoff run signoff/binbal_core.toml`). 7.88% of the core lies more than 2 um from any shape, against 5% aimed at, which stands open in `signoff/pending` after the three attempts recorded in [doc/attempts/empty_share.rst](doc/attempts/empty_share.rst).
+MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 fingers. MSN and MCN (10 um fingers) are interleaved in two rows of six 15-finger pieces, ABBAAB over BAABBA, so each pair of rows is common-centroid. Every NMOS piece of the input stage, the balun and the sinks has a substrate tie on each side. In the power-down row the small switches share their ties in groups, so MBN2, MCG and MCSN have no tie beside them (the nearest is one or two switches away), which stands open in `signoff/pending`. BP and BN do not run on matched tracks (BP's band track is 4.2 um wide and BN's 3.4 um, and their runs to the plates differ in shape), but their runs are split so that the extraction gives them equal wiring capacitance: BP 61.4 fF and BN 59.9 fF, 1.6 fF apart (summed from the extracted netlist of `signoff run signoff/binbal_core.toml`). 7.23% of the core lies more than 2 um from any shape, against 5% aimed at, which stands open in `signoff/pending` after the three attempts recorded in [doc/attempts/empty_share.rst](doc/attempts/empty_share.rst).
 
 | Port | Edge | Layer | Label at (um) | Net |
 |---|---|---|---|---|
@@ -76,16 +76,17 @@ MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 finger
 | LGB | bottom | TopMetal1 | (127.95, 0) | input node: MN1 gate, RF, CP top plate, from LG |
 | LFA | bottom | Metal3 | (195.0, 0) | RF, to LF |
 | LFB | bottom | Metal5 | (199.5, 0) | X node: MN1 and MP1 drains, to LF and LP |
-| LPB | bottom | TopMetal1 | (205.0, 0) | from LP, through RLP to the CB top plate |
+| LPB | bottom | TopMetal1 | (330.0, 0) | from LP, through RLP to the CB top plate |
+| LOWGAIN | top | Metal4 | (127.05, 138.8) | gain setting, high for low gain |
 | PD, PDB, VBN, VBP, VBG | top | Metal4 | (128.15 to 134.55, 138.8), 1.6 um apart | power-down input, inverted PD to the bias bank, and bias lines |
-| OUTP | right | TopMetal1 | (512.67, 88.6) | CO top plate, the coupled output |
-| OUTN | right | TopMetal1 | (512.67, 26.4) | CO top plate, the coupled output |
-| VCM | right | Metal3 | (512.67, 2.0) | output common mode, through RVP and RVN |
+| OUTP | right | TopMetal1 | (637.67, 88.6) | CO top plate, the coupled output |
+| OUTN | right | TopMetal1 | (637.67, 26.4) | CO top plate, the coupled output |
+| VCM | right | Metal3 | (637.67, 2.0) | output common mode, through RVP and RVN |
 | VDD, VSS | rails | TopMetal1 | on their spines | supplies; VSS is the one substrate tap |
 
 Every route outside the core carries a wire-load estimate in `cells/binbal.spice`: a kit cparasitic, an Rparasitic and a series inductance of 1 pH/um, with its length taken from the drawn pin to the stated position of its far end (the inductors LG, LF and LP in a row 20 um under the bottom edge, the bias bank 20 um above the top edge at the left end, the mixer 20 um to the right). `tests/test_pins.py` builds the GDS and fails when a pin is not on its edge or lies farther from its far end than its estimate's length.
 
-The drawn core is 71,242 um2 (`binbal_core.area_um2`, 513.27 x 138.80 um), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core, and 8.5 minutes with binbal_ctrl in d_cosim (bench `listen`). With `-j 5` beside other runs, `signoff run signoff/binbal.toml --release` took 23.6 minutes and `signoff run signoff/binbal_core.toml --release` 9.6 minutes with `-j 3`. On a fresh clone with all 8 cores, `make sim` runs every bench at tt in 10 minutes 19 seconds, about the time of its longest bench (`listen`). The whole `.ci/run` of a clean clone of commit 761993f, with an empty HOME on 8 cores, took 24.5 minutes (`signoff run` 19.1 minutes for `signoff/binbal.toml` and 5.0 minutes for `signoff/binbal_core.toml`), and both ended SIGNOFF PASS.
+The drawn core is 88,592 um2 (`binbal_core.area_um2`, 638.27 x 138.80 um), with DRC clean and LVS matched, against the 77,163 um2 that the plan aims at, which stands open in `signoff/pending`. Magic extracts the wiring as capacitance only, and every finger as its own transistor. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core, and 8.5 minutes with binbal_ctrl in d_cosim (bench `listen`). With `-j 5` beside other runs, `signoff run signoff/binbal.toml --release` took 23.6 minutes and `signoff run signoff/binbal_core.toml --release` 9.6 minutes with `-j 3`. On a fresh clone with all 8 cores, `make sim` runs every bench at tt in 10 minutes 19 seconds, about the time of its longest bench (`listen`). The whole `.ci/run` of a clean clone of commit 761993f, with an empty HOME on 8 cores, took 24.5 minutes (`signoff run` 19.1 minutes for `signoff/binbal.toml` and 5.0 minutes for `signoff/binbal_core.toml`), and both ended SIGNOFF PASS.
 
 ## Sign-off
 
