@@ -14,14 +14,16 @@ XMLP3 LGOFF LGON VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMLN3 LGOFF LGON VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * feedback branch
-* About 43 ohm. The gate is most of the branch (19 ohm at ff_hot, 100 ohm at ss_hot, 160 ohm
-* at ss_cold), because a longer XRFL raised low-gain S11 and lost the step at 0.3 GHz.
+* About 43 ohm, 2 um wide so that each head takes a wide pad. The gate is most of the branch
+* (15 ohm at ff_hot, 83 ohm at ss_hot, 130 ohm at ss_cold), because a longer XRFL raised
+* low-gain S11 and lost the step at 0.3 GHz.
 XRFL IN FL VSS rsil w=2u l=12u
-* 0.49 pF carries the feedback past XRFL at the top of the band, where the high-gain response
-* falls, so the step holds at 6 GHz
+* 0.94 pF carries the feedback past XRFL at the top of the band, where the high-gain response
+* falls, so the step holds at 6 GHz. Each size up cost about as much mid-band NF as it gained.
 XCFL IN FL cap_cmim w=25u l=25u
 * Both ends sit near 0.67 V, where the NMOS barely conducts below ff, so the PMOS leads.
-* Off, each um puts about 0.55 fF on each end, and high gain at ss_hot sets the width.
+* Off, each um puts about 0.55 fF on each end, so the width is set by the step and by the
+* high-gain gain at ss_hot. A quarter of the branch at ss_cold would take about 300 um.
 XMTP FL LGOFF X VDD sg13_lv_pmos w=148u l=0.13u ng=74
 XMTN FL LGON X VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
@@ -36,7 +38,7 @@ XCSH2 SH SHB cap_cmim w=54u l=68u
 XCSH3 SH SHB cap_cmim w=111u l=15.6u
 XCSH4 SH SHB cap_cmim w=20.4u l=37.4u
 * About 13 ohm at tt. A wider switch deepens the step at 6 GHz but raises low-gain NF
-* in mid-band, where the step is largest.
+* in mid-band, where the step is largest. 1 um fingers give it many drain stubs.
 XMSH SHB LGON VSS VSS sg13_lv_nmos w=50u l=0.13u ng=50
 
 .ends gain_step
