@@ -9,7 +9,7 @@ XMLN1 LGN LOWGAIN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * drives about 60 um of NMOS switch gate
 XMLP2 LGON LGN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMLN2 LGON LGN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-* drives the 120 um PMOS gate
+* drives the 148 um PMOS gate
 XMLP3 LGOFF LGON VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMLN3 LGOFF LGON VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
@@ -31,8 +31,7 @@ XMTN FL LGON X VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * 3.5 ohm in series with the switch
 XRSH X SH VSS rsil w=8u l=4u
 * 14 pF in four plates, each as large as its space in the core, bottom plates on the switch
-* side. The least step is at 0.3 GHz at tt, ss_cold and ff_hot, and 17 pF gained only 0.7 to
-* 1 dB there.
+* side. The plates set the step at 0.3 GHz, which was 10.3 dB at ss_cold with 12 pF.
 XCSH1 SH SHB cap_cmim w=111u l=29.7u
 XCSH2 SH SHB cap_cmim w=54u l=68u
 XCSH3 SH SHB cap_cmim w=111u l=15.6u
