@@ -1,4 +1,4 @@
-* binbal switch_loads: capacitance at LGB, LFB and LFA in high gain, from a 1 GHz test current
+* binbal switch_loads: capacitance at LGB, LFB and LFA in power-down with LOWGAIN low, from a 1 GHz test current
 .include cells/binbal.spice
 .include benches/reference.spice
 
@@ -17,7 +17,8 @@ cloadn outn 0 100f
 * mixer common mode, 0.6 V through its own 1 kohm
 vvcm vcmsrc 0 0.6
 rvcm vcmsrc vcm 1k
-vpd pdsrc 0 0
+* power-down, so the stage around the nodes is off
+vpd pdsrc 0 {vdd}
 rpd pdsrc pd 500
 * high gain
 vlg lgsrc 0 0
@@ -30,7 +31,12 @@ itestlfa 0 xdut.lfa dc 0 ac 0
 
 .control
 * The node's admittance to the test current, read as a capacitance. Only the difference
-* between two cores means anything, since each node also carries the stage around it.
+* between two cores means anything, since each node also carries RF, LF and the off stage.
+op
+let x_dc = v(xdut.lfb)
+let in_dc = v(xdut.lgb)
+echo "x_dc_v = $&x_dc"
+echo "in_dc_v = $&in_dc"
 alter @itestlgb[acmag] = 1
 ac lin 1 1G 1G
 let lgb_ff = imag(1 / v(xdut.lgb)) / (2 * pi * 1e9) * 1e15
