@@ -8,8 +8,9 @@ low gain the balun's noise is referred to the input through the lower gain of
 the input stage, so NF rises with the step. The step is least at the band edges
 and largest in mid-band, near 2 GHz, where NF is worst. On the extracted core no
 size met both rows at ss_hot, and the step was kept. Three attempts are recorded
-here, each from ``signoff sim signoff/binbal.toml ac_low noise_low`` on the
-extracted core of that layout, and the row stands in ``signoff/pending``.
+here with the final layout, each from ``signoff sim signoff/binbal.toml ac_low
+noise_low`` on the extracted core of that layout, and the row stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,6 +32,11 @@ extracted core of that layout, and the row stands in ``signoff/pending``.
      - XCFL 0.79 pF (23 um square)
      - 10.33 at ss_hot
      - 12.65 at ss_hot, 12.57 at ff_hot
+   * - Final layout
+     - XCFL 0.94 pF (25 um square), after the wiring of the column was widened
+       for the 1 ohm bound, which cost about 0.2 dB of high-gain gain at 6 GHz
+     - 10.18 at ss_hot
+     - 12.76 at ss_hot, 12.85 at ff_hot
 
 Schematic sweeps at ss_hot, ss_cold and ff_hot over XCFL (18 to 30 um square),
 the gate PMOS (120 to 150 um), the shunt switch (45 to 65 um) and XRFL (3 to
