@@ -61,3 +61,10 @@ balun column. Taking the last 2,050 um2 out needs either a core about 15 um lowe
 with CSB on two rows of smaller plates and the balun column rebuilt beside them,
 or blocks of real function in the three corners above. Neither was drawn in this
 release. Drawing idle metal there would only satisfy the count.
+
+The second gain setting's column (``make layout`` after it) brought the share to
+7.18%. Its lower plates cover the buffer and the space over the gate, and its
+upper plates take the top strip that the column opens, so the column adds about
+500 um2 of empty area, mostly above XCFL and between the lower plate and RLP,
+while the core grows by 17,350 um2. The three regions above stay as they were,
+shifted right with the column.
