@@ -64,7 +64,7 @@ release. Drawing idle metal there would only satisfy the count.
 
 The second gain setting's column (``make layout`` after it) brought the share to
 7.18%. Its lower plates cover the buffer and the space over the gate, and its
-upper plates take the top strip that the column opens, so the column adds about
-500 um2 of empty area, mostly above XCFL and between the lower plate and RLP,
-while the core grows by 17,350 um2. The three regions above stay as they were,
-shifted right with the column.
+upper plates take the top strip that the column opens, so the empty area grows
+by about 740 um2 (to 6,359 um2), mostly above XCFL and between the lower plate
+and RLP, while the core grows by 17,350 um2. The three regions above stay, the
+last two shifted right with the column.
