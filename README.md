@@ -88,6 +88,51 @@ Every route outside the core carries a wire-load estimate in `cells/binbal.spice
 
 The drawn core is 88,592 um2 (`binbal_core.area_um2`, 638.27 x 138.80 um), with DRC clean and LVS matched, against the 77,163 um2 that the plan aims at, which stands open in `signoff/pending`. Magic extracts the wiring as capacitance only, and every finger as its own transistor. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core, and 8.5 minutes with binbal_ctrl in d_cosim (bench `listen`). With `-j 5` beside other runs, `signoff run signoff/binbal.toml --release` took 23.6 minutes and `signoff run signoff/binbal_core.toml --release` 9.6 minutes with `-j 3`. On a fresh clone with all 8 cores, `make sim` runs every bench at tt in 10 minutes 19 seconds, about the time of its longest bench (`listen`). The whole `.ci/run` of a clean clone of commit 761993f, with an empty HOME on 8 cores, took 24.5 minutes (`signoff run` 19.1 minutes for `signoff/binbal.toml` and 5.0 minutes for `signoff/binbal_core.toml`), and both ended SIGNOFF PASS.
 
+## Second gain setting
+
+LOWGAIN (high for low gain) lowers the gain by at least 10 dB while the input stays matched. In a shunt-feedback stage the input resistance is about RF/(1 + A), so the block lowers both: a second feedback branch runs from the input node to X across RF and LF, and a shunt at X runs through MIM plates to VSS. Both ends of the branch sit near 0.67 V, where an NMOS with its gate at VDD hardly conducts at the slow corners, so the branch switch is a transmission gate led by its PMOS. The shunt's switch is an NMOS at the VSS end of its plates. The block is `cells/gain_step.spice`, instanced in binbal_core with IN on LGB and X on LFB, and it is drawn in a column between the X drop and RLP.
+
+| Part | Devices | Size | Role |
+|---|---|---|---|
+| LOWGAIN buffer | XMLP1 to XMLP3, XMLN1 to XMLN3 | minimum first stage, then 4/2 um | LGN, LGON (NMOS gates) and LGOFF (PMOS gate) |
+| Feedback branch | XRFL | rsil 2 x 12 um, about 43 ohm | resistive part of the branch |
+| | XCFL | cap_cmim 25 x 25 um, 0.94 pF | carries the feedback past XRFL at the top of the band |
+| | XMTP, XMTN | PMOS 148 um, NMOS 8 um | the gate, 15 ohm at ff_hot and 130 ohm at ss_cold |
+| Shunt at X | XRSH | rsil 8 x 4 um, 3.5 ohm | series part of the shunt |
+| | XCSH1 to XCSH4 | 14 pF in four plates | shunt capacitor, bottom plates on the switch side |
+| | XMSH | NMOS 50 um | about 13 ohm at tt |
+
+The rows of the second setting and the binding rows in high gain, from one `signoff sim signoff/binbal.toml ac sparam noise ac_low sparam_low noise_low wiring --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on the extracted core of the final layout (signoff labels them "schematic", because the bias bank is not drawn):
+
+| Row | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
+|---|---|---|---|---|---|---|
+| Gain step, high minus low, least from 0.3 to 6 GHz (`gain_step_min_db`) | 11.83 dB | 10.70 dB | 10.18 dB | 12.29 dB | at least 10 dB | `ac_low` |
+| S11 in low gain, greatest from 0.3 to 6 GHz (`low_s11_max_db`) | -11.56 dB | -14.15 dB | -14.47 dB | -9.19 dB | at most -7 dB | `sparam_low` |
+| Amplitude imbalance in low gain at 6 GHz (`low_imbalance_6g_db`) | 1.12 dB | 1.55 dB | 1.51 dB | 0.62 dB | at most 2 dB | `ac_low` |
+| NF in low gain, greatest from 0.3 to 6 GHz (`low_nf_max_db`) | 11.78 dB | 10.74 dB | 12.76 dB | 12.85 dB | at most 12 dB | `noise_low` |
+| mu in low gain, least from 0.1 to 30 GHz (`low_mu_min`) | 1.033 | 1.036 | 1.041 | 1.030 | at least 1 | `sparam_low` |
+| Gain in high gain, least from 0.3 to 6 GHz (`gain_min_db`) | 12.93 dB | 12.53 dB | 11.06 dB | 13.28 dB | at least 10 dB | `ac` |
+| NF in high gain, greatest from 0.3 to 6 GHz (`nf_max_db`) | 4.32 dB | 3.91 dB | 4.69 dB | 4.81 dB | at most 5.5 dB | `noise` |
+| S11 in high gain, greatest from 0.3 to 6 GHz (`s11_max_db`) | -11.54 dB | -10.30 dB | -10.48 dB | -10.78 dB | at most -7 dB | `sparam` |
+
+IIP3 in low gain at 2.4 GHz is 12.6 dBm at tt (`iip3_low`, at least 0 dBm), and the stretch IIP3 in high gain -4.9 dBm, both from `signoff sim signoff/binbal.toml iip3 iip3_low --corner tt` on the extracted core with XCFL at 0.79 pF, one step before the final layout. The gain settles within 1 dB in about 1 ns after either edge of LOWGAIN (`gain_switch`, 0.81 ns at tt on the first drawn core, against 100 ns), because the switches carry no DC and the shunt plates hold their charge. With the wiring of the column the drawn core keeps every connection within the project's bounds: 0.93 ohm at worst at ss_hot and ff_hot (`signal_r_max_ohm`), 1.33 ohm with every cut at its highest (`signal_r_worst_cut_ohm`) and 0.45 of the kit's current limit (`em_ratio_max`, ff_hot).
+
+NF in low gain misses its 12 dB bound at ss_hot and ff_hot and stands in `signoff/pending`. The balun's noise is referred to the input through the lower gain of the input stage, and every size that held the step at 6 GHz raised mid-band NF about as much ([doc/attempts/low_nf_max_db.rst](doc/attempts/low_nf_max_db.rst)). The transmission gate is not sized to a quarter of the branch at ss_cold, which would take about 300 um and 170 fF on each end. The branch is mostly gate, and the low-gain rows hold at every corner instead (design notes, "Quarter rule for the gate").
+
+In high gain the switches are off, and their capacitance loads the input node and X. `benches/switch_loads.sp` drives a 1 GHz test current into LGB, LFB and LFA in turn and reads all three node voltages. The three-port admittance of the final core less that of the core before the second setting (the main line's layout and cells, extracted alike) gives what the switches, their wiring and the new plates add, since the stage and the off-core inductors cancel between the two. These loads are well over the plan's budget, and the high-gain rows above still hold.
+
+| Node | Added, tt | ss_cold | ss_hot | ff_hot | Budget |
+|---|---|---|---|---|---|
+| Input node (LGB) | 89.4 fF | 90.2 fF | 88.8 fF | 88.1 fF | 40 fF |
+| X (LFB) | 225.0 fF | 230.1 fF | 226.4 fF | 219.5 fF | 60 fF |
+| LFA | 0.3 fF | 0.1 fF | 0.2 fF | 0.1 fF | 30 fF |
+
+A further 4.6 to 7.5 fF couples the input node to X. At X most of the load is the off gate (about 80 fF), the shunt switch and the bottom plates of the shunt plates, which X sees through the plates, and the input node sees the gate's other side through XRFL and XCFL.
+
+The column and its plates make the core 88,592 um2 (638.27 x 138.80 um), against 71,242 um2 before and the 77,163 um2 of the plan, and 7.18% of it lies more than 2 um from any shape (7.88% before). Both stand in `signoff/pending`. The fourth plate fills the space over the gate, and the upper plates take the top strip that the column opens, one under the VDD bus and one over it.
+
+The planted fault lowgain_branch draws XRFL at a tenth of its length and is aimed at `low_s11_max_db`. On a patched copy it moved low-gain S11 at ff_hot from -9.19 to -7.23 dB, short of the -7 dB bound, because the gate is most of the branch, so the fault is not caught and stands in `signoff/pending`.
+
 ## Sign-off
 
 `signoff` is a tool this project needs and does not contain. It is installed on the project's machines, and `signoff help` describes it. `signoff run signoff/binbal.toml` runs every bench at the four corners of the locked limits (tt, ss_cold, ss_hot, ff_hot), the 30-sample mismatch run of the imbalance and the planted faults, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints, with its reason.
