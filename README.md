@@ -21,7 +21,7 @@ binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard rec
 
 ## Results
 
-Every transistor figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout, in the floorplan of the third release) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml --release` at the four locked corners, which ended SIGNOFF PASS with 6 of 6 planted faults caught. signoff labels these figures "schematic", because the bias bank is not drawn. The model's figures come from the Python model with parameters from block runs of the same netlist, and the controller's from its Icarus testbenches and its routed layout. The worst column gives the corner where the row is tightest. Every corner is in the [datasheet](doc/datasheet.rst).
+Every transistor figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout, in the floorplan of the third release) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml --release` at the four locked corners, which ended SIGNOFF PASS with 6 of 6 planted faults caught. signoff labels these figures "schematic", because the bias bank is not drawn. The model's figures come from the Python model with parameters from block runs of the same netlist, and the controller's from its Icarus testbenches and its routed layout. The worst column gives the corner where the row is tightest. Every corner is in the [datasheet](doc/datasheet.rst). The table predates the second gain setting, whose switches and plates lower the high-gain figures, and the rows of the final core are in the section "Second gain setting" below.
 
 | Figure | Extracted at tt | Worst, extracted | Limit | Bench |
 |---|---|---|---|---|
