@@ -28,6 +28,9 @@ crst rst_n 0 5f
 vlisten listensrc 0 pulse(0 {vdd} 42n 100p 100p 1 2)
 rlisten listensrc listen 100
 clisten listen 0 5f
+vlowgain lowgainsrc 0 0
+rlowgain lowgainsrc low_gain 100
+clowgain low_gain 0 5f
 
 * wake_cycles = 10 (1010), set during reset
 vwake3 wake3src 0 pulse(0 {vdd} 2n 100p 100p 1 2)
@@ -55,13 +58,15 @@ cwake0 wake0 0 5f
 * delay of the kit's sg13g2_dfrbp_1 at typical.
 .model listen_ctrl d_cosim simulation="ivlng" delay=250p sim_args=["$ROOT/build/ctrl/listen_ctrl.vvp"]
 
-* bits go MSB first onto inputs[6:0] = {clk, rst_n, listen, wake_cycles[3:0]}
-actrl_in [clk rst_n listen wake3 wake2 wake1 wake0] [dclk drst dlisten dwake3 dwake2 dwake1 dwake0] ctrl_in
-actrl [dclk drst dlisten dwake3 dwake2 dwake1 dwake0] [dpd_n dready] listen_ctrl
+* bits go MSB first onto inputs[7:0] = {clk, rst_n, listen, low_gain, wake_cycles[3:0]}
+actrl_in [clk rst_n listen low_gain wake3 wake2 wake1 wake0] [dclk drst dlisten dlow_gain dwake3 dwake2 dwake1 dwake0] ctrl_in
+actrl [dclk drst dlisten dlow_gain dwake3 dwake2 dwake1 dwake0] [dpd_n dready dlowgain] listen_ctrl
 actrl_pd [dpd_n] [pdctrl] ctrl_pd
-actrl_ready [dready] [ready] ctrl_out
+actrl_ready [dready dlowgain] [ready lowgainctrl] ctrl_out
 rpd pdctrl pd 500
 cready ready 0 5f
+rlowgainout lowgainctrl lowgain 500
+clowgainout lowgain 0 5f
 
 .control
 save v(outp) v(outn) v(pd) v(ready)

@@ -8,24 +8,28 @@ module binbal_ctrl_reset_tb;
   logic       clk = 1'b0;
   logic       rst_n;
   logic       listen;
+  logic       low_gain;
   logic [3:0] wake_cycles;
   wire        pd;
+  wire        lowgain;
   wire        ready;
 
   binbal_ctrl dut (
     .clk(clk),
     .rst_n(rst_n),
     .listen(listen),
+    .low_gain(low_gain),
     .wake_cycles(wake_cycles),
     .pd(pd),
+    .lowgain(lowgain),
     .ready(ready)
   );
 
   always #(PERIOD / 2) clk = !clk;
 
   // checks
-  // A sample counts when pd or ready is X or Z, or, while reset holds, is not at
-  // its reset value (pd high, ready low).
+  // A sample counts when pd, lowgain or ready is X or Z, or, while reset holds, is not
+  // at its reset value (pd high, lowgain low, ready low).
   integer unknown_outputs = 0;
   integer samples = 0;
   logic   in_reset;
@@ -37,10 +41,11 @@ module binbal_ctrl_reset_tb;
 
   task automatic sample(input string where);
     samples = samples + 1;
-    if (!known(pd) || !known(ready) || (in_reset && (pd !== 1'b1 || ready !== 1'b0))) begin
+    if (!known(pd) || !known(lowgain) || !known(ready)
+        || (in_reset && (pd !== 1'b1 || lowgain !== 1'b0 || ready !== 1'b0))) begin
       unknown_outputs = unknown_outputs + 1;
       if (unknown_outputs <= 20)
-        $display("%t %s: pd=%b ready=%b", $time, where, pd, ready);
+        $display("%t %s: pd=%b lowgain=%b ready=%b", $time, where, pd, lowgain, ready);
     end
   endtask
 
@@ -52,14 +57,16 @@ module binbal_ctrl_reset_tb;
 
   task automatic random_inputs;
     listen      = $random(seed);
+    low_gain    = $random(seed);
     wake_cycles = $random(seed);
   endtask
 
   initial begin
-    // power-up: reset, listen and wake_cycles all unknown
+    // power-up: reset and every input unknown
     in_reset    = 1'bx;
     rst_n       = 1'bx;
     listen      = 1'bx;
+    low_gain    = 1'bx;
     wake_cycles = 4'bxxxx;
     #13 rst_n = 1'b0;
     #1 in_reset = 1'b1;
@@ -79,11 +86,13 @@ module binbal_ctrl_reset_tb;
       repeat (30) begin
         @(posedge clk);
         #1 listen = $random(seed);
+        low_gain = $random(seed);
       end
 
       // asserted again mid-operation, with the inputs unknown
       #2 rst_n = 1'b0;
       listen      = 1'bx;
+      low_gain    = 1'bx;
       wake_cycles = 4'bxxxx;
       #1 in_reset = 1'b1;
       sample("reset asserted");
