@@ -2,8 +2,8 @@
 
 Runs the stock ORFS flow on flow/binbal_ctrl, times the routed database in one
 OpenROAD session for each corner with a 5% derate, and prints the worst slacks,
-the router's remaining violations and the cell count and areas. Runs as a signoff
-command bench, and from `make ctrl-flow`."""
+the router's remaining and antenna violations, and the cell count and areas. Runs
+as a signoff command bench, and from `make ctrl-flow`."""
 
 import argparse
 import math
@@ -79,6 +79,25 @@ def route_violations(report, log):
     return listed
 
 
+def antenna_violations(report, log):
+    """Nets that break an antenna rule after detailed routing.
+
+    The report of the router's last antenna check lists each violating net under a
+    'Net:' line and is empty when none is left. The count in the log's last ANT-0002
+    line, which comes from that same check, must agree with it."""
+    if report is None:
+        raise FlowError("the detailed router's antenna report is missing")
+    if log is None:
+        raise FlowError("the detailed router's log is missing")
+    listed = len(re.findall(r"^Net: ", report, re.MULTILINE))
+    counts = re.findall(r"ANT-0002\]\s+Found (\d+) net violations\.", log)
+    if not counts:
+        raise FlowError("the detailed router's log gives no antenna count")
+    if int(counts[-1]) != listed:
+        raise FlowError(f"the router's log counts {counts[-1]} antenna violations, its report lists {listed}")
+    return listed
+
+
 def read_text(path):
     try:
         with open(path) as file:
@@ -150,8 +169,9 @@ def main(argv=None):
         shutil.rmtree(work, ignore_errors=True)
         os.makedirs(work)
         run_flow(flow_home, work, args.cores)
-        violations = route_violations(read_text(os.path.join(reports, "5_route_drc.rpt")),
-                                      read_text(os.path.join(logs, "5_2_route.log")))
+        route_log = read_text(os.path.join(logs, "5_2_route.log"))
+        violations = route_violations(read_text(os.path.join(reports, "5_route_drc.rpt")), route_log)
+        antennas = antenna_violations(read_text(os.path.join(reports, "drt_antennas.log")), route_log)
         corners = {corner: time_corner(flow_home, results, work, corner) for corner in LIBERTY}
         worst = worst_slacks(corners)
     except FlowError as error:
@@ -165,6 +185,7 @@ def main(argv=None):
     print(f"setup_slack_ns = {worst['setup_slack_ns'][0]:.4f}")
     print(f"hold_slack_ns = {worst['hold_slack_ns'][0]:.4f}")
     print(f"route_violations = {violations}")
+    print(f"antenna_violations = {antennas}")
     print(f"cells = {corners['slow']['cells']:.0f}")
     print(f"cell_area_um2 = {corners['slow']['cell_area_um2']:.1f}")
     print(f"core_area_um2 = {corners['slow']['core_area_um2']:.1f}")

@@ -93,6 +93,41 @@ def test_missing_or_disagreeing_router_output_fails(report, log):
         ctrl_flow.route_violations(report, log)
 
 
+ANTENNA_LOG = ("[INFO GRT-0012] Found 0 antenna violations.\n"
+               "[INFO ANT-0002] Found {} net violations.\n"
+               "[INFO ANT-0001] Found 0 pin violations.\n")
+
+
+def test_antenna_report_with_violations():
+    report = read("fixtures", "ctrl_flow", "drt_antennas_3nets.rpt")
+    assert ctrl_flow.antenna_violations(report, ANTENNA_LOG.format(3)) == 3
+
+
+def test_clean_antenna_check_has_an_empty_report():
+    assert ctrl_flow.antenna_violations("", ANTENNA_LOG.format(0)) == 0
+
+
+def test_last_antenna_check_counts():
+    report = read("fixtures", "ctrl_flow", "drt_antennas_3nets.rpt")
+    log = ANTENNA_LOG.format(0) + ANTENNA_LOG.format(3)
+    assert ctrl_flow.antenna_violations(report, log) == 3
+    with pytest.raises(ctrl_flow.FlowError):
+        ctrl_flow.antenna_violations(report, ANTENNA_LOG.format(3) + ANTENNA_LOG.format(0))
+
+
+@pytest.mark.parametrize("report, log", [
+    (None, ANTENNA_LOG.format(0)),
+    ("", None),
+    ("", "[INFO DRT-0199]   Number of violations = 0."),
+    ("", "[INFO ANT-0002] Found some net violations."),
+    ("", ANTENNA_LOG.format(2)),
+    ("Net: _01_\n  Pin:   _26_/A (sg13g2_inv_1)\n", ANTENNA_LOG.format(0)),
+])
+def test_missing_or_disagreeing_antenna_output_fails(report, log):
+    with pytest.raises(ctrl_flow.FlowError):
+        ctrl_flow.antenna_violations(report, log)
+
+
 def test_missing_tool_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert ctrl_flow.main(["--work", str(tmp_path / "work")]) == 1

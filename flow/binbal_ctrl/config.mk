@@ -29,11 +29,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Timing is repaired after the tree by our own step, which reads the SDC again
-# with the tree in place.
+# Timing is repaired after the tree by our own step, with the clock propagated.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(CTRL_FLOW_DIR)/post_cts.tcl
-export CTRL_SDC_FILE = $(CTRL_FLOW_DIR)/constraint.sdc
 
 # Decap cells are left out of the fill.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

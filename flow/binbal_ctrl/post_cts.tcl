@@ -1,6 +1,5 @@
 # Timing repair on the built tree
-# SDC_FILE is unset by this stage, so the constraints come from CTRL_SDC_FILE.
-read_sdc $::env(CTRL_SDC_FILE)
+# The stage has already read its constraints (3_place.sdc), so only the clock is propagated.
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 repair_timing_helper
