@@ -1,12 +1,14 @@
 binbal_ctrl, the power-down controller
 ======================================
 
-binbal_ctrl drives the PD pin of binbal for duty-cycled listening. The receiver
-asks for the LNA by raising listen, and binbal_ctrl releases PD on the next clock
-edge and raises ready once the LNA has had wake_cycles clock periods to wake up.
-When listen falls, PD is asserted again on the next edge and ready falls with it.
-The block is a few registers of synthesised logic (rtl/binbal_ctrl.sv) in the
-kit's SG13G2 standard cells, clocked at 100 MHz.
+binbal_ctrl drives the PD and LOWGAIN pins of binbal for duty-cycled listening.
+The receiver asks for the LNA by raising listen and for the low-gain setting by
+raising low_gain. binbal_ctrl releases PD a few clock edges later and raises
+ready once the LNA has had wake_cycles clock periods to wake up. A change of
+low_gain moves LOWGAIN, and ready is then held low for another wake_cycles
+periods while the gain settles. When listen falls, PD is asserted again and
+ready falls with it. The block is a few registers of synthesised logic
+(rtl/binbal_ctrl.sv) in the kit's SG13G2 standard cells, clocked at 100 MHz.
 
 Pins
 ----
@@ -26,30 +28,51 @@ Pins
        two-flop synchroniser
    * - listen
      - input
-     - receive request, synchronous to clk
+     - receive request, asynchronous, taken through a two-flop synchroniser
+   * - low_gain
+     - input
+     - low-gain request, asynchronous, taken through a two-flop synchroniser
    * - wake_cycles[3:0]
      - input
-     - clock periods from the fall of pd to ready (0 to 15), static
+     - clock periods from the fall of pd or a move of lowgain to ready (1 to
+       15, and 0 counts as 1), static
    * - pd
      - output
      - registered, to the PD pin of binbal, high during reset
+   * - lowgain
+     - output
+     - registered, to the LOWGAIN pin of binbal, low (high gain) during reset
    * - ready
      - output
-     - high once wake_cycles periods have passed since pd fell, low whenever
-       pd is high
+     - high once wake_cycles periods have passed since pd fell or lowgain
+       last moved, low whenever pd is high
 
 Operation
 ---------
 
-pd is the inverted listen request, registered once. A saturating counter counts
-the clock periods for which pd has been low, and ready is registered from it, so
-it rises on the edge wake_cycles periods after the edge where pd fell. With
-wake_cycles = 0, ready rises together with the fall of pd. The edge that raises
-pd also clears ready and the counter. wake_cycles must only be changed while pd
-is high, because the comparison is not guarded.
+listen and low_gain each pass through two flip-flops before any logic sees
+them. The first flop may go metastable when a request changes close to a clock
+edge, and it has a whole period to settle before the second flop takes it. Only
+the second flop fans out, so pd, lowgain, the counter and ready all act on the
+same value of a request. pd is the inverted listen request and lowgain the
+low_gain request, each registered once more after its synchroniser. A change
+at the pin is therefore taken by the first flop on the next rising edge and
+reaches pd or lowgain two edges after that, 20 to 30 ns later at 100 MHz.
+
+A saturating counter counts quiet periods, in which pd stays low and lowgain
+keeps its value. It restarts while pd is high, on the edge where pd falls and
+on every edge where lowgain moves. ready is registered from it and rises on the
+edge wake_cycles periods after the last restart. wake_cycles = 0 is taken as
+1, because ready would otherwise rise on the edge that releases pd and reach
+its pin first. In the routed block at the slow corner (bench ``ctrl_flow``,
+below), a rising ready arrives at its port 0.72 ns after the clock edge and a
+falling pd 0.76 ns after it. The edge that raises pd or
+moves lowgain also clears ready. wake_cycles must only be changed while pd is
+high, because the comparison is not guarded.
 
 The table follows one listen request with wake_cycles = 10. Edge numbers count
-the rising edges of clk, and listen is the value sampled at each edge.
+the rising edges of clk, and listen is the value sampled at each edge by the
+first flop.
 
 .. list-table::
    :header-rows: 1
@@ -57,34 +80,44 @@ the rising edges of clk, and listen is the value sampled at each edge.
    * - Edge
      - listen
      - pd after the edge
-     - Periods since pd fell
+     - Quiet periods
      - ready after the edge
    * - 0
      - 0
      - 1
      -
      - 0
-   * - 1
+   * - 1 and 2
+     - 1
+     - 1
+     -
+     - 0
+   * - 3
      - 1
      - 0
      - 0
      - 0
-   * - 2 to 10
+   * - 4 to 12
      - 1
      - 0
      - 1 to 9
      - 0
-   * - 11
+   * - 13
      - 1
      - 0
      - 10
      - 1
-   * - 12 to 29
+   * - 14 to 29
      - 1
      - 0
      - 11 to 15 (held)
      - 1
-   * - 30
+   * - 30 and 31
+     - 0
+     - 0
+     - 15 (held)
+     - 1
+   * - 32
      - 0
      - 1
      -
@@ -94,13 +127,20 @@ At 100 MHz, ready therefore rises 100 ns after PD is released, which is the
 specification's wake-up limit. A request of 10 periods or fewer never sees ready
 with this setting.
 
+A gain change works the same way. If low_gain is first sampled high at edge
+40 of the request above, lowgain rises and ready falls at edge 42, and ready
+rises again at edge 52, 100 ns after LOWGAIN moved. A low_gain pulse of one
+period moves lowgain twice, and ready waits wake_cycles periods after the
+second move.
+
 After reset
 -----------
 
-While rst_n is low, pd is high and ready is low, whatever listen and
-wake_cycles are. The synchroniser holds the registers in reset for two more
-rising edges after rst_n rises, so the third edge is the first at which pd can
-follow listen.
+While rst_n is low, pd is high and lowgain and ready are low, whatever the
+inputs are. The reset synchroniser holds every other register in reset for two
+more rising edges after rst_n rises, so the request synchronisers first sample
+at the third edge, and the fifth edge is the first at which pd or lowgain can
+follow a request.
 
 Verification
 ------------
@@ -112,30 +152,59 @@ or a count is not printed.
 
 The self-checking testbench (tb/binbal_ctrl_tb.sv) runs a reference model of the
 pin rules beside the controller. The model counts rising edges since the release
-of rst_n and periods since pd fell with plain integers, and the outputs are
-compared with it on every falling edge of clk, and one nanosecond after each
-reset assertion. ready high with pd not low counts as a failure of its own. For
-every wake_cycles from 0 to 15 the testbench sends listen pulses of one period,
-of wake_cycles and wake_cycles + 1 periods (ready just missed and just reached),
-shorter and much longer pulses, 24 pulses of random length and a stretch of
-random listen, both from a fixed seed. It also asserts rst_n twice in the middle
-of a request, once while the counter runs and once with ready high, at different
-offsets from the clock edge. A wake_cycles value for which ready never rose
-counts as a failure too. The clean controller passes 6830 checks with
-``failures = 0``.
+of rst_n and quiet periods with plain integers, and the outputs are compared
+with it on every falling edge of clk and one nanosecond after each reset
+assertion. ready high with pd not low counts as a failure of its own. Two more
+checks look at the order of the edges. The outputs are sampled on both clock
+edges, so that a sample at a rising edge shows them just before it and a sample
+at a falling edge just after. ready rising while pd was not yet low at the
+previous sample is a failure, and so is ready high at a sample where lowgain has
+moved since the previous one. A controller that raised ready on the edge that
+releases pd gave 46 failures of the first kind with wake_cycles = 0.
 
-The reset test (tb/binbal_ctrl_reset_tb.sv) starts with rst_n, listen and
-wake_cycles all unknown, asserts rst_n, holds it with the inputs unknown and then
-random, and releases it between clock edges. It then drives random requests and
-asserts rst_n again with the inputs unknown, four times over. It samples pd and
-ready on every falling edge from the first assertion on, and counts a sample in
-``unknown_outputs`` when either is X or Z, or, while rst_n is low, is not at its
-reset value. The clean controller gives ``unknown_outputs = 0`` in 154 samples.
+For every wake_cycles from 0 to 15 the testbench sends listen pulses of one
+period, of wake_cycles and wake_cycles + 1 periods (ready just missed and just
+reached), shorter and much longer pulses, then gain steps while listening: after
+ready, around the wake time, one-period low_gain pulses, and one step on the
+same edge as the request. It also steps the gain while pd is high and as listen
+falls, and sends 24 pulses of random length and a stretch of random listen,
+with a gain step in about one pulse of four and one period of eight, all from a
+fixed seed. It asserts rst_n twice in the middle of a request, once while the
+counter runs and once with ready high, at different offsets from the clock
+edge. A wake_cycles value for which ready never rose, or never rose again after
+a gain step, counts as a failure too. The clean controller passes 8508 checks
+with ``failures = 0``.
 
-The planted fault ready_early (tests/faults/ready_early.patch) makes the counter
-compare one short, so ready rises one period early for every wake_cycles from 1
-to 15. On a patched copy, ``python3 -m binbal.ctrl_sim`` printed
-``failures = 362``, and 0 on the clean copy.
+The reset test (tb/binbal_ctrl_reset_tb.sv) starts with rst_n and every input
+unknown, asserts rst_n, holds it with the inputs unknown and then random, and
+releases it between clock edges. It then drives random requests and asserts
+rst_n again with the inputs unknown, four times over. It samples pd, lowgain
+and ready on every falling edge from the first assertion on, and counts a
+sample in ``unknown_outputs`` when any of them is X or Z, or, while rst_n is
+low, is not at its reset value. The clean controller gives
+``unknown_outputs = 0`` in 154 samples, and a copy whose lowgain register has
+no reset gave 5.
+
+Two planted faults are patches of the RTL, each with its row in
+``signoff/binbal.toml`` that must then fail (``ctrl_failures``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - failures
+   * - ready_early
+     - the counter compares one short, so ready rises one period early for
+       every wake_cycles from 2 to 15
+     - 403
+   * - gain_ready
+     - a move of lowgain no longer restarts the counter, so ready stays high
+       across a change of setting
+     - 786
+
+Each count was printed by ``python3 -m binbal.ctrl_sim`` on a patched copy of
+the RTL, testbenches and scripts, and the clean copy gave 0.
 
 Physical design
 ---------------
@@ -144,31 +213,44 @@ Physical design
 scripts of the kit, platform ihp-sg13g2, on flow/binbal_ctrl/config.mk, from
 synthesis to the final GDS, with its work and results in build/ctrl_flow. It uses
 two cores. The flow repairs timing at the slow and fast corners together, with a
-hold margin of 0.1 ns, and its own step after clock tree synthesis reads the SDC
-again and repairs setup and hold on the built tree. Clock tree leaves are
-clustered by eight at most, because the Liberty fanout limit of 8 applies to the
-tree too. The routing tracks are set to 0.48 um in x and 0.42 um in y on Metal1
-to Metal5, on the cells' own grid, and the fill takes no decap cells.
+hold margin of 0.1 ns. The stock repair after clock tree synthesis is skipped
+and our own step takes its place, which propagates the clock and repairs setup
+and hold on the built tree with the constraints that the stage has already
+loaded. Clock tree leaves are clustered by eight at most, because the Liberty
+fanout limit of 8 applies to the tree too. The fill takes no decap cells.
+
+Two hook scripts change the platform's routing set-up. The routing tracks are
+set to 0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the cells' own
+grid. The global router's layer adjustment on Metal2 to Metal5 is 0.3, where
+the platform's own script gives 0.05, so the global router plans with 30% of
+every layer's capacity held back.
 
 The core is 64.3 um by 60.5 um, much larger than the cells need, because the
 stock power grid places TopMetal2 straps 13.6 um inside the core at a 75.6 um
 pitch. A core of 20% utilisation was too narrow for them.
 
-The constraints (flow/binbal_ctrl/constraint.sdc) give clk a 10 ns period, 3 ns
-of input delay on listen (0.5 ns at least) and 3 ns of output delay on pd and
-ready. rst_n and wake_cycles have only a 10 ns bound and no hold check, because
-rst_n is resynchronised on release and wake_cycles is static.
+The constraints (flow/binbal_ctrl/constraint.sdc) give clk a 10 ns period and
+3 ns of output delay on pd, lowgain and ready. rst_n, listen, low_gain and
+wake_cycles have only a 10 ns bound and no hold check, because rst_n, listen
+and low_gain land on synchronisers and wake_cycles is static.
 
 After routing, the script times the final database in two OpenROAD sessions,
 one with the slow library (1.08 V, 125 C) and one with the fast library
-(1.32 V, -40 C). Each reads the flow's extracted parasitics, propagates the
-clock, and sets a derate of 0.95 early and 1.05 late. The script prints the
-worst setup and hold slack over both corners, and the violations left by the
-detailed router, counted from its report and checked against the count in its
-log. A missing report or an unread figure fails the run.
+(1.32 V, -40 C). Both read the same parasitics, which the flow's last step
+extracts once with the platform's OpenRCX rules. Those rules hold a single
+nominal process corner, so the wiring's resistance and capacitance are the same
+in both sessions and only the cells change. Each session propagates the clock
+and sets a derate of 0.95 early and 1.05 late. The script prints the worst
+setup and hold slack over both corners and two counts from the detailed router.
+The first is the violations it left, counted from its report and checked
+against the count in its log. The second is the nets that break an antenna
+rule in the router's last antenna check, counted from that check's report
+(drt_antennas.log) and checked against the count it logs. A missing report,
+counts that disagree or an unread figure fail the run.
 
-The figures below were printed by ``make ctrl-flow``. The flow and the timing
-took 47 s of wall time.
+The figures below were printed by ``signoff sim signoff/binbal.toml ctrl_flow
+--corner tt`` on the routed block with its extracted parasitics. The flow and
+the timing took 45 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -178,23 +260,27 @@ took 47 s of wall time.
      - Fast corner
      - Limit
    * - Worst setup slack
-     - 5.870 ns
-     - 6.425 ns
+     - 6.036 ns
+     - 6.476 ns
      - at least 0
    * - Worst hold slack
-     - 0.374 ns
-     - 0.158 ns
+     - 0.288 ns
+     - 0.092 ns
      - at least 0
    * - Detailed routing violations
      - 0
      -
      - 0
+   * - Antenna violations after detailed routing
+     - 0
+     -
+     - 0
    * - Cells, fill left out
-     - 50
+     - 60
      -
      -
    * - Cell area
-     - 765.7 um2
+     - 1074.1 um2
      -
      -
    * - Core area
@@ -202,8 +288,11 @@ took 47 s of wall time.
      -
      -
 
-The 50 cells are 8 flip-flops, 27 multi-input gates, 3 inverters, 3 clock
-buffers and 9 buffers added by timing repair at the ports and for hold. The
-worst setup path runs from listen to the ready register at the slow corner, and
-the worst hold path runs from the lowest counter bit back to itself at the fast
-corner.
+Synthesis gives 41 cells: 13 flip-flops, 25 multi-input gates, 2 inverters and
+one tie cell, which holds the D input of the first reset flop high. The flow
+adds 7 input and 3 output buffers, one buffer from repair after placement, 4
+hold delay cells, and 3 clock buffers and a clock load inverter from clock tree
+synthesis, for 60 in all. The worst setup path runs from the pd register to
+the pd port at the slow corner, where the 3 ns output delay leaves 6.04 ns. The
+worst hold path runs from the second low_gain flop to the lowgain register at
+the fast corner.

@@ -561,6 +561,34 @@ from a line ``set clk_period`` in the SDC, and ours named the variable ``period`
 The SDC now uses ``clk_period``, and synthesis runs with 10000 ps. The controller
 came out the same (50 cells, same slacks), because its paths are short.
 
+Unsynchronised listen
+---------------------
+
+listen reached the D inputs of pd, the counter and ready with no synchroniser.
+At the slow corner it reached pd in 0.11 ns and ready in 0.96 ns, so a fall of
+listen inside that window left ready high with pd high for one cycle, and a
+metastable pd went straight to the analog PD pin. listen and low_gain now pass
+through two flops each, and only the second fans out, which delays pd and
+lowgain by two edges.
+
+ready ahead of PD
+-----------------
+
+With wake_cycles = 0, ready rose on the edge on which pd fell, and at the slow
+corner ready reached its pin 0.67 ns after the clock and pd 0.74 ns after it,
+so ready led the release. wake_cycles = 0 now counts as 1, and the testbench
+samples the outputs at both clock edges and fails when ready rises before pd has
+fallen. A copy with the old rule gave 46 such failures.
+
+Vector synchronisers in Icarus
+------------------------------
+
+The first synchronisers were two-bit vectors read by bit in an always_comb
+block, and Icarus 13 printed "sorry: constant selects in always_* processes are
+not fully supported" for each. The flops are now named one by one
+(listen_first, listen_synced and the same for low_gain), and the warning is
+gone.
+
 Python model
 ------------
 
