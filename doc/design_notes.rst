@@ -565,18 +565,19 @@ Unsynchronised listen
 ---------------------
 
 listen reached the D inputs of pd, the counter and ready with no synchroniser.
-At the slow corner it reached pd in 0.11 ns and ready in 0.96 ns, so a fall of
-listen inside that window left ready high with pd high for one cycle, and a
-metastable pd went straight to the analog PD pin. listen and low_gain now pass
+Timed at the slow corner with the derate on the routed block of the earlier RTL
+(bench ``ctrl_flow``), it reached pd 0.13 ns and ready 0.96 ns after its port,
+so a fall of listen inside that window left ready high with pd high for one
+cycle, and a metastable pd went straight to the analog PD pin. listen and low_gain now pass
 through two flops each, and only the second fans out, which delays pd and
 lowgain by two edges.
 
 ready ahead of PD
 -----------------
 
-With wake_cycles = 0, ready rose on the edge on which pd fell, and at the slow
-corner ready reached its pin 0.67 ns after the clock and pd 0.74 ns after it,
-so ready led the release. wake_cycles = 0 now counts as 1, and the testbench
+With wake_cycles = 0, ready rose on the edge on which pd fell. In the same
+timing run ready reached its port 0.67 ns after the clock and pd 0.74 ns after
+it, so ready led the release. wake_cycles = 0 now counts as 1, and the testbench
 samples the outputs at both clock edges and fails when ready rises before pd has
 fallen. A copy with the old rule gave 46 such failures.
 
