@@ -1,8 +1,8 @@
-* binbal listen: binbal_ctrl in Icarus drives PD, 2.4 GHz tone at -40 dBm, ready against the envelope
+* binbal listen: binbal_ctrl in Icarus drives PD and LOWGAIN, 2.4 GHz tone at -40 dBm, ready against the envelope
 .include cells/binbal.spice
 .include benches/reference.spice
 
-xdut rfin outp outn vcm pd iref vdd 0 binbal
+xdut rfin outp outn vcm pd lowgain iref vdd 0 binbal
 vdd vdd 0 {vdd}
 
 * bench reference on its own supply
@@ -18,28 +18,32 @@ cloadn outn 0 100f
 vvcm vcmsrc 0 0.6
 rvcm vcmsrc vcm 1k
 
-* controller inputs, each through 100 ohm onto 5 fF of pin
+* Requests
+* Clock edges fall on multiples of 10 ns, and a request reaches pd or lowgain two edges after
+* the edge that first samples it. listen is dropped during the first wake-up (PD low from 50 to
+* 80 ns) and raised again, so PD is released for good at 120 ns and ready rises at 220 ns.
+* low_gain then moves LOWGAIN at 250 ns, and ready rises again at 350 ns.
 vclk clksrc 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clksrc clk 100
 cclk clk 0 5f
-vrst rstsrc 0 pulse(0 {vdd} 12n 100p 100p 1 2)
+vrst rstsrc 0 pulse(0 {vdd} 2n 100p 100p 1 2)
 rrst rstsrc rst_n 100
 crst rst_n 0 5f
-vlisten listensrc 0 pulse(0 {vdd} 42n 100p 100p 1 2)
+vlisten listensrc 0 pwl(0 0 22n 0 22.1n {vdd} 52n {vdd} 52.1n 0 92n 0 92.1n {vdd})
 rlisten listensrc listen 100
 clisten listen 0 5f
-vlowgain lowgainsrc 0 0
+vlowgain lowgainsrc 0 pulse(0 {vdd} 222n 100p 100p 1 2)
 rlowgain lowgainsrc low_gain 100
 clowgain low_gain 0 5f
 
 * wake_cycles = 10 (1010), set during reset
-vwake3 wake3src 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+vwake3 wake3src 0 pulse(0 {vdd} 1n 100p 100p 1 2)
 rwake3 wake3src wake3 100
 cwake3 wake3 0 5f
 vwake2 wake2src 0 0
 rwake2 wake2src wake2 100
 cwake2 wake2 0 5f
-vwake1 wake1src 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+vwake1 wake1src 0 pulse(0 {vdd} 1n 100p 100p 1 2)
 rwake1 wake1src wake1 100
 cwake1 wake1 0 5f
 vwake0 wake0src 0 0
@@ -62,20 +66,20 @@ cwake0 wake0 0 5f
 actrl_in [clk rst_n listen low_gain wake3 wake2 wake1 wake0] [dclk drst dlisten dlow_gain dwake3 dwake2 dwake1 dwake0] ctrl_in
 actrl [dclk drst dlisten dlow_gain dwake3 dwake2 dwake1 dwake0] [dpd_n dready dlowgain] listen_ctrl
 actrl_pd [dpd_n] [pdctrl] ctrl_pd
-actrl_ready [dready dlowgain] [ready lowgainctrl] ctrl_out
+actrl_out [dready dlowgain] [ready lowgainctrl] ctrl_out
 rpd pdctrl pd 500
-cready ready 0 5f
 rlowgainout lowgainctrl lowgain 500
-clowgainout lowgain 0 5f
+cready ready 0 5f
 
 .control
-save v(outp) v(outn) v(pd) v(ready)
-tran 5p 400n 0 10p
+save v(outp) v(outn) v(pd) v(lowgain) v(ready)
+tran 5p 355n 0 10p
 let vdiff = v(outp) - v(outn)
 let pdv = v(pd)
+let lowgainv = v(lowgain)
 let readyv = v(ready)
 set wr_singlescale
 set wr_vecnames
-wrdata listen.txt vdiff pdv readyv
+wrdata listen.txt vdiff pdv lowgainv readyv
 .endc
 .end

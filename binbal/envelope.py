@@ -25,7 +25,9 @@ def envelope(time, values, frequency, start=None):
     grid, samples = waveform.uniform(time, values, start, start + count * period,
                                      count * SAMPLES_PER_PERIOD)
     phase = 2 * math.pi * frequency * grid
-    local = (grid - grid[0]) % period
+    # Time within each period from the sample index, because (grid - start) % period can wrap
+    # a period's first sample to the far end and spoil that period's DC ramp.
+    local = np.tile(np.arange(SAMPLES_PER_PERIOD) * (period / SAMPLES_PER_PERIOD), count)
     design = np.stack([np.ones_like(grid), local, np.cos(phase), np.sin(phase)], axis=1)
 
     amplitudes = np.empty(count)

@@ -590,6 +590,16 @@ not fully supported" for each. The flops are now named one by one
 (listen_first, listen_synced and the same for low_gain), and the warning is
 gone.
 
+Envelope periods with a wrapped ramp
+------------------------------------
+
+A synthetic test of the listen script, with a steady 20 mV tone on a settling DC
+level, read 19.72 mV in one carrier period near 143 ns. The envelope fit takes
+each period's time from (grid - start) % period, and rounding put that period's
+first sample at the far end of its ramp, so the DC ramp leaked into the tone.
+The time within a period now comes from the sample's index, and every period of
+the same test reads within 0.01 mV.
+
 Python model
 ------------
 

@@ -75,6 +75,15 @@ def test_wakeup_scales_with_settling(tmp_path, capsys):
         assert expected - 0.2 <= figures["wakeup_ns"] <= expected + 2 / 2.4 + 0.6
 
 
+def test_steady_tone_on_a_moving_dc_level_is_steady_in_every_period():
+    time = np.arange(0, 400e-9, 5e-12)
+    level = 0.8 - 0.3 * np.exp(-time / 20e-9)
+    ends, amplitudes = envelope.envelope(time, level + 20e-3 * np.sin(2 * math.pi * FREQUENCY * time),
+                                         FREQUENCY)
+    settled = ends > 10e-9
+    assert np.max(np.abs(amplitudes[settled] / 20e-3 - 1)) < 1e-3
+
+
 def test_rising_control_is_refused(tmp_path, capsys):
     time, output, control = settling_tone(20e-3, 10e-9)
     status, _, error = run(tmp_path, capsys, time, {"vdiff": output, "pd": 1.2 - control},
