@@ -54,9 +54,6 @@ cwake0 wake0 0 5f
 * clock passing 0-x-1 makes two posedges in the RTL.
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
-* The wrapper sends pd inverted and this bridge turns it back, so PD is high at the operating
-* point, where d_cosim outputs are 0.
-.model ctrl_pd dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=200p t_fall=200p
 
 * binbal_ctrl as compiled by make cosim. The 250 ps output delay is about the clock-to-output
 * delay of the kit's sg13g2_dfrbp_1 at typical.
@@ -65,8 +62,11 @@ cwake0 wake0 0 5f
 * bits go MSB first onto inputs[7:0] = {clk, rst_n, listen, low_gain, wake_cycles[3:0]}
 actrl_in [clk rst_n listen low_gain wake3 wake2 wake1 wake0] [dclk drst dlisten dlow_gain dwake3 dwake2 dwake1 dwake0] ctrl_in
 actrl [dclk drst dlisten dlow_gain dwake3 dwake2 dwake1 dwake0] [dpd_n dready dlowgain] listen_ctrl
-actrl_pd [dpd_n] [pdctrl] ctrl_pd
-actrl_out [dready dlowgain] [ready lowgainctrl] ctrl_out
+actrl_out [dpd_n dready dlowgain] [pdctrl_n ready lowgainctrl] ctrl_out
+* The wrapper sends pd inverted, so PD is high at the operating point, where d_cosim outputs
+* are 0. It is turned back here rather than in the bridge, because a dac_bridge with out_low
+* above out_high gave edges of about 20 ps instead of 200 ps.
+epd pdctrl vdd pdctrl_n 0 -1
 rpd pdctrl pd 500
 rlowgainout lowgainctrl lowgain 500
 cready ready 0 5f

@@ -11,28 +11,63 @@ import numpy as np
 
 from binbal import envelope, waveform
 
+# At the event of a dac_bridge edge ngspice can show PD dipping to the far rail for under
+# a picosecond before the 200 ps ramp, so a level must stay in its new zone this long to count.
+MIN_DWELL = 20e-12
+
 # ready and LOWGAIN leave the controller on the same clock edge with 200 ps edges, so ready
 # is taken as having fallen with LOWGAIN when it is low this long after LOWGAIN's crossing.
 FALL_GRACE = 0.5e-9
 
 
-def crossings(time, level, threshold, rising):
-    """Every time the level crosses threshold in the given direction, interpolated."""
-    above = level > threshold
-    edges = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (threshold - level[edges]) / (level[edges + 1] - level[edges])
-    return time[edges] + fraction * (time[edges + 1] - time[edges])
+def crossings(time, level, swing, rising):
+    """Times of every rising or falling edge of a logic level, interpolated at half swing.
+
+    An edge counts once the level has passed from below 30% of the swing to above 70%, or
+    back, and stayed there for MIN_DWELL. Its time is the last crossing of half swing in
+    that passage, after which the level stays on the new side."""
+    low, middle, high = 0.3 * swing, 0.5 * swing, 0.7 * swing
+    zone = np.where(level > high, 1, np.where(level < low, -1, 0))
+    settled = np.nonzero(zone)[0]
+    if settled.size == 0:
+        return np.empty(0)
+
+    # runs of samples in one zone, as [first index, last index, zone]
+    breaks = np.nonzero(np.diff(zone[settled]))[0]
+    firsts = settled[np.concatenate(([0], breaks + 1))]
+    lasts = settled[np.concatenate((breaks, [settled.size - 1]))]
+    runs = []
+    for first, last in zip(firsts, lasts):
+        brief = time[last] - time[first] < MIN_DWELL and last != settled[-1]
+        if brief:
+            continue
+        if runs and runs[-1][2] == zone[first]:
+            runs[-1][1] = last
+        else:
+            runs.append([first, last, zone[first]])
+
+    times = []
+    for before, after in zip(runs[:-1], runs[1:]):
+        if (after[2] > 0) != rising:
+            continue
+        start, stop = before[1], after[0]
+        above = level[start:stop + 1] > middle
+        index = start + np.nonzero((~above[:-1] & above[1:]) if rising
+                                   else (above[:-1] & ~above[1:]))[0][-1]
+        fraction = (middle - level[index]) / (level[index + 1] - level[index])
+        times.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return np.array(times)
 
 
 def releases(time, control):
     """The two falls of PD, with the one rise between them that ends the first request."""
-    threshold = 0.5 * np.max(control)
-    if threshold <= 0:
+    swing = np.max(control)
+    if swing <= 0:
         raise waveform.WaveformError("PD never goes high")
-    if control[0] <= threshold:
+    if control[0] <= 0.5 * swing:
         raise waveform.WaveformError("PD is low from the start")
-    falls = crossings(time, control, threshold, rising=False)
-    rises = crossings(time, control, threshold, rising=True)
+    falls = crossings(time, control, swing, rising=False)
+    rises = crossings(time, control, swing, rising=True)
     if falls.size != 2 or rises.size != 1:
         raise waveform.WaveformError(f"PD falls {falls.size} times and rises {rises.size} times, "
                                      "where the bench asks for fall, rise, fall")
@@ -41,12 +76,12 @@ def releases(time, control):
     return falls[0], falls[1]
 
 
-def gain_change(time, mode, after, threshold):
+def gain_change(time, mode, after, swing):
     """The one rise of LOWGAIN, which must come after the given time."""
-    if mode[0] > threshold:
+    if mode[0] > 0.5 * swing:
         raise waveform.WaveformError("LOWGAIN is high from the start")
-    rises = crossings(time, mode, threshold, rising=True)
-    falls = crossings(time, mode, threshold, rising=False)
+    rises = crossings(time, mode, swing, rising=True)
+    falls = crossings(time, mode, swing, rising=False)
     if rises.size != 1 or falls.size != 0:
         raise waveform.WaveformError(f"LOWGAIN rises {rises.size} times and falls {falls.size} "
                                      "times, where the bench asks for one rise")
@@ -55,11 +90,11 @@ def gain_change(time, mode, after, threshold):
     return rises[0]
 
 
-def ready_after_release(time, ready, release, threshold):
+def ready_after_release(time, ready, release, swing):
     """First rise of ready, which must come after the second release of PD."""
-    if ready[0] > threshold:
+    if ready[0] > 0.5 * swing:
         raise waveform.WaveformError("ready is high from the start")
-    rises = crossings(time, ready, threshold, rising=True)
+    rises = crossings(time, ready, swing, rising=True)
     if rises.size == 0:
         raise waveform.WaveformError("ready never rises")
     if rises[0] < release:
@@ -67,14 +102,14 @@ def ready_after_release(time, ready, release, threshold):
     return rises[0]
 
 
-def ready_after_change(time, ready, change, threshold):
+def ready_after_change(time, ready, change, swing):
     """Time from which ready counts as high again after LOWGAIN moved.
 
     A ready that has not fallen by FALL_GRACE after the change counts as high from the
     change itself, so the margin comes out negative."""
-    if np.interp(change + FALL_GRACE, time, ready) > threshold:
+    if np.interp(change + FALL_GRACE, time, ready) > 0.5 * swing:
         return change
-    rises = crossings(time, ready, threshold, rising=True)
+    rises = crossings(time, ready, swing, rising=True)
     rises = rises[rises > change + FALL_GRACE]
     if rises.size == 0:
         raise waveform.WaveformError("ready never rises after LOWGAIN moves")
@@ -106,10 +141,10 @@ def main(argv=None):
 
         first_release, release = releases(time, control)
         # ready and LOWGAIN are judged against the same swing as PD, all driven from the supply
-        threshold = 0.5 * np.max(control)
-        ready_time = ready_after_release(time, ready, release, threshold)
-        change = gain_change(time, data[args.mode.lower()], ready_time, threshold)
-        gain_ready_time = ready_after_change(time, ready, change, threshold)
+        swing = np.max(control)
+        ready_time = ready_after_release(time, ready, release, swing)
+        change = gain_change(time, data[args.mode.lower()], ready_time, swing)
+        gain_ready_time = ready_after_change(time, ready, change, swing)
 
         ends, amplitudes = envelope.envelope(time, data[args.output.lower()], args.frequency)
         before = ends <= change

@@ -590,6 +590,18 @@ not fully supported" for each. The flops are now named one by one
 (listen_first, listen_synced and the same for low_gain), and the warning is
 gone.
 
+PD edges in the listen bench
+----------------------------
+
+The first run of the reworked listen bench found PD falling five times where it
+falls twice. PD was driven by a dac_bridge with out_low at the supply and
+out_high at 0 V, and its edges took about 20 ps instead of 200 ps, with a dip to
+15 mV for under a picosecond at each event. The bridge now drives the inverted
+pd with the same levels as ready and LOWGAIN, and a controlled source in the
+bench turns it back, so PD has 200 ps edges. The listen script also counts an
+edge only once the level has passed from below 30% of the swing to above 70%,
+or back, and stayed there for 20 ps.
+
 Envelope periods with a wrapped ramp
 ------------------------------------
 
