@@ -116,6 +116,33 @@ def ready_after_change(time, ready, change, swing):
     return rises[0]
 
 
+def measure(data, names, frequency, settled_span, tolerance_db, settled_db):
+    """Edge times, settling times and settled amplitudes of one listen run.
+
+    data holds time and the columns named in names (output, control, mode, ready)."""
+    time = data["time"]
+    control = data[names["control"]]
+    ready = data[names["ready"]]
+
+    first_release, release = releases(time, control)
+    # ready and LOWGAIN are judged against the same swing as PD, all driven from the supply
+    swing = np.max(control)
+    ready_time = ready_after_release(time, ready, release, swing)
+    change = gain_change(time, data[names["mode"]], ready_time, swing)
+    gain_ready_time = ready_after_change(time, ready, change, swing)
+
+    ends, amplitudes = envelope.envelope(time, data[names["output"]], frequency)
+    before = ends <= change
+    high = envelope.final_amplitude(ends[before], amplitudes[before], settled_span, settled_db)
+    settled = release + envelope.wakeup_time(ends[before], amplitudes[before], high, release,
+                                             tolerance_db)
+    low = envelope.final_amplitude(ends, amplitudes, settled_span, settled_db)
+    gain_settled = change + envelope.wakeup_time(ends, amplitudes, low, change, tolerance_db)
+    return {"first_release": first_release, "release": release, "ready": ready_time,
+            "settled": settled, "high": high, "change": change, "gain_ready": gain_ready_time,
+            "gain_settled": gain_settled, "low": low, "ends": ends, "amplitudes": amplitudes}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", help="wrdata file with time and the named columns")
@@ -133,43 +160,26 @@ def main(argv=None):
                         help="largest spread allowed over a settled span")
     args = parser.parse_args(argv)
 
+    names = {key: getattr(args, key).lower() for key in ("output", "control", "mode", "ready")}
     try:
-        data = waveform.read(args.file, [args.output, args.control, args.mode, args.ready])
-        time = data["time"]
-        control = data[args.control.lower()]
-        ready = data[args.ready.lower()]
-
-        first_release, release = releases(time, control)
-        # ready and LOWGAIN are judged against the same swing as PD, all driven from the supply
-        swing = np.max(control)
-        ready_time = ready_after_release(time, ready, release, swing)
-        change = gain_change(time, data[args.mode.lower()], ready_time, swing)
-        gain_ready_time = ready_after_change(time, ready, change, swing)
-
-        ends, amplitudes = envelope.envelope(time, data[args.output.lower()], args.frequency)
-        before = ends <= change
-        high = envelope.final_amplitude(ends[before], amplitudes[before], args.settled,
-                                        args.settled_db)
-        settled = release + envelope.wakeup_time(ends[before], amplitudes[before], high,
-                                                 release, args.tolerance_db)
-        low = envelope.final_amplitude(ends, amplitudes, args.settled, args.settled_db)
-        gain_settled = change + envelope.wakeup_time(ends, amplitudes, low, change,
-                                                     args.tolerance_db)
+        data = waveform.read(args.file, list(names.values()))
+        found = measure(data, names, args.frequency, args.settled, args.tolerance_db,
+                        args.settled_db)
     except waveform.WaveformError as error:
         print(f"listen: {error}", file=sys.stderr)
         return 1
 
-    print(f"first_release_ns = {first_release * 1e9:.3f}")
-    print(f"release_ns = {release * 1e9:.3f}")
-    print(f"ready_ns = {ready_time * 1e9:.3f}")
-    print(f"settled_ns = {settled * 1e9:.3f}")
-    print(f"ready_margin_ns = {(ready_time - settled) * 1e9:.3f}")
-    print(f"listen_gain_db = {20 * math.log10(high / (args.emf / 2)):.4f}")
-    print(f"gain_change_ns = {change * 1e9:.3f}")
-    print(f"gain_ready_ns = {gain_ready_time * 1e9:.3f}")
-    print(f"gain_settled_ns = {gain_settled * 1e9:.3f}")
-    print(f"gain_ready_margin_ns = {(gain_ready_time - gain_settled) * 1e9:.3f}")
-    print(f"listen_low_gain_db = {20 * math.log10(low / (args.emf / 2)):.4f}")
+    print(f"first_release_ns = {found['first_release'] * 1e9:.3f}")
+    print(f"release_ns = {found['release'] * 1e9:.3f}")
+    print(f"ready_ns = {found['ready'] * 1e9:.3f}")
+    print(f"settled_ns = {found['settled'] * 1e9:.3f}")
+    print(f"ready_margin_ns = {(found['ready'] - found['settled']) * 1e9:.3f}")
+    print(f"listen_gain_db = {20 * math.log10(found['high'] / (args.emf / 2)):.4f}")
+    print(f"gain_change_ns = {found['change'] * 1e9:.3f}")
+    print(f"gain_ready_ns = {found['gain_ready'] * 1e9:.3f}")
+    print(f"gain_settled_ns = {found['gain_settled'] * 1e9:.3f}")
+    print(f"gain_ready_margin_ns = {(found['gain_ready'] - found['gain_settled']) * 1e9:.3f}")
+    print(f"listen_low_gain_db = {20 * math.log10(found['low'] / (args.emf / 2)):.4f}")
     return 0
 
 

@@ -62,30 +62,35 @@ def wakeup(runs, corner):
 
 
 def listening(runs, corner):
-    data = waveform.read(run_file(runs, "listen", corner, "listen.txt"), ["vdiff", "pdv", "readyv"])
+    names = {"output": "vdiff", "control": "pdv", "mode": "lowgainv", "ready": "readyv"}
+    data = waveform.read(run_file(runs, "listen", corner, "listen.txt"), list(names.values()))
     time = data["time"]
-    release = envelope.falling_edge(time, data["pdv"])
-    ready = listen.rising_edge(time, data["readyv"], 0.5 * data["pdv"].max())
-    ends, amplitudes = envelope.envelope(time, data["vdiff"], 2.4e9)
-    final = envelope.final_amplitude(ends, amplitudes, 40e-9, 0.2)
-    settled = listen.settled_time(ends, amplitudes, final, release, 1.0)
+    found = listen.measure(data, names, 2.4e9, 30e-9, 1.0, 0.2)
+    ends, amplitudes = found["ends"], found["amplitudes"]
 
-    figure, axes = plt.subplots(2, 1, figsize=(5.5, 4.5), sharex=True)
+    figure, axes = plt.subplots(2, 1, figsize=(6.5, 4.5), sharex=True)
     axes[0].plot(time * 1e9, data["pdv"], color="tab:gray", label="PD")
+    axes[0].plot(time * 1e9, data["lowgainv"], color="tab:purple", label="LOWGAIN")
     axes[0].plot(time * 1e9, data["readyv"], color="tab:green", label="ready")
     axes[0].set_ylabel("V")
-    axes[0].legend(fontsize="small", loc="center right")
+    axes[0].legend(fontsize="small", loc="center left")
     axes[1].plot(ends * 1e9, amplitudes * 1e3, color="tab:blue")
-    for bound in (final / 10 ** (1 / 20), final * 10 ** (1 / 20)):
-        axes[1].axhline(bound * 1e3, color="tab:red", linestyle="--", linewidth=1)
+    for final, start, stop in ((found["high"], found["release"], found["change"]),
+                               (found["low"], found["change"], time[-1])):
+        for bound in (final / 10 ** (1 / 20), final * 10 ** (1 / 20)):
+            axes[1].hlines(bound * 1e3, start * 1e9, stop * 1e9, color="tab:red", linestyle="--",
+                           linewidth=1)
     axes[1].set_ylabel("Vdiff envelope (mV)")
     axes[1].set_xlabel("time (ns)")
     for axis in axes:
-        axis.axvline(settled * 1e9, color="tab:blue", linestyle=":", linewidth=1)
-        axis.axvline(ready * 1e9, color="tab:green", linestyle=":", linewidth=1)
+        for key, colour in (("settled", "tab:blue"), ("ready", "tab:green"),
+                            ("gain_settled", "tab:blue"), ("gain_ready", "tab:green")):
+            axis.axvline(found[key] * 1e9, color=colour, linestyle=":", linewidth=1)
         axis.grid(True, alpha=0.3)
-    axes[0].set_title(f"binbal_ctrl with wake_cycles = 10, extracted core at {corner}\n"
-                      f"settled {settled * 1e9:.1f} ns, ready {ready * 1e9:.1f} ns", fontsize="medium")
+    axes[0].set_title(f"binbal_ctrl with wake_cycles = 10, at {corner}\n"
+                      f"settled {found['settled'] * 1e9:.1f} ns, ready {found['ready'] * 1e9:.1f} ns, "
+                      f"gain settled {found['gain_settled'] * 1e9:.1f} ns, "
+                      f"ready again {found['gain_ready'] * 1e9:.1f} ns", fontsize="medium")
     figure.tight_layout()
     figure.savefig(os.path.join(OUTPUT, f"listen_{corner}.png"), dpi=80)
 
