@@ -11,8 +11,8 @@ AC-coupled gate, splits the signal into OUTN and OUTP. A series peaking inductor
 each balun output reaches its pin through a 4 pF coupling capacitor (CO), with a
 10 kohm rppd that holds the pin at the mixer's common mode (VCM). A mirror bank
 from a 100 uA bench reference biases both stages through rppd gate feeds, and PD
-opens the reference path and clamps the bias lines and gates. A small synchronous controller, binbal_ctrl, drives PD for
-duty-cycled listening and tells the receiver when the LNA is ready.
+opens the reference path and clamps the bias lines and gates. A small synchronous controller, binbal_ctrl, drives PD and
+LOWGAIN for duty-cycled listening and tells the receiver when the LNA is ready.
 
 Unless a figure says otherwise, it comes from the whole circuit with the extracted
 core (binbal_core, drawn by ``layout/binbal_core.py`` and extracted by signoff with
@@ -72,17 +72,24 @@ cells.
        synchroniser
    * - listen
      - input
-     - receive request, synchronous to clk
+     - receive request, asynchronous, through a two-flop synchroniser
+   * - low_gain
+     - input
+     - low-gain request, asynchronous, through a two-flop synchroniser
    * - wake_cycles[3:0]
      - input
-     - static, clock periods from the fall of pd until ready
+     - static, clock periods from the fall of pd or a move of lowgain until ready
+       (0 counts as 1)
    * - pd
      - output
      - registered, to the PD pin of binbal, high during reset
+   * - lowgain
+     - output
+     - registered, to the LOWGAIN pin of binbal, low during reset
    * - ready
      - output
-     - high once wake_cycles periods have passed since pd fell, low whenever pd is
-       high
+     - high once wake_cycles periods have passed since pd fell or lowgain last
+       moved, low whenever pd is high
 
 Operating conditions
 --------------------
@@ -191,21 +198,29 @@ the same run.
 Duty-cycled listening
 ---------------------
 
-binbal_ctrl registers the inverse of listen into pd on each rising clk edge, so
-binbal is powered down whenever the receiver does not listen, and always during
-reset. Once pd has fallen, a saturating counter counts clock periods, and ready
-rises when wake_cycles of them have passed. ready falls on the same edge that
-raises pd. With wake_cycles = 10 at 100 MHz, for example, ready comes 100 ns after
-pd falls, which covers the specification's wake-up limit of 100 ns at every
-corner.
+binbal_ctrl takes listen and low_gain through a two-flop synchroniser each and
+registers the inverse of listen into pd and low_gain into lowgain, so binbal is
+powered down whenever the receiver does not listen, and always during reset. A
+request reaches its pin on the third rising clk edge after it changes. Once pd
+has fallen, a saturating counter counts clock periods, and ready rises when
+wake_cycles of them have passed, one at least. A move of lowgain clears ready and
+restarts the count, so the receiver ignores the settling of the gain. ready falls
+on the same edge that raises pd. With wake_cycles = 10 at 100 MHz, for example,
+ready comes 100 ns after pd falls or lowgain moves, which covers the
+specification's wake-up limit of 100 ns at every corner.
 
 Bench ``listen`` shows this on the whole circuit. binbal_ctrl runs in Icarus
-through ngspice's d_cosim, with the clock, reset, listen and wake_cycles (10) fed
-from pulse sources through 100 ohm, and pd driving the PD pin through 500 ohm
-with 200 ps edges. Row ``ready_margin_ns`` is the time from the settling of the
-output envelope until ready rises, and must not be negative. The plot shows the
-slowest corner, ss_cold, from bench ``listen`` of the same run. The dotted lines mark the settling of the
-envelope and the rise of ready.
+through ngspice's d_cosim, with the clock, reset, listen, low_gain and
+wake_cycles (10) fed from pulse sources through 100 ohm, and pd and lowgain
+driving the PD and LOWGAIN pins through 500 ohm with 200 ps edges. listen is
+dropped 30 ns into the first wake-up and raised again, so ready must count from
+the second release of PD. low_gain rises once after ready. Row
+``ready_margin_ns`` is the time from the settling of the output envelope on the
+second wake-up until ready rises, and row ``gain_ready_margin_ns`` the time from
+the settling of the envelope at its new value after LOWGAIN moves until ready
+rises again. Neither may be negative. The plot shows the slowest corner,
+ss_cold, from bench ``listen`` of the same run. The dotted lines mark the
+settling of the envelope and the rises of ready.
 
 .. image:: img/listen_ss_cold.png
 

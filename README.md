@@ -1,6 +1,6 @@
 # binbal
 
-binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard receiver. It takes a 50 ohm single-ended antenna input from 0.3 to 6 GHz and drives a passive mixer quad differentially. A current-reuse shunt-feedback stage makes the input match and most of the gain, and an active balun after it, a source follower and a common-source stage on one shared gate, makes the differential output. A series peaking inductor between the two keeps the 6 GHz gain up, and each balun output reaches its pin through an on-chip coupling capacitor, so the mixer sets the output common mode on VCM. Because both balun devices are driven at their gates, the first stage sees a high impedance instead of the 1/gm of a common-gate input. A power-down pin opens the reference path, cuts the bias and clamps every gate, and the macro wakes up within a defined time for duty-cycled listening. A small synchronous controller, binbal_ctrl, drives PD from a listen request and raises ready a set number of clock periods after it releases PD.
+binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard receiver. It takes a 50 ohm single-ended antenna input from 0.3 to 6 GHz and drives a passive mixer quad differentially. A current-reuse shunt-feedback stage makes the input match and most of the gain, and an active balun after it, a source follower and a common-source stage on one shared gate, makes the differential output. A series peaking inductor between the two keeps the 6 GHz gain up, and each balun output reaches its pin through an on-chip coupling capacitor, so the mixer sets the output common mode on VCM. Because both balun devices are driven at their gates, the first stage sees a high impedance instead of the 1/gm of a common-gate input. A power-down pin opens the reference path, cuts the bias and clamps every gate, and the macro wakes up within a defined time for duty-cycled listening. A small synchronous controller, binbal_ctrl, drives PD and LOWGAIN from a listen request and a low-gain request, and raises ready a set number of clock periods after it releases PD or changes the gain.
 
 ```
                    +------ RF ------ LF (off core) ------+
@@ -16,7 +16,7 @@ binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard rec
  IREF -> switch -> binbal_bias -> VBN, VBP, VBG -> rppd feeds -> gates
  PD   -> PD buffer -> opens IREF, clamps the bias lines and the gates
 
- clk, rst_n, listen, wake_cycles -> binbal_ctrl -> pd -> PD, and ready
+ clk, rst_n, listen, low_gain, wake_cycles -> binbal_ctrl -> pd -> PD, lowgain -> LOWGAIN, and ready
 ```
 
 ## Results
@@ -48,12 +48,13 @@ Every transistor figure below is from the whole circuit with the extracted core 
 | Worst series resistance of a signal connection in the drawn core, sheets at the corner's temperature | 0.83 ohm | 0.93 ohm (ss_hot, ff_hot) | at most 1 ohm (project row) | `wiring` |
 | The same with every cut at the kit's highest resistance | 1.18 ohm | 1.27 ohm (ss_hot, ff_hot) | at most 1.5 ohm (project row) | `wiring` |
 | Ring-down of a kick into X, to 1% of its peak | 1.78 ns | 2.07 ns (ss_hot) | at most 5 ns (project row) | `ring` |
-| Ready margin: binbal_ctrl (wake_cycles = 10) driving PD, ready after the envelope settles | 53.3 ns | 35.4 ns (ss_cold) | at least 0 ns (project row) | `listen` |
+| Ready margin: binbal_ctrl (wake_cycles = 10) driving PD, ready after the envelope settles on the second wake-up, schematic core (`signoff sim` of `listen` with the core's layout key left out) | 60.8 ns | 43.3 ns (ss_cold) | at least 0 ns (project row) | `listen` |
+| Gain ready margin: ready after the envelope settles at its new value once LOWGAIN moves, schematic core (same runs) | 96.7 ns | 96.7 ns (tt) | at least 0 ns (project row) | `listen` |
 | Model gain at 2.4 GHz against the transistors (model) | 0.006 dB | 0.022 dB (ff_hot) | at most 0.5 dB | `model` |
 | Model imbalance at 6 GHz (model) | 1.02 dB | 1.43 dB (ss_cold) | at most 2 dB (project row) | `model` |
 | binbal_ctrl failed checks, and unknown outputs after reset (Icarus) | 0 and 0 | | 0 | `ctrl_sim` |
-| binbal_ctrl setup and hold slack, slow and fast corners with a 5% derate (routed) | | 5.87 ns and 0.158 ns | at least 0 | `ctrl_flow` |
-| binbal_ctrl violations left by the router | 0 | | 0 | `ctrl_flow` |
+| binbal_ctrl setup and hold slack, slow and fast corners with a 5% derate (routed, `signoff sim` of `ctrl_flow`) | | 6.04 ns and 0.092 ns | at least 0 | `ctrl_flow` |
+| binbal_ctrl violations left by the router, and antenna violations after it | 0 and 0 | | 0 | `ctrl_flow` |
 
 Both mu rows read their least value at 0.1 GHz, where the output port behind CO is nearly lossless, so they sit just above 1 whatever the margin at the LP resonance. That margin is the least mu above 1 GHz with the common mode ended round the unit circle, 1.15 at ss_cold (at 30 GHz, with a shorted common mode), read from the same runs by `python3 -m binbal.mixedmode RUN/sparam.txt --start 1e9`. The wiring rows come from the drawn GDS with the operating-point currents of the same run. The drawn core alone is judged by `signoff run signoff/binbal_core.toml --release`: zero DRC errors, an LVS match, 71,242 um2 (`binbal_core.area_um2`), and a transient gain of 16.66 dB at its worst corner (ss_hot) with the extracted core in the whole circuit. The balun's own outputs BP and BN sit near 1.05 V and 0.25 V at tt, and CO blocks them, so OUTP and OUTN sit at the mixer's VCM (0.6 V in every bench). The levels at each corner are in the datasheet.
 
@@ -135,7 +136,7 @@ The test command of the project is `make test`, which is what `.ci/run` calls af
 
 ## Controller
 
-binbal_ctrl (`rtl/binbal_ctrl.sv`) drives PD for duty-cycled listening, and is described with its results in [doc/controller.rst](doc/controller.rst). `make ctrl-sim` runs its self-checking testbench and its reset test in Icarus Verilog (`tb/`) and prints `failures` and `unknown_outputs`, in about a second. `make ctrl-flow` runs it through the kit's stock OpenROAD flow scripts (`flow/binbal_ctrl/`, work and results in `build/ctrl_flow/`), times the routed block at the slow and fast corners with a 5% derate, and prints the worst slacks and the router's remaining violations, in under a minute on two cores. Both are also the `ctrl_sim` and `ctrl_flow` benches of `signoff/binbal.toml`. Icarus Verilog, Yosys, OpenROAD and the flow scripts come with the machine. The flow is taken from `$FLOW_HOME`, or `/opt/orfs/flow` when that is unset.
+binbal_ctrl (`rtl/binbal_ctrl.sv`) drives PD and LOWGAIN for duty-cycled listening, and is described with its results in [doc/controller.rst](doc/controller.rst). `make ctrl-sim` runs its self-checking testbench and its reset test in Icarus Verilog (`tb/`) and prints `failures` and `unknown_outputs`, in about a second. `make ctrl-flow` runs it through the kit's stock OpenROAD flow scripts (`flow/binbal_ctrl/`, work and results in `build/ctrl_flow/`), times the routed block at the slow and fast corners with a 5% derate, and prints the worst slacks, the router's remaining violations and its antenna violations, in under a minute on two cores. Both are also the `ctrl_sim` and `ctrl_flow` benches of `signoff/binbal.toml`. Icarus Verilog, Yosys, OpenROAD and the flow scripts come with the machine. The flow is taken from `$FLOW_HOME`, or `/opt/orfs/flow` when that is unset.
 
 ## Model
 
