@@ -206,6 +206,64 @@ Two planted faults are patches of the RTL, each with its row in
 Each count was printed by ``python3 -m binbal.ctrl_sim`` on a patched copy of
 the RTL, testbenches and scripts, and the clean copy gave 0.
 
+Whole-circuit bench
+-------------------
+
+Bench ``listen`` runs the controller in Icarus through ngspice's d_cosim beside
+the whole LNA, with wake_cycles = 10 and a 2.4 GHz tone at -40 dBm. The clock
+edges fall on multiples of 10 ns. listen rises at 22 ns and falls at 52 ns, so
+PD is low from 50 to 80 ns, which drops the request 30 ns into the first
+wake-up. listen rises again at 92 ns, PD is released for good at 120 ns and
+ready rises at 220 ns. low_gain rises at 222 ns, so LOWGAIN moves and ready
+falls at 250 ns, and ready rises again at 350 ns. The transient stops at 355 ns.
+The listen script finds PD falling, rising and falling again, and fails when
+ready rises before the second release. It takes the high-gain value over the
+30 ns before LOWGAIN moves and the low-gain value over the last 30 ns.
+
+The figures below come from ``signoff sim`` of bench ``listen`` on a copy of
+``signoff/binbal.toml`` without the core's layout key, because the drawn core
+has no LOWGAIN pin yet, so both cells are schematics. Each corner took about
+37 s on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Envelope settled after the second release
+     - ready_margin_ns
+     - Envelope settled after LOWGAIN moved
+     - gain_ready_margin_ns
+   * - tt
+     - 39.2 ns
+     - 60.8
+     - 3.3 ns
+     - 96.7
+   * - ss_cold
+     - 56.7 ns
+     - 43.3
+     - 0.8 ns
+     - 99.2
+   * - ss_hot
+     - 47.9 ns
+     - 52.1
+     - 0.8 ns
+     - 99.2
+   * - ff_hot
+     - 30.4 ns
+     - 69.6
+     - 2.9 ns
+     - 97.1
+
+The second wake-up is faster than one from a long power-down. At ss_cold the
+same deck without the first request settled 62.1 ns after the release, and
+bench ``tran`` gave 62.0 ns (both on the schematic core), against 56.7 ns after
+the dropped request. The difference stayed the same with PD held high for 40,
+70 or 120 ns between the two requests, which points to charge from the first
+30 ns of wake-up that the power-down does not remove. The cold wake-up is judged
+by bench ``tran`` against the 100 ns limit, and ready always comes exactly
+100 ns after the release, so at ss_cold ``ready_margin_ns`` on the second
+wake-up reads 5.4 ns more than the margin of a cold wake-up would.
+
 Physical design
 ---------------
 
