@@ -259,7 +259,9 @@ same deck without the first request settled 62.1 ns after the release, and
 bench ``tran`` gave 62.0 ns (both on the schematic core), against 56.7 ns after
 the dropped request. The difference stayed the same with PD held high for 40,
 70 or 120 ns between the two requests, which points to charge from the first
-30 ns of wake-up that the power-down does not remove. The cold wake-up is judged
+30 ns of wake-up that the power-down does not remove. With PD high for only
+20 ns the second wake-up was 1.2 ns shorter again, so the bench keeps PD high
+for 40 ns. The cold wake-up is judged
 by bench ``tran`` against the 100 ns limit, and ready always comes exactly
 100 ns after the release, so at ss_cold ``ready_margin_ns`` on the second
 wake-up reads 5.4 ns more than the margin of a cold wake-up would.
