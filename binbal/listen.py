@@ -1,7 +1,8 @@
 """Margin of the controller's ready against the settled output envelope of a tone.
 
-The bench releases PD twice, with a PD pulse between, and then moves LOWGAIN once.
-ready is judged on the second wake-up, and again after the change of setting."""
+The bench releases PD, asserts it again during the wake-up and releases it once more,
+then moves LOWGAIN once. ready is judged on the second wake-up, and again after the
+change of setting."""
 
 import argparse
 import math

@@ -66,9 +66,9 @@ edge wake_cycles periods after the last restart. wake_cycles = 0 is taken as
 1, because ready would otherwise rise on the edge that releases pd and reach
 its pin first. In the routed block at the slow corner (bench ``ctrl_flow``,
 below), a rising ready arrives at its port 0.72 ns after the clock edge and a
-falling pd 0.76 ns after it. The edge that raises pd or
-moves lowgain also clears ready. wake_cycles must only be changed while pd is
-high, because the comparison is not guarded.
+falling pd 0.76 ns after it. The edge that raises pd or moves lowgain also
+clears ready. wake_cycles must only be changed while pd is high, because the
+comparison is not guarded.
 
 The table follows one listen request with wake_cycles = 10. Edge numbers count
 the rising edges of clk, and listen is the value sampled at each edge by the
