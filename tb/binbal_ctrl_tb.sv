@@ -91,9 +91,9 @@ module binbal_ctrl_tb;
   always @(negedge clk) check("cycle");
 
   // order of the edges
-  // Taken at both clock edges: a posedge sample shows the outputs just before the edge
-  // and a negedge sample those after it, so an output that moves on the same edge as
-  // another shows up as a change between two samples.
+  // Samples are taken at both clock edges. A posedge sample shows the outputs just before
+  // the edge and a negedge sample those after it, so two outputs that move on the same
+  // edge both change between two samples.
   logic   pd_sampled = 1'b1;
   logic   lowgain_sampled = 1'b0;
   logic   ready_sampled = 1'b0;
