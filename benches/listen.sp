@@ -22,7 +22,7 @@ rvcm vcmsrc vcm 1k
 * Clock edges fall on multiples of 10 ns, and a request reaches pd or lowgain two edges after
 * the edge that first samples it. listen is dropped during the first wake-up (PD low from 50 to
 * 80 ns) and raised again, so PD is released for good at 120 ns and ready rises at 220 ns.
-* low_gain then moves LOWGAIN at 250 ns, and ready rises again at 350 ns.
+* low_gain then moves LOWGAIN at 240 ns, and ready rises again at 340 ns.
 vclk clksrc 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clksrc clk 100
 cclk clk 0 5f
@@ -32,7 +32,7 @@ crst rst_n 0 5f
 vlisten listensrc 0 pwl(0 0 22n 0 22.1n {vdd} 52n {vdd} 52.1n 0 92n 0 92.1n {vdd})
 rlisten listensrc listen 100
 clisten listen 0 5f
-vlowgain lowgainsrc 0 pulse(0 {vdd} 222n 100p 100p 1 2)
+vlowgain lowgainsrc 0 pulse(0 {vdd} 212n 100p 100p 1 2)
 rlowgain lowgainsrc low_gain 100
 clowgain low_gain 0 5f
 
@@ -73,7 +73,7 @@ cready ready 0 5f
 
 .control
 save v(outp) v(outn) v(pd) v(lowgain) v(ready)
-tran 5p 355n 0 10p
+tran 5p 342n 0 10p
 let vdiff = v(outp) - v(outn)
 let pdv = v(pd)
 let lowgainv = v(lowgain)
