@@ -214,57 +214,69 @@ the whole LNA, with wake_cycles = 10 and a 2.4 GHz tone at -40 dBm. The clock
 edges fall on multiples of 10 ns. listen rises at 22 ns and falls at 52 ns, so
 PD is low from 50 to 80 ns, which drops the request 30 ns into the first
 wake-up. listen rises again at 92 ns, PD is released for good at 120 ns and
-ready rises at 220 ns. low_gain rises at 222 ns, so LOWGAIN moves and ready
-falls at 250 ns, and ready rises again at 350 ns. The transient stops at 355 ns.
+ready rises at 220 ns. low_gain rises at 212 ns, so LOWGAIN moves and ready
+falls at 240 ns, and ready rises again at 340 ns. The transient stops at 342 ns.
 The listen script finds PD falling, rising and falling again, and fails when
 ready rises before the second release. It takes the high-gain value over the
-30 ns before LOWGAIN moves and the low-gain value over the last 30 ns.
+30 ns before LOWGAIN moves and the low-gain value over the last 30 ns, and each
+span must hold within 0.2 dB.
 
-The figures below come from ``signoff sim`` of bench ``listen`` on a copy of
-``signoff/binbal.toml`` without the core's layout key, because the drawn core
-has no LOWGAIN pin yet, so both cells are schematics. Each corner took about
-37 s on one core.
+The extracted figures come from ``signoff sim signoff/binbal.toml listen``, one
+corner at a time, with the drawn core and the schematic bias bank. The
+schematic figures come from the same command on a copy of the configuration
+without the core's layout key. A corner took about 9.5 minutes with the
+extracted core and 40 s with the schematic one, each on one core.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Envelope settled after the second release
+   * - Corner and core
+     - Settled after the second release
      - ready_margin_ns
-     - Envelope settled after LOWGAIN moved
+     - Settled after LOWGAIN moved
      - gain_ready_margin_ns
-   * - tt
+   * - tt, extracted
+     - 42.5 ns
+     - 57.5
+     - 2.1 ns
+     - 97.9
+   * - ss_cold, extracted
+     - 61.7 ns
+     - 38.3
+     - 2.5 ns
+     - 97.5
+   * - tt, schematic
      - 39.2 ns
      - 60.8
-     - 3.3 ns
-     - 96.7
-   * - ss_cold
+     - 2.1 ns
+     - 97.9
+   * - ss_cold, schematic
      - 56.7 ns
      - 43.3
-     - 0.8 ns
-     - 99.2
-   * - ss_hot
+     - 2.5 ns
+     - 97.5
+   * - ss_hot, schematic
      - 47.9 ns
      - 52.1
-     - 0.8 ns
-     - 99.2
-   * - ff_hot
+     - 2.5 ns
+     - 97.5
+   * - ff_hot, schematic
      - 30.4 ns
      - 69.6
-     - 2.9 ns
-     - 97.1
+     - 1.7 ns
+     - 98.3
 
 The second wake-up is faster than one from a long power-down. At ss_cold the
-same deck without the first request settled 62.1 ns after the release, and
-bench ``tran`` gave 62.0 ns (both on the schematic core), against 56.7 ns after
-the dropped request. The difference stayed the same with PD held high for 40,
-70 or 120 ns between the two requests, which points to charge from the first
-30 ns of wake-up that the power-down does not remove. With PD high for only
-20 ns the second wake-up was 1.2 ns shorter again, so the bench keeps PD high
-for 40 ns. The cold wake-up is judged
-by bench ``tran`` against the 100 ns limit, and ready always comes exactly
-100 ns after the release, so at ss_cold ``ready_margin_ns`` on the second
-wake-up reads 5.4 ns more than the margin of a cold wake-up would.
+same deck without the first request settled 66.2 ns after the release on the
+extracted core and 61.7 ns on the schematic one, against 61.7 and 56.7 ns after
+the dropped request. With the schematic core the difference stayed the same
+with PD held high for 40, 70 or 120 ns between the two requests, which points to
+charge from the first 30 ns of wake-up that the power-down does not remove.
+With PD high for only 20 ns the second wake-up was 1.2 ns shorter again, so the
+bench keeps PD high for 40 ns. The cold wake-up is judged by bench ``tran``
+against the 100 ns limit, and ready always comes exactly 100 ns after the
+release, so at ss_cold ``ready_margin_ns`` on the second wake-up reads 4.6 ns
+more than the margin of a cold wake-up would on the extracted core.
 
 Physical design
 ---------------
