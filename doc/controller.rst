@@ -224,7 +224,7 @@ span must hold within 0.2 dB.
 The extracted figures come from ``signoff sim signoff/binbal.toml listen``, one
 corner at a time, with the drawn core and the schematic bias bank. The
 schematic figures come from the same command on a copy of the configuration
-without the core's layout key. A corner took about 9.5 minutes with the
+without the core's layout key. A corner took about 9 minutes with the
 extracted core and 40 s with the schematic one, each on one core.
 
 .. list-table::
@@ -238,8 +238,8 @@ extracted core and 40 s with the schematic one, each on one core.
    * - tt, extracted
      - 42.5 ns
      - 57.5
-     - 2.1 ns
-     - 97.9
+     - 2.5 ns
+     - 97.5
    * - ss_cold, extracted
      - 61.7 ns
      - 38.3
@@ -248,8 +248,8 @@ extracted core and 40 s with the schematic one, each on one core.
    * - tt, schematic
      - 39.2 ns
      - 60.8
-     - 2.1 ns
-     - 97.9
+     - 2.5 ns
+     - 97.5
    * - ss_cold, schematic
      - 56.7 ns
      - 43.3
@@ -263,11 +263,11 @@ extracted core and 40 s with the schematic one, each on one core.
    * - ff_hot, schematic
      - 30.4 ns
      - 69.6
-     - 1.7 ns
-     - 98.3
+     - 2.1 ns
+     - 97.9
 
 The second wake-up is faster than one from a long power-down. At ss_cold the
-same deck without the first request settled 66.2 ns after the release on the
+same deck without the first request settled 66.7 ns after the release on the
 extracted core and 61.7 ns on the schematic one, against 61.7 and 56.7 ns after
 the dropped request. With the schematic core the difference stayed the same
 with PD held high for 40, 70 or 120 ns between the two requests, which points to
@@ -275,7 +275,7 @@ charge from the first 30 ns of wake-up that the power-down does not remove.
 With PD high for only 20 ns the second wake-up was 1.2 ns shorter again, so the
 bench keeps PD high for 40 ns. The cold wake-up is judged by bench ``tran``
 against the 100 ns limit, and ready always comes exactly 100 ns after the
-release, so at ss_cold ``ready_margin_ns`` on the second wake-up reads 4.6 ns
+release, so at ss_cold ``ready_margin_ns`` on the second wake-up reads 5.0 ns
 more than the margin of a cold wake-up would on the extracted core.
 
 Physical design
