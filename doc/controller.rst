@@ -266,6 +266,11 @@ extracted core and 40 s with the schematic one, each on one core.
      - 2.1 ns
      - 97.9
 
+The row on the gain change can fail. With the gain_ready fault compiled into
+the cosim module, the schematic run at tt gave ``gain_ready_margin_ns`` of
+-2.5, because ready stayed high through the 2.5 ns in which the envelope
+settled.
+
 The second wake-up is faster than one from a long power-down. At ss_cold the
 same deck without the first request settled 66.7 ns after the release on the
 extracted core and 61.7 ns on the schematic one, against 61.7 and 56.7 ns after
