@@ -12,8 +12,8 @@ import numpy as np
 
 from binbal import envelope, waveform
 
-# At the event of a dac_bridge edge ngspice can show PD dipping to the far rail for under
-# a picosecond before the 200 ps ramp, so a level must stay in its new zone this long to count.
+# A level must stay in its new zone this long to count, so that a glitch of a picosecond at
+# a bridge event, as an inverted dac_bridge gave on PD, is not taken for two edges.
 MIN_DWELL = 20e-12
 
 # ready and LOWGAIN leave the controller on the same clock edge with 200 ps edges, so ready

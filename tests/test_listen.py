@@ -115,6 +115,15 @@ def test_ready_falling_before_the_change_is_taken(tmp_path, capsys):
     assert figures["gain_ready_ns"] == pytest.approx(350.1, abs=0.01)
 
 
+def test_glitch_before_an_edge_is_not_an_edge(tmp_path, capsys):
+    time, columns = waveforms(step=1e-12)
+    glitch = (time >= RELEASE - 3e-12) & (time < RELEASE - 2e-12)
+    columns["pdv"] = np.where(glitch, 0.0, columns["pdv"])
+    status, figures, _ = run(tmp_path, capsys, time, columns)
+    assert status == 0
+    assert figures["release_ns"] == pytest.approx((RELEASE + HALF) * 1e9, abs=0.01)
+
+
 def test_ready_during_the_first_request_fails(tmp_path, capsys):
     status, figures, error = run(tmp_path, capsys,
                                  *waveforms((70e-9, 80e-9, 220e-9, CHANGE, 350e-9)))
