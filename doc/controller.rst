@@ -224,7 +224,7 @@ span must hold within 0.2 dB.
 The extracted figures come from ``signoff sim signoff/binbal.toml listen``, one
 corner at a time, with the drawn core and the schematic bias bank. The
 schematic figures come from the same command on a copy of the configuration
-without the core's layout key. A corner took about 9 minutes with the
+without the core's layout key. A corner took about 10 minutes with the
 extracted core and 40 s with the schematic one, each on one core.
 
 .. list-table::
@@ -241,25 +241,25 @@ extracted core and 40 s with the schematic one, each on one core.
      - 2.5 ns
      - 97.5
    * - ss_cold, extracted
-     - 61.7 ns
-     - 38.3
+     - 62.1 ns
+     - 37.9
      - 2.5 ns
      - 97.5
    * - tt, schematic
      - 39.2 ns
      - 60.8
-     - 2.5 ns
-     - 97.5
+     - 2.1 ns
+     - 97.9
    * - ss_cold, schematic
      - 56.7 ns
      - 43.3
-     - 2.5 ns
-     - 97.5
+     - 1.2 ns
+     - 98.8
    * - ss_hot, schematic
      - 47.9 ns
      - 52.1
-     - 2.5 ns
-     - 97.5
+     - 1.2 ns
+     - 98.8
    * - ff_hot, schematic
      - 30.4 ns
      - 69.6
@@ -268,19 +268,19 @@ extracted core and 40 s with the schematic one, each on one core.
 
 The row on the gain change can fail. With the gain_ready fault compiled into
 the cosim module, the schematic run at tt gave ``gain_ready_margin_ns`` of
--2.5, because ready stayed high through the 2.5 ns in which the envelope
+-2.1, because ready stayed high through the 2.1 ns in which the envelope
 settled.
 
 The second wake-up is faster than one from a long power-down. At ss_cold the
 same deck without the first request settled 66.7 ns after the release on the
-extracted core and 61.7 ns on the schematic one, against 61.7 and 56.7 ns after
+extracted core and 61.7 ns on the schematic one, against 62.1 and 56.7 ns after
 the dropped request. With the schematic core the difference stayed the same
 with PD held high for 40, 70 or 120 ns between the two requests, which points to
 charge from the first 30 ns of wake-up that the power-down does not remove.
 With PD high for only 20 ns the second wake-up was 1.2 ns shorter again, so the
 bench keeps PD high for 40 ns. The cold wake-up is judged by bench ``tran``
 against the 100 ns limit, and ready always comes exactly 100 ns after the
-release, so at ss_cold ``ready_margin_ns`` on the second wake-up reads 5.0 ns
+release, so at ss_cold ``ready_margin_ns`` on the second wake-up reads 4.6 ns
 more than the margin of a cold wake-up would on the extracted core.
 
 Physical design

@@ -48,7 +48,7 @@ Every transistor figure below is from the whole circuit with the extracted core 
 | Worst series resistance of a signal connection in the drawn core, sheets at the corner's temperature | 0.83 ohm | 0.93 ohm (ss_hot, ff_hot) | at most 1 ohm (project row) | `wiring` |
 | The same with every cut at the kit's highest resistance | 1.18 ohm | 1.27 ohm (ss_hot, ff_hot) | at most 1.5 ohm (project row) | `wiring` |
 | Ring-down of a kick into X, to 1% of its peak | 1.78 ns | 2.07 ns (ss_hot) | at most 5 ns (project row) | `ring` |
-| Ready margin: binbal_ctrl (wake_cycles = 10) driving PD, ready after the envelope settles on the second wake-up (`signoff sim` of `listen` at tt and ss_cold only) | 57.5 ns | 38.3 ns (ss_cold) | at least 0 ns (project row) | `listen` |
+| Ready margin: binbal_ctrl (wake_cycles = 10) driving PD, ready after the envelope settles on the second wake-up (`signoff sim` of `listen` at tt and ss_cold only) | 57.5 ns | 37.9 ns (ss_cold) | at least 0 ns (project row) | `listen` |
 | Gain ready margin: ready after the envelope settles at its new value once LOWGAIN moves (same runs) | 97.5 ns | 97.5 ns (tt, ss_cold) | at least 0 ns (project row) | `listen` |
 | Model gain at 2.4 GHz against the transistors (model) | 0.006 dB | 0.022 dB (ff_hot) | at most 0.5 dB | `model` |
 | Model imbalance at 6 GHz (model) | 1.02 dB | 1.43 dB (ss_cold) | at most 2 dB (project row) | `model` |
@@ -86,7 +86,7 @@ MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 finger
 
 Every route outside the core carries a wire-load estimate in `cells/binbal.spice`: a kit cparasitic, an Rparasitic and a series inductance of 1 pH/um, with its length taken from the drawn pin to the stated position of its far end (the inductors LG, LF and LP in a row 20 um under the bottom edge, the bias bank 20 um above the top edge at the left end, the mixer 20 um to the right). `tests/test_pins.py` builds the GDS and fails when a pin is not on its edge or lies farther from its far end than its estimate's length.
 
-The drawn core is 71,242 um2 (`binbal_core.area_um2`, 513.27 x 138.80 um), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core. Bench `listen`, 342 ns with binbal_ctrl in d_cosim, took about 9 minutes at tt and ss_cold with the core that carries the second gain setting. With `-j 5` beside other runs, `signoff run signoff/binbal.toml --release` took 23.6 minutes and `signoff run signoff/binbal_core.toml --release` 9.6 minutes with `-j 3`. On a fresh clone with all 8 cores, `make sim` runs every bench at tt in 10 minutes 19 seconds, about the time of its longest bench (`listen`). The whole `.ci/run` of a clean clone of commit 761993f, with an empty HOME on 8 cores, took 24.5 minutes (`signoff run` 19.1 minutes for `signoff/binbal.toml` and 5.0 minutes for `signoff/binbal_core.toml`), and both ended SIGNOFF PASS.
+The drawn core is 71,242 um2 (`binbal_core.area_um2`, 513.27 x 138.80 um), with DRC clean and LVS matched. Magic extracts the wiring as capacitance only, and every finger as its own transistor. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core. Bench `listen`, 342 ns with binbal_ctrl in d_cosim, took about 10 minutes at tt and ss_cold with the core that carries the second gain setting. With `-j 5` beside other runs, `signoff run signoff/binbal.toml --release` took 23.6 minutes and `signoff run signoff/binbal_core.toml --release` 9.6 minutes with `-j 3`. On a fresh clone with all 8 cores, `make sim` runs every bench at tt in 10 minutes 19 seconds, about the time of its longest bench (`listen`). The whole `.ci/run` of a clean clone of commit 761993f, with an empty HOME on 8 cores, took 24.5 minutes (`signoff run` 19.1 minutes for `signoff/binbal.toml` and 5.0 minutes for `signoff/binbal_core.toml`), and both ended SIGNOFF PASS.
 
 ## Sign-off
 
