@@ -274,8 +274,9 @@ settled.
 The second wake-up is faster than one from a long power-down. At ss_cold the
 same deck without the first request settled 66.7 ns after the release on the
 extracted core and 61.7 ns on the schematic one, against 62.1 and 56.7 ns after
-the dropped request. With the schematic core the difference stayed the same
-with PD held high for 40, 70 or 120 ns between the two requests, which points to
+the dropped request. In schematic runs with the first cut of the gain step, the
+difference stayed the same with PD held high for 40, 70 or 120 ns between the
+two requests, which points to
 charge from the first 30 ns of wake-up that the power-down does not remove.
 With PD high for only 20 ns the second wake-up was 1.2 ns shorter again, so the
 bench keeps PD high for 40 ns. The cold wake-up is judged by bench ``tran``
