@@ -52,6 +52,25 @@ class Source:
 
 
 @dataclass
+class GainStep:
+    """The second gain setting's feedback branch and shunt, in either setting.
+
+    The branch is RFL with CFL across it from IN to FL, then the transmission gate to X. The
+    shunt is RSH from X to SH, then CSH to SB and the shunt switch to VSS. A switch that is off
+    has no conductance, and only its capacitance remains."""
+    r_branch: float = math.inf
+    c_branch: float = 0.0
+    c_branch_node: float = 0.0
+    g_switch: float = 0.0
+    c_switch: float = 0.0
+    r_shunt: float = math.inf
+    c_shunt_node: float = 0.0
+    c_shunt: float = 0.0
+    c_shunt_switch: float = 0.0
+    g_shunt_switch: float = 0.0
+
+
+@dataclass
 class InputStage:
     gm_n: float
     gm_p: float
@@ -69,6 +88,7 @@ class InputStage:
     feed: Feed = field(default_factory=Feed)
     noise_n: DrainNoise = field(default_factory=DrainNoise)
     noise_p: DrainNoise = field(default_factory=DrainNoise)
+    step: GainStep = field(default_factory=GainStep)
 
 
 @dataclass
@@ -194,6 +214,31 @@ def gate_follow(s, stage):
     return s * stage.c_p / sigma, s * stage.c_gdp / sigma, sigma
 
 
+def series(first, second):
+    return 0.0 if first == 0 or second == 0 else first * second / (first + second)
+
+
+def gain_step_admittances(s, step):
+    """The branch as a pi between IN and X (across, at IN, at X), and the shunt at X.
+
+    The branch is a T with FL in the middle, so its pi has y1 y2 / (y1 + y2 + y3) across."""
+    if math.isinf(step.r_branch):
+        y_across = y_in = y_x = 0.0
+    else:
+        y1 = 1 / step.r_branch + s * step.c_branch
+        y2 = step.g_switch + s * step.c_switch
+        y3 = s * step.c_branch_node
+        y_sum = y1 + y2 + y3
+        y_across, y_in, y_x = y1 * y2 / y_sum, y1 * y3 / y_sum, y2 * y3 / y_sum
+    if math.isinf(step.r_shunt):
+        y_shunt = 0.0
+    else:
+        y_sb = step.g_shunt_switch + s * step.c_shunt_switch
+        y_sh = s * step.c_shunt_node + series(s * step.c_shunt, y_sb)
+        y_shunt = series(1 / step.r_shunt, y_sh)
+    return y_across, y_in, y_x + y_shunt
+
+
 def stage_admittances(s, stage, y_load):
     """Two-port of the shunt-feedback stage on IN and X, with GP eliminated.
 
@@ -202,12 +247,13 @@ def stage_admittances(s, stage, y_load):
     a, b, sigma = gate_follow(s, stage)
     y_c = 0.0 if sigma is None else s * stage.c_p * b
     y_gate = 0.0 if sigma is None else s * stage.c_p * (1 - a)
+    y_step, y_step_in, y_step_x = gain_step_admittances(s, stage.step)
     z_f = stage.r_f + stage.r_lf + s * stage.l_f
-    y_f = 1 / z_f + s * stage.c_fb + y_c
+    y_f = 1 / z_f + s * stage.c_fb + y_c + y_step
     g_m = stage.gm_n + a * stage.gm_p
-    y_in = s * stage.c_in + y_gate - y_c
+    y_in = s * stage.c_in + y_gate - y_c + y_step_in
     y_x = (stage.gds_n + stage.gds_p + b * stage.gm_p + s * stage.c_x
-           + s * stage.c_gdp * (1 - b) - y_c + y_load)
+           + s * stage.c_gdp * (1 - b) - y_c + y_load + y_step_x)
     return {"y11": y_in + y_f, "y12": -y_f, "y21": g_m - y_f, "y22": y_x + y_f, "z_f": z_f, "sigma": sigma}
 
 

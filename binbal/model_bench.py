@@ -7,9 +7,9 @@ import re
 import sys
 
 from binbal import headroom
-from binbal.model import (BAND, BOLTZMANN, F_GAIN, PD_DRIVE_OHM, R_SOURCE, T_REFERENCE, CommonSource, DrainNoise,
+from binbal.model import (BAND, BOLTZMANN, F_BALANCE, F_GAIN, PD_DRIVE_OHM, R_SOURCE, T_REFERENCE, CommonSource, DrainNoise,
                           Feed, Follower, GateCoupling, GateFeed, InputStage, Model, Output, Sink, Source, Wakeup,
-                          figures, settling_target, feed_settling)
+                          GainStep, figures, gain_db, settling_target, feed_settling)
 
 C_MIXER = 100e-15
 
@@ -27,6 +27,9 @@ DEVICES = {
     "mnp": ("nmos", "vbn", "vbp", "vss"),
     "mnl": ("nmos", "vbn", "leg", "vss"),
     "mpg": ("pmos", "leg", "vbg", "vdd"),
+    "mtp": ("pmos", "step_lgoff", "step_fl", "lfb"),
+    "mtn": ("nmos", "step_lgon", "step_fl", "lfb"),
+    "msh": ("nmos", "step_lgon", "step_sb", "vss"),
 }
 
 # passives by model and the nets at their ends
@@ -51,6 +54,10 @@ PASSIVES = {
     "lg": ("inductor_q8", "lga", "lgb"),
     "lf": ("inductor_q8", "lfa", "lfb"),
     "lp": ("inductor_q8", "lfb", "lpb"),
+    "rfl": ("rsil", "lgb", "step_fl"),
+    "cfl": ("cap_cmim", "lgb", "step_fl"),
+    "rsh": ("rsil", "lfb", "step_sh"),
+    "csh": ("cap_cmim", "step_sh", "step_sb"),
 }
 RESISTORS = ("rsil", "rppd")
 
@@ -60,7 +67,7 @@ COUPLINGS = {
     frozenset(pair) for pair in [
         ("rfin", "lga"), ("lgb", "lfb"), ("lgb", "gp"), ("gp", "lfb"), ("cbt", "g"),
         ("g", "bn"), ("g", "sc"), ("g", "bp"), ("bp", "sc"), ("bn", "gsn"), ("sc", "gcn"),
-        ("bp", "outp"), ("bn", "outn")]
+        ("bp", "outp"), ("bn", "outn"), ("lgb", "step_fl"), ("step_fl", "lfb"), ("step_sh", "step_sb")]
 }
 
 # op figures of each finger, in the order echoed
@@ -82,16 +89,17 @@ FEEDS = {
 }
 
 # core and bias ports as the decks reach them through cells/binbal.spice
-TOP_NODES = {"rfin": "rfin", "outp": "outp", "outn": "outn", "vcm": "vcm", "pd": "pd", "iref": "iref",
-             "vdd": "vdd", "vss": "0"}
+TOP_NODES = {"rfin": "rfin", "outp": "outp", "outn": "outn", "vcm": "vcm", "pd": "pd", "lowgain": "lowgain",
+             "iref": "iref", "vdd": "vdd", "vss": "0"}
 
 # Block runs. Each block keeps its own nets and the bias bank's, so that it is biased as in the
 # whole circuit. The input stage also keeps LPB, the far end of LP, where the bench puts the
 # balun's input capacitance from the balun's run.
 BLOCK_NETS = {
-    "input": {"rfin", "lga", "lgb", "lfa", "lfb", "gp"},
+    "input": {"rfin", "lga", "lgb", "lfa", "lfb", "gp", "lowgain", "step_lgb", "step_lgon", "step_lgoff", "step_fl",
+              "step_sh", "step_sb"},
     "balun": {"lpb", "cbt", "g", "bn", "bp", "bpd", "sc", "sb", "gsn", "gcn", "outp", "outn", "vcm"},
-    "bias": {"pd", "pdb", "pdbuf", "vbn", "vbp", "vbg", "iref", "iref_bank"},
+    "bias": {"pd", "pdb", "pdbuf", "vbn", "vbp", "vbg", "iref"},
 }
 LINKS = {"input": {"lpb"}, "balun": set(), "bias": set()}
 RAILS = {"vdd", "vss", "0"}
@@ -118,7 +126,17 @@ def spice_number(text):
 
 
 def net_name(net):
-    return headroom.short_name(net)
+    """A net's name in the model: the last part of its path, without the route's W_ and _CORE.
+
+    The gain step's own nets keep a step_ prefix, because LGB and SB are also names of the
+    input stage's and the balun's nets."""
+    name = net.lower().rpartition(".")[2]
+    if name.startswith("step_"):
+        return name
+    name = re.sub(r"^w_|_core$|_bank$", "", name)
+    inside_step = re.search(r"(^|\.)xstep\.", net.lower()) or name.startswith("xstep_")
+    name = re.sub(r"^x[a-z0-9]*_", "", name)
+    return f"step_{name}" if inside_step else name
 
 
 def spice_node(net):
@@ -250,7 +268,7 @@ def net_block(net):
         return None
     if path.endswith("xbias"):
         return "bias"
-    name = re.sub(r"^x[a-z0-9]*_", "", re.sub(r"^w_|_core$", "", name))
+    name = net_name(net)
     for block, nets in BLOCK_NETS.items():
         if name in nets:
             return block
@@ -385,12 +403,14 @@ def passive_deck(header, netlist, wrapper, pieces):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def circuit_control():
-    """The whole circuit as benches/ac.sp measures it."""
-    return [".control", "ac lin 115 0.3G 6G", "let gain = (v(outp) - v(outn)) / 0.5",
-            "meas ac gain_2g4_db find vdb(gain) at=2.4G", "let split = vdb(outp) - vdb(outn)",
-            "meas ac split_6g_db find split at=6G",
+def circuit_control(vdd):
+    """The whole circuit as benches/ac.sp measures it, at 2.4 and 6 GHz, then its gain in low gain."""
+    # ngspice gives one point for lin 2, so three are asked for.
+    return [".control", f"ac lin 3 {F_GAIN:g} {F_BALANCE:g}", "let gain = db((v(outp) - v(outn)) / 0.5)",
+            "let split = vdb(outp) - vdb(outn)", "let gain_2g4_db = gain[0]", "let split_6g_db = split[2]",
             'echo "circuit gain_2g4_db $&gain_2g4_db"', 'echo "circuit split_6g_db $&split_6g_db"',
+            f"alter @vlg[dc] = {vdd}", f"ac lin 1 {F_GAIN:g} {F_GAIN:g}",
+            "let gain_low = db((v(outp) - v(outn)) / 0.5)", 'echo "circuit gain_low_2g4_db $&gain_low"',
             ".endc", ".end"]
 
 
@@ -415,7 +435,7 @@ def gate_node(gate):
 def bench_lines(block, vdd, load):
     """Supply, bench reference and PD drive, then what drives and loads the block."""
     lines = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vdd}", "xref iref vref bench_reference",
-             "vpd pdsrc 0 0", f"rpd pdsrc pd {PD_DRIVE_OHM:g}"]
+             "vpd pdsrc 0 0", f"rpd pdsrc pd {PD_DRIVE_OHM:g}", "vlg lgsrc 0 0", f"rlg lgsrc lowgain {PD_DRIVE_OHM:g}"]
     if block == "input":
         lines += ["vsrc src 0 dc 0 ac 1", f"rsrc src rfin {R_SOURCE:g}", f"cbalun xdut.lpb 0 {load:.6e}"]
     elif block == "balun":
@@ -438,7 +458,8 @@ def block_control(block, transistors, steps, vdd):
     """Operating point, the gain at 2.4 GHz with each gate's level moved either way, then power-down.
 
     steps gives the current that moves each gate of the block by LEVEL_STEP through its feed.
-    The bias bank's run also measures each line's resistance at 100 kHz and its noise over the band."""
+    The input stage's run also takes its operating point in low gain. The bias bank's run
+    measures each line's resistance at 100 kHz and its noise over the band."""
     own = [device for device in transistors if device_block(device) == block]
     nets = sorted({net for device in own for net in device[2:5]} - {"vss"})
     lines = [".control", "op", *node_echo("node", nets)]
@@ -469,6 +490,13 @@ def block_control(block, transistors, steps, vdd):
                           f"ac lin 1 {F_GAIN:g} {F_GAIN:g}", f"let gain = {gain_vector(block)}",
                           f'echo "stepgain {gate}_{label} $&gain"']
             lines += [f"alter @istep_{gate}[dc] = 0", f"alter @iback_{gate}[dc] = 0"]
+
+    if block == "input":
+        lines += [f"alter @vlg[dc] = {vdd}", "op"]
+        for path, model, *_ in own:
+            values = " ".join(f"$&{device_vector(path, model, figure)}" for figure in FIGURES)
+            lines.append(f'echo "oplow {path} {values}"')
+        lines.append("alter @vlg[dc] = 0")
 
     lines += [f"alter @vpd[dc] = {vdd}", "op", *node_echo("pdnode", nets)]
     return lines + [".endc", ".end"]
@@ -594,6 +622,17 @@ def collect(transistors, printed, levels, table):
     return roles
 
 
+def gain_step(roles, values, table):
+    """The branch and shunt in the setting whose operating point gave the roles' gds and the table."""
+    return GainStep(
+        r_branch=values[("rfl", "r")], c_branch=values[("cfl", "c")] + between(table, "lgb", "step_fl"),
+        c_branch_node=grounded(table, "step_fl") + values[("rfl", "c")] / 2,
+        g_switch=roles["mtp"]["gds"] + roles["mtn"]["gds"], c_switch=between(table, "step_fl", "lfb"),
+        r_shunt=values[("rsh", "r")], c_shunt_node=grounded(table, "step_sh") + values[("rsh", "c")] / 2,
+        c_shunt=values[("csh", "c")] + between(table, "step_sh", "step_sb"),
+        c_shunt_switch=grounded(table, "step_sb"), g_shunt_switch=roles["msh"]["gds"])
+
+
 def build_model(roles, values, lines, spectra, table, temperature):
     def noise(role):
         return DrainNoise(roles[role]["sid"], roles[role]["sfl"])
@@ -616,7 +655,9 @@ def build_model(roles, values, lines, spectra, table, temperature):
         c_in=grounded(table, "lgb") + values[("rf", "c")] / 2, c_x=grounded(table, "lfb"),
         c_fb=between(table, "lgb", "lfb"), c_p=values[("cp", "c")] + between(table, "lgb", "gp"),
         c_gp=grounded(table, "gp") + values[("rp", "c")] / 2, c_gdp=between(table, "gp", "lfb"),
-        feed=feed("rp", "vbp"), noise_n=noise("mn1"), noise_p=noise("mp1"))
+        feed=feed("rp", "vbp"), noise_n=noise("mn1"), noise_p=noise("mp1"), step=gain_step(roles, values, table))
+    stage.c_in += values[("rfl", "c")] / 2
+    stage.c_x += values[("rsh", "c")] / 2
     # RLP joins LP in series, and the small node between them counts at LPB
     coupling = GateCoupling(c_b=values[("cb", "c")] + between(table, "cbt", "g"),
                             c_g=grounded(table, "g") + values[("rb", "c")] / 2, feed=feed("rb", "vbg"),
@@ -718,7 +759,7 @@ def simulate(args, header, netlist, folder, temperature, vdd):
 
     template = open(args.template).read()
     circuit = read_circuit(headroom.run_ngspice(folder, "model_circuit", headroom.deck(
-        template, header, netlist, wrapper, [], circuit_control())), ["gain_2g4_db", "split_6g_db"])
+        template, header, netlist, wrapper, [], circuit_control(vdd))), ["gain_2g4_db", "split_6g_db", "gain_low_2g4_db"])
     circuit.update(read_circuit(headroom.run_ngspice(folder, "model_noise", headroom.deck(
         open(args.noise_template).read(), header, netlist, wrapper, [], noise_control())), ["nf_2g4_db"]))
 
@@ -727,9 +768,17 @@ def simulate(args, header, netlist, folder, temperature, vdd):
     lines = read_lines(logs["bias"], "line", 1)
     if set(lines) != set(LINES):
         raise ModelError("no line resistance printed for " + ", ".join(sorted(set(LINES) - set(lines))))
-    roles = collect(transistors, read_lines(blocks, "op", len(FIGURES)), active, table)
+    printed = read_lines(blocks, "op", len(FIGURES))
+    roles = collect(transistors, printed, active, table)
+    printed_low = read_lines(logs["input"], "oplow", len(FIGURES))
+    if not printed_low:
+        raise ModelError("no op figures printed in low gain")
+    table_low = wiring(text, set(headroom.PLACES))
+    wire_loads(instances, table_low)
+    roles_low = collect(transistors, {**printed, **printed_low}, active, table_low)
     spectra = read_spectra(logs["bias"], "linenoise", LINES, len(BAND))
     model = build_model(roles, values, lines, spectra, table, temperature + 273.15)
+    model_low = build_model(roles_low, values, lines, spectra, table_low, temperature + 273.15)
     sensitivity = sensitivities(blocks, FEEDS)
     wakeup = build_wakeup(roles, values, lines, table, active, powered_down, sensitivity)
 
@@ -738,10 +787,13 @@ def simulate(args, header, netlist, folder, temperature, vdd):
               f"target {settling_target(wakeup, gate) * 1e3:.1f} mV, tau {feed.r_feed * feed.c_gate * 1e9:.2f} ns, "
               f"settled {feed_settling(wakeup, gate) * 1e9:.1f} ns")
     results = figures(model, wakeup)
+    results["gain_low_2g4_db"] = gain_db(F_GAIN, model_low)
     results["sim_gain_2g4_db"] = circuit["gain_2g4_db"]
+    results["sim_gain_low_2g4_db"] = circuit["gain_low_2g4_db"]
     results["sim_nf_2g4_db"] = circuit["nf_2g4_db"]
     results["sim_imbalance_6g_db"] = abs(circuit["split_6g_db"])
     results["gain_error_db"] = abs(results["gain_2g4_db"] - circuit["gain_2g4_db"])
+    results["gain_error_low_db"] = abs(results["gain_low_2g4_db"] - circuit["gain_low_2g4_db"])
     return results
 
 
