@@ -449,8 +449,7 @@ def balun_noise(s, model, frequency, thermal, y_x_out):
     z_g = 1 / (gate_admittance(s, model) + through_cb(s, model, lpb_driving_admittance(s, model, y_x_out)))
     at_g = feed_noise(s, model.coupling.feed, frequency, thermal) * abs(z_g * (a_cs - a_sf)) ** 2
 
-    z_lpb = 1 / lpb_admittance(s, model)
-    to_lpb = z_lpb / (z_lpb + peaking_impedance(s, model) + 1 / y_x_out)
+    to_lpb = 1 / (1 + lpb_admittance(s, model) * (peaking_impedance(s, model) + 1 / y_x_out))
     at_lp = thermal * model.coupling.r_lp * abs(to_lpb * gate_divider(s, model) * (a_cs - a_sf)) ** 2
     return at_outn + at_outp + at_pins + at_g + at_lp
 

@@ -1,14 +1,11 @@
 import math
-import os
 
 import pytest
 
-from binbal import headroom, model
-from binbal.model import (CommonSource, Feed, Follower, GateCoupling, InputStage, Model, Output, Sink, Source,
-                          Wakeup, DrainNoise, ModelError)
+from binbal import model
+from binbal.model import (CommonSource, DrainNoise, Feed, Follower, GainStep, GateCoupling, GateFeed, InputStage,
+                          Model, Output, Sink, Source, Wakeup)
 
-CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 THERMAL_290 = 4 * model.BOLTZMANN * 290.0
 
 
@@ -21,19 +18,6 @@ def balun(r_d=40.0):
 def textbook(stage, r_d=40.0):
     follower, common_source = balun(r_d)
     return Model(Source(), stage, GateCoupling(), follower, common_source, temperature=290.0)
-
-
-def case_netlist():
-    text = open(os.path.join(CASES, "extracted.spice")).read()
-    subckts = headroom.read_subckts(text)
-    transistors, instances = [], []
-    for name, path in headroom.PLACES.items():
-        ports = {port: port for port in subckts[name][0]}
-        transistors += headroom.transistors(subckts, name, path, ports)
-        instances += headroom.instances(subckts, name, path, ports)
-    wrapper = headroom.wrapper_lines(os.path.join(ROOT, "cells", "binbal.spice"), set(headroom.PLACES))
-    instances += headroom.instances(headroom.read_subckts("\n".join(wrapper)), "binbal", "xdut", {})
-    return text, transistors, instances
 
 
 # Shunt-feedback stage
@@ -245,228 +229,188 @@ def test_lp_loss_noise_at_the_pins():
     assert found / expected == pytest.approx(1.0, rel=1e-6)
 
 
+
+def test_follower_gate_feeds_forward_through_cgs():
+    # 1 pF of Cgs at 1 GHz adds s Cgs to the numerator and the denominator alike
+    follower = Follower(gm=0.06, gmb=0.012, gds=0.002, c_gs=1e-12, sink=Sink(gds=0.001))
+    s = model.laplace(1e9)
+    expected = (0.06 + s * 1e-12) / (0.075 + s * 1e-12)
+    assert model.follower_gain(s, follower) == pytest.approx(expected, rel=1e-9)
+
+
+def test_sink_transcapacitance_takes_back_its_gm():
+    # k = 0.25 as above, and Cm of 2 pF at 1 GHz lowers the gm term to (gm - sCm) k
+    sink = Sink(gm=0.04, gds=0.002, c_m=2e-12, c_dg=1e-12, c_gate=3e-12)
+    s = model.laplace(1e9)
+    expected = 0.002 + (0.04 - s * 2e-12) * 0.25 + s * 1e-12 * 0.75
+    assert model.sink_admittance(s, sink) * 1e3 == pytest.approx(expected * 1e3, rel=1e-9)
+    assert model.sink_admittance(s, sink).imag * 1e3 == pytest.approx(
+        (2 * math.pi * 1e9 * (0.75e-12 - 0.5e-12)) * 1e3, rel=1e-9)
+
+
+# Noise sources
+
+def test_feed_noise_of_resistor_and_line():
+    # 1 kohm feed on a 500 ohm line, 2 GHz halfway between the line's spectrum points
+    s = model.laplace(2e9)
+    feed = Feed(r=1000.0, r_line=500.0, line_noise=[(1e9, 4e-18), (3e9, 8e-18)])
+    found = model.feed_noise(s, feed, 2e9, THERMAL_290)
+    assert found * 1e24 == pytest.approx((THERMAL_290 * 1000 + 6e-18) / 1500 ** 2 * 1e24, rel=1e-9)
+
+    # without a spectrum the line counts as its resistance
+    feed.line_noise = []
+    found = model.feed_noise(s, feed, 2e9, THERMAL_290)
+    assert found * 1e24 == pytest.approx(THERMAL_290 / 1500 * 1e24, rel=1e-9)
+
+
+def test_sink_noise_adds_its_gate_feed():
+    # no Cdg, so the gate sees 1 mS of feed alone and its noise comes out times (gm / 1 mS)^2
+    sink = Sink(gm=0.04, gds=0.001, feed=Feed(r=1000.0), noise=DrainNoise(white=1e-22, flicker=1e-13))
+    found = model.sink_noise(model.laplace(1e9), sink, 1e9, THERMAL_290)
+    expected = 1e-22 + 1e-13 / 1e9 + THERMAL_290 / 1000 * 40 ** 2
+    assert found * 1e22 == pytest.approx(expected * 1e22, rel=1e-9)
+
+
+def noisy_balun():
+    """Resistive halves at 290 K, each noise source with its own size.
+
+    The follower's output admittance is 0.075 S. The common-source half has gm = 0.05, RD = 40
+    and RS = 20 ohm, so a current into SC gives 20 V/A at BP, into BP 40 V/A, and the device's
+    own current (drain to source) 20 V/A. G is held by 500 ohm of RB and 50 ohm out of X."""
+    follower = Follower(gm=0.06, gmb=0.012, gds=0.002, noise=DrainNoise(white=1e-22),
+                        sink=Sink(gm=0.04, gds=0.001, feed=Feed(r=1000.0), noise=DrainNoise(white=2e-22)))
+    common_source = CommonSource(gm=0.05, gmb=0.0, gds=0.0, r_d=40.0, r_s=20.0, noise=DrainNoise(white=3e-22),
+                                 sink=Sink(gm=0.03, feed=Feed(r=2000.0), noise=DrainNoise(white=4e-22)))
+    stage = InputStage(gm_n=0.02, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=500.0)
+    coupling = GateCoupling(feed=Feed(r=500.0))
+    return Model(Source(), stage, coupling, follower, common_source, temperature=290.0)
+
+
+def test_balun_noise_known_answer():
+    whole = noisy_balun()
+    s, thermal = model.laplace(1e9), THERMAL_290
+    at_outn = (1e-22 + 2e-22 + thermal / 1000 * 40 ** 2) / 0.075 ** 2
+    at_outp = (3e-22 * 20 ** 2 + (4e-22 + thermal / 2000 * 60 ** 2) * 20 ** 2
+               + thermal / 40 * 40 ** 2 + thermal / 20 * 20 ** 2)
+    # G: 2 mS of RB and 20 mS out of X, times the 1.8 between the pins' gains
+    at_g = thermal / 500 * (1.8 / 0.022) ** 2
+    found = model.balun_noise(s, whole, 1e9, thermal, 0.02)
+    assert found * 1e18 == pytest.approx((at_outn + at_outp + at_g) * 1e18, rel=1e-9)
+
+
+def test_whole_noise_factor_known_answer():
+    # RB's 2 mS loads X, so Av = -4.5, and with the 50 ohm source X has 0.022 S at IN,
+    # 0.004 S at X and det = 124 uS^2 on the two-port. RF's noise current gives X (z_xin - z_xx).
+    whole = noisy_balun()
+    s, thermal = model.laplace(1e9), THERMAL_290
+    det = 0.022 * 0.004 + 0.002 * 0.018
+    z_x_in, z_x_x = -0.018 / det, 0.022 / det
+    to_x = z_x_in / 50
+    stage_part = thermal / 500 * (z_x_in - z_x_x) ** 2 / to_x ** 2 / (thermal * 50)
+
+    y_x_out = 0.002 + 0.002 * 0.018 / 0.022
+    at_outn = (1e-22 + 2e-22 + thermal / 1000 * 40 ** 2) / 0.075 ** 2
+    at_outp = (3e-22 * 20 ** 2 + (4e-22 + thermal / 2000 * 60 ** 2) * 20 ** 2
+               + thermal / 40 * 40 ** 2 + thermal / 20 * 20 ** 2)
+    at_g = thermal / 500 * (1.8 / (0.002 + y_x_out)) ** 2
+    balun_part = (at_outn + at_outp + at_g) / (to_x * 1.8) ** 2 / (thermal * 50)
+
+    assert model.stage_noise_factor(1e9, whole) - 1 == pytest.approx(stage_part, rel=1e-9)
+    assert model.noise_factor(1e9, whole) - 1 == pytest.approx(stage_part + balun_part, rel=1e-9)
+    assert balun_part > 0.1
+
+
+def test_whole_noise_factor_rd_alone():
+    # Only RD and RS are noisy: 60 kT of density at BP over 8.1^2 and 4kT0 50 ohm
+    whole = textbook(InputStage(gm_n=0.02, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=500.0))
+    expected = 500 * 4 / (50 * 81) + 60 / 8.1 ** 2 / 50
+    assert model.noise_factor(1e9, whole) - 1 == pytest.approx(expected, rel=1e-9)
+
+
+# Figures
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_nf_max_is_the_worst_in_both_orders(monkeypatch, rising):
+    monkeypatch.setattr(model, "nf_db", lambda frequency, _: frequency / 1e9 if rising else 10 - frequency / 1e9)
+    whole = textbook(InputStage(gm_n=0.1, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=200.0))
+    found = model.figures(whole, Wakeup([], {}, {"g": GateFeed(1.0, 1e-12, [], 0.0, 0.0)}))
+    assert found["nf_max_db"] == pytest.approx(6.0 if rising else 9.7, rel=1e-9)
+    assert found["nf_db"] == pytest.approx(2.4 if rising else 7.6, rel=1e-9)
+
+
+def test_imbalance_figure_is_taken_at_6_ghz(monkeypatch):
+    monkeypatch.setattr(model, "imbalance_db", lambda frequency, _: frequency / 1e9)
+    monkeypatch.setattr(model, "gain_db", lambda frequency, _: frequency / 1e9)
+    whole = textbook(InputStage(gm_n=0.1, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=200.0))
+    found = model.figures(whole, Wakeup([], {}, {"g": GateFeed(1.0, 1e-12, [], 0.0, 0.0)}))
+    assert found["imbalance_6g_db"] == pytest.approx(6.0, rel=1e-9)
+    assert found["gain_2g4_db"] == pytest.approx(2.4, rel=1e-9)
+
+
+# Second gain setting
+
+def test_branch_on_lowers_the_stage_gain():
+    # 100 ohm of branch with a 100 ohm switch across 500 ohm of RF: Yf = 2 + 5 mS
+    stage = InputStage(gm_n=0.08, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=500.0,
+                       step=GainStep(r_branch=100.0, g_switch=0.01))
+    gain = model.stage_gain(model.laplace(1e9), stage, 0.01)
+    assert gain.real == pytest.approx(-(0.08 - 0.007) / (0.007 + 0.01), rel=1e-9)
+
+
+def test_shunt_on_loads_x():
+    # 3 ohm, 1 nF and a 7 ohm switch: 10 ohm at X, nearly resistive at 1 GHz
+    stage = InputStage(gm_n=0.08, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=500.0,
+                       step=GainStep(r_shunt=3.0, c_shunt=1e-9, g_shunt_switch=1 / 7.0))
+    s = model.laplace(1e9)
+    z = 3.0 + 1 / (s * 1e-9) + 7.0
+    assert model.gain_step_admittances(s, stage.step)[2] * 1e3 == pytest.approx(1 / z * 1e3, rel=1e-9)
+
+
+def test_branch_off_is_a_tee_of_capacitances():
+    # switch off: 100 ohm to FL, 1 pF from FL to ground and 0.1 pF on to X
+    s = model.laplace(1e9)
+    step = GainStep(r_branch=100.0, c_branch_node=1e-12, c_switch=0.1e-12)
+    y1, y2, y3 = 1 / 100.0, s * 0.1e-12, s * 1e-12
+    across, at_in, at_x = model.gain_step_admittances(s, step)
+    total = y1 + y2 + y3
+    assert across * 1e6 == pytest.approx(y1 * y2 / total * 1e6, rel=1e-9)
+    assert at_in * 1e6 == pytest.approx(y1 * y3 / total * 1e6, rel=1e-9)
+    assert at_x * 1e6 == pytest.approx(y2 * y3 / total * 1e6, rel=1e-9)
+
+
 # Wake-up
 
+def feeds(**gates):
+    return {gate: GateFeed(*values) for gate, values in gates.items()}
+
+
 def test_wakeup_textbook():
-    wakeup = Wakeup([(500.0, 1e-12)], {"vbn": [(1e-12, 1e-4)]}, {"gsn": (1000.0, 1e-12, ["vbn"])})
-    expected = 100e-12 + 0.69 * 500 * 1e-12 + 10e-9 + 3.3 * 1e-9
-    assert model.wakeup_time(wakeup) == pytest.approx(expected, rel=1e-9, abs=0)
+    # one gate: 25 dB/V and the whole 1 dB, so 40 mV of a 400 mV step, ln(10) time constants
+    wakeup = Wakeup([(500.0, 1e-12)], {"vbn": [(1e-12, 1e-4)]}, feeds(gsn=(1000.0, 1e-12, ["vbn"], 0.4, 25.0)))
+    assert model.settling_target(wakeup, "gsn") * 1e3 == pytest.approx(40.0, rel=1e-9)
+    expected = 100e-12 + 0.69 * 500 * 1e-12 + 10e-9 + math.log(10) * 1e-9
+    assert model.wakeup_time(wakeup) * 1e9 == pytest.approx(expected * 1e9, rel=1e-9)
+
+
+def test_each_gate_takes_an_equal_share():
+    # four gates share 1 dB, so 0.25 dB over 25 dB/V is 10 mV, whatever the sign
+    wakeup = Wakeup([], {"vbn": [(0.0, 1e-4)]},
+                    feeds(gp=(1.0, 1e-12, [], 0.5, -1.0), g=(1.0, 1e-12, [], 0.5, 1.0),
+                          gsn=(1.0, 1e-12, [], 0.5, 5.0), gcn=(1.0, 1e-12, [], 0.5, -25.0)))
+    assert model.settling_target(wakeup, "gcn") * 1e3 == pytest.approx(10.0, rel=1e-9)
+    assert model.settling_target(wakeup, "gp") * 1e3 == pytest.approx(250.0, rel=1e-9)
+
+
+def test_gate_within_its_target_waits_only_for_its_lines():
+    wakeup = Wakeup([], {"vbn": [(1e-12, 1e-3)]}, feeds(g=(1e3, 1e-12, ["vbn"], 0.1, 1.0), gsn=(1e3, 1e-12, [], 0.1, 0.0)))
+    assert model.feed_settling(wakeup, "g") * 1e9 == pytest.approx(1.0, rel=1e-9)
+    assert model.feed_settling(wakeup, "gsn") == 0.0
 
 
 @pytest.mark.parametrize("first, second", [(2000.0, 1000.0), (1000.0, 2000.0)])
 def test_wakeup_takes_the_slowest_feed(first, second):
+    # two gates at 10 dB/V share 1 dB: 50 mV of a 500 mV step is ln(10) time constants
     wakeup = Wakeup([], {"vbn": [(0.0, 1e-4)], "vbg": [(1e-12, 1e-3)]},
-                    {"gsn": (first, 1e-12, ["vbn"]), "g": (second, 1e-12, ["vbn", "vbg"])})
-    slowest = max(3.3 * first * 1e-12, 1e-9 + 3.3 * second * 1e-12)
-    assert model.wakeup_time(wakeup) == pytest.approx(100e-12 + slowest, rel=1e-9, abs=0)
-
-
-# Netlist
-
-def test_passives_found_in_strips_and_in_the_wrapper():
-    _, _, instances = case_netlist()
-    pieces = model.find_passives(instances)
-    assert [piece[0] for piece in pieces["rd"]] == ["xdut.xcore.x9", "xdut.xcore.x10"]
-    assert pieces["rs"][0][2] == ["xdut.xcore.xbalun_sc", "xdut.xcore.xbalun_sb", "vss"]
-    assert pieces["lf"][0][1:] == ("inductor_q8", ["xdut.lfa", "xdut.lfb"], ["l=8.4n"])
-
-
-def test_missing_passive_fails():
-    _, _, instances = case_netlist()
-    with pytest.raises(ModelError, match="no rd in the netlist"):
-        model.find_passives([item for item in instances if not item[0].endswith(("x9", "x10"))])
-
-
-def test_strips_sit_in_parallel_in_the_passive_deck():
-    _, _, instances = case_netlist()
-    deck = model.passive_deck("/run/header.spice", "/run/cells.spice", [], model.find_passives(instances))
-    assert "xrd0 p_rd 0 0 rsil l=31u w=4u" in deck.splitlines()
-    assert "xrd1 p_rd 0 0 rsil l=31u w=4u" in deck.splitlines()
-    assert "xcb0 p_cb 0 cap_cmim l=70u w=70u" in deck.splitlines()
-
-
-def test_wiring_sums_by_net_pair():
-    text, _, _ = case_netlist()
-    table = model.wiring(text, set(headroom.PLACES))
-    assert model.between(table, "lgb", "lfb") * 1e15 == pytest.approx(6.0, rel=1e-9)
-    assert model.grounded(table, "lfb") * 1e15 == pytest.approx(30.0, rel=1e-9)
-    assert model.grounded(table, "bn") * 1e15 == pytest.approx(40.0, rel=1e-9)
-
-
-def test_wire_loads_join_their_routes():
-    instances = [("xdut.xclgb", "cparasitic", ["xdut.lgb_core", "xdut.vss"], ["c=3.5f"]),
-                 ("xdut.xrlgb", "rparasitic", ["xdut.lgb_core", "xdut.lgb"], ["r=0.24"]),
-                 ("xdut.xbias.xcleg", "cparasitic", ["xdut.xbias.leg", "vss"], ["c=10f"])]
-    table = {}
-    model.wire_loads(instances, table)
-    assert model.between(table, "lgb", "vss") * 1e15 == pytest.approx(3.5, rel=1e-9)
-    assert model.total(table, "leg") * 1e15 == pytest.approx(10.0, rel=1e-9)
-    with pytest.raises(ModelError, match="no capacitance given for xdut.xclgb"):
-        model.wire_loads([("xdut.xclgb", "cparasitic", ["xdut.lgb", "xdut.vss"], ["w=1u"])], {})
-
-
-def test_garbled_capacitor_fails():
-    with pytest.raises(ModelError, match="cannot read the number"):
-        model.wiring(".subckt binbal_core A B\nC0 A B lots\n.ends\n", {"binbal_core"})
-
-
-def printed_op(transistors, gm=0.01):
-    figures = dict.fromkeys(model.FIGURES, 1e-15)
-    figures.update(ids=1e-3, gm=gm, gds=1e-3)
-    return {device[0]: [figures[name] for name in model.FIGURES] for device in transistors}
-
-
-LEVELS = {"lfb": 0.5, "lgb": 0.5, "xdut.xcore.bn": 0.27, "xdut.xcore.bp": 1.1, "iref": 0.6, "vbn": 0.5, "xdut.xcore.xbalun_sc": 0.27, "vdd": 1.2,
-          "pdb": 1.2, "xdut.xcore.xswitch_pdbuf": 0.0, "vbp": 0.7, "vbg": 0.75, "xdut.xbias.drop": 0.5,
-          "xdut.xbias.leg": 0.6, "xdut.xbias.source": 0.2}
-
-
-def test_fingers_summed_and_oriented():
-    _, transistors, _ = case_netlist()
-    table = {}
-    roles = model.collect(transistors, printed_op(transistors), LEVELS, table)
-    assert roles["mn1"]["gm"] == pytest.approx(0.02)
-    assert roles["msn"]["gm"] == pytest.approx(0.01)
-
-    # X1 is drawn source first, so its cgd + cgdol still lands between LGB and LFB
-    assert model.between(table, "lgb", "lfb") * 1e15 == pytest.approx(4.0, rel=1e-9)
-    assert model.orient(transistors[1], LEVELS)[:3] == ("lfb", "lgb", "vss")
-
-
-def test_missing_finger_fails():
-    _, transistors, _ = case_netlist()
-    printed = printed_op(transistors)
-    del printed["xdut.xcore.x3"]
-    with pytest.raises(ModelError, match="no op figures printed for xdut.xcore.x3"):
-        model.collect(transistors, printed, LEVELS, {})
-
-
-def test_missing_role_fails():
-    _, transistors, _ = case_netlist()
-    kept = [device for device in transistors if device[0] != "xdut.xcore.x4"]
-    with pytest.raises(ModelError, match="no fingers of mcs"):
-        model.collect(kept, printed_op(kept), LEVELS, {})
-
-
-def block_values():
-    """Block-run figures for build_model, each passive with its own value."""
-    roles = {role: dict.fromkeys(model.FIGURES, 0.0) for role in model.DEVICES}
-    for number, role in enumerate(model.DEVICES):
-        roles[role].update(gm=0.01 * (number + 1), gmb=0.001 * (number + 1), gds=0.0001 * (number + 1))
-    values = {}
-    for number, (role, (kind, _, _)) in enumerate(model.PASSIVES.items()):
-        if kind in model.RESISTORS:
-            values[(role, "r")], values[(role, "c")] = 100.0 + number, (2.0 + number) * 1e-15
-        elif kind == "cap_cmim":
-            values[(role, "c")] = (1.0 + number) * 1e-12
-        else:
-            values[(role, "r")], values[(role, "l")] = 0.5 + number, (1.0 + number) * 1e-9
-    values[("rd", "r")], values[("rdp", "r")] = 20.0, 5.0
-    values[("rd", "c")], values[("rdp", "c")] = 14e-15, 10e-15
-    values[("lp", "r")], values[("rlp", "r")], values[("rlp", "c")] = 0.7, 3.0, 6e-15
-    values[("rvp", "c")], values[("rvn", "c")] = 8e-15, 12e-15
-    lines = dict.fromkeys(model.LINES, 100.0)
-    spectra = {line: [(0.3e9, 1e-18), (6e9, 1e-18)] for line in model.LINES}
-    return roles, values, lines, spectra
-
-
-def test_build_model_takes_rdp_rlp_and_the_wire_loads():
-    # wire loads as cells/binbal.spice gives them, one pin reached through its route
-    def load(net, femtofarads, other="xdut.vss"):
-        return (f"xdut.xc{net}", "cparasitic", [f"xdut.{net}", other], [f"c={femtofarads}f"])
-
-    instances = [load("lpb", 7), load("xbalun_cbt", 3), load("outp_core", 12), load("outn", 11),
-                 load("xbalun_bpd", 9), load("bp", 5), load("bn", 4), load("bp", 2, "xdut.outp_core"),
-                 ("xdut.xroutp", "rparasitic", ["xdut.outp_core", "xdut.outp"], ["r=0.1"])]
-    table = {}
-    model.wire_loads(instances, table)
-    roles, values, lines, spectra = block_values()
-    built = model.build_model(roles, values, lines, spectra, table, 300.0)
-
-    # RD is its rsil and rppd parts, and LP takes RLP in series
-    assert built.common_source.r_d == pytest.approx(25.0, rel=1e-12)
-    assert built.coupling.r_lp == pytest.approx(3.7, rel=1e-12)
-    assert built.coupling.l_p * 1e9 == pytest.approx(values[("lp", "l")] * 1e9, rel=1e-12)
-
-    # LPB: its route, CBT's route and RLP's body; BP: its route, BPD's, RDP and half of RD
-    assert built.coupling.c_lpb * 1e15 == pytest.approx(7 + 3 + 6, rel=1e-9)
-    assert built.common_source.c_out * 1e15 == pytest.approx(5 + 9 + 10 + 7, rel=1e-9)
-    assert built.follower.c_out * 1e15 == pytest.approx(4, rel=1e-9)
-
-    # each pin: its route, the mixer and half of RV's body, behind CO and the route beside it
-    cop, con = values[("cop", "c")], values[("con", "c")]
-    assert built.common_source.output.c_pin * 1e15 == pytest.approx(12 + 100 + 4, rel=1e-9)
-    assert built.follower.output.c_pin * 1e15 == pytest.approx(11 + 100 + 6, rel=1e-9)
-    assert built.common_source.output.c_o * 1e15 == pytest.approx(cop * 1e15 + 2, rel=1e-9)
-    assert built.follower.output.c_o * 1e15 == pytest.approx(con * 1e15, rel=1e-9)
-    assert (built.common_source.output.r_v, built.follower.output.r_v) == (values[("rvp", "r")], values[("rvn", "r")])
-    assert built.temperature == 300.0
-
-
-# Reading the runs
-
-def test_printed_lines_read():
-    log = "op xdut.xcore.x0 1 2e-3\nnoise\nop xdut.xcore.x1 3 4\n"
-    assert model.read_lines(log, "op", 2) == {"xdut.xcore.x0": [1.0, 2e-3], "xdut.xcore.x1": [3.0, 4.0]}
-
-
-@pytest.mark.parametrize("line", ["op xdut.xcore.x0 1 nan", "op xdut.xcore.x0 1", "op xdut.xcore.x0 1 two",
-                                  "op xdut.xcore.x0 "])
-def test_garbled_line_fails(line):
-    with pytest.raises(ModelError, match="cannot read"):
-        model.read_lines(line + "\n", "op", 2)
-
-
-def test_short_spectrum_fails():
-    log = "linenoise vbn 3e8 1e-18\nlinenoise vbp 3e8 1e-18\n"
-    with pytest.raises(ModelError, match="0 noise points printed for vbg"):
-        model.read_spectra(log, "linenoise", ["vbn", "vbp", "vbg"], 1)
-
-
-def test_missing_passive_value_fails():
-    _, _, instances = case_netlist()
-    pieces = model.find_passives(instances)
-    log = "\n".join(f"passive {role} {quantity} 1e-12" for role in pieces for quantity in "rcl")
-    assert model.read_passives(log, pieces)[("rd", "r")] == 1e-12
-    with pytest.raises(ModelError, match="no r printed for rd"):
-        model.read_passives(log.replace("passive rd r", "passive rdx r"), pieces)
-    with pytest.raises(ModelError, match="cannot read"):
-        model.read_passives(log.replace("passive rd r 1e-12", "passive rd r -34"), pieces)
-
-
-def test_missing_circuit_figure_fails():
-    with pytest.raises(ModelError, match="no gain_2g4_db printed"):
-        model.read_circuit("circuit split_6g_db 0.3\n", ["gain_2g4_db", "split_6g_db"])
-
-
-# The bench
-
-def test_missing_environment_fails(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert model.main([]) == 1
-    assert "is not set" in capsys.readouterr().err
-
-
-def fake_ngspice(folder, body):
-    path = os.path.join(folder, "ngspice")
-    with open(path, "w") as handle:
-        handle.write("#!/bin/sh\n" + body + "\n")
-    os.chmod(path, 0o755)
-
-
-@pytest.mark.parametrize("body, says", [
-    ("exit 1", "ngspice failed on model_blocks.sp"),
-    ("echo 'Error: no such vector'", "ngspice failed on model_blocks.sp"),
-    ("echo 'passive rf r 21x4'", "cannot read"),
-    ("exit 0", "no r printed for rf"),
-])
-def test_failed_or_silent_simulation_fails(tmp_path, monkeypatch, capsys, body, says):
-    fake_ngspice(tmp_path, body)
-    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
-    for name, value in [("SIGNOFF_HEADER", "/run/header.spice"),
-                        ("SIGNOFF_NETLIST", os.path.join(CASES, "extracted.spice")),
-                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_TEMP", "27"), ("SIGNOFF_VDD", "1.2")]:
-        monkeypatch.setenv(name, value)
-    monkeypatch.chdir(ROOT)
-    assert model.main([]) == 1
-    assert says in capsys.readouterr().err
+                    feeds(gsn=(first, 1e-12, ["vbn"], 0.5, 10.0), g=(second, 1e-12, ["vbn", "vbg"], 0.5, 10.0)))
+    slowest = max(math.log(10) * first * 1e-12, 1e-9 + math.log(10) * second * 1e-12)
+    assert model.wakeup_time(wakeup) * 1e9 == pytest.approx((100e-12 + slowest) * 1e9, rel=1e-9)

@@ -1,5 +1,5 @@
 * binbal_core, extracted by Magic, one finger or strip of each device
-.subckt binbal_core RFIN LGA LGB LFA LFB LPB OUTP OUTN VCM PD PDB VBN VBP VBG VDD VSS
+.subckt binbal_core RFIN LGA LGB LFA LFB LPB OUTP OUTN VCM PD PDB LOWGAIN VBN VBP VBG VDD VSS
 X0 LFB LGB VSS VSS sg13_lv_nmos w=2u l=0.13u
 X1 VSS LGB LFB VSS sg13_lv_nmos w=2u l=0.13u
 X2 LFB gp VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -27,10 +27,22 @@ X23 OUTP VCM VSS rppd l=38u w=1u b=0
 X24 OUTN VCM VSS rppd l=38u w=1u b=0
 X25 xbalun_bpd BP VSS rppd l=2u w=26u b=0
 X26 LPB xbalun_cbt VSS rsil l=2u w=4u
+X27 LGB xstep_fl VSS rsil l=13u w=1u
+X28 LGB xstep_fl cap_cmim l=18u w=18u
+X29 xstep_fl xstep_lgoff LFB VDD sg13_lv_pmos w=2u l=0.13u
+X30 LFB xstep_lgon xstep_fl VSS sg13_lv_nmos w=2u l=0.13u
+X31 LFB xstep_sh VSS rsil l=4u w=8u
+X32 xstep_sh xstep_sb cap_cmim l=75u w=75u
+X33 xstep_sb xstep_lgon VSS VSS sg13_lv_nmos w=2u l=0.13u
+X34 xstep_lgb LOWGAIN VDD VDD sg13_lv_pmos w=2u l=0.13u
 Cw0 LFB LGB 5f
 Cw1 LFB VSS 3.0e-14
 Cw2 LGB LFB 1e-15
 Cw3 BN VSS 0.04p
+Cw4 xstep_sb xbalun_sb 2f
+Cw5 VBN gsn 3f
+Cw6 net_1_2 LFA 1f
+Rfloat0 net_1_2 0 1e15
 .ends binbal_core
 .subckt binbal_bias IREF VBN PDB VBP VBG VDD VSS
 XMSW IREF PDB VBN VSS sg13_lv_nmos w=10u l=0.13u ng=5
