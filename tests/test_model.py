@@ -55,6 +55,20 @@ def test_stage_noise_factor_textbook():
     assert model.stage_noise_factor(1e9, textbook(stage)) == pytest.approx(expected, rel=1e-9)
 
 
+def test_mp1_feed_noise_reaches_x_through_cp():
+    # MP1 without gm, 2 pF of CP and 1 kohm of RP: the feed's 4kT/RP reaches X through
+    # CP over GP's admittance, and GP loads IN with CP in series with the feed
+    stage = InputStage(gm_n=0.02, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=500.0, c_p=2e-12, feed=Feed(r=1000.0))
+    s = model.laplace(1e9)
+    sigma = s * 2e-12 + 1e-3
+    y11 = 0.02 + s * 2e-12 * 1e-3 / sigma + 0.002
+    det = y11 * 0.002 + 0.002 * 0.018
+    z_x_in, z_x_x = -0.018 / det, y11 / det
+    at_x = THERMAL_290 / 500 * abs(z_x_in - z_x_x) ** 2 + THERMAL_290 / 1000 * abs(z_x_in * s * 2e-12 / sigma) ** 2
+    expected = at_x / abs(z_x_in / 50) ** 2 / (THERMAL_290 * 50)
+    assert model.stage_noise_factor(1e9, textbook(stage)) - 1 == pytest.approx(expected, rel=1e-9)
+
+
 def test_circuit_temperature_scales_the_resistor_noise():
     stage = InputStage(gm_n=0.02, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=500.0)
     hot = textbook(stage)
