@@ -508,12 +508,13 @@ def nf_db(frequency, model):
 
 @dataclass
 class GateFeed:
-    """A gate's feed on release: its resistance and load, the lines it waits for, and how much it matters.
+    """A gate's feed on release: its resistance and load, its line and the lines it waits for, and how much it matters.
 
     step is the distance between the gate's powered-down and active levels, and sensitivity
     the gain's change in dB per volt of the gate's level."""
     r_feed: float
     c_gate: float
+    line: str
     waits: list
     step: float
     sensitivity: float
@@ -532,8 +533,10 @@ def buffer_delay(wakeup):
 
 
 def line_slew(wakeup, line):
-    """Charge over current for each net that the line moves."""
-    return sum(charge / current for charge, current in wakeup.lines[line])
+    """Charge over current for each net that the line moves, the gates it feeds counted on its last net."""
+    stages = wakeup.lines[line]
+    gates = sum(feed.c_gate * feed.step for feed in wakeup.feeds.values() if feed.line == line)
+    return sum(charge / current for charge, current in stages) + gates / stages[-1][1]
 
 
 def settling_target(wakeup, gate):
@@ -543,13 +546,16 @@ def settling_target(wakeup, gate):
 
 
 def feed_settling(wakeup, gate):
-    """The slew of the gate's lines, then its feed's RC from the full step down to the target."""
+    """The slew of the gate's lines, then its feed's RC from the lag it has left down to the target.
+
+    The gate follows its lines' ramp through its RC, so at the end of the ramp it still lags by
+    the ramp's rate times tau (the whole step when there is no ramp)."""
     feed = wakeup.feeds[gate]
     slew = sum(line_slew(wakeup, line) for line in feed.waits)
+    tau = feed.r_feed * feed.c_gate
+    lag = feed.step if slew == 0 else feed.step * tau / slew * (1 - math.exp(-slew / tau))
     target = settling_target(wakeup, gate)
-    if feed.step <= target:
-        return slew
-    return slew + feed.r_feed * feed.c_gate * math.log(feed.step / target)
+    return slew if lag <= target else slew + tau * math.log(lag / target)
 
 
 def wakeup_time(wakeup):

@@ -720,7 +720,7 @@ def build_wakeup(roles, values, lines, table, active, powered_down, sensitivity)
     feeds = {}
     for gate, (resistor, line, waits, coupling, _) in FEEDS.items():
         c_gate = total(table, gate) + (values[(coupling, "c")] if coupling else 0.0)
-        feeds[gate] = GateFeed(r_feed=values[(resistor, "r")] + lines[line], c_gate=c_gate, waits=waits,
+        feeds[gate] = GateFeed(r_feed=values[(resistor, "r")] + lines[line], c_gate=c_gate, line=line, waits=waits,
                                step=abs(level(gate, active) - level(gate, powered_down)),
                                sensitivity=sensitivity[gate])
     return Wakeup(buffer_stages, slews, feeds)

@@ -347,7 +347,7 @@ def test_whole_noise_factor_rd_alone():
 def test_nf_max_is_the_worst_in_both_orders(monkeypatch, rising):
     monkeypatch.setattr(model, "nf_db", lambda frequency, _: frequency / 1e9 if rising else 10 - frequency / 1e9)
     whole = textbook(InputStage(gm_n=0.1, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=200.0))
-    found = model.figures(whole, Wakeup([], {}, {"g": GateFeed(1.0, 1e-12, [], 0.0, 0.0)}))
+    found = model.figures(whole, Wakeup([], {}, {"g": GateFeed(1.0, 1e-12, "vbg", [], 0.0, 0.0)}))
     assert found["nf_max_db"] == pytest.approx(6.0 if rising else 9.7, rel=1e-9)
     assert found["nf_db"] == pytest.approx(2.4 if rising else 7.6, rel=1e-9)
 
@@ -356,7 +356,7 @@ def test_imbalance_figure_is_taken_at_6_ghz(monkeypatch):
     monkeypatch.setattr(model, "imbalance_db", lambda frequency, _: frequency / 1e9)
     monkeypatch.setattr(model, "gain_db", lambda frequency, _: frequency / 1e9)
     whole = textbook(InputStage(gm_n=0.1, gm_p=0.0, gds_n=0.0, gds_p=0.0, r_f=200.0))
-    found = model.figures(whole, Wakeup([], {}, {"g": GateFeed(1.0, 1e-12, [], 0.0, 0.0)}))
+    found = model.figures(whole, Wakeup([], {}, {"g": GateFeed(1.0, 1e-12, "vbg", [], 0.0, 0.0)}))
     assert found["imbalance_6g_db"] == pytest.approx(6.0, rel=1e-9)
     assert found["gain_2g4_db"] == pytest.approx(2.4, rel=1e-9)
 
@@ -399,32 +399,54 @@ def feeds(**gates):
 
 
 def test_wakeup_textbook():
-    # one gate: 25 dB/V and the whole 1 dB, so 40 mV of a 400 mV step, ln(10) time constants
-    wakeup = Wakeup([(500.0, 1e-12)], {"vbn": [(1e-12, 1e-4)]}, feeds(gsn=(1000.0, 1e-12, ["vbn"], 0.4, 25.0)))
+    # One gate on VBN: 25 dB/V and the whole 1 dB give a 40 mV target. The line ramps for
+    # 10 ns on its own charge and 4 ns on the gate's, and the 10 ns feed lags by 215 mV at its end.
+    wakeup = Wakeup([(500.0, 1e-12)], {"vbn": [(1e-12, 1e-4)]},
+                    feeds(gsn=(1e4, 1e-12, "vbn", ["vbn"], 0.4, 25.0)))
     assert model.settling_target(wakeup, "gsn") * 1e3 == pytest.approx(40.0, rel=1e-9)
-    expected = 100e-12 + 0.69 * 500 * 1e-12 + 10e-9 + math.log(10) * 1e-9
-    assert model.wakeup_time(wakeup) * 1e9 == pytest.approx(expected * 1e9, rel=1e-9)
+    assert model.line_slew(wakeup, "vbn") * 1e9 == pytest.approx(14.0, rel=1e-9)
+    lag = 0.4 * 10 / 14 * (1 - math.exp(-1.4))
+    expected = 0.1 + 0.69 * 500 * 1e-3 + 14 + 10 * math.log(lag / 0.04)
+    assert model.wakeup_time(wakeup) * 1e9 == pytest.approx(expected, rel=1e-9)
+
+
+def test_gate_without_a_ramp_settles_from_its_whole_step():
+    # 0.5 V to 50 mV is ln(10) time constants
+    wakeup = Wakeup([], {}, feeds(gp=(1e3, 1e-12, "vbp", [], 0.5, 20.0)))
+    assert model.feed_settling(wakeup, "gp") * 1e9 == pytest.approx(math.log(10), rel=1e-9)
 
 
 def test_each_gate_takes_an_equal_share():
     # four gates share 1 dB, so 0.25 dB over 25 dB/V is 10 mV, whatever the sign
     wakeup = Wakeup([], {"vbn": [(0.0, 1e-4)]},
-                    feeds(gp=(1.0, 1e-12, [], 0.5, -1.0), g=(1.0, 1e-12, [], 0.5, 1.0),
-                          gsn=(1.0, 1e-12, [], 0.5, 5.0), gcn=(1.0, 1e-12, [], 0.5, -25.0)))
+                    feeds(gp=(1.0, 1e-12, "vbp", [], 0.5, -1.0), g=(1.0, 1e-12, "vbg", [], 0.5, 1.0),
+                          gsn=(1.0, 1e-12, "vbn", [], 0.5, 5.0), gcn=(1.0, 1e-12, "vbn", [], 0.5, -25.0)))
     assert model.settling_target(wakeup, "gcn") * 1e3 == pytest.approx(10.0, rel=1e-9)
     assert model.settling_target(wakeup, "gp") * 1e3 == pytest.approx(250.0, rel=1e-9)
 
 
-def test_gate_within_its_target_waits_only_for_its_lines():
-    wakeup = Wakeup([], {"vbn": [(1e-12, 1e-3)]}, feeds(g=(1e3, 1e-12, ["vbn"], 0.1, 1.0), gsn=(1e3, 1e-12, [], 0.1, 0.0)))
-    assert model.feed_settling(wakeup, "g") * 1e9 == pytest.approx(1.0, rel=1e-9)
-    assert model.feed_settling(wakeup, "gsn") == 0.0
+def test_line_carries_the_charge_of_its_gates():
+    # 1 pC of its own and 0.1 pC for each of two gates, at 1 mA; the gate on VBG does not count
+    wakeup = Wakeup([], {"vbn": [(1e-12, 1e-3)], "vbg": [(0.0, 1e-3)]},
+                    feeds(gsn=(1e3, 1e-12, "vbn", ["vbn"], 0.1, 1.0), gcn=(1e3, 1e-12, "vbn", ["vbn"], 0.1, 0.0),
+                          g=(1e3, 3e-12, "vbg", ["vbg"], 1.0, 0.0)))
+    assert model.line_slew(wakeup, "vbn") * 1e9 == pytest.approx(1.2, rel=1e-9)
+    # GSN's 0.33 V target is more than its lag, and GCN has none, so both wait for the line alone
+    assert model.feed_settling(wakeup, "gsn") * 1e9 == pytest.approx(1.2, rel=1e-9)
+    assert model.feed_settling(wakeup, "gcn") * 1e9 == pytest.approx(1.2, rel=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [(2000.0, 1000.0), (1000.0, 2000.0)])
 def test_wakeup_takes_the_slowest_feed(first, second):
-    # two gates at 10 dB/V share 1 dB: 50 mV of a 500 mV step is ln(10) time constants
+    # two gates at 10 dB/V share 1 dB, so each settles to 50 mV; VBN ramps for 5 ns on GSN's
+    # charge, and VBG for 1 ns on its own and 0.5 ns on G's
     wakeup = Wakeup([], {"vbn": [(0.0, 1e-4)], "vbg": [(1e-12, 1e-3)]},
-                    feeds(gsn=(first, 1e-12, ["vbn"], 0.5, 10.0), g=(second, 1e-12, ["vbn", "vbg"], 0.5, 10.0)))
-    slowest = max(math.log(10) * first * 1e-12, 1e-9 + math.log(10) * second * 1e-12)
-    assert model.wakeup_time(wakeup) * 1e9 == pytest.approx((100e-12 + slowest) * 1e9, rel=1e-9)
+                    feeds(gsn=(first, 1e-12, "vbn", ["vbn"], 0.5, 10.0),
+                          g=(second, 1e-12, "vbg", ["vbn", "vbg"], 0.5, 10.0)))
+
+    def settled(ramp, tau):
+        lag = 0.5 * tau / ramp * (1 - math.exp(-ramp / tau))
+        return ramp + tau * math.log(lag / 0.05)
+
+    slowest = max(settled(5.0, first * 1e-3), settled(6.5, second * 1e-3))
+    assert model.wakeup_time(wakeup) * 1e9 == pytest.approx(0.1 + slowest, rel=1e-9)

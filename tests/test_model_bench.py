@@ -448,6 +448,7 @@ def test_wakeup_takes_each_gate_from_its_block():
     assert wakeup.feeds["gp"].step == pytest.approx(0.75, rel=1e-9)
     assert g.sensitivity == 2.0 and wakeup.feeds["gcn"].sensitivity == 25.0
     assert g.r_feed == values[("rb", "r")] + lines["vbg"]
+    assert (g.line, g.waits, wakeup.feeds["gcn"].line) == ("vbg", ["vbn", "vbg"], "vbn")
     assert g.c_gate * 1e15 == pytest.approx(100 + values[("cb", "c")] * 1e15, rel=1e-9)
     assert wakeup.feeds["gsn"].c_gate * 1e15 == pytest.approx(200, rel=1e-9)
     assert wakeup.lines["vbn"] == [(pytest.approx(300e-15 * 0.34, rel=1e-9), 1e-4)]
