@@ -213,11 +213,14 @@ Model
 -----
 
 The Python model of gain, noise figure, imbalance and wake-up takes its
-parameters from block runs at the same corners. Its agreement with the
-transistors on gain at 2.4 GHz is row ``model_gain_error_db`` above. ``make sweep``
-runs it from -40 to 85 C and 1.08 to 1.32 V at each process, with block runs of the
-extracted core at every point. The curves below are model figures, and the table
-behind them is in :doc:`model_sweep`.
+parameters from block runs at the same corners, in which the balun, the input
+stage and the bias bank are each cut out of the simulated netlist and run alone.
+Its agreement with the transistors on gain at 2.4 GHz is row
+``model_gain_error_db`` above, and row ``model_gain_error_low_db`` in low gain.
+``make sweep`` runs it from -40 to 85 C and 1.08 to 1.32 V at each process. The
+curves below are model figures of the extracted core of the second release, made
+by the earlier bench that took the model's parameters from the operating point of
+the whole circuit, and the table behind them is in :doc:`model_sweep`.
 
 .. image:: img/model_sweep.png
 

@@ -604,6 +604,52 @@ previous`` after each noise run, whose integrated plot is made last. A noise run
 at one frequency makes no integrated plot, so the whole-circuit noise deck reads
 its spectra without setplot.
 
+Parameters from the whole circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The documents said that the model's parameters came from block runs, but the
+bench took every operating point, line resistance and line noise from one deck of
+the whole circuit. The line noise measured there also held the noise of the 50 ohm
+source and of the feed resistors, which the feed equations count again. The bench
+now cuts each block out of the simulated netlist and runs it alone (see the model's
+document, section "Block runs"). At tt on the extracted core the greatest NF over
+the band moved from 4.16 to 4.30 dB, against 4.31 dB from the noise bench, and the
+gain at 2.4 GHz did not move.
+
+Block decks in ngspice
+~~~~~~~~~~~~~~~~~~~~~~
+
+Three things failed in the first block decks. ``vdb()`` of an expression stops
+with "bad v() syntax", so the decks take ``db()`` of it. A noise run whose input
+source has no AC value aborts, which the bias bank's run met with the PD source, so
+each line's noise run takes the line's own probe current as its input. ``ac lin 2``
+from 2.4 to 6 GHz gave one point, so the whole-circuit deck asks for three and
+takes the first and the last.
+
+The gain step's net names
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model names a net by the last part of its path. The gain step's own nets
+include LGB (LOWGAIN inverted) and SB, which are also the names of the input node
+and of CSB's node, so their capacitances would have landed there. The model gives
+every net inside the gain step a ``step_`` prefix.
+
+Wake-up budget
+~~~~~~~~~~~~~~
+
+The first budget took 3.3 time constants of every feed, with G the slowest, and
+read long against the tran bench (54.4 against 46.6 ns at tt and 44.5 against
+33.2 ns at ff_hot, extracted core), because G's level hardly moves the gain. Each
+gate's target is now the level error that moves the gain by a quarter of 1 dB,
+from block runs with the gate moved by 20 mV either way. With those targets alone
+the budget read short (38.6 against 46.6 ns at tt and 45.8 against 64.5 ns at
+ss_cold, extracted core, bench of the first block runs), now with GCN the slowest
+at 25 to 32 dB/V. The lines had been taken as stiff once their own nets had
+slewed, but the sink gates hold about 6 pF on VBN, which the line charges with its
+100 uA alone. Each line's ramp now carries the charge of the gates it feeds, and a
+gate settles from the lag that its RC leaves at the end of the ramp. On the
+schematic core the budget reads 6% under to 23% over the tran bench.
+
 Listen bench
 ------------
 

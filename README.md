@@ -21,7 +21,7 @@ binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard rec
 
 ## Results
 
-Every transistor figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout, in the floorplan of the third release) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml --release` at the four locked corners, which ended SIGNOFF PASS with 6 of 6 planted faults caught. signoff labels these figures "schematic", because the bias bank is not drawn. The model's figures come from the Python model with parameters from block runs of the same netlist, and the controller's from its Icarus testbenches and its routed layout. The worst column gives the corner where the row is tightest. Every corner is in the [datasheet](doc/datasheet.rst).
+Every transistor figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout, in the floorplan of the third release) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml --release` at the four locked corners, which ended SIGNOFF PASS with 6 of 6 planted faults caught. signoff labels these figures "schematic", because the bias bank is not drawn. The model's figures in that run came from the Python model with parameters from the operating point of the whole circuit on the same netlist. The model now takes them from block runs, which give the same two model figures below to the digits shown (see [doc/model.rst](doc/model.rst)). The controller's figures come from its Icarus testbenches and its routed layout. The worst column gives the corner where the row is tightest. Every corner is in the [datasheet](doc/datasheet.rst).
 
 | Figure | Extracted at tt | Worst, extracted | Limit | Bench |
 |---|---|---|---|---|
@@ -97,7 +97,7 @@ The drawn core is 71,242 um2 (`binbal_core.area_um2`, 513.27 x 138.80 um), with 
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, with the reason for each size beside the device |
 | `benches/` | plain ngspice decks, one for each bench |
-| `binbal/` | the Python model (`model.py`), the measurement scripts (envelope and wake-up, two-tone intercept, compression, ring-down, saturation margins, ready margin, mixed-mode stability in `mixedmode.py`, gate-feed time constants in `feedtau.py`), the wiring bench (`wiring.py`) and the controller's bench and flow commands |
+| `binbal/` | the Python model (`model.py`) and its bench (`model_bench.py`), the measurement scripts (envelope and wake-up, two-tone intercept, compression, ring-down, saturation margins, ready margin, mixed-mode stability in `mixedmode.py`, gate-feed time constants in `feedtau.py`), the wiring bench (`wiring.py`) and the controller's bench and flow commands |
 | `rtl/binbal_ctrl.sv` | the power-down controller |
 | `tb/` | the controller's self-checking testbench and reset test |
 | `flow/binbal_ctrl/` | the controller's configuration, constraints and timing script for the kit's OpenROAD flow |
@@ -139,10 +139,10 @@ binbal_ctrl (`rtl/binbal_ctrl.sv`) drives PD for duty-cycled listening, and is d
 
 ## Model
 
-`binbal/model.py` is a small-signal model of the whole LNA: the shunt-feedback stage, the two balun halves on their shared gate, the noise of both, and a wake-up budget. Its bench `model` simulates the blocks at the corner for every parameter (device operating points, passives, bias lines), then runs the whole circuit in AC and prints both gains at 2.4 GHz, so `make layout` must come first:
+`binbal/model.py` is a small-signal model of the whole LNA in both gain settings: the shunt-feedback stage with the gain step, the two balun halves on their shared gate, the noise of both, and a wake-up budget. Its bench `model` (`binbal/model_bench.py`) cuts the balun, the input stage and the bias bank out of the simulated netlist and runs each alone at the corner for every parameter (device operating points, passives, bias lines, and the gain's sensitivity to each gate's level), then runs the whole circuit in AC and prints the model's gain at 2.4 GHz in each setting beside the transistors', so `make layout` must come first:
 
 ```
 signoff sim signoff/binbal.toml model --corner tt
 ```
 
-The specification's row model_gain_error_db holds the two within 0.5 dB, and the project row model_imbalance_6g_db holds the model's 6 GHz imbalance to 2 dB, which the planted fault rd_narrow_model breaks. `make sweep` (outside CI, about 3 minutes on two cores) runs the model from -40 to 85 C and 1.08 to 1.32 V at tt, ss and ff, and writes `doc/model_sweep.rst` and `doc/img/model_sweep.png`. The equations, the source of each parameter and the agreement at each corner are in [doc/model.rst](doc/model.rst).
+The specification's row model_gain_error_db holds the two within 0.5 dB in high gain, the project row model_gain_error_low_db does the same in low gain, and the project row model_imbalance_6g_db holds the model's 6 GHz imbalance to 2 dB, which the planted fault rd_narrow_model breaks. `make sweep` (outside CI, about 3 minutes on two cores) runs the model from -40 to 85 C and 1.08 to 1.32 V at tt, ss and ff, and writes `doc/model_sweep.rst` and `doc/img/model_sweep.png`. The equations, the source of each parameter and the agreement at each corner are in [doc/model.rst](doc/model.rst).
