@@ -328,7 +328,9 @@ def cut(cells, name, path, nets, block, copies):
     if not kept:
         return None
     copy = f"{name}__{block}"
-    copies[copy] = "\n".join([f".subckt {copy} {' '.join(ports)}", *kept, f".ends {copy}"])
+    text = "\n".join([f".subckt {copy} {' '.join(ports)}", *kept, f".ends {copy}"])
+    if copies.setdefault(copy, text) != text:
+        raise ModelError(f"{name} is placed twice and cut differently for the {block} block")
     return copy
 
 

@@ -324,6 +324,22 @@ def test_bias_block_leaves_the_feeds_out():
     assert "x8 xswitch_pdbuf pdb vss vss sg13_lv_nmos w=2u l=0.13u" in core
 
 
+def test_cell_cut_two_ways_fails():
+    netlist = """.subckt pair A B VSS
+C1 A B 1f
+.ends pair
+.subckt binbal_core LFB G VSS
+X1 LFB G VSS pair
+X2 G G VSS pair
+.ends binbal_core
+.subckt binbal RFIN VSS
+xcore LFB G VSS binbal_core
+.ends binbal
+"""
+    with pytest.raises(ModelError, match="pair is placed twice and cut differently for the balun block"):
+        bench.block_cells(netlist, [], "balun")
+
+
 def test_devices_run_in_their_blocks():
     _, transistors, _ = case_netlist()
     blocks = {device[0]: bench.device_block(device) for device in transistors}
