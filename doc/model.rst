@@ -1,14 +1,15 @@
 binbal model
 ============
 
-The Python model (``binbal/model.py``) describes binbal with a few small-signal
-equations for each block. Its parameters are not typed in: the bench ``model``
-simulates the blocks at the corner, reads the operating point of every
-transistor finger and the values of the passives, and puts them into the
-equations. The same bench then runs the whole circuit in AC, with the source,
-loads and definition of gain of the ``ac`` bench, and prints the model's figures beside the transistors'. The
-specification asks the model to agree with the transistors on gain at 2.4 GHz
-within 0.5 dB at every corner, and it does so to within 0.07 dB.
+The Python model describes binbal with a few small-signal equations for each
+block (``binbal/model.py``). Its parameters are not typed in: the bench ``model``
+(``binbal/model_bench.py``) cuts each block out of the simulated netlist, runs it
+alone at the corner, reads the operating point of every transistor finger and the
+values of the passives, and puts them into the equations. Only then does it run the
+whole circuit in AC, with the source, loads and definition of gain of the ``ac``
+bench, and print the model's figures beside the transistors'. The specification
+asks the model to agree with the transistors on gain at 2.4 GHz within 0.5 dB at
+every corner, and a project row asks the same of the second gain setting.
 
 Running it
 ----------
@@ -19,10 +20,13 @@ The bench simulates the extracted core, so the layout must be built first::
     signoff sim signoff/binbal.toml model --corner tt
 
 ``--corner tt,ss_cold -j 2`` runs two corners side by side, and ``--schematic``
-runs the schematic core instead. One corner takes about 9 seconds on one core.
-The bench writes its decks and logs (``model_blocks``, ``model_passives``,
-``model_circuit`` and ``model_noise``) in the run folder and prints these
-figures:
+runs the schematic core instead. With the extracted core of the third release, a
+corner took 9.0 s of the command on one core at tt, against 9.5 s for the earlier
+bench that took its parameters from the whole circuit. The second setting adds one
+operating point of the input stage and one AC point of the whole circuit. A corner
+of the schematic core takes about 3 s. The bench writes its decks and logs in the
+run folder (``model_passives``, ``model_balun``, ``model_input``, ``model_bias``,
+``model_circuit`` and ``model_noise``) and prints these figures:
 
 .. list-table::
    :header-rows: 1
@@ -30,23 +34,92 @@ figures:
    * - Figure
      - Meaning
    * - gain_2g4_db
-     - model gain at 2.4 GHz, Vdiff over half the source EMF
+     - model gain at 2.4 GHz in high gain, Vdiff over half the source EMF
+   * - gain_low_2g4_db
+     - the same in low gain
    * - nf_db, nf_max_db
-     - model noise figure at 2.4 GHz, and its greatest value from 0.3 to 6 GHz
+     - model noise figure at 2.4 GHz in high gain, and its greatest value from 0.3
+       to 6 GHz
    * - imbalance_6g_db
      - model amplitude imbalance of the balun halves at 6 GHz, absolute
    * - wakeup_ns
      - model wake-up from PD release
-   * - sim_gain_2g4_db, sim_nf_2g4_db, sim_imbalance_6g_db
+   * - sim_gain_2g4_db, sim_gain_low_2g4_db, sim_nf_2g4_db, sim_imbalance_6g_db
      - the same figures of the whole circuit on transistors
-   * - gain_error_db
-     - difference between gain_2g4_db and sim_gain_2g4_db, absolute
+   * - gain_error_db, gain_error_low_db
+     - difference between the model's gain and the transistors' at 2.4 GHz in
+       each setting, absolute
 
-Two rows judge it. model_gain_error_db (the specification's) holds
-gain_error_db to 0.5 dB, and the project row model_imbalance_6g_db holds the
+Before the figures it prints one line for each gate feed with the gain's
+sensitivity to the gate's level, the step the gate makes on release, its settling
+target, its time constant and the time at which it settles (see "Wake-up").
+
+Three rows judge it. model_gain_error_db (the specification's) holds
+gain_error_db to 0.5 dB, the project row model_gain_error_low_db holds
+gain_error_low_db to 0.5 dB, and the project row model_imbalance_6g_db holds the
 model's imbalance to 2 dB, so that a slip in RD shows in the model as well as in
-the transistors. The bench exits non-zero, and the rows fail, when a run fails
-or a figure is missing or cannot be read.
+the transistors. The bench exits non-zero, and the rows fail, when a run fails, a
+figure is missing or cannot be read, or a net of the netlist belongs to no block.
+
+Block runs
+----------
+
+Every net of the simulated netlist is given to one block by its name, and each
+block's deck keeps the elements of the netlist that touch only that block's nets,
+the bias bank's nets and the rails. We cut the extracted devices and capacitors
+themselves, so a block carries exactly the fingers, junctions and wiring
+capacitance that the layout gives it. A capacitor from a block net to another
+block's net keeps its value with the far end on ground, and a device or resistor
+that reaches another block is left out. Floating pieces of metal and their
+resistors to ground stay in every block. The bias bank, the PD buffer and the line
+clamps are in every deck, so that each block is biased by its own lines as in the
+whole circuit, and the PD and LOWGAIN pins are driven through 500 ohm as in the
+benches. Subcircuits are copied under the block's name with their instance names
+unchanged, so a finger has the same path in its block as in the whole circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Nets
+     - Bench around it
+     - What it gives
+   * - balun (``model_balun``)
+     - LPB, CBT, G, BN, BP, BPD, SC, SB, GSN, GCN, OUTP, OUTN, VCM
+     - an ideal 1 V AC source at LPB, 100 fF on each pin, VCM at 0.6 V through
+       1 kohm
+     - the operating point of MSF, MCS, MSN and MCN and the gate clamps, the gain
+       from LPB to the pins with G, GSN and GCN each moved by 20 mV either way, the
+       input capacitance at LPB at 2.4 GHz, and the gates' levels with PD high
+   * - input stage (``model_input``)
+     - RFIN, LGA, LGB, LFA, LFB, GP and the gain step's nets, with LP out to LPB
+     - the 50 ohm source, and the balun's input capacitance from its run as a
+       bench capacitor at LPB
+     - the operating point of MN1, MP1 and the gain step in high and in low gain,
+       the gain from the source EMF to LPB with GP moved by 20 mV either way, and
+       GP's level with PD high
+   * - bias bank (``model_bias``)
+     - PD, PDB, PDBUF, VBN, VBP, VBG, IREF and the bank's own nets
+     - the bench reference only, with no feed on the lines
+     - the operating point of the bank and the PD buffer in both states, each
+       line's resistance at 100 kHz and its noise voltage from 0.3 to 6 GHz
+
+The bias bank runs without its feeds, so each line's noise is its own open-circuit
+noise, and nothing in that run stands for the 50 ohm source or the feed resistors.
+The feed equations then put each line's impedance and noise in series with its
+feed resistor, whose own noise they count. The balun's run holds LPB at 0 V DC,
+where the whole circuit has X's level, about 0.5 V. Only CB's plates see that
+difference.
+
+A gate's level is moved by a pair of bench currents, 20 mV / R into the gate and
+the same out of its line at the core's pin, so the line does not move and the gate
+moves by exactly 20 mV through its feed resistor R. The gain at 2.4 GHz in
+dB, up minus down over 40 mV, is the gate's sensitivity.
+
+The passives are each simulated alone (``model_passives``), and the whole circuit
+is run twice, in AC at 2.4 and 6 GHz in high gain and at 2.4 GHz in low gain
+(``model_circuit``), and in noise at 2.4 GHz (``model_noise``), for the
+comparison only.
 
 Input stage
 -----------
@@ -121,6 +194,28 @@ parallel with its own capacitance. At 2.4 GHz the VBG line is no longer 0.5 kohm
 and taking it as resistive left G 0.26 mS short of the transistors' conductance
 and the model's gain 0.12 dB high at tt.
 
+Second gain setting
+-------------------
+
+With LOWGAIN high, the gain step adds a branch from IN to X and a shunt at X. The
+branch is RFL with CFL across it from IN to the node FL, then the transmission
+gate from FL to X. It is a T with FL in the middle, so with y1 from IN to FL, y2
+the gate and y3 FL's own capacitance it enters the stage as the usual pi::
+
+    across = y1 y2 / (y1 + y2 + y3)
+    at IN  = y1 y3 / (y1 + y2 + y3)
+    at X   = y2 y3 / (y1 + y2 + y3)
+
+The shunt is RSH from X to SH, then CSH to SB and the switch MSH to VSS, each
+in series, with SH's and SB's own capacitance to ground. The across part joins Yf,
+and the others join the IN and X admittances above. Each switch's conductance is
+the gds of its fingers at the operating point of the setting, which is the
+on-conductance with LOWGAIN high and nearly nothing with it low, and its
+capacitance comes from the same operating point. The model is therefore the same
+equations in both settings, with two parameter sets from the input stage's run
+in high and in low gain. The gain step's noise is not in the model, whose noise
+figures are for high gain.
+
 Wake-up
 -------
 
@@ -129,11 +224,60 @@ The wake-up is a budget of three parts, taken along the slowest gate:
 * the PD buffer, half the 200 ps edge and 0.69 RC for the 500 ohm bench drive and
   each inverter, with the driving device's on-resistance (1/gds of MBP1 and MBN2,
   both on with PD low),
-* the slew of each line that the gate waits for, the charge of the line's own
-  nets between the power-down and the active operating points over the line's
-  current (VBN by MBN, VBP by MNP, and VBG through the LEG node by MNL and MPG),
-* 3.3 time constants of the gate's feed, (feed resistor + line resistance) times
-  everything on the gate (CP on GP, CB on G).
+* the ramp of each line that the gate waits for, the charge of the line's own nets
+  between the power-down and the active operating points over the line's current
+  (VBN by MBN, VBP by MNP, and VBG through the LEG node by MNL and MPG), plus the
+  charge of every gate fed from that line over its last stage's current,
+* the gate's own settling through its feed, with tau = (feed resistor + line
+  resistance) times everything on the gate (CP on GP, CB on G).
+
+The output envelope is settled when the gain is within 1 dB of its final value,
+and each of the four gates gets an equal share of that, 0.25 dB. A gate's target
+is the level error that moves the gain by its share, 0.25 dB over its sensitivity
+from the block runs. At tt GCN moves the gain by about 25 dB/V, so its target is
+10 mV, while G moves it by about 1 dB/V, so its target is over 200 mV. A gate
+follows its lines' ramp T through its RC, so at the end of the ramp it lags by::
+
+    lag = step * tau / T * (1 - exp(-T / tau))
+
+and it settles at ``T + tau ln(lag / target)``, or at T when the lag is already
+under its target. With no ramp the lag is the whole step. The gate lines of the
+model bench give each part at its corner, for example at tt on the schematic core
+(``signoff sim signoff/binbal.toml model --corner tt --schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Sensitivity (dB/V)
+     - Step (mV)
+     - Target (mV)
+     - tau (ns)
+     - Settled (ns)
+   * - GP
+     - -1.41
+     - 782
+     - 177.9
+     - 9.29
+     - 33.6
+   * - G
+     - 1.07
+     - 832
+     - 234.0
+     - 11.13
+     - 47.0
+   * - GSN
+     - 2.76
+     - 341
+     - 90.6
+     - 9.87
+     - 26.4
+   * - GCN
+     - 24.52
+     - 341
+     - 10.2
+     - 9.87
+     - 48.0
 
 Where the parameters come from
 ------------------------------
@@ -145,46 +289,140 @@ Where the parameters come from
      - Run
      - How
    * - gm, gmb, gds, drain noise and Cm of MN1, MP1, MSF, MCS, MSN, MCN
-     - ``model_blocks``, op of the whole circuit
+     - ``model_input`` and ``model_balun``, op
      - summed over the fingers of each device, found in the simulated netlist by
        gate and channel nets
+   * - on-conductance and capacitance of the gain step's switches
+     - ``model_input``, op in each setting
+     - gds and the capacitances of the fingers of XMTP, XMTN and XMSH
    * - capacitance of every net
-     - ``model_blocks``, op
+     - the op of each finger's own block
      - cgs + cgsol, cgd + cgdol, cgb, cjd and cjs of every finger, oriented as it
        is biased, plus the extraction's wiring capacitors from the netlist
-   * - RF, RD, RS, RP, RB, RSN, RCN, RV
+   * - RF, RD, RS, RP, RB, RSN, RCN, RV, RFL, RSH
      - ``model_passives``
      - each resistor alone with the sizes of the simulated netlist (strips in
        parallel), R at 1 kHz and its body capacitance at 2.4 GHz
-   * - CIN, CP, CB, CSB, CO, LG, LF, LP
+   * - CIN, CP, CB, CSB, CO, CFL, CSH, LG, LF, LP
      - ``model_passives``
      - the kit's cap_cmim and the inductor model of ``cells/binbal.spice`` at
        2.4 GHz
    * - line resistance and noise of VBN, VBP, VBG
-     - ``model_blocks``, AC and noise
+     - ``model_bias``, AC and noise
      - a test current into the line at 100 kHz, and the line's noise voltage from
        0.3 to 6 GHz
    * - line currents and levels in both states
-     - ``model_blocks``, op with PD low and high
+     - ``model_bias``, op with PD low and high
      - drain currents of MBN, MNP, MNL, MPG, and node levels
-   * - source, loads, PD drive
+   * - gates' levels in both states, and the gain's sensitivity to them
+     - ``model_input`` and ``model_balun``
+     - op with PD low and high, and AC with each gate moved by 20 mV either way
+   * - source, loads, PD and LOWGAIN drive
      - the benches
      - 50 ohm, 100 fF on each pin, 500 ohm and 200 ps edges
 
 Because every resistor is read from the simulated netlist, a slip in the layout
 moves the model. With the planted fault rd_narrow (the rsil part of RD at half its
-width) applied to a copy of the project (``git apply tests/faults/rd_narrow.patch``,
-``make layout``), ``signoff sim signoff/binbal.toml model --corner tt`` printed a
-model imbalance of 3.44 dB against 3.53 dB on transistors, and a gain at 2.4 GHz of
-18.94 dB against 18.93 dB.
+width) applied to a copy of the third release's tree with the block runs (``patch
+-p1 < tests/faults/rd_narrow.patch``, ``make layout``), ``signoff sim
+signoff/binbal.toml model --corner tt`` printed a model imbalance of 3.44 dB
+against 3.53 dB on transistors, and a gain at 2.4 GHz of 18.94 dB against
+18.93 dB.
 
 Agreement with the transistors
 ------------------------------
 
-These figures come from the ``model`` bench of ``signoff run signoff/binbal.toml
---release`` on the third release's floorplan. The model column is the Python model
-with parameters from the block runs of the extracted core, and the transistor
-column is the whole circuit with the extracted core and the schematic bias bank.
+The layout has no LOWGAIN pin yet, so the full model runs on the schematic core.
+These figures come from ``signoff sim signoff/binbal.toml model --corner CORNER
+--schematic`` at each corner, with the gain step at the sizes of its schematic
+sweeps (RFL 6 um long, a 120 um PMOS in the gate, a 50 um shunt switch and two
+shunt plates). The model column is the
+Python model with parameters from the block runs, and the transistor column is
+the whole circuit, both on the schematic core and the schematic bias bank. The
+tran column is ``signoff sim signoff/binbal.toml tran --corner CORNER
+--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Gain at 2.4 GHz, high gain, model (dB)
+     - 17.54
+     - 17.11
+     - 17.08
+     - 17.63
+   * - Gain at 2.4 GHz, high gain, transistors (dB)
+     - 17.57
+     - 17.15
+     - 17.06
+     - 17.66
+   * - gain_error_db (dB)
+     - 0.0316
+     - 0.0379
+     - 0.0227
+     - 0.0293
+   * - Gain at 2.4 GHz, low gain, model (dB)
+     - 1.81
+     - 1.82
+     - 2.79
+     - 1.59
+   * - Gain at 2.4 GHz, low gain, transistors (dB)
+     - 1.80
+     - 1.84
+     - 2.78
+     - 1.56
+   * - gain_error_low_db (dB)
+     - 0.0033
+     - 0.0152
+     - 0.0042
+     - 0.0299
+   * - NF at 2.4 GHz, model (dB)
+     - 3.18
+     - 2.88
+     - 3.93
+     - 3.44
+   * - NF at 2.4 GHz, transistors (dB)
+     - 3.24
+     - 2.92
+     - 3.98
+     - 3.53
+   * - NF, greatest from 0.3 to 6 GHz, model (dB)
+     - 4.30
+     - 3.90
+     - 4.63
+     - 4.78
+   * - Imbalance at 6 GHz, model (dB)
+     - 0.78
+     - 1.21
+     - 1.19
+     - 0.27
+   * - Imbalance at 6 GHz, transistors (dB)
+     - 0.87
+     - 1.30
+     - 1.29
+     - 0.35
+   * - Wake-up, model (ns)
+     - 48.5
+     - 62.1
+     - 52.2
+     - 39.8
+   * - Wake-up, tran bench (ns)
+     - 45.7
+     - 62.0
+     - 55.3
+     - 32.4
+
+The model's wake-up is 6% under to 23% over the tran bench, and furthest over at
+ff_hot.
+
+On the extracted core of the third release, before the gain step, the bench of the
+first block runs (the same cut and equations, with the wake-up targets but without
+the gates' charge on the lines) ran in a copy of that tree with ``signoff sim
+signoff/binbal.toml model --corner CORNER``. Its figures in high gain:
 
 .. list-table::
    :header-rows: 1
@@ -204,21 +442,26 @@ column is the whole circuit with the extracted core and the schematic bias bank.
      - 16.87
      - 16.70
      - 17.35
-   * - Difference, gain_error_db (dB)
-     - 0.006
-     - 0.014
-     - 0.011
-     - 0.022
+   * - gain_error_db (dB)
+     - 0.0064
+     - 0.0143
+     - 0.0107
+     - 0.0215
    * - NF at 2.4 GHz, model (dB)
      - 3.19
-     - 2.89
+     - 2.90
      - 3.96
-     - 3.45
+     - 3.46
    * - NF at 2.4 GHz, transistors (dB)
      - 3.23
      - 2.91
      - 3.98
      - 3.51
+   * - NF, greatest from 0.3 to 6 GHz, model (dB)
+     - 4.30
+     - 3.90
+     - 4.64
+     - 4.79
    * - Imbalance at 6 GHz, model (dB)
      - 1.02
      - 1.43
@@ -229,28 +472,22 @@ column is the whole circuit with the extracted core and the schematic bias bank.
      - 1.54
      - 1.50
      - 0.61
-   * - NF, greatest from 0.3 to 6 GHz, model (dB)
-     - 4.16
-     - 3.80
-     - 4.54
-     - 4.60
-   * - Wake-up, model (ns)
-     - 54.4
-     - 65.7
-     - 64.7
-     - 44.5
+   * - Wake-up, model, without the gates' charge on the lines (ns)
+     - 38.6
+     - 45.8
+     - 40.4
+     - 32.3
+   * - Wake-up, tran bench (ns)
+     - 46.6
+     - 64.5
+     - 57.0
+     - 33.2
 
-The noise bench of the same run gives a greatest NF of 4.31, 3.90, 4.68 and
-4.80 dB, so the model's greatest value reads 0.10 to 0.20 dB low, both at
-0.3 GHz. The tran bench gives a wake-up of 46.6, 64.5, 57.0 and 33.2 ns. The
-model's budget is 1 to 11 ns longer. Its slowest gate is G, because it takes CP on
-GP at its own value. In the whole circuit the input node follows X, so CP is
-multiplied by the stage's gain and GP is the slowest feed, with 17.9 ns at ss_hot
-against 12.9 ns on G (``feeds`` bench, extracted core). The budget still comes out
-long, because 3.3 time constants of the RB feed are more than the output envelope
-needs: G's level only moves the follower's source, while the sinks set the
-balun's current. The model
-reads the 6 GHz imbalance about 0.1 dB under the transistors at every corner.
+The tran column comes from ``signoff sim signoff/binbal.toml tran --corner
+CORNER`` on the same tree. The noise bench of the third release's run gave a
+greatest NF of 4.31, 3.90, 4.68 and 4.80 dB on the same core, so the model's
+greatest value reads up to 0.05 dB low. The model reads the 6 GHz imbalance about
+0.1 dB under the transistors at every corner, in both tables.
 
 Sweep over temperature and supply
 ---------------------------------
@@ -258,11 +495,13 @@ Sweep over temperature and supply
 ``make sweep`` (outside CI) runs the model bench at -40, -10, 27, 55 and 85 C and
 1.08, 1.2 and 1.32 V for each process, with the passives of the locked corner of
 that process (tt with typical, ss with wcs as in ss_cold, ff with bcs as in
-ff_hot). Every point has its own block runs. The table below and the plot are
+ff_hot). Every point has its own model run. The table below and the plot are
 model figures written by ``scripts/model_sweep.py``. They were made on the
-redrawn core of the second release and have not been rerun on the third release's
-floorplan, whose model gain at 2.4 GHz moved by at most 0.06 dB at the four
-corners (table above against the second release's).
+redrawn core of the second release, by the earlier bench that took its parameters
+from the operating point of the whole circuit, and have not been rerun with the
+block runs or on the third release's floorplan. On the extracted core the block
+runs give the same model gain at 2.4 GHz to 0.01 dB as that earlier bench did in
+the third release's run, at all four corners.
 
 .. include:: model_sweep.rst
 
