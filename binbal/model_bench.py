@@ -80,12 +80,13 @@ LINES = {
     "vbg": [("leg", "mnl"), ("vbg", "mpg")],
 }
 
-# gate feeds: resistor, line, the lines it waits for, the coupling capacitor on the gate, and its block
+# gate feeds: resistor, line, the lines it waits for, the coupling capacitor on the gate, its block,
+# and the side it settles from (GP is clamped to VDD in power-down, the others to VSS)
 FEEDS = {
-    "gp": ("rp", "vbp", ["vbn", "vbp"], "cp", "input"),
-    "g": ("rb", "vbg", ["vbn", "vbg"], "cb", "balun"),
-    "gsn": ("rsn", "vbn", ["vbn"], None, "balun"),
-    "gcn": ("rcn", "vbn", ["vbn"], None, "balun"),
+    "gp": ("rp", "vbp", ["vbn", "vbp"], "cp", "input", 1),
+    "g": ("rb", "vbg", ["vbn", "vbg"], "cb", "balun", -1),
+    "gsn": ("rsn", "vbn", ["vbn"], None, "balun", -1),
+    "gcn": ("rcn", "vbn", ["vbn"], None, "balun", -1),
 }
 
 # core and bias ports as the decks reach them through cells/binbal.spice
@@ -105,8 +106,9 @@ LINKS = {"input": {"lpb"}, "balun": set(), "bias": set()}
 RAILS = {"vdd", "vss", "0"}
 BLOCK_ORDER = ["balun", "input", "bias"]
 
-# A gate's level is moved by this much either way to read the gain's sensitivity to it. The
-# bench drives LEVEL_STEP / R into the gate and draws it back at the line, so the line stays put.
+# A gate's level is moved by this much, towards the side it settles from, to read the gain's
+# sensitivity to it. The bench drives LEVEL_STEP / R into the gate and draws it back at the
+# line, so the line stays put.
 LEVEL_STEP = 0.02
 
 
@@ -445,7 +447,7 @@ def bench_lines(block, vdd, load):
                   "vvcm vcmsrc 0 0.6", "rvcm vcmsrc vcm 1k"]
     else:
         lines += [f"iline_{line} 0 {spice_node(line)} dc 0 ac 0" for line in LINES]
-    for gate, (_, line, _, _, owner) in FEEDS.items():
+    for gate, (_, line, _, _, owner, _) in FEEDS.items():
         if owner == block:
             lines += [f"istep_{gate} 0 {gate_node(gate)} dc 0", f"iback_{gate} {core_port(line)} 0 dc 0"]
     return lines
@@ -457,9 +459,10 @@ def gain_vector(block):
 
 
 def block_control(block, transistors, steps, vdd):
-    """Operating point, the gain at 2.4 GHz with each gate's level moved either way, then power-down.
+    """Operating point, the gain at 2.4 GHz as it is and with each gate's level moved, then power-down.
 
-    steps gives the current that moves each gate of the block by LEVEL_STEP through its feed.
+    steps gives the current that moves each gate of the block by LEVEL_STEP through its feed,
+    negative for a gate that settles from below.
     The input stage's run also takes its operating point in low gain. The bias bank's run
     measures each line's resistance at 100 kHz and its noise over the band."""
     own = [device for device in transistors if device_block(device) == block]
@@ -481,17 +484,16 @@ def block_control(block, transistors, steps, vdd):
                       "let at = real(frequency[point])", "let density = onoise_spectrum[point]^2",
                       f'echo "linenoise {line} $&at $&density"', "let point = point + 1", "end"]
     else:
-        lines += [f"ac lin 1 {F_GAIN:g} {F_GAIN:g}", f"let gain = {gain_vector(block)}", 'echo "gain base $&gain"']
+        lines += [f"ac lin 1 {F_GAIN:g} {F_GAIN:g}", f"let gain = {gain_vector(block)}"]
+        lines += [f'echo "stepgain {gate}_base $&gain"' for gate in steps]
         if block == "balun":
             omega = 2 * math.pi * F_GAIN
             lines += [f"let load = imag(-i(vsrc)) / {omega:.6e}", 'echo "load lpb $&load"']
         for gate, current in steps.items():
-            for sign, label in ((1, "up"), (-1, "down")):
-                lines += [f"alter @istep_{gate}[dc] = {sign * current:.6e}",
-                          f"alter @iback_{gate}[dc] = {sign * current:.6e}",
-                          f"ac lin 1 {F_GAIN:g} {F_GAIN:g}", f"let gain = {gain_vector(block)}",
-                          f'echo "stepgain {gate}_{label} $&gain"']
-            lines += [f"alter @istep_{gate}[dc] = 0", f"alter @iback_{gate}[dc] = 0"]
+            lines += [f"alter @istep_{gate}[dc] = {current:.6e}", f"alter @iback_{gate}[dc] = {current:.6e}",
+                      f"ac lin 1 {F_GAIN:g} {F_GAIN:g}", f"let gain = {gain_vector(block)}",
+                      f'echo "stepgain {gate}_moved $&gain"', f"alter @istep_{gate}[dc] = 0",
+                      f"alter @iback_{gate}[dc] = 0"]
 
     if block == "input":
         lines += [f"alter @vlg[dc] = {vdd}", "op"]
@@ -686,18 +688,19 @@ def build_model(roles, values, lines, spectra, table, temperature):
     return Model(source, stage, coupling, follower, common_source, temperature)
 
 
-def sensitivities(log, gates):
-    """dB of gain per volt of each gate's level, from the runs with the level moved either way.
+def sensitivities(log, sides):
+    """dB of gain per volt of each gate's level, from the run with the level moved against the run without.
 
-    No DC current flows at a gate but the bench's, so its level moves by exactly LEVEL_STEP."""
+    Each gate is moved towards the side it settles from (1 up, -1 down). No DC current flows at
+    a gate but the bench's, so its level moves by exactly LEVEL_STEP."""
     gains = read_lines(log, "stepgain", 1)
     found = {}
-    for gate in gates:
-        names = [f"{gate}_up", f"{gate}_down"]
+    for gate, side in sides.items():
+        names = [f"{gate}_moved", f"{gate}_base"]
         missing = [name for name in names if name not in gains]
         if missing:
             raise ModelError(f"no gain printed for {missing[0]}")
-        found[gate] = (gains[names[0]] - gains[names[1]]) / (2 * LEVEL_STEP)
+        found[gate] = (gains[names[0]] - gains[names[1]]) / (side * LEVEL_STEP)
     return found
 
 
@@ -720,8 +723,10 @@ def build_wakeup(roles, values, lines, table, active, powered_down, sensitivity)
                      positive(roles[device]["ids"], f"current of {device.upper()}")) for net, device in stages]
              for line, stages in LINES.items()}
     feeds = {}
-    for gate, (resistor, line, waits, coupling, _) in FEEDS.items():
+    for gate, (resistor, line, waits, coupling, _, side) in FEEDS.items():
         c_gate = total(table, gate) + (values[(coupling, "c")] if coupling else 0.0)
+        if (level(gate, powered_down) - level(gate, active)) * side <= 0:
+            raise ModelError(f"{gate} does not power down on the side its sensitivity was read from")
         feeds[gate] = GateFeed(r_feed=values[(resistor, "r")] + lines[line], c_gate=c_gate, line=line, waits=waits,
                                step=abs(level(gate, active) - level(gate, powered_down)),
                                sensitivity=sensitivity[gate])
@@ -750,8 +755,8 @@ def simulate(args, header, netlist, folder, temperature, vdd):
     reference = os.path.abspath(args.reference)
     logs, load = {}, 0.0
     for block in BLOCK_ORDER:
-        steps = {gate: LEVEL_STEP / values[(resistor, "r")]
-                 for gate, (resistor, _, _, _, owner) in FEEDS.items() if owner == block}
+        steps = {gate: side * LEVEL_STEP / values[(resistor, "r")]
+                 for gate, (resistor, _, _, _, owner, side) in FEEDS.items() if owner == block}
         logs[block] = headroom.run_ngspice(folder, f"model_{block}", block_deck(
             block, header, netlist, wrapper, reference, transistors, steps, vdd, load))
         if block == "balun":
@@ -781,7 +786,7 @@ def simulate(args, header, netlist, folder, temperature, vdd):
     spectra = read_spectra(logs["bias"], "linenoise", LINES, len(BAND))
     model = build_model(roles, values, lines, spectra, table, temperature + 273.15)
     model_low = build_model(roles_low, values, lines, spectra, table_low, temperature + 273.15)
-    sensitivity = sensitivities(blocks, FEEDS)
+    sensitivity = sensitivities(blocks, {gate: feed[5] for gate, feed in FEEDS.items()})
     wakeup = build_wakeup(roles, values, lines, table, active, powered_down, sensitivity)
 
     for gate, feed in wakeup.feeds.items():

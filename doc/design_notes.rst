@@ -641,14 +641,17 @@ The first budget took 3.3 time constants of every feed, with G the slowest, and
 read long against the tran bench (54.4 against 46.6 ns at tt and 44.5 against
 33.2 ns at ff_hot, extracted core), because G's level hardly moves the gain. Each
 gate's target is now the level error that moves the gain by a quarter of 1 dB,
-from block runs with the gate moved by 20 mV either way. With those targets alone
+from block runs with the gate moved by 20 mV. With those targets alone
 the budget read short (38.6 against 46.6 ns at tt and 45.8 against 64.5 ns at
 ss_cold, extracted core, bench of the first block runs), now with GCN the slowest
 at 25 to 32 dB/V. The lines had been taken as stiff once their own nets had
 slewed, but the sink gates hold about 6 pF on VBN, which the line charges with its
 100 uA alone. Each line's ramp now carries the charge of the gates it feeds, and a
-gate settles from the lag that its RC leaves at the end of the ramp. On the
-schematic core the budget reads 6% under to 23% over the tran bench.
+gate settles from the lag that its RC leaves at the end of the ramp. A move of
+20 mV either way read GP at -1.4 dB/V at tt, but the gain is not straight there,
+and from above, the side GP settles from, it reads -2.3 dB/V. Each gate is now
+moved towards its power-down level. On the schematic core the budget reads 6%
+under to 23% over the tran bench.
 
 Listen bench
 ------------

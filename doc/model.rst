@@ -89,15 +89,16 @@ unchanged, so a finger has the same path in its block as in the whole circuit.
      - an ideal 1 V AC source at LPB, 100 fF on each pin, VCM at 0.6 V through
        1 kohm
      - the operating point of MSF, MCS, MSN and MCN and the gate clamps, the gain
-       from LPB to the pins with G, GSN and GCN each moved by 20 mV either way, the
-       input capacitance at LPB at 2.4 GHz, and the gates' levels with PD high
+       from LPB to the pins as it is and with G, GSN and GCN each moved down by
+       20 mV, the input capacitance at LPB at 2.4 GHz, and the gates' levels with
+       PD high
    * - input stage (``model_input``)
      - RFIN, LGA, LGB, LFA, LFB, GP and the gain step's nets, with LP out to LPB
      - the 50 ohm source, and the balun's input capacitance from its run as a
        bench capacitor at LPB
      - the operating point of MN1, MP1 and the gain step in high and in low gain,
-       the gain from the source EMF to LPB with GP moved by 20 mV either way, and
-       GP's level with PD high
+       the gain from the source EMF to LPB as it is and with GP moved up by 20 mV,
+       and GP's level with PD high
    * - bias bank (``model_bias``)
      - PD, PDB, PDBUF, VBN, VBP, VBG, IREF and the bank's own nets
      - the bench reference only, with no feed on the lines
@@ -113,8 +114,10 @@ difference.
 
 A gate's level is moved by a pair of bench currents, 20 mV / R into the gate and
 the same out of its line at the core's pin, so the line does not move and the gate
-moves by exactly 20 mV through its feed resistor R. The gain at 2.4 GHz in
-dB, up minus down over 40 mV, is the gate's sensitivity.
+moves by exactly 20 mV through its feed resistor R. The change of the gain at
+2.4 GHz in dB over that move is the gate's sensitivity. Each gate is moved towards
+the level it has in power-down, and the bench fails if the power-down run puts it
+on the other side.
 
 The passives are each simulated alone (``model_passives``), and the whole circuit
 is run twice, in AC at 2.4 and 6 GHz in high gain and at 2.4 GHz in low gain
@@ -234,8 +237,11 @@ The wake-up is a budget of three parts, taken along the slowest gate:
 The output envelope is settled when the gain is within 1 dB of its final value,
 and each of the four gates gets an equal share of that, 0.25 dB. A gate's target
 is the level error that moves the gain by its share, 0.25 dB over its sensitivity
-from the block runs. At tt GCN moves the gain by about 25 dB/V, so its target is
-10 mV, while G moves it by about 1 dB/V, so its target is over 200 mV. A gate
+from the block runs. The sensitivity is read with the gate moved by 20 mV towards
+the side it settles from, because the gain does not move alike on both sides (GP
+reads -2.3 dB/V from above at tt, and -1.4 dB/V across both sides). At tt GCN moves
+the gain by about 25 dB/V, so its target is 10 mV, while G moves it by about
+1 dB/V, so its target is over 200 mV. A gate
 follows its lines' ramp T through its RC, so at the end of the ramp it lags by::
 
     lag = step * tau / T * (1 - exp(-T / tau))
@@ -255,29 +261,29 @@ model bench give each part at its corner, for example at tt on the schematic cor
      - tau (ns)
      - Settled (ns)
    * - GP
-     - -1.41
+     - -2.32
      - 782
-     - 177.9
+     - 107.9
      - 9.29
-     - 33.6
+     - 38.2
    * - G
-     - 1.07
+     - 1.10
      - 832
-     - 234.0
+     - 227.8
      - 11.13
      - 47.0
    * - GSN
-     - 2.76
+     - 3.72
      - 341
-     - 90.6
+     - 67.2
      - 9.87
-     - 26.4
+     - 29.3
    * - GCN
-     - 24.52
+     - 25.03
      - 341
-     - 10.2
+     - 10.0
      - 9.87
-     - 48.0
+     - 48.2
 
 Where the parameters come from
 ------------------------------
@@ -316,7 +322,7 @@ Where the parameters come from
      - drain currents of MBN, MNP, MNL, MPG, and node levels
    * - gates' levels in both states, and the gain's sensitivity to them
      - ``model_input`` and ``model_balun``
-     - op with PD low and high, and AC with each gate moved by 20 mV either way
+     - op with PD low and high, and AC with each gate as it is and moved by 20 mV
    * - source, loads, PD and LOWGAIN drive
      - the benches
      - 50 ohm, 100 fF on each pin, 500 ohm and 200 ps edges
@@ -406,10 +412,10 @@ tran column is ``signoff sim signoff/binbal.toml tran --corner CORNER
      - 1.29
      - 0.35
    * - Wake-up, model (ns)
-     - 48.5
-     - 62.1
+     - 48.7
+     - 62.6
      - 52.2
-     - 39.8
+     - 39.9
    * - Wake-up, tran bench (ns)
      - 45.7
      - 62.0

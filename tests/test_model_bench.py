@@ -362,11 +362,11 @@ def test_block_decks_drive_and_step_their_gates():
     with pytest.raises(ModelError, match="no subcircuit binbal in the wrapper"):
         bench.block_deck("balun", "/run/header.spice", netlist, [], "/run/reference.spice", transistors, {}, 1.2)
     balun = bench.block_deck("balun", "/run/header.spice", netlist, wrapper, "/run/reference.spice", transistors,
-                             {"g": 2e-5}, 1.2).splitlines()
+                             {"g": -2e-5}, 1.2).splitlines()
     assert "xdut rfin outp outn vcm pd lowgain iref vdd 0 binbal__balun" in balun
     assert "vsrc xdut.lpb 0 dc 0 ac 1" in balun
     assert "istep_g 0 xdut.xcore.g dc 0" in balun and "iback_g xdut.vbg_core 0 dc 0" in balun
-    assert "alter @istep_g[dc] = -2.000000e-05" in balun
+    assert "alter @istep_g[dc] = -2.000000e-05" in balun and 'echo "stepgain g_base $&gain"' in balun
     assert any(line.startswith("echo \"op xdut.xcore.x3 ") for line in balun)
     assert not any(line.startswith("echo \"op xdut.xcore.x0 ") for line in balun)
 
@@ -377,16 +377,19 @@ def test_block_decks_drive_and_step_their_gates():
     assert any(line.startswith("echo \"oplow xdut.xcore.x29 ") for line in feed)
 
 
-def test_sensitivity_is_read_both_ways():
-    # 0.1 dB over 40 mV, and a step that lowers the gain reads negative
-    log = "stepgain g_up 2.0\nstepgain g_down 1.9\nstepgain gcn_up 1.5\nstepgain gcn_down 2.5\n"
-    found = bench.sensitivities(log, ["g", "gcn"])
-    assert found["g"] == pytest.approx(2.5, rel=1e-9)
-    assert found["gcn"] == pytest.approx(-25.0, rel=1e-9)
-    with pytest.raises(ModelError, match="no gain printed for gsn_up"):
-        bench.sensitivities(log, ["gsn"])
+def test_sensitivity_is_read_on_the_settling_side():
+    # GP moved up by 20 mV gains 0.05 dB, GCN moved down by 20 mV loses 0.5 dB
+    log = "stepgain gp_base 2.0\nstepgain gp_moved 2.05\nstepgain gcn_moved 1.5\nstepgain gcn_base 2.0\n"
+    found = bench.sensitivities(log, {"gp": 1, "gcn": -1})
+    assert found["gp"] == pytest.approx(2.5, rel=1e-9)
+    assert found["gcn"] == pytest.approx(25.0, rel=1e-9)
+    assert bench.sensitivities(log, {"gcn": 1})["gcn"] == pytest.approx(-25.0, rel=1e-9)
+    with pytest.raises(ModelError, match="no gain printed for gsn_moved"):
+        bench.sensitivities(log, {"gsn": -1})
+    with pytest.raises(ModelError, match="no gain printed for g_base"):
+        bench.sensitivities("stepgain g_moved 2.05\n", {"g": -1})
     with pytest.raises(ModelError, match="cannot read"):
-        bench.sensitivities("stepgain g_up 2.0\nstepgain g_down low\n", ["g"])
+        bench.sensitivities("stepgain g_moved 2.0\nstepgain g_base low\n", {"g": -1})
 
 
 # Mapping the block figures into the model
@@ -469,3 +472,8 @@ def test_wakeup_takes_each_gate_from_its_block():
     assert wakeup.feeds["gsn"].c_gate * 1e15 == pytest.approx(200, rel=1e-9)
     assert wakeup.lines["vbn"] == [(pytest.approx(300e-15 * 0.34, rel=1e-9), 1e-4)]
     assert wakeup.buffer_stages[0] == (500.0, pytest.approx(10e-15, rel=1e-9))
+
+    # GP read from above must power down above
+    down["xdut.xcore.gp"] = 0.2
+    with pytest.raises(ModelError, match="gp does not power down on the side"):
+        bench.build_wakeup(roles, values, lines, table, active, down, sensitivity)
