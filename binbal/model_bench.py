@@ -29,7 +29,7 @@ DEVICES = {
     "mpg": ("pmos", "leg", "vbg", "vdd"),
     "mtp": ("pmos", "step_lgoff", "step_fl", "lfb"),
     "mtn": ("nmos", "step_lgon", "step_fl", "lfb"),
-    "msh": ("nmos", "step_lgon", "step_sb", "vss"),
+    "msh": ("nmos", "step_lgon", "step_shb", "vss"),
 }
 
 # passives by model and the nets at their ends
@@ -57,7 +57,7 @@ PASSIVES = {
     "rfl": ("rsil", "lgb", "step_fl"),
     "cfl": ("cap_cmim", "lgb", "step_fl"),
     "rsh": ("rsil", "lfb", "step_sh"),
-    "csh": ("cap_cmim", "step_sh", "step_sb"),
+    "csh": ("cap_cmim", "step_sh", "step_shb"),
 }
 RESISTORS = ("rsil", "rppd")
 
@@ -67,7 +67,7 @@ COUPLINGS = {
     frozenset(pair) for pair in [
         ("rfin", "lga"), ("lgb", "lfb"), ("lgb", "gp"), ("gp", "lfb"), ("cbt", "g"),
         ("g", "bn"), ("g", "sc"), ("g", "bp"), ("bp", "sc"), ("bn", "gsn"), ("sc", "gcn"),
-        ("bp", "outp"), ("bn", "outn"), ("lgb", "step_fl"), ("step_fl", "lfb"), ("step_sh", "step_sb")]
+        ("bp", "outp"), ("bn", "outn"), ("lgb", "step_fl"), ("step_fl", "lfb"), ("step_sh", "step_shb")]
 }
 
 # op figures of each finger, in the order echoed
@@ -97,8 +97,8 @@ TOP_NODES = {"rfin": "rfin", "outp": "outp", "outn": "outn", "vcm": "vcm", "pd":
 # whole circuit. The input stage also keeps LPB, the far end of LP, where the bench puts the
 # balun's input capacitance from the balun's run.
 BLOCK_NETS = {
-    "input": {"rfin", "lga", "lgb", "lfa", "lfb", "gp", "lowgain", "step_lgb", "step_lgon", "step_lgoff", "step_fl",
-              "step_sh", "step_sb"},
+    "input": {"rfin", "lga", "lgb", "lfa", "lfb", "gp", "lowgain", "step_lgn", "step_lgon", "step_lgoff", "step_fl",
+              "step_sh", "step_shb"},
     "balun": {"lpb", "cbt", "g", "bn", "bp", "bpd", "sc", "sb", "gsn", "gcn", "outp", "outn", "vcm"},
     "bias": {"pd", "pdb", "pdbuf", "vbn", "vbp", "vbg", "iref"},
 }
@@ -633,8 +633,8 @@ def gain_step(roles, values, table):
         c_branch_node=grounded(table, "step_fl") + values[("rfl", "c")] / 2,
         g_switch=roles["mtp"]["gds"] + roles["mtn"]["gds"], c_switch=between(table, "step_fl", "lfb"),
         r_shunt=values[("rsh", "r")], c_shunt_node=grounded(table, "step_sh") + values[("rsh", "c")] / 2,
-        c_shunt=values[("csh", "c")] + between(table, "step_sh", "step_sb"),
-        c_shunt_switch=grounded(table, "step_sb"), g_shunt_switch=roles["msh"]["gds"])
+        c_shunt=values[("csh", "c")] + between(table, "step_sh", "step_shb"),
+        c_shunt_switch=grounded(table, "step_shb"), g_shunt_switch=roles["msh"]["gds"])
 
 
 def build_model(roles, values, lines, spectra, table, temperature):

@@ -81,8 +81,8 @@ def printed_op(transistors, gm=0.01):
 
 
 LEVELS = {"lfb": 0.5, "lgb": 0.5, "xdut.xcore.bn": 0.27, "xdut.xcore.bp": 1.1, "iref": 0.6, "vbn": 0.5,
-          "xdut.xcore.xbalun_sc": 0.27, "vdd": 1.2, "xdut.xcore.xstep_fl": 0.5, "xdut.xcore.xstep_sb": 0.0,
-          "xdut.xcore.xstep_lgb": 1.2,
+          "xdut.xcore.xbalun_sc": 0.27, "vdd": 1.2, "xdut.xcore.xstep_fl": 0.5, "xdut.xcore.xstep_shb": 0.0,
+          "xdut.xcore.xstep_lgn": 1.2,
           "pdb": 1.2, "xdut.xcore.xswitch_pdbuf": 0.0, "vbp": 0.7, "vbg": 0.75, "xdut.xbias.drop": 0.5,
           "xdut.xbias.leg": 0.6, "xdut.xbias.source": 0.2}
 
@@ -270,7 +270,7 @@ def test_failed_block_run_fails(tmp_path, monkeypatch, capsys, block_output, say
 
 @pytest.mark.parametrize("net, name, block", [
     ("xdut.xcore.xbalun_sc", "sc", "balun"), ("xdut.lfb_core", "lfb", "input"), ("xdut.w_lgb", "lgb", "input"),
-    ("xdut.xcore.xstep_sb", "step_sb", "input"), ("xdut.xcore.xstep.lgb", "step_lgb", "input"),
+    ("xdut.xcore.xstep_shb", "step_shb", "input"), ("xdut.xcore.xstep.sh", "step_sh", "input"),
     ("xdut.xcore.xbalun.sb", "sb", "balun"), ("xdut.iref_bank", "iref", "bias"), ("xdut.xbias.leg", "leg", "bias"),
     ("xdut.xcore.net_1_2", "2", None), ("vdd", "vdd", None)])
 def test_nets_named_and_placed(net, name, block):
@@ -309,7 +309,7 @@ def test_input_block_reaches_lpb_through_lp():
     core = copies["binbal_core__input"]
     assert "x0 lfb lgb vss vss sg13_lv_nmos w=2u l=0.13u" in core
     assert "x29 xstep_fl xstep_lgoff lfb vdd sg13_lv_pmos w=2u l=0.13u" in core
-    assert "cw4 xstep_sb 0 2f" in core
+    assert "cw4 xstep_shb 0 2f" in core
     assert "cw6 net_1_2 lfa 1f" in core
     assert not any(line.startswith(("x3 ", "x26 ")) for line in core)
     assert "xlp lfb lpb inductor_q8 l=0.5n" in copies["binbal__input"]
@@ -419,7 +419,7 @@ def test_block_figures_map_onto_the_model():
     table = {}
     for first, second, femtofarads in [("g", "sc", 1), ("g", "bp", 2), ("g", "bn", 3), ("bp", "sc", 4),
                                        ("lgb", "step_fl", 5), ("step_fl", "lfb", 6), ("step_fl", "vss", 7),
-                                       ("step_sh", "step_sb", 8), ("step_sb", "vss", 9)]:
+                                       ("step_sh", "step_shb", 8), ("step_shb", "vss", 9)]:
         bench.add(table, first, second, femtofarads * 1e-15)
     built = bench.build_model(roles, values, lines, spectra, table, 300.0)
 

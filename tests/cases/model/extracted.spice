@@ -32,14 +32,14 @@ X28 LGB xstep_fl cap_cmim l=18u w=18u
 X29 xstep_fl xstep_lgoff LFB VDD sg13_lv_pmos w=2u l=0.13u
 X30 LFB xstep_lgon xstep_fl VSS sg13_lv_nmos w=2u l=0.13u
 X31 LFB xstep_sh VSS rsil l=4u w=8u
-X32 xstep_sh xstep_sb cap_cmim l=75u w=75u
-X33 xstep_sb xstep_lgon VSS VSS sg13_lv_nmos w=2u l=0.13u
-X34 xstep_lgb LOWGAIN VDD VDD sg13_lv_pmos w=2u l=0.13u
+X32 xstep_sh xstep_shb cap_cmim l=75u w=75u
+X33 xstep_shb xstep_lgon VSS VSS sg13_lv_nmos w=2u l=0.13u
+X34 xstep_lgn LOWGAIN VDD VDD sg13_lv_pmos w=2u l=0.13u
 Cw0 LFB LGB 5f
 Cw1 LFB VSS 3.0e-14
 Cw2 LGB LFB 1e-15
 Cw3 BN VSS 0.04p
-Cw4 xstep_sb xbalun_sb 2f
+Cw4 xstep_shb xbalun_sb 2f
 Cw5 VBN gsn 3f
 Cw6 net_1_2 LFA 1f
 Rfloat0 net_1_2 0 1e15
