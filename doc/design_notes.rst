@@ -629,10 +629,16 @@ takes the first and the last.
 The gain step's net names
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model names a net by the last part of its path. The gain step's own nets
-include LGB (LOWGAIN inverted) and SB, which are also the names of the input node
-and of CSB's node, so their capacitances would have landed there. The model gives
-every net inside the gain step a ``step_`` prefix.
+The model names a net by the last part of its path. The first cut of the gain
+step named its own nets LGB (LOWGAIN inverted) and SB, which are also the names of
+the input node and of CSB's node, so their capacitances would have landed there.
+The model gives every net inside the gain step a ``step_`` prefix. The drawn step
+renamed them LGN and SHB, and a net of no block still stops the bench.
+
+The earlier bench knew nothing of RFL, CFL and CSH and took the switches'
+capacitances as grounded where they sit. On the extracted core with the step
+drawn it read the gain at 2.4 GHz 0.20 dB away from the transistors at tt. With
+the step as its own branch and shunt the model reads 0.035 dB.
 
 Wake-up budget
 ~~~~~~~~~~~~~~

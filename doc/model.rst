@@ -20,11 +20,11 @@ The bench simulates the extracted core, so the layout must be built first::
     signoff sim signoff/binbal.toml model --corner tt
 
 ``--corner tt,ss_cold -j 2`` runs two corners side by side, and ``--schematic``
-runs the schematic core instead. With the extracted core of the third release, a
-corner took 9.0 s of the command on one core at tt, against 9.5 s for the earlier
-bench that took its parameters from the whole circuit. The second setting adds one
-operating point of the input stage and one AC point of the whole circuit. A corner
-of the schematic core takes about 3 s. The bench writes its decks and logs in the
+runs the schematic core instead. On the extracted core with the gain step, the
+command took 12.0, 12.1, 13.3 and 12.4 s on one core at tt, ss_cold, ss_hot and
+ff_hot, against 14.1, 15.4, 13.7 and 13.6 s for the earlier bench that took its
+parameters from the whole circuit, run on the same netlists while one other
+simulation ran beside them. A corner of the schematic core takes about 3 s. The bench writes its decks and logs in the
 run folder (``model_passives``, ``model_balun``, ``model_input``, ``model_bias``,
 ``model_circuit`` and ``model_noise``) and prints these figures:
 
@@ -238,18 +238,18 @@ The output envelope is settled when the gain is within 1 dB of its final value,
 and each of the four gates gets an equal share of that, 0.25 dB. A gate's target
 is the level error that moves the gain by its share, 0.25 dB over its sensitivity
 from the block runs. The sensitivity is read with the gate moved by 20 mV towards
-the side it settles from, because the gain does not move alike on both sides (GP
-reads -2.3 dB/V from above at tt, and -1.4 dB/V across both sides). At tt GCN moves
-the gain by about 25 dB/V, so its target is 10 mV, while G moves it by about
-1 dB/V, so its target is over 200 mV. A gate
+the side it settles from, because the gain does not move alike on both sides (on
+the schematic core GP read -2.3 dB/V from above at tt, and -1.4 dB/V across both
+sides). At tt GCN moves the gain by about 26 dB/V, so its target is 10 mV, while G
+moves it by about 1 dB/V, so its target is over 200 mV. A gate
 follows its lines' ramp T through its RC, so at the end of the ramp it lags by::
 
     lag = step * tau / T * (1 - exp(-T / tau))
 
 and it settles at ``T + tau ln(lag / target)``, or at T when the lag is already
 under its target. With no ramp the lag is the whole step. The gate lines of the
-model bench give each part at its corner, for example at tt on the schematic core
-(``signoff sim signoff/binbal.toml model --corner tt --schematic``):
+model bench give each part at its corner, for example at tt on the extracted core
+(``signoff sim signoff/binbal.toml model --corner tt``):
 
 .. list-table::
    :header-rows: 1
@@ -261,29 +261,29 @@ model bench give each part at its corner, for example at tt on the schematic cor
      - tau (ns)
      - Settled (ns)
    * - GP
-     - -2.32
+     - -5.05
      - 782
-     - 107.9
-     - 9.29
-     - 38.2
+     - 49.5
+     - 9.26
+     - 45.8
    * - G
-     - 1.10
+     - 1.16
      - 832
-     - 227.8
-     - 11.13
-     - 47.0
+     - 215.3
+     - 11.26
+     - 47.7
    * - GSN
-     - 3.72
+     - 4.61
      - 341
-     - 67.2
-     - 9.87
-     - 29.3
+     - 54.2
+     - 10.14
+     - 32.3
    * - GCN
-     - 25.03
+     - 25.88
      - 341
-     - 10.0
-     - 9.87
-     - 48.2
+     - 9.7
+     - 10.15
+     - 49.8
 
 Where the parameters come from
 ------------------------------
@@ -338,15 +338,11 @@ against 3.53 dB on transistors, and a gain at 2.4 GHz of 18.94 dB against
 Agreement with the transistors
 ------------------------------
 
-The layout has no LOWGAIN pin yet, so the full model runs on the schematic core.
-These figures come from ``signoff sim signoff/binbal.toml model --corner CORNER
---schematic`` at each corner, with the gain step at the sizes of its schematic
-sweeps (RFL 6 um long, a 120 um PMOS in the gate, a 50 um shunt switch and two
-shunt plates). The model column is the
-Python model with parameters from the block runs, and the transistor column is
-the whole circuit, both on the schematic core and the schematic bias bank. The
-tran column is ``signoff sim signoff/binbal.toml tran --corner CORNER
---schematic``.
+These figures come from ``signoff sim signoff/binbal.toml model --corner CORNER``
+at each corner, on the extracted core with the gain step drawn. The model rows are
+the Python model with parameters from the block runs, and the transistor rows are
+the whole circuit with the extracted core and the schematic bias bank. The tran
+row is ``signoff sim signoff/binbal.toml tran --corner CORNER`` on the same tree.
 
 .. list-table::
    :header-rows: 1
@@ -357,116 +353,49 @@ tran column is ``signoff sim signoff/binbal.toml tran --corner CORNER
      - ss_hot
      - ff_hot
    * - Gain at 2.4 GHz, high gain, model (dB)
-     - 17.54
-     - 17.11
-     - 17.08
-     - 17.63
-   * - Gain at 2.4 GHz, high gain, transistors (dB)
-     - 17.57
-     - 17.15
-     - 17.06
-     - 17.66
-   * - gain_error_db (dB)
-     - 0.0316
-     - 0.0379
-     - 0.0227
-     - 0.0293
-   * - Gain at 2.4 GHz, low gain, model (dB)
-     - 1.81
-     - 1.82
-     - 2.79
-     - 1.59
-   * - Gain at 2.4 GHz, low gain, transistors (dB)
-     - 1.80
-     - 1.84
-     - 2.78
-     - 1.56
-   * - gain_error_low_db (dB)
-     - 0.0033
-     - 0.0152
-     - 0.0042
-     - 0.0299
-   * - NF at 2.4 GHz, model (dB)
-     - 3.18
-     - 2.88
-     - 3.93
-     - 3.44
-   * - NF at 2.4 GHz, transistors (dB)
-     - 3.24
-     - 2.92
-     - 3.98
-     - 3.53
-   * - NF, greatest from 0.3 to 6 GHz, model (dB)
-     - 4.30
-     - 3.90
-     - 4.63
-     - 4.78
-   * - Imbalance at 6 GHz, model (dB)
-     - 0.78
-     - 1.21
-     - 1.19
-     - 0.27
-   * - Imbalance at 6 GHz, transistors (dB)
-     - 0.87
-     - 1.30
-     - 1.29
-     - 0.35
-   * - Wake-up, model (ns)
-     - 48.7
-     - 62.6
-     - 52.2
-     - 39.9
-   * - Wake-up, tran bench (ns)
-     - 45.7
-     - 62.0
-     - 55.3
-     - 32.4
-
-The model's wake-up is 6% under to 23% over the tran bench, and furthest over at
-ff_hot.
-
-On the extracted core of the third release, before the gain step, the bench of the
-first block runs (the same cut and equations, with the wake-up targets but without
-the gates' charge on the lines) ran in a copy of that tree with ``signoff sim
-signoff/binbal.toml model --corner CORNER``. Its figures in high gain:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - Gain at 2.4 GHz, model (dB)
-     - 17.28
      - 16.86
-     - 16.71
-     - 17.37
-   * - Gain at 2.4 GHz, transistors (dB)
-     - 17.28
-     - 16.87
-     - 16.70
-     - 17.35
+     - 16.42
+     - 16.03
+     - 17.00
+   * - Gain at 2.4 GHz, high gain, transistors (dB)
+     - 16.90
+     - 16.46
+     - 15.99
+     - 17.05
    * - gain_error_db (dB)
-     - 0.0064
-     - 0.0143
-     - 0.0107
-     - 0.0215
+     - 0.0346
+     - 0.0341
+     - 0.0322
+     - 0.0441
+   * - Gain at 2.4 GHz, low gain, model (dB)
+     - 0.90
+     - 0.88
+     - 1.78
+     - 0.80
+   * - Gain at 2.4 GHz, low gain, transistors (dB)
+     - 0.95
+     - 0.96
+     - 1.83
+     - 0.82
+   * - gain_error_low_db (dB)
+     - 0.0508
+     - 0.0735
+     - 0.0481
+     - 0.0222
    * - NF at 2.4 GHz, model (dB)
-     - 3.19
-     - 2.90
-     - 3.96
-     - 3.46
+     - 3.26
+     - 2.95
+     - 4.09
+     - 3.52
    * - NF at 2.4 GHz, transistors (dB)
-     - 3.23
-     - 2.91
-     - 3.98
-     - 3.51
+     - 3.31
+     - 2.98
+     - 4.13
+     - 3.60
    * - NF, greatest from 0.3 to 6 GHz, model (dB)
-     - 4.30
-     - 3.90
-     - 4.64
+     - 4.31
+     - 3.91
+     - 4.78
      - 4.79
    * - Imbalance at 6 GHz, model (dB)
      - 1.02
@@ -478,22 +407,52 @@ signoff/binbal.toml model --corner CORNER``. Its figures in high gain:
      - 1.54
      - 1.50
      - 0.61
-   * - Wake-up, model, without the gates' charge on the lines (ns)
-     - 38.6
-     - 45.8
-     - 40.4
-     - 32.3
+   * - Wake-up, model (ns)
+     - 50.3
+     - 63.9
+     - 53.1
+     - 41.2
    * - Wake-up, tran bench (ns)
-     - 46.6
-     - 64.5
-     - 57.0
-     - 33.2
+     - @TT@
+     - @SSCOLD@
+     - @SSHOT@
+     - @FFHOT@
 
-The tran column comes from ``signoff sim signoff/binbal.toml tran --corner
-CORNER`` on the same tree. The noise bench of the third release's run gave a
-greatest NF of 4.31, 3.90, 4.68 and 4.80 dB on the same core, so the model's
-greatest value reads up to 0.05 dB low. The model reads the 6 GHz imbalance about
-0.1 dB under the transistors at every corner, in both tables.
+The model reads the 6 GHz imbalance about 0.1 dB under the transistors and the
+noise figure at 2.4 GHz up to 0.08 dB under them at every corner. @WAKE@
+
+On the schematic core (the same commands with ``--schematic``, with the gain step
+at the sizes of its schematic sweeps before it was drawn) the model agreed as
+closely:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - gain_error_db (dB)
+     - 0.0316
+     - 0.0379
+     - 0.0227
+     - 0.0293
+   * - gain_error_low_db (dB)
+     - 0.0033
+     - 0.0152
+     - 0.0042
+     - 0.0299
+   * - Wake-up, model (ns)
+     - 48.7
+     - 62.6
+     - 52.2
+     - 39.9
+   * - Wake-up, tran bench (ns)
+     - 45.7
+     - 62.0
+     - 55.3
+     - 32.4
 
 Sweep over temperature and supply
 ---------------------------------
@@ -505,9 +464,10 @@ ff_hot). Every point has its own model run. The table below and the plot are
 model figures written by ``scripts/model_sweep.py``. They were made on the
 redrawn core of the second release, by the earlier bench that took its parameters
 from the operating point of the whole circuit, and have not been rerun with the
-block runs or on the third release's floorplan. On the extracted core the block
-runs give the same model gain at 2.4 GHz to 0.01 dB as that earlier bench did in
-the third release's run, at all four corners.
+block runs or on the third release's floorplan. On the third release's extracted
+core, before the gain step, the block runs gave the same model gain at 2.4 GHz to
+0.01 dB as that earlier bench did in the third release's run, at all four corners
+(``signoff sim signoff/binbal.toml model`` in a copy of that tree).
 
 .. include:: model_sweep.rst
 
