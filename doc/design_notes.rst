@@ -638,7 +638,7 @@ renamed them LGN and SHB, and a net of no block still stops the bench.
 The earlier bench knew nothing of RFL, CFL and CSH and took the switches'
 capacitances as grounded where they sit. On the extracted core with the step
 drawn it read the gain at 2.4 GHz 0.20 dB away from the transistors at tt. With
-the step as its own branch and shunt the model reads 0.035 dB.
+the step as its own branch and shunt the model reads 0.036 dB.
 
 Wake-up budget
 ~~~~~~~~~~~~~~

@@ -21,10 +21,11 @@ The bench simulates the extracted core, so the layout must be built first::
 
 ``--corner tt,ss_cold -j 2`` runs two corners side by side, and ``--schematic``
 runs the schematic core instead. On the extracted core with the gain step, the
-command took 12.0, 12.1, 13.3 and 12.4 s on one core at tt, ss_cold, ss_hot and
-ff_hot, against 14.1, 15.4, 13.7 and 13.6 s for the earlier bench that took its
-parameters from the whole circuit, run on the same netlists while one other
-simulation ran beside them. A corner of the schematic core takes about 3 s. The bench writes its decks and logs in the
+command took 10.3, 11.9, 11.4 and 11.0 s on one core at tt, ss_cold, ss_hot and
+ff_hot, against 11.5, 12.1, 12.3 and 12.2 s for the earlier bench that took its
+parameters from the whole circuit, each the least of three runs on the same
+netlists while other simulations shared the machine. A corner of the schematic
+core takes about 3 s. The bench writes its decks and logs in the
 run folder (``model_passives``, ``model_balun``, ``model_input``, ``model_bias``,
 ``model_circuit`` and ``model_noise``) and prints these figures:
 
@@ -209,8 +210,8 @@ the gate and y3 FL's own capacitance it enters the stage as the usual pi::
     at IN  = y1 y3 / (y1 + y2 + y3)
     at X   = y2 y3 / (y1 + y2 + y3)
 
-The shunt is RSH from X to SH, then CSH to SB and the switch MSH to VSS, each
-in series, with SH's and SB's own capacitance to ground. The across part joins Yf,
+The shunt is RSH from X to SH, then CSH to SHB and the switch MSH to VSS, each
+in series, with SH's and SHB's own capacitance to ground. The across part joins Yf,
 and the others join the IN and X admittances above. Each switch's conductance is
 the gds of its fingers at the operating point of the setting, which is the
 on-conductance with LOWGAIN high and nearly nothing with it low, and its
@@ -241,8 +242,8 @@ from the block runs. The sensitivity is read with the gate moved by 20 mV toward
 the side it settles from, because the gain does not move alike on both sides (on
 the schematic core GP read -2.3 dB/V from above at tt, and -1.4 dB/V across both
 sides). At tt GCN moves the gain by about 26 dB/V, so its target is 10 mV, while G
-moves it by about 1 dB/V, so its target is over 200 mV. A gate
-follows its lines' ramp T through its RC, so at the end of the ramp it lags by::
+moves it by about 1 dB/V, so its target is over 200 mV. A gate follows its lines'
+ramp T through its RC, so at the end of the ramp it lags by::
 
     lag = step * tau / T * (1 - exp(-T / tau))
 
@@ -353,35 +354,35 @@ row is ``signoff sim signoff/binbal.toml tran --corner CORNER`` on the same tree
      - ss_hot
      - ff_hot
    * - Gain at 2.4 GHz, high gain, model (dB)
-     - 16.86
+     - 16.87
      - 16.42
      - 16.03
-     - 17.00
+     - 17.01
    * - Gain at 2.4 GHz, high gain, transistors (dB)
      - 16.90
      - 16.46
-     - 15.99
+     - 16.00
      - 17.05
    * - gain_error_db (dB)
-     - 0.0346
-     - 0.0341
-     - 0.0322
-     - 0.0441
+     - 0.0357
+     - 0.0351
+     - 0.0303
+     - 0.0449
    * - Gain at 2.4 GHz, low gain, model (dB)
-     - 0.90
-     - 0.88
-     - 1.78
-     - 0.80
+     - 0.72
+     - 0.74
+     - 1.50
+     - 0.59
    * - Gain at 2.4 GHz, low gain, transistors (dB)
-     - 0.95
-     - 0.96
-     - 1.83
+     - 0.77
      - 0.82
+     - 1.55
+     - 0.61
    * - gain_error_low_db (dB)
-     - 0.0508
-     - 0.0735
-     - 0.0481
-     - 0.0222
+     - 0.0520
+     - 0.0741
+     - 0.0488
+     - 0.0244
    * - NF at 2.4 GHz, model (dB)
      - 3.26
      - 2.95
@@ -391,11 +392,11 @@ row is ``signoff sim signoff/binbal.toml tran --corner CORNER`` on the same tree
      - 3.31
      - 2.98
      - 4.13
-     - 3.60
+     - 3.59
    * - NF, greatest from 0.3 to 6 GHz, model (dB)
      - 4.31
      - 3.91
-     - 4.78
+     - 4.77
      - 4.79
    * - Imbalance at 6 GHz, model (dB)
      - 1.02
