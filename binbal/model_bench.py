@@ -311,6 +311,10 @@ def cut(cells, name, path, nets, block, copies):
     ports, body = cells[name]
     kept = []
     for tokens in body:
+        # When a layout differs from its schematic, as a planted fault's does, signoff joins each
+        # label's bare name to its net by an Rlabel resistor. Nothing else uses that name.
+        if tokens[0].startswith("rlabel"):
+            continue
         nodes, child = element_nodes(tokens, cells)
         mapped = [nets.get(node, f"{path}.{node}") for node in nodes]
         if child:

@@ -635,6 +635,13 @@ the input node and of CSB's node, so their capacitances would have landed there.
 The model gives every net inside the gain step a ``step_`` prefix. The drawn step
 renamed them LGN and SHB, and a net of no block still stops the bench.
 
+With the planted fault rd_narrow the layout no longer matches its schematic, and
+signoff then gives each label's bare name (SH, FL, LGON and the like) to its net
+through a 1 ohm Rlabel resistor. Those bare names belong to no block, so the bench
+stopped and the model's imbalance row failed for that reason instead of the slip.
+The block cut now leaves the label resistors out, since nothing else uses their
+names, and the fault reads 3.44 dB of model imbalance at tt.
+
 The earlier bench knew nothing of RFL, CFL and CSH and took the switches'
 capacitances as grounded where they sit. On the extracted core with the step
 drawn it read the gain at 2.4 GHz 0.20 dB away from the transistors at tt. With

@@ -330,11 +330,10 @@ Where the parameters come from
 
 Because every resistor is read from the simulated netlist, a slip in the layout
 moves the model. With the planted fault rd_narrow (the rsil part of RD at half its
-width) applied to a copy of the third release's tree with the block runs (``patch
--p1 < tests/faults/rd_narrow.patch``, ``make layout``), ``signoff sim
-signoff/binbal.toml model --corner tt`` printed a model imbalance of 3.44 dB
-against 3.53 dB on transistors, and a gain at 2.4 GHz of 18.94 dB against
-18.93 dB.
+width) applied to a copy of the project (``patch -p1 <
+tests/faults/rd_narrow.patch``, ``make layout``), ``signoff sim signoff/binbal.toml
+model --corner tt`` printed a model imbalance of 3.44 dB against 3.53 dB on
+transistors, and a gain at 2.4 GHz of 18.52 dB against 18.56 dB.
 
 Agreement with the transistors
 ------------------------------

@@ -312,6 +312,7 @@ def test_input_block_reaches_lpb_through_lp():
     assert "cw4 xstep_shb 0 2f" in core
     assert "cw6 net_1_2 lfa 1f" in core
     assert not any(line.startswith(("x3 ", "x26 ")) for line in core)
+    assert not any(line.startswith("rlabel") for line in core)
     assert "xlp lfb lpb inductor_q8 l=0.5n" in copies["binbal__input"]
     assert not any(line.startswith("xclpb ") for line in copies["binbal__input"])
 

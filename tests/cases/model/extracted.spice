@@ -43,6 +43,7 @@ Cw4 xstep_shb xbalun_sb 2f
 Cw5 VBN gsn 3f
 Cw6 net_1_2 LFA 1f
 Rfloat0 net_1_2 0 1e15
+Rlabel8 sh xstep_sh 1
 .ends binbal_core
 .subckt binbal_bias IREF VBN PDB VBP VBG VDD VSS
 XMSW IREF PDB VBN VSS sg13_lv_nmos w=10u l=0.13u ng=5
