@@ -7,9 +7,9 @@ import re
 import sys
 
 from binbal import headroom
-from binbal.model import (BAND, BOLTZMANN, F_BALANCE, F_GAIN, PD_DRIVE_OHM, R_SOURCE, T_REFERENCE, CommonSource, DrainNoise,
-                          Feed, Follower, GateCoupling, GateFeed, InputStage, Model, Output, Sink, Source, Wakeup,
-                          GainStep, figures, gain_db, settling_target, feed_settling)
+from binbal.model import (BAND, BOLTZMANN, F_BALANCE, F_GAIN, PD_DRIVE_OHM, R_SOURCE, T_REFERENCE, CommonSource,
+                          DrainNoise, Feed, Follower, GainStep, GateCoupling, GateFeed, InputStage, Model, Output,
+                          Sink, Source, Wakeup, feed_settling, figures, gain_db, settling_target)
 
 C_MIXER = 100e-15
 
@@ -708,6 +708,14 @@ def sensitivities(log, sides):
     return found
 
 
+def low_gain_figures(printed, printed_low, transistors):
+    """Op figures in low gain: the input stage's from its low-gain run, every other block's as in high gain."""
+    missing = [device[0] for device in transistors if device_block(device) == "input" and device[0] not in printed_low]
+    if missing:
+        raise ModelError(f"no low-gain op figures printed for {missing[0]}")
+    return {**printed, **printed_low}
+
+
 def build_wakeup(roles, values, lines, table, active, powered_down, sensitivity):
     def level(net, levels):
         for name, value in levels.items():
@@ -770,7 +778,8 @@ def simulate(args, header, netlist, folder, temperature, vdd):
 
     template = open(args.template).read()
     circuit = read_circuit(headroom.run_ngspice(folder, "model_circuit", headroom.deck(
-        template, header, netlist, wrapper, [], circuit_control(vdd))), ["gain_2g4_db", "split_6g_db", "gain_low_2g4_db"])
+        template, header, netlist, wrapper, [], circuit_control(vdd))),
+        ["gain_2g4_db", "split_6g_db", "gain_low_2g4_db"])
     circuit.update(read_circuit(headroom.run_ngspice(folder, "model_noise", headroom.deck(
         open(args.noise_template).read(), header, netlist, wrapper, [], noise_control())), ["nf_2g4_db"]))
 
@@ -781,12 +790,10 @@ def simulate(args, header, netlist, folder, temperature, vdd):
         raise ModelError("no line resistance printed for " + ", ".join(sorted(set(LINES) - set(lines))))
     printed = read_lines(blocks, "op", len(FIGURES))
     roles = collect(transistors, printed, active, table)
-    printed_low = read_lines(logs["input"], "oplow", len(FIGURES))
-    if not printed_low:
-        raise ModelError("no op figures printed in low gain")
     table_low = wiring(text, set(headroom.PLACES))
     wire_loads(instances, table_low)
-    roles_low = collect(transistors, {**printed, **printed_low}, active, table_low)
+    roles_low = collect(transistors, low_gain_figures(printed, read_lines(logs["input"], "oplow", len(FIGURES)),
+                                                      transistors), active, table_low)
     spectra = read_spectra(logs["bias"], "linenoise", LINES, len(BAND))
     model = build_model(roles, values, lines, spectra, table, temperature + 273.15)
     model_low = build_model(roles_low, values, lines, spectra, table_low, temperature + 273.15)

@@ -107,6 +107,18 @@ def test_missing_finger_fails():
         bench.collect(transistors, printed, LEVELS, {})
 
 
+def test_low_gain_takes_the_input_stage_from_its_own_run():
+    _, transistors, _ = case_netlist()
+    printed = printed_op(transistors)
+    inputs = [device[0] for device in transistors if bench.device_block(device) == "input"]
+    printed_low = {path: [2.0] * len(bench.FIGURES) for path in inputs}
+    merged = bench.low_gain_figures(printed, printed_low, transistors)
+    assert merged["xdut.xcore.x29"][0] == 2.0 and merged["xdut.xcore.x3"] == printed["xdut.xcore.x3"]
+    del printed_low["xdut.xcore.x29"]
+    with pytest.raises(ModelError, match="no low-gain op figures printed for xdut.xcore.x29"):
+        bench.low_gain_figures(printed, printed_low, transistors)
+
+
 def test_missing_role_fails():
     _, transistors, _ = case_netlist()
     kept = [device for device in transistors if device[0] != "xdut.xcore.x4"]
