@@ -663,8 +663,9 @@ slewed, but the sink gates hold about 6 pF on VBN, which the line charges with i
 gate settles from the lag that its RC leaves at the end of the ramp. A move of
 20 mV either way read GP at -1.4 dB/V at tt, but the gain is not straight there,
 and from above, the side GP settles from, it reads -2.3 dB/V. Each gate is now
-moved towards its power-down level. On the schematic core the budget reads 6%
-under to 23% over the tran bench.
+moved towards its power-down level. The budget now reads 11% under to 18% over
+the tran bench on the extracted core with the gain step (``model`` and ``tran``
+benches at the four corners).
 
 Listen bench
 ------------

@@ -413,13 +413,14 @@ row is ``signoff sim signoff/binbal.toml tran --corner CORNER`` on the same tree
      - 53.1
      - 41.2
    * - Wake-up, tran bench (ns)
-     - @TT@
-     - @SSCOLD@
-     - @SSHOT@
-     - @FFHOT@
+     - 49.1
+     - 67.0
+     - 59.9
+     - 34.9
 
 The model reads the 6 GHz imbalance about 0.1 dB under the transistors and the
-noise figure at 2.4 GHz up to 0.08 dB under them at every corner. @WAKE@
+noise figure at 2.4 GHz up to 0.08 dB under them at every corner. Its wake-up is
+11% under to 18% over the tran bench, and furthest over at ff_hot.
 
 On the schematic core (the same commands with ``--schematic``, with the gain step
 at the sizes of its schematic sweeps before it was drawn) the model agreed as
