@@ -561,6 +561,57 @@ from a line ``set clk_period`` in the SDC, and ours named the variable ``period`
 The SDC now uses ``clk_period``, and synthesis runs with 10000 ps. The controller
 came out the same (50 cells, same slacks), because its paths are short.
 
+Unsynchronised listen
+---------------------
+
+listen reached the D inputs of pd, the counter and ready with no synchroniser.
+Timed at the slow corner with the derate on the routed block of the earlier RTL
+(bench ``ctrl_flow``), it reached pd 0.13 ns and ready 0.96 ns after its port,
+so a fall of listen inside that window left ready high with pd high for one
+cycle, and a metastable pd went straight to the analog PD pin. listen and low_gain now pass
+through two flops each, and only the second fans out, which delays pd and
+lowgain by two edges.
+
+ready ahead of PD
+-----------------
+
+With wake_cycles = 0, ready rose on the edge on which pd fell. In the same
+timing run ready reached its port 0.67 ns after the clock and pd 0.74 ns after
+it, so ready led the release. wake_cycles = 0 now counts as 1, and the testbench
+samples the outputs at both clock edges and fails when ready rises before pd has
+fallen. A copy with the old rule gave 46 such failures.
+
+Vector synchronisers in Icarus
+------------------------------
+
+The first synchronisers were two-bit vectors read by bit in an always_comb
+block, and Icarus 13 printed "sorry: constant selects in always_* processes are
+not fully supported" for each. The flops are now named one by one
+(listen_first, listen_synced and the same for low_gain), and the warning is
+gone.
+
+PD edges in the listen bench
+----------------------------
+
+The first run of the reworked listen bench found PD falling five times where it
+falls twice. PD was driven by a dac_bridge with out_low at the supply and
+out_high at 0 V, and its edges took about 20 ps instead of 200 ps, with a dip to
+15 mV for under a picosecond at each event. The bridge now drives the inverted
+pd with the same levels as ready and LOWGAIN, and a controlled source in the
+bench turns it back, so PD has 200 ps edges. The listen script also counts an
+edge only once the level has passed from below 30% of the swing to above 70%,
+or back, and stayed there for 20 ps.
+
+Envelope periods with a wrapped ramp
+------------------------------------
+
+A synthetic test of the listen script, with a steady 20 mV tone on a settling DC
+level, read 19.72 mV in one carrier period near 143 ns. The envelope fit takes
+each period's time from (grid - start) % period, and rounding put that period's
+first sample at the far end of its ramp, so the DC ramp leaked into the tone.
+The time within a period now comes from the sample's index, and every period of
+the same test reads within 0.01 mV.
+
 Python model
 ------------
 
@@ -603,6 +654,69 @@ noise run's spectra noise3 after three AC runs. The deck now uses ``setplot
 previous`` after each noise run, whose integrated plot is made last. A noise run
 at one frequency makes no integrated plot, so the whole-circuit noise deck reads
 its spectra without setplot.
+
+Parameters from the whole circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The documents said that the model's parameters came from block runs, but the
+bench took every operating point, line resistance and line noise from one deck of
+the whole circuit. The line noise measured there also held the noise of the 50 ohm
+source and of the feed resistors, which the feed equations count again. The bench
+now cuts each block out of the simulated netlist and runs it alone (see the model's
+document, section "Block runs"). At tt on the extracted core the greatest NF over
+the band moved from 4.16 to 4.30 dB, against 4.31 dB from the noise bench, and the
+gain at 2.4 GHz did not move.
+
+Block decks in ngspice
+~~~~~~~~~~~~~~~~~~~~~~
+
+Three things failed in the first block decks. ``vdb()`` of an expression stops
+with "bad v() syntax", so the decks take ``db()`` of it. A noise run whose input
+source has no AC value aborts, which the bias bank's run met with the PD source, so
+each line's noise run takes the line's own probe current as its input. ``ac lin 2``
+from 2.4 to 6 GHz gave one point, so the whole-circuit deck asks for three and
+takes the first and the last.
+
+The gain step's net names
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model names a net by the last part of its path. The first cut of the gain
+step named its own nets LGB (LOWGAIN inverted) and SB, which are also the names of
+the input node and of CSB's node, so their capacitances would have landed there.
+The model gives every net inside the gain step a ``step_`` prefix. The drawn step
+renamed them LGN and SHB, and a net of no block still stops the bench.
+
+With the planted fault rd_narrow the layout no longer matches its schematic, and
+signoff then gives each label's bare name (SH, FL, LGON and the like) to its net
+through a 1 ohm Rlabel resistor. Those bare names belong to no block, so the bench
+stopped and the model's imbalance row failed for that reason instead of the slip.
+The block cut now leaves the label resistors out, since nothing else uses their
+names, and the fault reads 3.44 dB of model imbalance at tt.
+
+The earlier bench knew nothing of RFL, CFL and CSH and took the switches'
+capacitances as grounded where they sit. On the extracted core with the step
+drawn it read the gain at 2.4 GHz 0.20 dB away from the transistors at tt. With
+the step as its own branch and shunt the model reads 0.036 dB.
+
+Wake-up budget
+~~~~~~~~~~~~~~
+
+The first budget took 3.3 time constants of every feed, with G the slowest, and
+read long against the tran bench (54.4 against 46.6 ns at tt and 44.5 against
+33.2 ns at ff_hot, extracted core), because G's level hardly moves the gain. Each
+gate's target is now the level error that moves the gain by a quarter of 1 dB,
+from block runs with the gate moved by 20 mV. With those targets alone
+the budget read short (38.6 against 46.6 ns at tt and 45.8 against 64.5 ns at
+ss_cold, extracted core, bench of the first block runs), now with GCN the slowest
+at 25 to 32 dB/V. The lines had been taken as stiff once their own nets had
+slewed, but the sink gates hold about 6 pF on VBN, which the line charges with its
+100 uA alone. Each line's ramp now carries the charge of the gates it feeds, and a
+gate settles from the lag that its RC leaves at the end of the ramp. A move of
+20 mV either way read GP at -1.4 dB/V at tt, but the gain is not straight there,
+and from above, the side GP settles from, it reads -2.3 dB/V. Each gate is now
+moved towards its power-down level. The budget now reads 11% under to 18% over
+the tran bench on the extracted core with the gain step (``model`` and ``tran``
+benches at the four corners).
 
 Listen bench
 ------------

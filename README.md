@@ -1,6 +1,6 @@
 # binbal
 
-binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard receiver. It takes a 50 ohm single-ended antenna input from 0.3 to 6 GHz and drives a passive mixer quad differentially. A current-reuse shunt-feedback stage makes the input match and most of the gain, and an active balun after it, a source follower and a common-source stage on one shared gate, makes the differential output. A series peaking inductor between the two keeps the 6 GHz gain up, and each balun output reaches its pin through an on-chip coupling capacitor, so the mixer sets the output common mode on VCM. Because both balun devices are driven at their gates, the first stage sees a high impedance instead of the 1/gm of a common-gate input. A power-down pin opens the reference path, cuts the bias and clamps every gate, and the macro wakes up within a defined time for duty-cycled listening. A second gain setting, selected by LOWGAIN, lowers the gain by at least 10 dB for strong-signal bands while the input stays matched. A small synchronous controller, binbal_ctrl, drives PD from a listen request and raises ready a set number of clock periods after it releases PD.
+binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard receiver. It takes a 50 ohm single-ended antenna input from 0.3 to 6 GHz and drives a passive mixer quad differentially. A current-reuse shunt-feedback stage makes the input match and most of the gain, and an active balun after it, a source follower and a common-source stage on one shared gate, makes the differential output. A series peaking inductor between the two keeps the 6 GHz gain up, and each balun output reaches its pin through an on-chip coupling capacitor, so the mixer sets the output common mode on VCM. Because both balun devices are driven at their gates, the first stage sees a high impedance instead of the 1/gm of a common-gate input. A power-down pin opens the reference path, cuts the bias and clamps every gate, and the macro wakes up within a defined time for duty-cycled listening. A second gain setting, selected by LOWGAIN, lowers the gain by at least 10 dB for strong-signal bands while the input stays matched. A small synchronous controller, binbal_ctrl, drives PD and LOWGAIN from a listen request and a low-gain request, and raises ready a set number of clock periods after it releases PD or changes the gain.
 
 ```
                    +------ RF ------ LF (off core) ------+
@@ -16,12 +16,12 @@ binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard rec
  IREF -> switch -> binbal_bias -> VBN, VBP, VBG -> rppd feeds -> gates
  PD   -> PD buffer -> opens IREF, clamps the bias lines and the gates
 
- clk, rst_n, listen, wake_cycles -> binbal_ctrl -> pd -> PD, and ready
+ clk, rst_n, listen, low_gain, wake_cycles -> binbal_ctrl -> pd -> PD, lowgain -> LOWGAIN, and ready
 ```
 
 ## Results
 
-Every transistor figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout, in the floorplan of the third release) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml --release` at the four locked corners, which ended SIGNOFF PASS with 6 of 6 planted faults caught. signoff labels these figures "schematic", because the bias bank is not drawn. The model's figures come from the Python model with parameters from block runs of the same netlist, and the controller's from its Icarus testbenches and its routed layout. The worst column gives the corner where the row is tightest. Every corner is in the [datasheet](doc/datasheet.rst). The table predates the second gain setting, whose switches and plates lower the high-gain figures, and the rows of the final core are in the section "Second gain setting" below.
+Every transistor figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout, in the floorplan of the third release) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml --release` at the four locked corners, which ended SIGNOFF PASS with 6 of 6 planted faults caught. signoff labels these figures "schematic", because the bias bank is not drawn. The model's figures in that run came from the Python model with parameters from the operating point of the whole circuit on the same netlist. The model now takes them from block runs, which give the same two model figures below to the digits shown (see [doc/model.rst](doc/model.rst)). The controller's figures come from its Icarus testbenches and its routed layout. The worst column gives the corner where the row is tightest. Every corner is in the [datasheet](doc/datasheet.rst). The table predates the second gain setting, whose switches and plates lower the high-gain figures, and the rows of the final core are in the section "Second gain setting" below.
 
 | Figure | Extracted at tt | Worst, extracted | Limit | Bench |
 |---|---|---|---|---|
@@ -48,12 +48,13 @@ Every transistor figure below is from the whole circuit with the extracted core 
 | Worst series resistance of a signal connection in the drawn core, sheets at the corner's temperature | 0.83 ohm | 0.93 ohm (ss_hot, ff_hot) | at most 1 ohm (project row) | `wiring` |
 | The same with every cut at the kit's highest resistance | 1.18 ohm | 1.27 ohm (ss_hot, ff_hot) | at most 1.5 ohm (project row) | `wiring` |
 | Ring-down of a kick into X, to 1% of its peak | 1.78 ns | 2.07 ns (ss_hot) | at most 5 ns (project row) | `ring` |
-| Ready margin: binbal_ctrl (wake_cycles = 10) driving PD, ready after the envelope settles | 53.3 ns | 35.4 ns (ss_cold) | at least 0 ns (project row) | `listen` |
+| Ready margin: binbal_ctrl (wake_cycles = 10) driving PD, ready after the envelope settles on the second wake-up (`signoff sim` of `listen` at tt and ss_cold only) | 57.5 ns | 37.9 ns (ss_cold) | at least 0 ns (project row) | `listen` |
+| Gain ready margin: ready after the envelope settles at its new value once LOWGAIN moves (same runs) | 97.5 ns | 97.5 ns (tt, ss_cold) | at least 0 ns (project row) | `listen` |
 | Model gain at 2.4 GHz against the transistors (model) | 0.006 dB | 0.022 dB (ff_hot) | at most 0.5 dB | `model` |
 | Model imbalance at 6 GHz (model) | 1.02 dB | 1.43 dB (ss_cold) | at most 2 dB (project row) | `model` |
 | binbal_ctrl failed checks, and unknown outputs after reset (Icarus) | 0 and 0 | | 0 | `ctrl_sim` |
-| binbal_ctrl setup and hold slack, slow and fast corners with a 5% derate (routed) | | 5.87 ns and 0.158 ns | at least 0 | `ctrl_flow` |
-| binbal_ctrl violations left by the router | 0 | | 0 | `ctrl_flow` |
+| binbal_ctrl setup and hold slack, slow and fast corners with a 5% derate (routed, `signoff sim` of `ctrl_flow`) | | 6.04 ns and 0.092 ns | at least 0 | `ctrl_flow` |
+| binbal_ctrl violations left by the router, and antenna violations after it | 0 and 0 | | 0 | `ctrl_flow` |
 
 Both mu rows read their least value at 0.1 GHz, where the output port behind CO is nearly lossless, so they sit just above 1 whatever the margin at the LP resonance. That margin is the least mu above 1 GHz with the common mode ended round the unit circle, 1.15 at ss_cold (at 30 GHz, with a shorted common mode), read from the same runs by `python3 -m binbal.mixedmode RUN/sparam.txt --start 1e9`. The wiring rows come from the drawn GDS with the operating-point currents of the same run. The drawn core alone is judged by `signoff run signoff/binbal_core.toml --release`: zero DRC errors, an LVS match, 71,242 um2 (`binbal_core.area_um2`), and a transient gain of 16.66 dB at its worst corner (ss_hot) with the extracted core in the whole circuit. The balun's own outputs BP and BN sit near 1.05 V and 0.25 V at tt, and CO blocks them, so OUTP and OUTN sit at the mixer's VCM (0.6 V in every bench). The levels at each corner are in the datasheet.
 
@@ -86,7 +87,7 @@ MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 finger
 
 Every route outside the core carries a wire-load estimate in `cells/binbal.spice`: a kit cparasitic, an Rparasitic and a series inductance of 1 pH/um, with its length taken from the drawn pin to the stated position of its far end (the inductors LG, LF and LP in a row 20 um under the bottom edge, the bias bank 20 um above the top edge at the left end, the mixer 20 um to the right). `tests/test_pins.py` builds the GDS and fails when a pin is not on its edge or lies farther from its far end than its estimate's length.
 
-The drawn core is 88,592 um2 (`binbal_core.area_um2`, 638.27 x 138.80 um), with DRC clean and LVS matched, against the 77,163 um2 that the plan aims at, which stands open in `signoff/pending`. Magic extracts the wiring as capacitance only, and every finger as its own transistor. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core, and 8.5 minutes with binbal_ctrl in d_cosim (bench `listen`). With `-j 5` beside other runs, `signoff run signoff/binbal.toml --release` took 23.6 minutes and `signoff run signoff/binbal_core.toml --release` 9.6 minutes with `-j 3`. On a fresh clone with all 8 cores, `make sim` runs every bench at tt in 10 minutes 19 seconds, about the time of its longest bench (`listen`). The whole `.ci/run` of a clean clone of commit 761993f, with an empty HOME on 8 cores, took 24.5 minutes (`signoff run` 19.1 minutes for `signoff/binbal.toml` and 5.0 minutes for `signoff/binbal_core.toml`), and both ended SIGNOFF PASS.
+The drawn core is 88,592 um2 (`binbal_core.area_um2`, 638.27 x 138.80 um), with DRC clean and LVS matched, against the 77,163 um2 that the plan aims at, which stands open in `signoff/pending`. Magic extracts the wiring as capacitance only, and every finger as its own transistor. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core. Bench `listen`, 342 ns with binbal_ctrl in d_cosim, took about 10 minutes at tt and ss_cold with the core that carries the second gain setting. With `-j 5` beside other runs, `signoff run signoff/binbal.toml --release` took 23.6 minutes and `signoff run signoff/binbal_core.toml --release` 9.6 minutes with `-j 3`. On a fresh clone with all 8 cores, `make sim` runs every bench at tt in 10 minutes 19 seconds, about the time of its longest bench (`listen`). The whole `.ci/run` of a clean clone of commit 761993f, with an empty HOME on 8 cores, took 24.5 minutes (`signoff run` 19.1 minutes for `signoff/binbal.toml` and 5.0 minutes for `signoff/binbal_core.toml`), and both ended SIGNOFF PASS.
 
 ## Second gain setting
 
@@ -143,7 +144,7 @@ The planted fault lowgain_branch draws XRFL at a tenth of its length and is aime
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, with the reason for each size beside the device |
 | `benches/` | plain ngspice decks, one for each bench |
-| `binbal/` | the Python model (`model.py`), the measurement scripts (envelope and wake-up, two-tone intercept, compression, ring-down, saturation margins, ready margin, mixed-mode stability in `mixedmode.py`, gate-feed time constants in `feedtau.py`), the wiring bench (`wiring.py`) and the controller's bench and flow commands |
+| `binbal/` | the Python model (`model.py`) and its bench (`model_bench.py`), the measurement scripts (envelope and wake-up, two-tone intercept, compression, ring-down, saturation margins, ready margin, mixed-mode stability in `mixedmode.py`, gate-feed time constants in `feedtau.py`), the wiring bench (`wiring.py`) and the controller's bench and flow commands |
 | `rtl/binbal_ctrl.sv` | the power-down controller |
 | `tb/` | the controller's self-checking testbench and reset test |
 | `flow/binbal_ctrl/` | the controller's configuration, constraints and timing script for the kit's OpenROAD flow |
@@ -181,14 +182,14 @@ The test command of the project is `make test`, which is what `.ci/run` calls af
 
 ## Controller
 
-binbal_ctrl (`rtl/binbal_ctrl.sv`) drives PD for duty-cycled listening, and is described with its results in [doc/controller.rst](doc/controller.rst). `make ctrl-sim` runs its self-checking testbench and its reset test in Icarus Verilog (`tb/`) and prints `failures` and `unknown_outputs`, in about a second. `make ctrl-flow` runs it through the kit's stock OpenROAD flow scripts (`flow/binbal_ctrl/`, work and results in `build/ctrl_flow/`), times the routed block at the slow and fast corners with a 5% derate, and prints the worst slacks and the router's remaining violations, in under a minute on two cores. Both are also the `ctrl_sim` and `ctrl_flow` benches of `signoff/binbal.toml`. Icarus Verilog, Yosys, OpenROAD and the flow scripts come with the machine. The flow is taken from `$FLOW_HOME`, or `/opt/orfs/flow` when that is unset.
+binbal_ctrl (`rtl/binbal_ctrl.sv`) drives PD and LOWGAIN for duty-cycled listening, and is described with its results in [doc/controller.rst](doc/controller.rst). `make ctrl-sim` runs its self-checking testbench and its reset test in Icarus Verilog (`tb/`) and prints `failures` and `unknown_outputs`, in about a second. `make ctrl-flow` runs it through the kit's stock OpenROAD flow scripts (`flow/binbal_ctrl/`, work and results in `build/ctrl_flow/`), times the routed block at the slow and fast corners with a 5% derate, and prints the worst slacks, the router's remaining violations and its antenna violations, in under a minute on two cores. Both are also the `ctrl_sim` and `ctrl_flow` benches of `signoff/binbal.toml`. Icarus Verilog, Yosys, OpenROAD and the flow scripts come with the machine. The flow is taken from `$FLOW_HOME`, or `/opt/orfs/flow` when that is unset.
 
 ## Model
 
-`binbal/model.py` is a small-signal model of the whole LNA: the shunt-feedback stage, the two balun halves on their shared gate, the noise of both, and a wake-up budget. Its bench `model` simulates the blocks at the corner for every parameter (device operating points, passives, bias lines), then runs the whole circuit in AC and prints both gains at 2.4 GHz, so `make layout` must come first:
+`binbal/model.py` is a small-signal model of the whole LNA in both gain settings: the shunt-feedback stage with the gain step, the two balun halves on their shared gate, the noise of both, and a wake-up budget. Its bench `model` (`binbal/model_bench.py`) cuts the balun, the input stage and the bias bank out of the simulated netlist and runs each alone at the corner for every parameter (device operating points, passives, bias lines, and the gain's sensitivity to each gate's level), then runs the whole circuit in AC and prints the model's gain at 2.4 GHz in each setting beside the transistors', so `make layout` must come first:
 
 ```
 signoff sim signoff/binbal.toml model --corner tt
 ```
 
-The specification's row model_gain_error_db holds the two within 0.5 dB, and the project row model_imbalance_6g_db holds the model's 6 GHz imbalance to 2 dB, which the planted fault rd_narrow_model breaks. `make sweep` (outside CI, about 3 minutes on two cores) runs the model from -40 to 85 C and 1.08 to 1.32 V at tt, ss and ff, and writes `doc/model_sweep.rst` and `doc/img/model_sweep.png`. The equations, the source of each parameter and the agreement at each corner are in [doc/model.rst](doc/model.rst).
+The specification's row model_gain_error_db holds the two within 0.5 dB in high gain, the project row model_gain_error_low_db does the same in low gain, and the project row model_imbalance_6g_db holds the model's 6 GHz imbalance to 2 dB, which the planted fault rd_narrow_model breaks. `make sweep` (outside CI, about 3 minutes on two cores) runs the model from -40 to 85 C and 1.08 to 1.32 V at tt, ss and ff, and writes `doc/model_sweep.rst` and `doc/img/model_sweep.png`. The equations, the source of each parameter and the agreement at each corner are in [doc/model.rst](doc/model.rst).
