@@ -116,7 +116,7 @@ The rows of the second setting and the binding rows in high gain, from one `sign
 | NF in high gain, greatest from 0.3 to 6 GHz (`nf_max_db`) | 4.32 dB | 3.91 dB | 4.69 dB | 4.81 dB | at most 5.5 dB | `noise` |
 | S11 in high gain, greatest from 0.3 to 6 GHz (`s11_max_db`) | -11.54 dB | -10.30 dB | -10.48 dB | -10.78 dB | at most -7 dB | `sparam` |
 
-IIP3 in low gain at 2.4 GHz is 12.6 dBm at tt (`iip3_low`, at least 0 dBm), and the stretch IIP3 in high gain -4.9 dBm, both from `signoff sim signoff/binbal.toml iip3 iip3_low --corner tt` on the extracted core with XCFL at 0.79 pF, one step before the final layout. The gain settles within 1 dB in about 1 ns after either edge of LOWGAIN (`gain_switch`, 0.81 ns at tt on the first drawn core, against 100 ns), because the switches carry no DC and the shunt plates hold their charge. With the wiring of the column the drawn core keeps every connection within the project's bounds: 0.93 ohm at worst at ss_hot and ff_hot (`signal_r_max_ohm`), 1.33 ohm with every cut at its highest (`signal_r_worst_cut_ohm`) and 0.45 of the kit's current limit (`em_ratio_max`, ff_hot).
+IIP3 in low gain at 2.4 GHz is 12.6 dBm at tt (`iip3_low`, at least 0 dBm), and the stretch IIP3 in high gain -4.9 dBm, both from `signoff sim signoff/binbal.toml iip3 iip3_low --corner tt` on the extracted core with XCFL at 0.79 pF, one step before the final layout. On the same core, one `signoff sim signoff/binbal.toml tran startup powerdown gain_switch --corner tt,ss_cold,ss_hot,ff_hot --samples 0` gave a gain that settles within 1 dB in 1.03 ns at worst after either edge of LOWGAIN (`gain_switch`, ss_cold, against 100 ns), because the switches carry no DC and the shunt plates hold their charge, a wake-up of 67.4 ns at worst (ss_cold), 16.8 mW at tt and 5.57 uA in power-down at ff_hot. With the wiring of the column the drawn core keeps every connection within the project's bounds: 0.93 ohm at worst at ss_hot and ff_hot (`signal_r_max_ohm`), 1.33 ohm with every cut at its highest (`signal_r_worst_cut_ohm`) and 0.45 of the kit's current limit (`em_ratio_max`, ff_hot).
 
 NF in low gain misses its 12 dB bound at ss_hot and ff_hot and stands in `signoff/pending`. The balun's noise is referred to the input through the lower gain of the input stage, and every size that held the step at 6 GHz raised mid-band NF about as much ([doc/attempts/low_nf_max_db.rst](doc/attempts/low_nf_max_db.rst)). The transmission gate is not sized to a quarter of the branch at ss_cold, which would take about 300 um and 170 fF on each end. The branch is mostly gate, and the low-gain rows hold at every corner instead (design notes, "Quarter rule for the gate").
 
