@@ -1299,3 +1299,23 @@ iip3_low at -20 dBm with the tones 20 MHz apart took about 10 minutes at tt on
 the extracted core, which now carries every finger of the new switches as its own
 transistor. The tones are now 40 MHz apart (2.40 and 2.44 GHz), so the window is
 50 ns and the run about half as long.
+
+Switch loads over the budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan budgeted the switches at 40 fF on the input node and 60 fF at X. The
+drawn setting adds about 89 fF and 225 fF (``benches/switch_loads.sp``, final
+core against the core before it, extracted at the four corners), because the
+148 um gate alone puts about 80 fF on each end and X also sees the shunt switch
+and the bottom plates of 14 pF of MIM through the plates. The high-gain rows
+still hold (least gain 11.06 dB at ss_hot, S11 -10.30 dB at ss_cold), so the
+budget was not bought back at the cost of the step.
+
+Planted fault on the branch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+XRFL at a tenth of its length moved low-gain S11 at ff_hot only from -9.19 to
+-7.23 dB on a patched copy (``signoff sim`` of ``sparam_low``), because the gate
+is most of the branch. A shorter XRFL even improved S11 in the schematic sweeps,
+and a longer one does not fit the column, so the fault stands in
+``signoff/pending`` rather than a weaker design.
