@@ -42,6 +42,9 @@ Pins
    * - PD
      - input
      - power-down, active high, 1.2 V CMOS
+   * - LOWGAIN
+     - input
+     - second gain setting, active high (low gain), 1.2 V CMOS
    * - IREF
      - input
      - bias reference, 100 uA sunk into the pin, opened by a switch in power-down
@@ -180,6 +183,36 @@ limits.
 
 .. image:: img/rf_corners.png
 
+Second gain setting
+-------------------
+
+With LOWGAIN high, a transmission gate (a 148 um PMOS with an 8 um NMOS) closes a
+second feedback branch from the input node to X, across RF and LF, and a 50 um
+NMOS grounds a shunt at X through 14 pF of MIM plates. The branch is XRFL (about
+43 ohm) with XCFL (0.94 pF) across it, and the shunt has 3.5 ohm of rsil. The
+gain falls by at least 10 dB over the band while the input stays matched,
+because the input resistance of a shunt-feedback stage is about RF/(1 + A) and
+the branch and the shunt lower RF and A together. The switches carry no DC, so
+the bias and the balun do not change with the setting. The rows of the low
+setting are in the table above (``gain_step_min_db``, ``low_s11_max_db``,
+``low_imbalance_6g_db``, ``low_nf_max_db``, ``low_mu_min``, ``low_iip3_dbm``,
+``gain_settle_ns`` and ``model_gain_error_low_db``). At tt the least gain in low
+gain is 0.66 dB and the step 11.83 dB, and the gain settles within 1 dB about a
+nanosecond after either edge of LOWGAIN (benches ``ac_low`` and ``gain_switch``
+of the same run). IIP3 in low gain comes from two tones of -20 dBm at 2.40 and
+2.44 GHz.
+
+NF in low gain reaches 12.85 dB at ff_hot against the 12 dB of its row, which
+stands open in ``signoff/pending``. In low gain the balun's noise is referred to
+the input through the lower gain of the input stage, and the step is largest in
+mid-band. Wake-up, power-down current and active power were run in high gain
+only.
+
+In high gain the switches are off, and they add about 89 fF to the input node and
+225 fF to X (``benches/switch_loads.sp``, four corners), against the 40 and
+60 fF that were budgeted for them. Every high-gain row still holds, with the
+least gain at 11.06 dB at ss_hot.
+
 Power-down and wake-up
 ----------------------
 
@@ -242,13 +275,15 @@ the whole circuit, and the table behind them is in :doc:`model_sweep`.
 Layout
 ------
 
-The drawn core is 71,242 um2, 513.27 x 138.80 um (``binbal_core.area_um2`` from ``signoff run
-signoff/binbal_core.toml``), with zero DRC errors and an LVS match. Of that, the
-MIM plates take 45,477 um2: CIN four 62 x 67.5 um plates, CSB four 62 um plates,
-CB 70 um, CP 56 um and the two CO plates of 51.6 um. The extraction gives the
-balun outputs 61.4 fF (BP) and 59.9 fF (BN) of wiring. The core's pins face what they join: RFIN on
+The drawn core is 88,592 um2, 638.27 x 138.80 um (``binbal_core.area_um2`` from ``signoff run
+signoff/binbal_core.toml``), with zero DRC errors and an LVS match. The MIM plates
+are CIN (four 62 x 67.5 um plates), CSB (four 62 um plates), CB (70 um), CP
+(56 um), the two CO plates (51.6 um), the shunt plates of the second setting
+(14 pF in four plates) and XCFL (25 um). The second setting sits in a column
+between the X drop and RLP, with its plates over its buffer and gate and along
+the top edge. The core's pins face what they join: RFIN on
 the left edge, LGA, LGB, LFA, LFB and LPB on the bottom edge over the inductor
-row, PD, PDB, VBN, VBP and VBG on the top edge under the bias bank, and OUTP, OUTN
+row, LOWGAIN, PD, PDB, VBN, VBP and VBG on the top edge under the bias bank, and OUTP, OUTN
 and VCM on the right edge. The pin table with coordinates is in the README.
 
 .. image:: img/binbal_core_layout.png

@@ -21,42 +21,43 @@ binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard rec
 
 ## Results
 
-Every transistor figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout, in the floorplan of the third release) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml --release` at the four locked corners, which ended SIGNOFF PASS with 6 of 6 planted faults caught. signoff labels these figures "schematic", because the bias bank is not drawn. The model's figures in that run came from the Python model with parameters from the operating point of the whole circuit on the same netlist. The model now takes them from block runs, which give the same two model figures below to the digits shown (see [doc/model.rst](doc/model.rst)). The controller's figures come from its Icarus testbenches and its routed layout. The worst column gives the corner where the row is tightest. Every corner is in the [datasheet](doc/datasheet.rst). The table predates the second gain setting, whose switches and plates lower the high-gain figures, and the rows of the final core are in the section "Second gain setting" below.
+Every transistor figure below is from the whole circuit with the extracted core (binbal_core, capacitance-only extraction of the drawn layout, with the second gain setting drawn) and the schematic bias bank, with the kit's SG13G2 transistors, rsil, rppd and cap_cmim and the inductors as Q = 8 models. They come from one run of `signoff run signoff/binbal.toml --release` at the four locked corners. That run ended SIGNOFF FAIL only on items that stand in `signoff/pending`: low-gain NF, and the planted faults lowgain_branch and rlp_short, which are not caught (6 of 8 faults caught); without `--release` the same items give SIGNOFF OPEN. signoff labels these figures "schematic", because the bias bank is not drawn. The model's figures come from the Python model with parameters from block runs of the same netlists, and the controller's from its Icarus testbenches and its routed layout. The worst column gives the corner where the row is tightest. The rows of the low-gain setting are under [Second gain setting](#second-gain-setting), and every corner is in the [datasheet](doc/datasheet.rst).
 
-| Figure | Extracted at tt | Worst, extracted | Limit | Bench |
+| Figure, high gain (LOWGAIN low) | Extracted at tt | Worst, extracted | Limit | Bench |
 |---|---|---|---|---|
-| Gain at the coupled pins, Vdiff over half the source EMF, least from 0.3 to 6 GHz | 14.78 dB | 12.96 dB (ss_hot) | at least 10 dB | `ac` |
-| Noise figure, greatest from 0.3 to 6 GHz | 4.31 dB | 4.80 dB (ff_hot) | at most 5.5 dB | `noise` |
-| S11, greatest from 0.3 to 6 GHz | -11.5 dB | -10.55 dB (ff_hot) | at most -7 dB | `sparam` |
-| Amplitude imbalance at 6 GHz | 1.11 dB | 1.54 dB (ss_cold) | at most 2 dB | `ac` |
+| Gain at the coupled pins, Vdiff over half the source EMF, least from 0.3 to 6 GHz | 12.93 dB | 11.06 dB (ss_hot) | at least 10 dB | `ac` |
+| Noise figure, greatest from 0.3 to 6 GHz | 4.32 dB | 4.81 dB (ff_hot) | at most 5.5 dB | `noise` |
+| S11, greatest from 0.3 to 6 GHz | -11.54 dB | -10.30 dB (ss_cold) | at most -7 dB | `sparam` |
+| Amplitude imbalance at 6 GHz | 1.13 dB | 1.55 dB (ss_cold) | at most 2 dB | `ac` |
 | Amplitude imbalance at 6 GHz, 30 mismatch samples | 1.17 dB | 1.17 dB (tt) | at most 2 dB | `ac` |
-| Greatest amplitude split from 0.3 to 6 GHz | 1.11 dB | 1.54 dB (ss_cold) | at most 2 dB (project row) | `ac` |
+| Greatest amplitude split from 0.3 to 6 GHz | 1.13 dB | 1.55 dB (ss_cold) | at most 2 dB (project row) | `ac` |
 | Greatest split from 0.3 to 6 GHz, 30 mismatch samples | 1.17 dB | 1.17 dB (tt) | at most 2 dB (project row) | `ac` |
 | Phase error at 6 GHz (stretch) | 2.8 degrees | 3.5 degrees (ss_cold) | at most 6 degrees | `ac` |
 | mu, least from 0.1 to 30 GHz, common mode in 25 ohm | 1.033 | 1.030 (ff_hot) | at least 1 | `sparam` |
 | mu, least from 0.1 to 30 GHz, common mode in 16 reflections round the unit circle | 1.033 | 1.030 (ff_hot) | at least 1 (project row) | `sparam` |
-| Wake-up from PD release | 46.6 ns | 64.5 ns (ss_cold) | at most 100 ns | `tran` |
+| Wake-up from PD release | 49.5 ns | 67.4 ns (ss_cold) | at most 100 ns | `tran` |
 | Largest gate-feed time constant (GP), -3 dB point of the gate's impedance | 14.9 ns | 17.9 ns (ss_hot) | at most 20 ns (project row) | `feeds` |
-| Transient gain of a 2.4 GHz tone at -40 dBm | 17.2 dB | 16.7 dB (ss_hot) | at least 10 dB | `tran` |
-| Gain after a supply ramp with PD low | 17.2 dB | 16.7 dB (ss_hot) | at least 10 dB | `startup` |
+| Transient gain of a 2.4 GHz tone at -40 dBm | 16.8 dB | 15.9 dB (ss_hot) | at least 10 dB | `tran` |
+| Gain after a supply ramp with PD low | 16.8 dB | 15.9 dB (ss_hot) | at least 10 dB | `startup` |
 | Active power | 16.8 mW | | at most 23 mW (tt) | `tran` |
-| Supply current in power-down, entered from the active state | 0.41 uA | 5.55 uA (ff_hot) | at most 10 uA | `powerdown` |
+| Supply current in power-down, entered from the active state | 0.39 uA | 5.57 uA (ff_hot) | at most 10 uA | `powerdown` |
 | Reference current into IREF in power-down | 0.0013 uA | 0.086 uA (ff_hot) | at most 1 uA (project row) | `powerdown` |
-| IIP3 at 2.4 GHz (stretch) | -5.4 dBm | | at least -10 dBm (tt) | `iip3` |
+| IIP3 at 2.4 GHz (stretch) | -4.9 dBm | | at least -10 dBm (tt) | `iip3` |
 | Least vds - vdsat of the saturated devices | 98.3 mV | 54.5 mV (ss_hot) | at least 50 mV (project row) | `headroom` |
-| Worst current in a wire or via cut of the drawn core, over the kit's limit | 0.42 | 0.49 (ff_hot) | at most 0.5 (project row) | `wiring` |
+| Worst current in a wire or via cut of the drawn core, over the kit's limit | 0.41 | 0.45 (ff_hot) | at most 0.5 (project row) | `wiring` |
 | Worst series resistance of a signal connection in the drawn core, sheets at the corner's temperature | 0.83 ohm | 0.93 ohm (ss_hot, ff_hot) | at most 1 ohm (project row) | `wiring` |
-| The same with every cut at the kit's highest resistance | 1.18 ohm | 1.27 ohm (ss_hot, ff_hot) | at most 1.5 ohm (project row) | `wiring` |
-| Ring-down of a kick into X, to 1% of its peak | 1.78 ns | 2.07 ns (ss_hot) | at most 5 ns (project row) | `ring` |
-| Ready margin: binbal_ctrl (wake_cycles = 10) driving PD, ready after the envelope settles on the second wake-up (`signoff sim` of `listen` at tt and ss_cold only) | 57.5 ns | 37.9 ns (ss_cold) | at least 0 ns (project row) | `listen` |
-| Gain ready margin: ready after the envelope settles at its new value once LOWGAIN moves (same runs) | 97.5 ns | 97.5 ns (tt, ss_cold) | at least 0 ns (project row) | `listen` |
-| Model gain at 2.4 GHz against the transistors (model) | 0.006 dB | 0.022 dB (ff_hot) | at most 0.5 dB | `model` |
-| Model imbalance at 6 GHz (model) | 1.02 dB | 1.43 dB (ss_cold) | at most 2 dB (project row) | `model` |
+| The same with every cut at the kit's highest resistance | 1.27 ohm | 1.33 ohm (ss_hot, ff_hot) | at most 1.5 ohm (project row) | `wiring` |
+| Ring-down of a kick into X, to 1% of its peak | 2.07 ns | 2.50 ns (ss_hot) | at most 5 ns (project row) | `ring` |
+| Ready margin: binbal_ctrl (wake_cycles = 10) driving PD, ready after the envelope settles on the second wake | 57.5 ns | 37.9 ns (ss_cold) | at least 0 ns (project row) | `listen` |
+| Ready held low after a change of setting, until the envelope settles within 1 dB of its new value | 97.5 ns | 97.1 ns (ss_hot) | at least 0 ns (project row) | `listen` |
+| Model gain at 2.4 GHz against the transistors (model) | 0.075 dB | 0.081 dB (ff_hot) | at most 0.5 dB | `model` |
+| Model gain at 2.4 GHz against the transistors in low gain (model) | 0.050 dB | 0.072 dB (ss_cold) | at most 0.5 dB (project row) | `model` |
+| Model imbalance at 6 GHz (model) | 1.01 dB | 1.43 dB (ss_cold) | at most 2 dB (project row) | `model` |
 | binbal_ctrl failed checks, and unknown outputs after reset (Icarus) | 0 and 0 | | 0 | `ctrl_sim` |
-| binbal_ctrl setup and hold slack, slow and fast corners with a 5% derate (routed, `signoff sim` of `ctrl_flow`) | | 6.04 ns and 0.092 ns | at least 0 | `ctrl_flow` |
-| binbal_ctrl violations left by the router, and antenna violations after it | 0 and 0 | | 0 | `ctrl_flow` |
+| binbal_ctrl setup and hold slack, slow and fast corners with a 5% derate (routed) | | 6.04 ns and 0.092 ns | at least 0 | `ctrl_flow` |
+| binbal_ctrl violations left by the router, and antenna violations | 0 and 0 | | 0 | `ctrl_flow` |
 
-Both mu rows read their least value at 0.1 GHz, where the output port behind CO is nearly lossless, so they sit just above 1 whatever the margin at the LP resonance. That margin is the least mu above 1 GHz with the common mode ended round the unit circle, 1.15 at ss_cold (at 30 GHz, with a shorted common mode), read from the same runs by `python3 -m binbal.mixedmode RUN/sparam.txt --start 1e9`. The wiring rows come from the drawn GDS with the operating-point currents of the same run. The drawn core alone is judged by `signoff run signoff/binbal_core.toml --release`: zero DRC errors, an LVS match, 71,242 um2 (`binbal_core.area_um2`), and a transient gain of 16.66 dB at its worst corner (ss_hot) with the extracted core in the whole circuit. The balun's own outputs BP and BN sit near 1.05 V and 0.25 V at tt, and CO blocks them, so OUTP and OUTN sit at the mixer's VCM (0.6 V in every bench). The levels at each corner are in the datasheet.
+Both mu rows read their least value at 0.1 GHz, where the output port behind CO is nearly lossless, so they sit just above 1 whatever the margin at the LP resonance. That margin is the least mu above 1 GHz with the common mode ended round the unit circle, 1.15 at ss_cold (at 30 GHz, with a shorted common mode), read from the same runs by `python3 -m binbal.mixedmode RUN/sparam.txt --start 1e9`. The wiring rows come from the drawn GDS with the operating-point currents of the same run. The drawn core alone is judged by `signoff run signoff/binbal_core.toml --release`: zero DRC errors, an LVS match, 88,592 um2 (`binbal_core.area_um2`), and a transient gain of 15.85 dB at its worst corner (ss_hot), SIGNOFF PASS with its planted fault caught with the extracted core in the whole circuit. The balun's own outputs BP and BN sit near 1.05 V and 0.25 V at tt, and CO blocks them, so OUTP and OUTN sit at the mixer's VCM (0.6 V in every bench). The levels at each corner are in the datasheet.
 
 ## Layout
 
@@ -103,20 +104,24 @@ LOWGAIN (high for low gain) lowers the gain by at least 10 dB while the input st
 | | XCSH1 to XCSH4 | 14 pF in four plates | shunt capacitor, bottom plates on the switch side |
 | | XMSH | NMOS 50 um | about 13 ohm at tt |
 
-The rows of the second setting and the binding rows in high gain, from one `signoff sim signoff/binbal.toml ac sparam noise ac_low sparam_low noise_low wiring --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on the extracted core of the final layout (signoff labels them "schematic", because the bias bank is not drawn):
+The rows of the second setting, and the same figures in high gain beside them, from the release run of `signoff run signoff/binbal.toml --release` on the extracted core (signoff labels them "schematic", because the bias bank is not drawn). The least gain in low gain is printed by `ac_low` and has no row of its own.
 
 | Row | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
 | Gain step, high minus low, least from 0.3 to 6 GHz (`gain_step_min_db`) | 11.83 dB | 10.70 dB | 10.18 dB | 12.29 dB | at least 10 dB | `ac_low` |
+| Gain in low gain, least from 0.3 to 6 GHz | 0.66 dB | 0.85 dB | 0.89 dB | 0.24 dB | none | `ac_low` |
 | S11 in low gain, greatest from 0.3 to 6 GHz (`low_s11_max_db`) | -11.56 dB | -14.15 dB | -14.47 dB | -9.19 dB | at most -7 dB | `sparam_low` |
 | Amplitude imbalance in low gain at 6 GHz (`low_imbalance_6g_db`) | 1.12 dB | 1.55 dB | 1.51 dB | 0.62 dB | at most 2 dB | `ac_low` |
-| NF in low gain, greatest from 0.3 to 6 GHz (`low_nf_max_db`) | 11.78 dB | 10.74 dB | 12.76 dB | 12.85 dB | at most 12 dB | `noise_low` |
+| NF in low gain, greatest from 0.3 to 6 GHz (`low_nf_max_db`) | 11.78 dB | 10.74 dB | 12.76 dB | 12.85 dB | at most 12 dB, open | `noise_low` |
 | mu in low gain, least from 0.1 to 30 GHz (`low_mu_min`) | 1.033 | 1.036 | 1.041 | 1.030 | at least 1 | `sparam_low` |
+| IIP3 in low gain at 2.4 GHz (`low_iip3_dbm`) | 12.3 dBm | | | | at least 0 dBm (tt) | `iip3_low` |
+| Settling within 1 dB after either edge of LOWGAIN (`gain_settle_ns`) | 0.81 ns | 1.03 ns | 0.81 ns | 0.61 ns | at most 100 ns | `gain_switch` |
+| Model gain at 2.4 GHz against the transistors, low gain (`model_gain_error_low_db`) | 0.050 dB | 0.072 dB | 0.048 dB | 0.022 dB | at most 0.5 dB | `model` |
 | Gain in high gain, least from 0.3 to 6 GHz (`gain_min_db`) | 12.93 dB | 12.53 dB | 11.06 dB | 13.28 dB | at least 10 dB | `ac` |
 | NF in high gain, greatest from 0.3 to 6 GHz (`nf_max_db`) | 4.32 dB | 3.91 dB | 4.69 dB | 4.81 dB | at most 5.5 dB | `noise` |
 | S11 in high gain, greatest from 0.3 to 6 GHz (`s11_max_db`) | -11.54 dB | -10.30 dB | -10.48 dB | -10.78 dB | at most -7 dB | `sparam` |
 
-IIP3 in low gain at 2.4 GHz is 12.6 dBm at tt (`iip3_low`, at least 0 dBm), and the stretch IIP3 in high gain -4.9 dBm, both from `signoff sim signoff/binbal.toml iip3 iip3_low --corner tt` on the extracted core with XCFL at 0.79 pF, one step before the final layout. On the same core, one `signoff sim signoff/binbal.toml tran startup powerdown gain_switch --corner tt,ss_cold,ss_hot,ff_hot --samples 0` gave a gain that settles within 1 dB in 1.03 ns at worst after either edge of LOWGAIN (`gain_switch`, ss_cold, against 100 ns), because the switches carry no DC and the shunt plates hold their charge, a wake-up of 67.4 ns at worst (ss_cold), 16.8 mW at tt and 5.57 uA in power-down at ff_hot. With the wiring of the column the drawn core keeps every connection within the project's bounds: 0.93 ohm at worst at ss_hot and ff_hot (`signal_r_max_ohm`), 1.33 ohm with every cut at its highest (`signal_r_worst_cut_ohm`) and 0.45 of the kit's current limit (`em_ratio_max`, ff_hot).
+The stretch IIP3 in high gain is -4.9 dBm at tt (`iip3`); `iip3_low` reads 14.4 dBm from the lower third-order product and 12.3 dBm from the upper, and takes the worse. The tone's gain in `gain_switch` is 16.8 dB in high gain and 0.6 dB in low gain at tt. The gain settles within about a nanosecond after either edge, because the switches carry no DC and the shunt plates hold their charge. Wake-up, power-down current and active power were run in high gain only; the switches carry no DC, so the second setting does not change the bias. With the wiring of the column the drawn core keeps every connection within the project's bounds (rows `signal_r_max_ohm`, `signal_r_worst_cut_ohm` and `em_ratio_max` in the results above).
 
 NF in low gain misses its 12 dB bound at ss_hot and ff_hot and stands in `signoff/pending`. The balun's noise is referred to the input through the lower gain of the input stage, and every size that held the step at 6 GHz raised mid-band NF about as much ([doc/attempts/low_nf_max_db.rst](doc/attempts/low_nf_max_db.rst)). The transmission gate is not sized to a quarter of the branch at ss_cold, which would take about 300 um and 170 fF on each end. The branch is mostly gate, and the low-gain rows hold at every corner instead (design notes, "Quarter rule for the gate").
 
@@ -132,7 +137,7 @@ A further 4.6 to 7.5 fF couples the input node to X. At X most of the load is th
 
 The column and its plates make the core 88,592 um2 (638.27 x 138.80 um), against 71,242 um2 before and the 77,163 um2 of the plan, and 7.18% of it lies more than 2 um from any shape (7.88% before). Both stand in `signoff/pending`. The fourth plate fills the space over the gate, and the upper plates take the top strip that the column opens, one under the VDD bus and one over it.
 
-The planted fault lowgain_branch draws XRFL at a tenth of its length and is aimed at `low_s11_max_db`. On a patched copy it moved low-gain S11 at ff_hot from -9.19 to -7.23 dB, short of the -7 dB bound, because the gate is most of the branch, so the fault is not caught and stands in `signoff/pending`.
+The planted fault lowgain_branch draws XRFL at a tenth of its length and is aimed at `low_s11_max_db`. On a patched copy it moved low-gain S11 at ff_hot from -9.19 to -7.23 dB, short of the -7 dB bound, because the gate is most of the branch, so the fault is not caught and stands in `signoff/pending`. The older fault rlp_short (RLP at a third of its length) is no longer caught either. Since the second setting was drawn (about 225 fF more on X and a 106 um LPB route) the least mu with a reactive common mode sits at 0.1 GHz and at 30 GHz, away from the LP resonance, and the release run read the same mu_cm_min with and without the fault. It stays in as a listed miss.
 
 ## Sign-off
 
