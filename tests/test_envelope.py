@@ -4,18 +4,10 @@ import numpy as np
 import pytest
 
 from binbal import envelope, waveform
-from conftest import printed_figures
+from conftest import printed_figures, write_waveform as write
 
 FREQUENCY = 2.4e9
 RELEASE = 50e-9
-
-
-def write(path, time, columns):
-    names = ["time"] + list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(time, *columns.values()):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def settling_tone(amplitude, tau, overshoot=0.0, stop=400e-9, step=5e-12):

@@ -4,19 +4,11 @@ import numpy as np
 import pytest
 
 from binbal import gainswitch
-from conftest import printed_figures
+from conftest import printed_figures, write_waveform as write
 
 FREQUENCY = 2.4e9
 EMF = 6.3246e-3
 RATIO = 10 ** (1 / 20)
-
-
-def write(path, time, columns):
-    names = ["time"] + list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(time, *columns.values()):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def ramp(time, at, start, stop):

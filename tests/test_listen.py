@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from binbal import listen
-from conftest import printed_figures
+from conftest import printed_figures, write_waveform as write
 
 FREQUENCY = 2.4e9
 FIRST_RELEASE = 50e-9
@@ -51,13 +51,6 @@ def waveforms(ready_edges=(220e-9, CHANGE, 350e-9), tau=TAU, step=5e-12):
                   "pdv": level(time, [FIRST_RELEASE, FIRST_END, RELEASE], start_high=True),
                   "lowgainv": level(time, [CHANGE]),
                   "readyv": level(time, list(ready_edges))}
-
-
-def write(path, time, columns):
-    with open(path, "w") as handle:
-        handle.write(" ".join(["time", *columns]) + "\n")
-        for row in zip(time, *columns.values()):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def run(tmp_path, capsys, time, columns):
