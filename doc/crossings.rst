@@ -79,16 +79,18 @@ the ``vdd`` parameter back from every run deck that signoff wrote (or from the
 header that a command bench such as ``headroom`` gets), and stops if any of them
 differs from the case. A missing or unreadable run stops it too. It
 exits with status 1 while a row is missed, after writing the record. The 72 runs
-took 425 s of wall time on this machine with the extracted core, three at a time
-beside a sign-off run (``make crossings JOBS=3``).
+took 410 s of wall time on this machine with the extracted core of the second gain
+setting, eight at a time (``make crossings JOBS=8``).
 
 Results
 -------
 
-No row misses at the nine cases (``make crossings`` on the extracted core of the
-third release's floorplan, with RLP at about 16 ohm), and the stretch row
-``phase_error_6g_deg`` is met too (5.80 degrees at worst, ff_wcs_cold). The
-first run on this floorplan had one miss, ``em_ratio_max`` 0.510 at ff_wcs_hot
+No row misses at the nine cases (``make crossings`` on the extracted core with the
+second gain setting drawn, LOWGAIN low), and the stretch row
+``phase_error_6g_deg`` is met too (5.84 degrees at worst, ff_wcs_cold). The
+benches run in high gain only; the low-gain benches were not run at the
+crossings. On the third release's floorplan, before the second setting, the
+first run had one miss, ``em_ratio_max`` 0.510 at ff_wcs_hot
 on a narrow link where SC turns into its spine, which the design notes describe
 under "A corner that the bench reads as a neck". Before it, a single sparam run
 at the crossings gave ``mu_cm_min`` 0.973 at 12.3 GHz at ff_wcs_cold with RLP at
@@ -107,14 +109,14 @@ The rows with the least room:
      - What sets it
    * - ``nf_max_db``
      - ss_bcs_hot
-     - 5.41 dB
+     - 5.42 dB
      - at most 5.5 dB
      - the bottom of the band (0.3 GHz) with slow transistors, hot
    * - ``em_ratio_max``
      - ff_wcs_hot
-     - 0.495
+     - 0.462
      - at most 0.5
-     - a VSS strap of Metal5 in the balun column, at the highest balun current
+     - a BN strap of Metal4 in the balun column, at the highest balun current
    * - ``headroom_mv``
      - ff_wcs_hot, ss_bcs_cold
      - 56.9 mV, 57.2 mV
@@ -127,7 +129,7 @@ The rows with the least room:
      - GP, with CP multiplied by the stage's gain
    * - ``imbalance_band_mismatch_db``
      - ff_wcs_cold
-     - 1.72 dB (sample 28)
+     - 1.69 dB (sample 2)
      - at most 2 dB
      - the split at 6 GHz with fast transistors and wcs passives
    * - ``signal_r_max_ohm``
@@ -137,16 +139,16 @@ The rows with the least room:
      - BN from the far balun piece to its output plate, metal sheets at 85 C
    * - ``idd_pd_ua``
      - ff_wcs_hot
-     - 5.49 uA
+     - 5.48 uA
      - at most 10 uA
      - leakage of the mirror legs at fast and hot
 
-The least gain is 12.66 dB at ss_bcs_cold, against the 10.5 dB aimed at for the
-crossings. S11 is at most -9.53 dB (ss_bcs_cold). ``iref_pd_ua`` stays under
+The least gain is 10.93 dB at ss_bcs_hot, against the 10.5 dB aimed at for the
+crossings (12.66 dB at ss_bcs_cold before the second setting, whose switches
+load the input node and X with about 89 and 225 fF). S11 is at most -9.37 dB
+(ss_bcs_cold). ``iref_pd_ua`` stays under
 0.09 uA at every case, against 101 uA before the reference switch. Both mu rows
-read their least value at 0.1 GHz (1.027 at ss_bcs_cold); above 1 GHz the least
-mu with the common mode round the unit circle is 1.15 at ss_bcs_cold and 1.16 at
-ff_wcs_cold, at 30 GHz (``python3 -m binbal.mixedmode`` on the sparam runs).
+read their least value at 0.1 GHz (1.027 at ss_bcs_cold).
 
 Probe capacitors for the second gain setting
 --------------------------------------------
@@ -160,6 +162,11 @@ writes the table below from the runs. CI runs the same benches without the
 probes.
 
 .. include:: probes_table.rst
+
+The record below was made on the third release's floorplan, before the second
+setting was drawn, and has not been rerun since. The drawn switches add about
+89 fF to the input node and 225 fF to X, more than the budget these probes stand
+for, and the crossings above are the run with the switches in place.
 
 No row misses with the probes. The least gain is 13.07 dB (ss_hot) at the locked corners and
 12.67 dB (ss_bcs_cold) at the crossings, over the 11 and 10.5 dB aimed at. S11 is thinnest at
