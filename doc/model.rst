@@ -338,11 +338,12 @@ transistors, and a gain at 2.4 GHz of 18.52 dB against 18.56 dB.
 Agreement with the transistors
 ------------------------------
 
-These figures come from ``signoff sim signoff/binbal.toml model --corner CORNER``
-at each corner, on the extracted core with the gain step drawn. The model rows are
-the Python model with parameters from the block runs, and the transistor rows are
-the whole circuit with the extracted core and the schematic bias bank. The tran
-row is ``signoff sim signoff/binbal.toml tran --corner CORNER`` on the same tree.
+These figures come from the model bench (``model``) and the tran bench of the
+release run, ``signoff run signoff/binbal.toml --release``, on the extracted core
+with the gain step drawn. The model rows are the Python model with parameters
+from the block runs, and the transistor rows are the whole circuit with the
+extracted core and the schematic bias bank, as the model bench runs it for the
+comparison.
 
 .. list-table::
    :header-rows: 1
@@ -353,74 +354,74 @@ row is ``signoff sim signoff/binbal.toml tran --corner CORNER`` on the same tree
      - ss_hot
      - ff_hot
    * - Gain at 2.4 GHz, high gain, model (dB)
-     - 16.87
-     - 16.42
-     - 16.03
-     - 17.01
-   * - Gain at 2.4 GHz, high gain, transistors (dB)
+     - 16.75
+     - 16.30
+     - 15.87
      - 16.90
-     - 16.46
-     - 16.00
-     - 17.05
+   * - Gain at 2.4 GHz, high gain, transistors (dB)
+     - 16.82
+     - 16.38
+     - 15.89
+     - 16.98
    * - gain_error_db (dB)
-     - 0.0357
-     - 0.0351
-     - 0.0303
-     - 0.0449
+     - 0.0753
+     - 0.0764
+     - 0.0257
+     - 0.0814
    * - Gain at 2.4 GHz, low gain, model (dB)
-     - 0.72
-     - 0.74
-     - 1.50
-     - 0.59
-   * - Gain at 2.4 GHz, low gain, transistors (dB)
-     - 0.77
+     - 0.62
      - 0.82
-     - 1.55
-     - 0.61
+     - 1.45
+     - 0.34
+   * - Gain at 2.4 GHz, low gain, transistors (dB)
+     - 0.67
+     - 0.90
+     - 1.50
+     - 0.37
    * - gain_error_low_db (dB)
-     - 0.0520
-     - 0.0741
-     - 0.0488
-     - 0.0244
+     - 0.0496
+     - 0.0724
+     - 0.0484
+     - 0.0220
    * - NF at 2.4 GHz, model (dB)
-     - 3.26
-     - 2.95
-     - 4.09
-     - 3.52
+     - 3.27
+     - 2.97
+     - 4.12
+     - 3.53
    * - NF at 2.4 GHz, transistors (dB)
-     - 3.31
-     - 2.98
-     - 4.13
-     - 3.59
+     - 3.32
+     - 2.99
+     - 4.14
+     - 3.60
    * - NF, greatest from 0.3 to 6 GHz, model (dB)
      - 4.31
      - 3.91
-     - 4.77
-     - 4.79
+     - 4.90
+     - 4.80
    * - Imbalance at 6 GHz, model (dB)
-     - 1.02
+     - 1.01
      - 1.43
      - 1.39
      - 0.53
    * - Imbalance at 6 GHz, transistors (dB)
-     - 1.11
-     - 1.54
-     - 1.50
-     - 0.61
+     - 1.13
+     - 1.55
+     - 1.51
+     - 0.62
    * - Wake-up, model (ns)
      - 50.3
-     - 63.9
+     - 64.0
      - 53.1
      - 41.2
    * - Wake-up, tran bench (ns)
-     - 49.1
-     - 67.0
-     - 59.9
-     - 34.9
+     - 49.5
+     - 67.4
+     - 60.3
+     - 35.3
 
 The model reads the 6 GHz imbalance about 0.1 dB under the transistors and the
-noise figure at 2.4 GHz up to 0.08 dB under them at every corner. Its wake-up is
-11% under to 18% over the tran bench, and furthest over at ff_hot.
+noise figure at 2.4 GHz up to 0.07 dB under them at every corner. Its wake-up is
+12% under to 17% over the tran bench, and furthest over at ff_hot.
 
 On the schematic core (the same commands with ``--schematic``, with the gain step
 at the sizes of its schematic sweeps before it was drawn) the model agreed as
