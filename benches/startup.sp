@@ -25,14 +25,14 @@ rlg lgsrc lowgain 500
 
 .control
 save v(outp) v(outn) i(vdd) v(xdut.lfb)
-tran 5p 400n 0 10p
+tran 5p 280n 0 10p
 let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt vdiff
 
-meas tran x_final_v find v(xdut.lfb) at=400n
-meas tran idd avg i(vdd) from=350n to=400n
+meas tran x_final_v find v(xdut.lfb) at=280n
+meas tran idd avg i(vdd) from=230n to=280n
 let supply_ma = -idd * 1e3
 echo "supply_ma = $&supply_ma"
 .endc

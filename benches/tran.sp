@@ -27,7 +27,7 @@ rlg lgsrc lowgain 500
 
 .control
 save v(outp) v(outn) v(pd) v(vdd) i(vdd) v(xdut.xcore.gp) v(xdut.xcore.g) v(xdut.vbp) v(xdut.vbg) v(iref)
-tran 5p 400n 0 10p
+tran 5p 250n 0 10p
 let vdiff = v(outp) - v(outn)
 let pdv = v(pd)
 set wr_singlescale
@@ -35,14 +35,14 @@ set wr_vecnames
 wrdata tran.txt vdiff pdv
 
 let supply_power = -i(vdd) * v(vdd)
-meas tran power_w avg supply_power from=300n to=400n
+meas tran power_w avg supply_power from=200n to=250n
 let power_mw = power_w * 1e3
 echo "power_mw = $&power_mw"
 
 * MP1 gate and the shared balun gate, at release and at the end
 meas tran gp_release_v find v(xdut.xcore.gp) at=50n
-meas tran gp_final_v find v(xdut.xcore.gp) at=400n
+meas tran gp_final_v find v(xdut.xcore.gp) at=250n
 meas tran g_release_v find v(xdut.xcore.g) at=50n
-meas tran g_final_v find v(xdut.xcore.g) at=400n
+meas tran g_final_v find v(xdut.xcore.g) at=250n
 .endc
 .end
