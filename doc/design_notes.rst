@@ -1319,3 +1319,26 @@ XRFL at a tenth of its length moved low-gain S11 at ff_hot only from -9.19 to
 is most of the branch. A shorter XRFL even improved S11 in the schematic sweeps,
 and a longer one does not fit the column, so the fault stands in
 ``signoff/pending`` rather than a weaker design.
+
+A fault that the new core no longer trips
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The release run with the setting drawn read the same ``mu_cm_min`` with RLP at a
+third of its length as without it (1.030 to 1.040 at the four corners), so the
+planted fault rlp_short was not caught. Above 1 GHz the least mu with the common
+mode round the unit circle now sits at 30 GHz (1.147 to 1.167), not at the LP
+resonance that RLP damps. The core changed in two ways that reach that resonance,
+about 225 fF more on X and an LPB route of 106 um, and no run has separated them.
+The fault stays in as a listed miss in ``signoff/pending``.
+
+CI time with the switches extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clean-clone ``.ci/run`` with the setting drawn took 33.6 minutes
+(``signoff run`` 25.3 minutes for ``signoff/binbal.toml`` and 7.7 minutes for
+``signoff/binbal_core.toml``), against 24.5 minutes before, because Magic
+extracts every finger of the gate and the shunt switch as its own transistor and
+every transient of the whole circuit got slower. The tran bench now ends at
+250 ns instead of 400 ns and startup at 280 ns. At the four corners, wake-up and
+the tone's gain read the same as at 400 ns (within 0.002 dB) and power within
+0.003 mW at tt (``signoff sim signoff/binbal.toml tran startup`` at each corner).
