@@ -1342,3 +1342,5 @@ every transient of the whole circuit got slower. The tran bench now ends at
 250 ns instead of 400 ns and startup at 280 ns. At the four corners, wake-up and
 the tone's gain read the same as at 400 ns (within 0.002 dB) and power within
 0.003 mW at tt (``signoff sim signoff/binbal.toml tran startup`` at each corner).
+The clean-clone ``.ci/run`` of commit 150b99a then took 24.6 minutes
+(``signoff run`` 19.4 and 4.8 minutes).

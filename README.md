@@ -88,7 +88,7 @@ MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 finger
 
 Every route outside the core carries a wire-load estimate in `cells/binbal.spice`: a kit cparasitic, an Rparasitic and a series inductance of 1 pH/um, with its length taken from the drawn pin to the stated position of its far end (the inductors LG, LF and LP in a row 20 um under the bottom edge, the bias bank 20 um above the top edge at the left end, the mixer 20 um to the right). `tests/test_pins.py` builds the GDS and fails when a pin is not on its edge or lies farther from its far end than its estimate's length.
 
-The drawn core is 88,592 um2 (`binbal_core.area_um2`, 638.27 x 138.80 um), with DRC clean and LVS matched, against the 77,163 um2 that the plan aims at, which stands open in `signoff/pending`. Magic extracts the wiring as capacitance only, and every finger as its own transistor. A 400 ns transient of the whole circuit takes about 5 minutes at each corner on one core. Bench `listen`, 342 ns with binbal_ctrl in d_cosim, took about 10 minutes at tt and ss_cold with the core that carries the second gain setting. With `-j 5` beside other runs, `signoff run signoff/binbal.toml --release` took 23.6 minutes and `signoff run signoff/binbal_core.toml --release` 9.6 minutes with `-j 3`. On a fresh clone with all 8 cores, `make sim` runs every bench at tt in 10 minutes 19 seconds, about the time of its longest bench (`listen`). The whole `.ci/run` of a clean clone of commit 761993f, with an empty HOME on 8 cores, took 24.5 minutes (`signoff run` 19.1 minutes for `signoff/binbal.toml` and 5.0 minutes for `signoff/binbal_core.toml`), and both ended SIGNOFF PASS.
+The drawn core is 88,592 um2 (`binbal_core.area_um2`, 638.27 x 138.80 um), with DRC clean and LVS matched, against the 77,163 um2 that the plan aims at, which stands open in `signoff/pending`. Magic extracts the wiring as capacitance only, and every finger as its own transistor. Bench `tran`, 250 ns of the whole circuit, takes about 4.5 minutes at each corner on one core with this core, and bench `listen`, 342 ns with binbal_ctrl in d_cosim, about 10 minutes. The whole `.ci/run` of a clean clone of commit 150b99a, with an empty HOME on 8 cores, took 24.6 minutes (`signoff run` 19.4 minutes for `signoff/binbal.toml`, which ended SIGNOFF OPEN on the items in `signoff/pending`, and 4.8 minutes for `signoff/binbal_core.toml`, SIGNOFF PASS). The clean-clone run before tran and startup were shortened took 33.6 minutes.
 
 ## Second gain setting
 
