@@ -34,12 +34,8 @@ def settled_level(ends, amplitudes, stop, span, tolerance_db):
 
 def settle_time(ends, amplitudes, final, edge, stop, tolerance_db):
     """Time from the edge until the envelope stays within tolerance of final, up to stop."""
-    ratio = 10 ** (tolerance_db / 20)
-    window = (ends > edge) & (ends <= stop)
-    outside = window & ((amplitudes > final * ratio) | (amplitudes < final / ratio))
-    if not np.any(outside):
-        return 0.0
-    return float(ends[np.nonzero(outside)[0][-1]] - edge)
+    window = ends <= stop
+    return envelope.wakeup_time(ends[window], amplitudes[window], final, edge, tolerance_db)
 
 
 def measure(time, output, control, frequency, span, tolerance_db, settled_db):

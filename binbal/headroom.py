@@ -21,14 +21,16 @@ class HeadroomError(Exception):
     pass
 
 
-def read_subckts(text):
-    """Ports and instance lines of each subcircuit, lower case."""
+def read_subckts(text, keep=lambda tokens: tokens[0].startswith("x")):
+    """Ports and the element lines that keep accepts of each subcircuit, lower case.
+
+    By default only instance lines are kept."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
+        elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line)
 
     subckts = {}
@@ -40,7 +42,7 @@ def read_subckts(text):
             subckts[current] = ([token for token in tokens[2:] if "=" not in token], [])
         elif tokens[0] == ".ends":
             current = None
-        elif current and tokens[0].startswith("x"):
+        elif current and keep(tokens):
             subckts[current][1].append(tokens)
     return subckts
 

@@ -241,26 +241,7 @@ def find_passives(instances):
 
 def read_cells(text):
     """Ports and element lines of each subcircuit, lower case, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
-
-    cells = {}
-    current = None
-    for line in lines:
-        tokens = line.lower().split()
-        if tokens[0] == ".subckt":
-            current = tokens[1]
-            cells[current] = ([token for token in tokens[2:] if "=" not in token], [])
-        elif tokens[0] == ".ends":
-            current = None
-        elif current and not tokens[0].startswith("."):
-            cells[current][1].append(tokens)
-    return cells
+    return headroom.read_subckts(text, keep=lambda tokens: not tokens[0].startswith("."))
 
 
 def net_block(net):
