@@ -85,11 +85,13 @@ setting, eight at a time (``make crossings JOBS=8``).
 Results
 -------
 
-No row misses at the nine cases (``make crossings`` on the extracted core with the
-second gain setting drawn, LOWGAIN low), and the stretch row
-``phase_error_6g_deg`` is met too (5.84 degrees at worst, ff_wcs_cold). The
+No row of the eight benches misses at the nine cases (``make crossings`` on the
+extracted core with the second gain setting drawn, LOWGAIN low), and the stretch
+row ``phase_error_6g_deg`` is met too (5.84 degrees at worst, ff_wcs_cold). The
 benches run in high gain only; the low-gain benches were not run at the
-crossings. On the third release's floorplan, before the second setting, the
+crossings. The gain step of the second setting fails at fs_low_cold and
+fs_low_hot: it falls below 10 dB there (datasheet, section "Second gain
+setting"). On the third release's floorplan, before the second setting, the
 first run had one miss, ``em_ratio_max`` 0.510 at ff_wcs_hot
 on a narrow link where SC turns into its spine, which the design notes describe
 under "A corner that the bench reads as a neck". Before it, a single sparam run

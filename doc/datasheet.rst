@@ -189,10 +189,12 @@ Second gain setting
 With LOWGAIN high, a transmission gate (a 148 um PMOS with an 8 um NMOS) closes a
 second feedback branch from the input node to X, across RF and LF, and a 50 um
 NMOS grounds a shunt at X through 14 pF of MIM plates. The branch is XRFL (about
-43 ohm) with XCFL (0.94 pF) across it, and the shunt has 3.5 ohm of rsil. The
-gain falls by at least 10 dB over the band while the input stays matched,
-because the input resistance of a shunt-feedback stage is about RF/(1 + A) and
-the branch and the shunt lower RF and A together. The switches carry no DC, so
+43 ohm) with XCFL (0.94 pF) across it, and the shunt has 3.5 ohm of rsil. At
+the four locked corners the gain falls by at least 10 dB over the band while the
+input stays matched, because the input resistance of a shunt-feedback stage is
+about RF/(1 + A) and the branch and the shunt lower RF and A together. With fast
+NMOS and slow PMOS at 1.08 V the step falls below 10 dB, because the branch's
+gate is led by its PMOS, which conducts least there. The switches carry no DC, so
 the bias and the balun do not change with the setting. The rows of the low
 setting are in the table above (``gain_step_min_db``, ``low_s11_max_db``,
 ``low_imbalance_6g_db``, ``low_nf_max_db``, ``low_mu_min``, ``low_iip3_dbm``,

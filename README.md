@@ -1,6 +1,6 @@
 # binbal
 
-binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard receiver. It takes a 50 ohm single-ended antenna input from 0.3 to 6 GHz and drives a passive mixer quad differentially. A current-reuse shunt-feedback stage makes the input match and most of the gain, and an active balun after it, a source follower and a common-source stage on one shared gate, makes the differential output. A series peaking inductor between the two keeps the 6 GHz gain up, and each balun output reaches its pin through an on-chip coupling capacitor, so the mixer sets the output common mode on VCM. Because both balun devices are driven at their gates, the first stage sees a high impedance instead of the 1/gm of a common-gate input. A power-down pin opens the reference path, cuts the bias and clamps every gate, and the macro wakes up within a defined time for duty-cycled listening. A second gain setting, selected by LOWGAIN, lowers the gain by at least 10 dB for strong-signal bands while the input stays matched. A small synchronous controller, binbal_ctrl, drives PD and LOWGAIN from a listen request and a low-gain request, and raises ready a set number of clock periods after it releases PD or changes the gain.
+binbal is a wideband balun-LNA hard macro in IHP SG13G2 for a multi-standard receiver. It takes a 50 ohm single-ended antenna input from 0.3 to 6 GHz and drives a passive mixer quad differentially. A current-reuse shunt-feedback stage makes the input match and most of the gain, and an active balun after it, a source follower and a common-source stage on one shared gate, makes the differential output. A series peaking inductor between the two keeps the 6 GHz gain up, and each balun output reaches its pin through an on-chip coupling capacitor, so the mixer sets the output common mode on VCM. Because both balun devices are driven at their gates, the first stage sees a high impedance instead of the 1/gm of a common-gate input. A power-down pin opens the reference path, cuts the bias and clamps every gate, and the macro wakes up within a defined time for duty-cycled listening. A second gain setting, selected by LOWGAIN, lowers the gain for strong-signal bands by at least 10 dB at the four locked corners while the input stays matched. A small synchronous controller, binbal_ctrl, drives PD and LOWGAIN from a listen request and a low-gain request, and raises ready a set number of clock periods after it releases PD or changes the gain.
 
 ```
                    +------ RF ------ LF (off core) ------+
@@ -92,7 +92,7 @@ The drawn core is 88,592 um2 (`binbal_core.area_um2`, 638.27 x 138.80 um), with 
 
 ## Second gain setting
 
-LOWGAIN (high for low gain) lowers the gain by at least 10 dB while the input stays matched. In a shunt-feedback stage the input resistance is about RF/(1 + A), so the block lowers both: a second feedback branch runs from the input node to X across RF and LF, and a shunt at X runs through MIM plates to VSS. Both ends of the branch sit near 0.67 V, where an NMOS with its gate at VDD hardly conducts at the slow corners, so the branch switch is a transmission gate led by its PMOS. The shunt's switch is an NMOS at the VSS end of its plates. The block is `cells/gain_step.spice`, instanced in binbal_core with IN on LGB and X on LFB, and it is drawn in a column between the X drop and RLP.
+LOWGAIN (high for low gain) lowers the gain by at least 10 dB at the four locked corners (tt, ss_cold, ss_hot, ff_hot) while the input stays matched; the datasheet, section "Second gain setting", says where in the operating range it falls short. In a shunt-feedback stage the input resistance is about RF/(1 + A), so the block lowers both: a second feedback branch runs from the input node to X across RF and LF, and a shunt at X runs through MIM plates to VSS. Both ends of the branch sit near 0.67 V, where an NMOS with its gate at VDD hardly conducts at the slow corners, so the branch switch is a transmission gate led by its PMOS. The shunt's switch is an NMOS at the VSS end of its plates. The block is `cells/gain_step.spice`, instanced in binbal_core with IN on LGB and X on LFB, and it is drawn in a column between the X drop and RLP.
 
 | Part | Devices | Size | Role |
 |---|---|---|---|
