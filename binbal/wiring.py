@@ -177,10 +177,9 @@ class Net:
             balance = vector[members].sum()
             largest = numpy.abs(vector[members]).max()
             # A net that carries leakage alone also feeds gate current, which the operating
-            # point does not report, so its balance is not held below a microampere.
-            if largest < LEAKAGE:
-                continue
-            if abs(balance) > 1e-3 * largest + 1e-9:
+            # point does not report, so its balance is not held below a microampere; its
+            # island is still held at its first node, or the matrix would be singular.
+            if largest >= LEAKAGE and abs(balance) > 1e-3 * largest + 1e-9:
                 x, y = self.places[members[0]]
                 where = "" if count == 1 else f" in its island at ({x:.2f}, {y:.2f})"
                 raise WiringError(f"{self.name} has {balance * 1e3:.3f} mA left over{where} and no port pin to take it")
