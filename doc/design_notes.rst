@@ -1344,3 +1344,16 @@ the tone's gain read the same as at 400 ns (within 0.002 dB) and power within
 0.003 mW at tt (``signoff sim signoff/binbal.toml tran startup`` at each corner).
 The clean-clone ``.ci/run`` of commit 150b99a then took 24.6 minutes
 (``signoff run`` 19.4 and 4.8 minutes).
+
+Wide-line spacing on the core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two spacings of the core broke the kit's rules for wide lines although the DRC of
+``signoff/binbal_core.toml`` passed. The IN bus (3.8 um of Metal1) ran 0.20 um
+above the bottom side of the input stage's substrate ring for 43 um, where M1.e
+asks for 0.22 um. BP's Metal5 under the OUTP plate ran 0.40 um above the Metal5
+of the OUTN plate for 41 um, where M5.f asks for 0.6 um because both are wider
+than 10 um. The kit's deck, run with its own ``run_drc.py`` in deep and in flat
+mode, reports neither. The same separation checks with shielding off (KLayout's
+``transparent``) report both. The ring's bottom side is now 0.58 um wide and BP's
+Metal5 starts 0.2 um higher. Every via cut stays where it was.

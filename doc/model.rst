@@ -364,10 +364,10 @@ comparison.
      - 15.89
      - 16.98
    * - gain_error_db (dB)
-     - 0.0753
+     - 0.0752
      - 0.0764
      - 0.0257
-     - 0.0814
+     - 0.0813
    * - Gain at 2.4 GHz, low gain, model (dB)
      - 0.62
      - 0.82
@@ -399,7 +399,7 @@ comparison.
      - 4.90
      - 4.80
    * - Imbalance at 6 GHz, model (dB)
-     - 1.01
+     - 1.02
      - 1.43
      - 1.39
      - 0.53

@@ -556,10 +556,12 @@ def ring_side(x0, y0, x1, y1):
 
 
 left, bottom, right, high = ring
-ring_side(left, bottom, right, bottom + 0.6)
+# the bottom side is narrower, so it keeps 0.22 um from the IN bus (M1.e)
+side_start = bottom + 0.58
+ring_side(left, bottom, right, side_start)
 ring_side(left, high - 0.6, right, high)
-ring_side(left, bottom + 0.6, left + 0.6, high - 0.6)
-ring_side(right - 0.6, bottom + 0.6, right, high - 0.6)
+ring_side(left, side_start, left + 0.6, high - 0.6)
+ring_side(right - 0.6, side_start, right, high - 0.6)
 vss_x = band_x.get("VSS")
 stack(left, vss_x.y0, left + 0.6, vss_x.y1, "Metal1", "Metal3")
 vss_x.reach.append(left + 0.3)
@@ -896,7 +898,8 @@ rect("TopMetal1", X_SC - 2.4, sc.y0, sc_rise[2], sc.y1)
 rect("TopMetal1", *sc_rise)
 cuts("TopVia1", sc_rise[0], sc.y0, X_SC + 2.0, sc.y1 + 1.0)
 cuts("TopVia1", sc_rise[0], rs_y, X_SC + 2.0, RS_PAD_TOP)
-rect("Metal5", X_CO - 6.0, max(bp.y0, Y_CON + co["l"] + 1.0), X_CO + 40.0, Y_COP + 1.0)
+# BP keeps 0.6 um from the OUTN plate's Metal5 (M5.f)
+rect("Metal5", X_CO - 6.0, max(bp.y0, Y_CON + co["l"] + 1.2), X_CO + 40.0, Y_COP + 1.0)
 # Beside the plates BN widens down the side of OUTN and BP up the side of OUTP. BP's part
 # reaches back to the SB pad, since BN alone has the sink tracks and their spine: so the
 # two outputs keep equal wiring capacitance. The TopVia1 arrays of BN's part stay clear

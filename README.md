@@ -52,7 +52,7 @@ Every transistor figure below is from the whole circuit with the extracted core 
 | Ready held low after a change of setting, until the envelope settles within 1 dB of its new value | 97.5 ns | 97.1 ns (ss_hot) | at least 0 ns (project row) | `listen` |
 | Model gain at 2.4 GHz against the transistors (model) | 0.075 dB | 0.081 dB (ff_hot) | at most 0.5 dB | `model` |
 | Model gain at 2.4 GHz against the transistors in low gain (model) | 0.050 dB | 0.072 dB (ss_cold) | at most 0.5 dB (project row) | `model` |
-| Model imbalance at 6 GHz (model) | 1.01 dB | 1.43 dB (ss_cold) | at most 2 dB (project row) | `model` |
+| Model imbalance at 6 GHz (model) | 1.02 dB | 1.43 dB (ss_cold) | at most 2 dB (project row) | `model` |
 | binbal_ctrl failed checks, and unknown outputs after reset (Icarus) | 0 and 0 | | 0 | `ctrl_sim` |
 | binbal_ctrl setup and hold slack, slow and fast corners with a 5% derate (routed) | | 6.04 ns and 0.092 ns | at least 0 | `ctrl_flow` |
 | binbal_ctrl violations left by the router, and antenna violations | 0 and 0 | | 0 | `ctrl_flow` |
@@ -69,7 +69,7 @@ The floorplan follows what the core's pins join. Along the bottom edge, from the
 
 Sign-off extracts capacitance only, so the wiring is drawn to carry its currents with negligible resistance. Every source and drain finger has its own via stack to a track that is doubled on the metals above, the supplies run on TopMetal1, and the gates of MN1, MP1 and the balun sit on buses of Metal4, Metal5 and TopMetal1, each gate bar with two rows of contacts. No overlapping via arrays place a cut twice. The `wiring` bench reads the GDS and the operating-point currents of its own run at each corner, with the metal sheets at the corner's temperature, and prints the worst current against the kit's limit (`em_ratio_max`), the worst series resistance of a signal connection (`signal_r_max_ohm`) and the same with every cut at the kit's highest resistance (`signal_r_worst_cut_ohm`); the figures are in the results above. Two metal fill-exclusion areas of at most 400 um cover the whole core, so chip fill adds nothing that the extraction does not see.
 
-MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 fingers. MSN and MCN (10 um fingers) are interleaved in two rows of six 15-finger pieces, ABBAAB over BAABBA, so each pair of rows is common-centroid. Every NMOS piece of the input stage, the balun and the sinks has a substrate tie on each side. In the power-down row the small switches share their ties in groups, so MBN2, MCG and MCSN have no tie beside them (the nearest is one or two switches away), which stands open in `signoff/pending`. BP and BN do not run on matched tracks (BP's band track is 4.2 um wide and BN's 3.4 um, and their runs to the plates differ in shape), but their runs are split so that the extraction gives them equal wiring capacitance: BP 61.4 fF and BN 59.9 fF, 1.6 fF apart (summed from the extracted netlist of `signoff run signoff/binbal_core.toml`). 7.18% of the core lies more than 2 um from any shape, against 5% aimed at, which stands open in `signoff/pending` after the three attempts recorded in [doc/attempts/empty_share.rst](doc/attempts/empty_share.rst).
+MSF and MCS are interleaved on the shared gate G as ABBA, in pieces of 45 fingers. MSN and MCN (10 um fingers) are interleaved in two rows of six 15-finger pieces, ABBAAB over BAABBA, so each pair of rows is common-centroid. Every NMOS piece of the input stage, the balun and the sinks has a substrate tie on each side. In the power-down row the small switches share their ties in groups, so MBN2, MCG and MCSN have no tie beside them (the nearest is one or two switches away), which stands open in `signoff/pending`. BP and BN do not run on matched tracks (BP's band track is 4.2 um wide and BN's 3.4 um, and their runs to the plates differ in shape), but their runs are split so that the extraction gives them equal wiring capacitance: BP 61.3 fF and BN 59.9 fF, 1.5 fF apart (summed from the extracted netlist of `signoff run signoff/binbal_core.toml`). 7.18% of the core lies more than 2 um from any shape, against 5% aimed at, which stands open in `signoff/pending` after the three attempts recorded in [doc/attempts/empty_share.rst](doc/attempts/empty_share.rst).
 
 | Port | Edge | Layer | Label at (um) | Net |
 |---|---|---|---|---|
