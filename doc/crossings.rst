@@ -79,7 +79,7 @@ the ``vdd`` parameter back from every run deck that signoff wrote (or from the
 header that a command bench such as ``headroom`` gets), and stops if any of them
 differs from the case. A missing or unreadable run stops it too. It
 exits with status 1 while a row is missed, after writing the record. The 72 runs
-took 410 s of wall time on this machine with the extracted core of the second gain
+took 323 s of wall time on this machine with the extracted core of the second gain
 setting, eight at a time (``make crossings JOBS=8``).
 
 Results
@@ -87,7 +87,7 @@ Results
 
 No row of the eight benches misses at the nine cases (``make crossings`` on the
 extracted core with the second gain setting drawn, LOWGAIN low), and the stretch
-row ``phase_error_6g_deg`` is met too (5.84 degrees at worst, ff_wcs_cold). The
+row ``phase_error_6g_deg`` is met too (5.83 degrees at worst, ff_wcs_cold). The
 benches run in high gain only; the low-gain benches were not run at the
 crossings. The gain step of the second setting fails at fs_low_cold and
 fs_low_hot: it falls below 10 dB there (datasheet, section "Second gain
