@@ -556,8 +556,8 @@ def ring_side(x0, y0, x1, y1):
 
 
 left, bottom, right, high = ring
-# the bottom side is narrower, so it keeps 0.22 um from the IN bus (M1.e)
-side_start = bottom + 0.58
+# the bottom side ends 0.22 um below the IN bus (M1.e)
+side_start = mn1.bus()[0] - 0.22
 ring_side(left, bottom, right, side_start)
 ring_side(left, high - 0.6, right, high)
 ring_side(left, side_start, left + 0.6, high - 0.6)
